@@ -1,0 +1,422 @@
+import itertools
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import pool as jobpool
+from . import decks, grid, measure
+from .function import parse, side_states, slowest
+
+SLEW_FIRST_PS = 5.0
+SLEW_LAST_PS = 320.0
+START_POINTS = 7
+PIN_CAP_SLEW_PS = 40.0
+SETTLE_BASE_PS = 200.0
+SETTLE_AT_LAST_LOAD_PS = 1500.0
+SETTLE_TRIES = 3
+RAMP_PER_SLEW = 1.0 / 0.8  # a straight ramp whose 10 to 90 % time is the slew
+T0_PS = 5.0
+HALVING_PS = 0.1
+HALVING_PCT = 0.5
+
+
+def max_step_ps(slew_ps):
+    """Maximum transient step: a fifth of the input slew, from 0.2 to 2 ps."""
+    return min(2.0, max(0.2, slew_ps / 5.0))
+
+
+class CellError(Exception):
+    pass
+
+
+# RESULTS
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: list
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    sense: str
+    when: str = None
+    tables: dict = field(default_factory=dict)  # cell_rise, rise_transition, cell_fall, fall_transition
+    power: dict = field(default_factory=dict)  # rise_power, fall_power
+
+
+@dataclass
+class CellResult:
+    name: str
+    corner: str
+    area: float
+    inputs: dict  # pin: {rise_capacitance, fall_capacitance, capacitance, max_transition}
+    outputs: dict  # pin: {function, max_capacitance, timing: [Timing]}
+    leakage: list  # (when, pW)
+    stats: dict
+
+
+# ARC TABLES
+@dataclass
+class StateArc:
+    state: object
+    input_edge: str
+    points: dict = field(default_factory=dict)  # (slew, load): ArcPoint
+
+
+class ArcGroup:
+    """One output edge from one input pin, over all its side states, on one shared grid."""
+
+    def __init__(self, output, pin, output_edge, states, slews, loads):
+        self.output = output
+        self.pin = pin
+        self.output_edge = output_edge
+        self.arcs = []
+        for state in states:
+            rises_with_input = state.sense == "positive_unate"
+            input_edge = output_edge if rises_with_input else ("fall" if output_edge == "rise" else "rise")
+            self.arcs.append(StateArc(state, input_edge))
+        self.slews = list(slews)
+        self.loads = list(loads)
+        self.rounds = 0
+        self.misses = []
+
+    def needed(self):
+        wanted = set(itertools.product(self.slews, self.loads))
+        wanted |= set(itertools.product(grid.midpoints(self.slews), grid.midpoints(self.loads)))
+        return [(arc, point) for arc in self.arcs for point in sorted(wanted) if point not in arc.points]
+
+    def check(self):
+        """Midpoints that bilinear interpolation misses, as (error in ps, i, j, what)."""
+        failing = []
+        for arc in self.arcs:
+            for name in ("delay_ps", "slew_ps"):
+                values = [[getattr(arc.points[(s, l)], name) for l in self.loads] for s in self.slews]
+                mid_slews, mid_loads = grid.midpoints(self.slews), grid.midpoints(self.loads)
+                for i, s in enumerate(mid_slews):
+                    for j, l in enumerate(mid_loads):
+                        simulated = getattr(arc.points[(s, l)], name)
+                        interpolated = grid.bilinear(self.slews, self.loads, values, s, l)
+                        if grid.miss(interpolated, simulated):
+                            failing.append((abs(interpolated - simulated), i, j,
+                                            f"{arc.state.label} {name} at {s} ps {l} fF: "
+                                            f"{interpolated:.3f} against {simulated:.3f}"))
+        return failing
+
+    def step(self):
+        """Refine once after the needed points are in; True when the grid is final."""
+        failing = self.check()
+        self.misses = [what for _, _, _, what in failing]
+        if not failing or self.rounds >= grid.ROUNDS:
+            return True
+        slews, loads = grid.refine(self.slews, self.loads, [(e, i, j) for e, i, j, _ in failing])
+        if (slews, loads) == (self.slews, self.loads):
+            return True
+        self.slews, self.loads = slews, loads
+        self.rounds += 1
+        return False
+
+    def table(self, arc, name):
+        return Table(list(self.slews), list(self.loads),
+                     [[getattr(arc.points[(s, l)], name) for l in self.loads] for s in self.slews])
+
+    def slowest_points(self):
+        """At each grid point, the point of the state with the greatest delay."""
+        chosen = {}
+        for point in itertools.product(self.slews, self.loads):
+            candidates = [arc.points[point] for arc in self.arcs]
+            chosen[point] = candidates[slowest([c.delay_ps for c in candidates])]
+        return chosen
+
+
+# CELL
+class Cell:
+    def __init__(self, kit, name, functions, corner_name, workdir, netlist=None, load_range=None, area=None):
+        self.kit = kit
+        self.name = name
+        self.corner = kit.corner(corner_name)
+        self.functions = {pin: parse(text) for pin, text in functions.items()}
+        self.ports = kit.cell_ports(name, netlist)
+        self.outputs = list(functions)
+        self.inputs = [p for p in self.ports if p not in self.outputs and p not in kit.SUPPLY_PINS]
+        for pin, function in self.functions.items():
+            if pin not in self.ports:
+                raise CellError(f"{name}: output {pin} is not a port of the netlist")
+            unknown = set(function.inputs) - set(self.inputs)
+            if unknown:
+                raise CellError(f"{name}: function of {pin} names {', '.join(sorted(unknown))}, not inputs")
+        self.functions = {pin: parse(text, self.inputs) for pin, text in functions.items()}
+        folder = Path(workdir).resolve() / "netlists"
+        folder.mkdir(parents=True, exist_ok=True)
+        self.netlist = folder / f"{name}.sp"
+        self.netlist.write_text(kit.cell_netlist(name, netlist))
+        self.models = kit.model_path(self.corner)
+        self.spiceinit = kit.spiceinit()
+        first_load, last_load = load_range or kit.load_range(name, corner_name)
+        self.slews = grid.geometric(SLEW_FIRST_PS, SLEW_LAST_PS, START_POINTS)
+        self.loads = grid.geometric(first_load, last_load, START_POINTS)
+        self.area = area if area is not None else kit.cell_area(name)
+        self.groups = []
+        for output, function in self.functions.items():
+            for pin in self.inputs:
+                states = side_states(function, pin)
+                if not states:
+                    continue
+                for edge in ("rise", "fall"):
+                    self.groups.append(ArcGroup(output, pin, edge, states, self.slews, self.loads))
+        self.settle = {}
+        self.halving = []
+
+    # DECK FIELDS
+    def _common(self, title_fields):
+        fields = {
+            "cell": self.name,
+            "corner": self.corner.name,
+            "models": self.models,
+            "netlist": self.netlist,
+            "temp": self.corner.temp,
+            "vdd": self.corner.vdd,
+            "ports": " ".join(self.ports),
+        }
+        fields.update(title_fields)
+        return fields
+
+    def _level(self, high):
+        return self.corner.vdd if high else 0.0
+
+    def _side_sources(self, state):
+        return "\n".join(f"VSIDE_{name} {name} 0 {self._level(level)}" for name, level in state.values)
+
+    def _nodesets(self, state, pin, edge):
+        """Outputs start at their logic level; the DC solution of some cells fails without it."""
+        vector = dict(state.values)
+        vector[pin] = edge == "fall"
+        return "\n".join(f".nodeset v({o})={self._level(f(vector))}" for o, f in self.functions.items())
+
+    def _ramp(self, slew_ps, edge):
+        ramp = slew_ps * RAMP_PER_SLEW
+        start, end = (0.0, self.corner.vdd) if edge == "rise" else (self.corner.vdd, 0.0)
+        return {"t0": f"{T0_PS}p", "t1": f"{T0_PS + ramp:.6g}p", "v_start": start, "v_end": end}
+
+    def arc_job(self, group, arc, slew_ps, loads, max_step=None, settle=1.0):
+        output_rises = group.output_edge == "rise"
+        fields = self._common({"pin": group.pin, "edge": arc.input_edge, "state": arc.state.label,
+                               "slew_ps": slew_ps})
+        fields.update(self._ramp(slew_ps, arc.input_edge))
+        fields.update({
+            "side_sources": self._side_sources(arc.state),
+            "nodesets": self._nodesets(arc.state, group.pin, arc.input_edge),
+            "output": group.output,
+            "points": " ".join(_load_label(l) for l in loads),
+            "settle_base": f"{settle * (SETTLE_BASE_PS + 2 * slew_ps * RAMP_PER_SLEW) * 1e-12:.6g}",
+            "settle_per_ff": f"{settle * SETTLE_AT_LAST_LOAD_PS / self.loads[-1] * 1e-12:.6g}",
+            "tstep": f"{min(1.0, max_step or max_step_ps(slew_ps)):.6g}p",
+            "tmax": f"{max_step or max_step_ps(slew_ps):.6g}p",
+            "tmax_s": f"{(max_step or max_step_ps(slew_ps)) * 1e-12:.6g}",
+            "v_mid": self.corner.vdd * self.kit.DELAY_PCT / 100,
+            "v_low": self.corner.vdd * self.kit.SLEW_LOW_PCT / 100,
+            "v_high": self.corner.vdd * self.kit.SLEW_HIGH_PCT / 100,
+            "in_dir": arc.input_edge,
+            "out_dir": group.output_edge,
+        })
+        deck = decks.render("arc.sp", fields)
+        return jobpool.Job(f"{self.name}/{self.corner.name} {group.pin}->{group.output} {group.output_edge} "
+                           f"{arc.state.label} {slew_ps} ps", deck, self.spiceinit,
+                           (self.models, self.netlist), tuple(_load_label(l) for l in loads), measure.ARC_VALUES)
+
+    def pincap_job(self, pin, state, edge):
+        fields = self._common({"pin": pin, "edge": edge, "state": state.label})
+        fields.update(self._ramp(PIN_CAP_SLEW_PS, edge))
+        ramp = PIN_CAP_SLEW_PS * RAMP_PER_SLEW
+        fields.update({
+            "side_sources": self._side_sources(state),
+            "nodesets": self._nodesets(state, pin, edge),
+            "loads": "\n".join(f"CLOAD_{o} {o} 0 {self.loads[0]}f" for o in self.outputs),
+            "tstep": "1p",
+            "tstop": f"{T0_PS + ramp + SETTLE_BASE_PS:.6g}p",
+            "tmax": f"{max_step_ps(PIN_CAP_SLEW_PS):.6g}p",
+        })
+        deck = decks.render("pincap.sp", fields)
+        return jobpool.Job(f"{self.name}/{self.corner.name} {pin} capacitance {edge} {state.label}", deck,
+                           self.spiceinit, (self.models, self.netlist), ("pin",), ("q_in",))
+
+    def leakage_vectors(self):
+        return [dict(zip(self.inputs, levels)) for levels in itertools.product((False, True), repeat=len(self.inputs))]
+
+    def leakage_job(self):
+        sources = "\n".join(f".param v_{pin}=0\nVLEAK_{pin} {pin} 0 {{v_{pin}}}" for pin in self.inputs)
+        nodesets = "\n".join(f".param n_{o}=0\n.nodeset v({o})={{n_{o}}}" for o in self.outputs)
+        blocks = []
+        for number, vector in enumerate(self.leakage_vectors()):
+            lines = [f"alterparam v_{pin}={self._level(level)}" for pin, level in vector.items()]
+            lines += [f"alterparam n_{o}={self._level(f(vector))}" for o, f in self.functions.items()]
+            lines += ["reset", "op", "let i_vss = vss#branch"]
+            lines += [f"let i_{pin} = vleak_{pin}#branch" for pin in self.inputs]
+            lines += [f"echo \"point state{number}\"", "print " + " ".join(self.leakage_values()), "echo \"end point\""]
+            blocks.append("\n".join(lines))
+        fields = self._common({"input_sources": sources, "nodesets": nodesets, "states": "\n".join(blocks)})
+        deck = decks.render("leakage.sp", fields)
+        labels = tuple(f"state{n}" for n in range(len(self.leakage_vectors())))
+        return jobpool.Job(f"{self.name}/{self.corner.name} leakage", deck, self.spiceinit,
+                           (self.models, self.netlist), labels, self.leakage_values())
+
+    def leakage_values(self):
+        return ("i_vss",) + tuple(f"i_{pin}" for pin in self.inputs)
+
+
+def _load_label(load_ff):
+    return f"{load_ff:.6g}e-15"
+
+
+def _when(vector):
+    return " & ".join(pin if level else f"!{pin}" for pin, level in vector.items())
+
+
+# CHARACTERISATION
+def characterise(cell, runner):
+    """Every table, capacitance and leakage of one cell at one corner. Raises on any failed run."""
+    stats = {"analyses": 0, "jobs": 0}
+
+    def run(jobs):
+        stats["jobs"] += len(jobs)
+        stats["analyses"] += sum(len(job.points) for job in jobs)
+        return runner(jobs)
+
+    # leakage
+    leak_job = cell.leakage_job()
+    pincap_keys = []
+    pincap_jobs = []
+    for pin in cell.inputs:
+        states = []
+        for function in cell.functions.values():
+            states += [s for s in side_states(function, pin) if s not in states]
+        for state in states:
+            for edge in ("rise", "fall"):
+                pincap_keys.append((pin, edge))
+                pincap_jobs.append(cell.pincap_job(pin, state, edge))
+    results = run([leak_job] + pincap_jobs)
+    leak_points, pincap_points = results[0], results[1:]
+    vdd = cell.corner.vdd
+    leakage = []
+    for number, vector in enumerate(cell.leakage_vectors()):
+        values = leak_points[f"state{number}"]
+        inputs_now = {pin: (cell._level(level), values[f"i_{pin}"]) for pin, level in vector.items()}
+        power = measure.leakage_power(values["i_vss"], inputs_now, vdd)
+        leakage.append((_when(vector), power))
+    inputs = {pin: {"rise_capacitance": 0.0, "fall_capacitance": 0.0} for pin in cell.inputs}
+    ramp = {"rise": (0.0, vdd), "fall": (vdd, 0.0)}
+    for (pin, edge), points in zip(pincap_keys, pincap_points):
+        value = measure.pin_capacitance(points["pin"]["q_in"], *ramp[edge])
+        key = f"{edge}_capacitance"
+        inputs[pin][key] = max(inputs[pin][key], value)
+
+    # arcs, refined in rounds
+    active = list(cell.groups)
+    while active:
+        wanted = []
+        for group in active:
+            by_arc_slew = {}
+            for arc, (slew, load) in group.needed():
+                by_arc_slew.setdefault((id(arc), slew), (group, arc, slew, []))[3].append(load)
+            wanted += list(by_arc_slew.values())
+        _run_arcs(cell, wanted, run)
+        active = [group for group in active if not group.step()]
+
+    # halving test at ff on the first slew row
+    if cell.corner.name == "ff":
+        _halving(cell, run)
+
+    outputs = {}
+    for output, function in cell.functions.items():
+        outputs[output] = {"function": function.text, "max_capacitance": cell.loads[-1], "timing": []}
+    for group in cell.groups:
+        _add_timing(outputs[group.output]["timing"], group)
+    for pin in cell.inputs:
+        inputs[pin]["capacitance"] = max(inputs[pin]["rise_capacitance"], inputs[pin]["fall_capacitance"])
+        inputs[pin]["max_transition"] = max(g.slews[-1] for g in cell.groups if g.pin == pin)
+    for output in outputs:
+        outputs[output]["max_capacitance"] = min(g.loads[-1] for g in cell.groups if g.output == output)
+    stats["grid"] = {f"{g.pin}->{g.output} {g.output_edge}": (len(g.slews), len(g.loads)) for g in cell.groups}
+    stats["rounds"] = {f"{g.pin}->{g.output} {g.output_edge}": g.rounds for g in cell.groups}
+    stats["midpoint_misses"] = [m for g in cell.groups for m in g.misses]
+    stats["halving"] = cell.halving
+    return CellResult(cell.name, cell.corner.name, cell.area, inputs, outputs, leakage, stats)
+
+
+def _run_arcs(cell, wanted, run, max_step=None):
+    """Simulate (group, arc, slew, loads) rows; an unsettled output reruns with longer settling."""
+    pending = [(group, arc, slew, loads, 1.0) for group, arc, slew, loads in wanted]
+    found = {}
+    for _ in range(SETTLE_TRIES):
+        if not pending:
+            break
+        jobs = [cell.arc_job(g, a, s, loads, max_step, settle) for g, a, s, loads, settle in pending]
+        results = run(jobs)
+        retry = []
+        for (group, arc, slew, loads, settle), points in zip(pending, results):
+            late = []
+            for load in loads:
+                values = points[_load_label(load)]
+                rises = group.output_edge == "rise"
+                if not measure.settled(values["v_final"], cell.corner.vdd, rises):
+                    late.append(load)
+                    continue
+                found[(id(arc), slew, load)] = measure.arc_point(values, cell.corner.vdd, load, rises)
+                if max_step is None:
+                    arc.points[(slew, load)] = found[(id(arc), slew, load)]
+            if late:
+                retry.append((group, arc, slew, late, settle * 2))
+        pending = retry
+    if pending:
+        group, arc, slew, loads, _ = pending[0]
+        raise CellError(f"{cell.name}/{cell.corner.name} {group.pin}->{group.output}: output not settled "
+                        f"at {slew} ps, {loads[0]} fF after {SETTLE_TRIES} runs")
+    return found
+
+
+def _halving(cell, run):
+    for group in cell.groups:
+        slew = group.slews[0]
+        step = max_step_ps(slew) / 2
+        found = _run_arcs(cell, [(group, arc, slew, list(group.loads)) for arc in group.arcs], run, step)
+        for arc in group.arcs:
+            for load in group.loads:
+                base, half = arc.points[(slew, load)], found[(id(arc), slew, load)]
+                for name in ("delay_ps", "slew_ps"):
+                    moved = abs(getattr(half, name) - getattr(base, name))
+                    limit = max(HALVING_PS, HALVING_PCT / 100 * abs(getattr(base, name)))
+                    cell.halving.append((f"{group.pin}->{group.output} {group.output_edge} {arc.state.label} "
+                                         f"{name} {slew} ps {load} fF", moved))
+                    if moved > limit:
+                        raise CellError(f"{cell.name}/ff halving test: {name} moved {moved:.3f} ps at "
+                                        f"{slew} ps, {load} fF when the maximum step was halved")
+
+
+def _add_timing(timings, group):
+    delay = "cell_rise" if group.output_edge == "rise" else "cell_fall"
+    slew = "rise_transition" if group.output_edge == "rise" else "fall_transition"
+    power = "rise_power" if group.output_edge == "rise" else "fall_power"
+
+    def entry(sense, when):
+        for timing in timings:
+            if (timing.related_pin, timing.sense, timing.when) == (group.pin, sense, when):
+                return timing
+        timing = Timing(group.pin, sense, when)
+        timings.append(timing)
+        return timing
+
+    senses = {arc.state.sense for arc in group.arcs}
+    conditional = len(group.arcs) > 1 or group.arcs[0].state.values
+    if conditional:
+        for arc in group.arcs:
+            timing = entry(arc.state.sense, arc.state.when)
+            timing.tables[delay] = group.table(arc, "delay_ps")
+            timing.tables[slew] = group.table(arc, "slew_ps")
+            timing.power[power] = group.table(arc, "energy_fj")
+    if len(senses) == 1:
+        chosen = group.slowest_points()
+        timing = entry(senses.pop(), None)
+        for name, key in ((delay, "delay_ps"), (slew, "slew_ps"), (power, "energy_fj")):
+            table = Table(list(group.slews), list(group.loads),
+                          [[getattr(chosen[(s, l)], key) for l in group.loads] for s in group.slews])
+            (timing.power if name == power else timing.tables)[name] = table

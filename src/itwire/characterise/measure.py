@@ -1,0 +1,75 @@
+from dataclasses import dataclass
+
+
+class MeasureError(Exception):
+    pass
+
+
+ARC_VALUES = ("t_end", "delay", "t_low", "t_high", "t_in_mid", "q_vdd", "i_start", "i_end", "v_final")
+SETTLED_SHARE = 0.01  # of vdd, at the end of the run
+
+
+@dataclass(frozen=True)
+class ArcPoint:
+    delay_ps: float
+    slew_ps: float
+    energy_fj: float
+
+
+def arc_point(values, vdd, load_ff, output_rises):
+    """Delay at 50 %, 10 to 90 % slew and internal energy of one arc run.
+
+    Internal energy is the energy drawn from VDD less the leakage of the start state up to the input's
+    50 % crossing, less the leakage of the end state after it, and less C V^2 of the load where VDD charges it.
+    """
+    for name in ARC_VALUES:
+        if name not in values:
+            raise MeasureError(f"arc run has no value for {name}")
+    if not settled(values["v_final"], vdd, output_rises):
+        raise MeasureError(f"output at {values['v_final']:.4g} V has not settled at the end of the run")
+    delay = values["delay"]
+    if delay <= 0:
+        raise MeasureError(f"delay {delay:.4g} s is not positive")
+    slew = abs(values["t_low"] - values["t_high"])
+    ordered = values["t_high"] > values["t_low"] if output_rises else values["t_low"] > values["t_high"]
+    if not ordered or slew <= 0:
+        raise MeasureError("output crossed its slew thresholds in the wrong order")
+    tstop, t_mid = values["t_end"], values["t_in_mid"]
+    if not 0 < t_mid < tstop:
+        raise MeasureError("input mid crossing lies outside the run")
+    supply = -values["q_vdd"] * vdd
+    leak = -values["i_start"] * vdd * t_mid - values["i_end"] * vdd * (tstop - t_mid)
+    load = load_ff * 1e-15 * vdd * vdd if output_rises else 0.0
+    energy = supply - leak - load
+    return ArcPoint(delay * 1e12, slew * 1e12, energy * 1e15)
+
+
+def settled(v_final, vdd, rises):
+    target = vdd if rises else 0.0
+    return abs(v_final - target) <= SETTLED_SHARE * vdd
+
+
+def pin_capacitance(q_in, v_start, v_end):
+    """Charge into the pin over its own swing, in fF. q_in is the integral of the source's current."""
+    swing = v_end - v_start
+    if swing == 0:
+        raise MeasureError("pin capacitance needs a swing")
+    capacitance = -q_in / swing * 1e15
+    if capacitance <= 0:
+        raise MeasureError(f"pin charge {q_in:.4g} C has the wrong sign for the swing")
+    return capacitance
+
+
+def leakage_power(i_vss, inputs, vdd):
+    """Leakage in pW: the power of VDD and the input sources at the operating point.
+
+    VDD's current is taken as the current that returns through VSS and the inputs. The kit's pin networks hold
+    resistors of a few milliohms, and across them the solved VDD branch current carries a residual of tens of
+    pA, while the VSS and input branches agree between solvers. Currents are ngspice branch currents, positive
+    into the source's positive node; inputs maps a pin to (volts, current).
+    """
+    i_vdd = -(i_vss + sum(current for _, current in inputs.values()))
+    power = -vdd * i_vdd - sum(volts * current for volts, current in inputs.values())
+    if power <= 0:
+        raise MeasureError(f"the cell gives out {-power * 1e12:.4g} pW at its operating point")
+    return power * 1e12
