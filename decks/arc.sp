@@ -24,11 +24,10 @@ foreach point {points}
   meas tran t_high when v({output})={v_high} {out_dir}=1
   meas tran t_in_mid when v({pin})={v_mid} {in_dir}=1
   meas tran q_vdd integ i(VDD) from=0 to=$&t_end
-  meas tran i_start find i(VDD) at=0
-  meas tran i_end find i(VDD) at=$&t_end
+  meas tran v_initial find v({output}) at=0
   meas tran v_final find v({output}) at=$&t_end
   echo "point $point"
-  print t_end delay t_low t_high t_in_mid q_vdd i_start i_end v_final
+  print t_end delay t_low t_high t_in_mid q_vdd v_initial v_final
   echo "end point"
 end
 .endc

@@ -145,30 +145,30 @@ library (itwire_asap7_R_ff) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.72, 1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "0.304702, 0.308901, 0.33089, 0.328914, 0.332878, 0.334008, 0.335554, 0.338001, 0.337055, 0.337247", \
-            "0.310475, 0.298995, 0.307159, 0.321795, 0.32653, 0.324623, 0.32895, 0.32799, 0.327129, 0.336468", \
-            "0.3014, 0.312005, 0.307835, 0.312, 0.32199, 0.321199, 0.333018, 0.334135, 0.334219, 0.337729", \
-            "0.311855, 0.31088, 0.309914, 0.313768, 0.312936, 0.321978, 0.320115, 0.326759, 0.330906, 0.336265", \
-            "0.355046, 0.344259, 0.333894, 0.328737, 0.325526, 0.326335, 0.323062, 0.326499, 0.329592, 0.334722", \
-            "0.404641, 0.38833, 0.3693, 0.358342, 0.351184, 0.34318, 0.337108, 0.334761, 0.334977, 0.336489", \
-            "0.457226, 0.436503, 0.410545, 0.394203, 0.382819, 0.36818, 0.358927, 0.349522, 0.345983, 0.341489", \
-            "0.567162, 0.53932, 0.502281, 0.477145, 0.45846, 0.432304, 0.414772, 0.392688, 0.380161, 0.359728", \
-            "0.680711, 0.64712, 0.601052, 0.568666, 0.543817, 0.507461, 0.481805, 0.447786, 0.426274, 0.38713" \
+            "0.306084, 0.317092, 0.326492, 0.330602, 0.33288, 0.335333, 0.336623, 0.338003, 0.338689, 0.339742", \
+            "0.288087, 0.300036, 0.312708, 0.318851, 0.322492, 0.326654, 0.328953, 0.33138, 0.332683, 0.334659", \
+            "0.30246, 0.300843, 0.30908, 0.315162, 0.319441, 0.324951, 0.32829, 0.332149, 0.334221, 0.337738", \
+            "0.311972, 0.310827, 0.309201, 0.31171, 0.314626, 0.319528, 0.323151, 0.327988, 0.330908, 0.336272", \
+            "0.355113, 0.344371, 0.333867, 0.328791, 0.326071, 0.324736, 0.325272, 0.327444, 0.329594, 0.334727", \
+            "0.404681, 0.388395, 0.369282, 0.3583, 0.35116, 0.342672, 0.338626, 0.335601, 0.334979, 0.336493", \
+            "0.457252, 0.436546, 0.410533, 0.394177, 0.382841, 0.368231, 0.359442, 0.350226, 0.345985, 0.341493", \
+            "0.567175, 0.539338, 0.502277, 0.477134, 0.458468, 0.432292, 0.414749, 0.392874, 0.380163, 0.359732", \
+            "0.680716, 0.647128, 0.60105, 0.568662, 0.54382, 0.507458, 0.481813, 0.447765, 0.426276, 0.387134" \
           );
         }
         fall_power (energy_template) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08");
           values ( \
-            "-0.075043, -0.0661268, -0.061624, -0.0588102, -0.0558336, -0.0540819, -0.0523908, -0.0514811, -0.0503802, -0.0498604, -0.0490651", \
-            "-0.0873126, -0.0760583, -0.0692065, -0.0655676, -0.0614434, -0.0587039, -0.0554656, -0.0538465, -0.0522501, -0.0516053, -0.0495006", \
-            "-0.0907517, -0.0863968, -0.0789961, -0.0748063, -0.0689299, -0.0656186, -0.0605931, -0.0583286, -0.0552141, -0.0536148, -0.0510744", \
-            "-0.081542, -0.0817938, -0.0804592, -0.0788381, -0.0750545, -0.0710294, -0.0667201, -0.0628949, -0.0591305, -0.056891, -0.0529333", \
-            "-0.0454608, -0.0550198, -0.0600756, -0.0629495, -0.0654434, -0.0656934, -0.0651272, -0.0631687, -0.0605616, -0.0585416, -0.0543346", \
-            "-0.000825561, -0.0175334, -0.0277684, -0.0346913, -0.0432406, -0.0479548, -0.0527882, -0.0542049, -0.0551628, -0.0548934, -0.0529683", \
-            "0.0479069, 0.0251073, 0.0103072, -0.00023658, -0.0143412, -0.0232497, -0.0338035, -0.0392856, -0.0446783, -0.0470013, -0.0491247", \
-            "0.152005, 0.11914, 0.0963871, 0.0793494, 0.0551054, 0.0384464, 0.0166425, 0.00310493, -0.0127001, -0.0214339, -0.035119", \
-            "0.261145, 0.220175, 0.190683, 0.167934, 0.134492, 0.110644, 0.0781262, 0.0567246, 0.0299859, 0.0139866, -0.0140593" \
+            "-0.0755351, -0.0662687, -0.0616259, -0.0588724, -0.0557743, -0.054082, -0.0522861, -0.0513476, -0.0503816, -0.0498881, -0.0491356", \
+            "-0.0850521, -0.0756492, -0.0698323, -0.065987, -0.0612774, -0.0585404, -0.0554969, -0.0538477, -0.0521068, -0.0512013, -0.0497953", \
+            "-0.0906458, -0.0844654, -0.0791815, -0.0750438, -0.0692207, -0.0654156, -0.0608125, -0.058149, -0.0552046, -0.0536166, -0.0510773", \
+            "-0.0817883, -0.0821232, -0.0806089, -0.0786113, -0.0746452, -0.0713063, -0.0664343, -0.0631829, -0.0592077, -0.0568925, -0.0529362", \
+            "-0.0455426, -0.0551267, -0.0601152, -0.0629186, -0.0653499, -0.0658331, -0.064883, -0.0633482, -0.0605845, -0.0585435, -0.0543375", \
+            "-0.000884083, -0.0176193, -0.0278006, -0.034668, -0.0431836, -0.0480041, -0.0526657, -0.0544494, -0.0552093, -0.0548955, -0.0529715", \
+            "0.0478713, 0.0250547, 0.0102869, -0.000222914, -0.0143074, -0.0232781, -0.0337617, -0.0393824, -0.0447434, -0.0470036, -0.0491282", \
+            "0.151981, 0.119109, 0.0963749, 0.0793561, 0.0551233, 0.03843, 0.0166601, 0.00307813, -0.0127229, -0.0214366, -0.0351229", \
+            "0.261132, 0.220155, 0.190675, 0.167937, 0.134501, 0.110634, 0.0781351, 0.0567091, 0.0299773, 0.0139835, -0.0140636" \
           );
         }
       }
@@ -282,30 +282,30 @@ library (itwire_asap7_R_ff) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "0.484949, 0.504607, 0.524496, 0.531568, 0.53673, 0.541734, 0.546517, 0.549741, 0.551335, 0.550317, 0.552006", \
-            "0.479216, 0.476551, 0.486593, 0.495128, 0.518361, 0.526305, 0.527715, 0.534017, 0.536326, 0.537914, 0.544693", \
-            "0.483163, 0.500891, 0.491072, 0.495142, 0.504529, 0.519839, 0.523532, 0.537578, 0.541994, 0.544698, 0.5511", \
-            "0.505408, 0.503163, 0.500667, 0.499807, 0.505911, 0.506538, 0.520367, 0.521842, 0.532671, 0.538996, 0.548713", \
-            "0.595344, 0.571966, 0.55823, 0.549467, 0.538346, 0.53228, 0.531413, 0.527641, 0.532948, 0.537447, 0.546629", \
-            "0.696357, 0.66143, 0.63813, 0.621223, 0.598358, 0.583631, 0.566432, 0.555631, 0.549848, 0.548987, 0.550778", \
-            "0.802897, 0.758796, 0.727917, 0.704451, 0.670625, 0.647273, 0.617155, 0.598783, 0.579555, 0.571307, 0.561241", \
-            "1.02514, 0.966122, 0.923054, 0.889056, 0.837334, 0.799122, 0.745808, 0.710208, 0.665581, 0.639971, 0.598181", \
-            "1.25389, 1.18308, 1.13016, 1.08753, 1.02105, 0.970323, 0.896395, 0.844414, 0.775674, 0.732274, 0.653139" \
+            "0.487361, 0.510506, 0.522262, 0.529337, 0.537342, 0.541735, 0.546434, 0.548814, 0.551342, 0.552639, 0.554589", \
+            "0.455328, 0.476871, 0.492878, 0.502709, 0.514718, 0.52176, 0.529646, 0.534029, 0.538559, 0.540933, 0.544655", \
+            "0.485132, 0.481951, 0.488995, 0.496909, 0.508633, 0.51683, 0.527257, 0.533565, 0.540713, 0.544704, 0.551121", \
+            "0.505633, 0.502967, 0.500255, 0.498921, 0.503207, 0.50864, 0.517781, 0.524551, 0.53347, 0.539001, 0.548729", \
+            "0.595366, 0.572087, 0.558272, 0.549454, 0.538694, 0.5328, 0.529475, 0.530084, 0.533768, 0.537451, 0.54664", \
+            "0.696372, 0.661482, 0.638149, 0.621208, 0.598328, 0.583533, 0.565963, 0.557409, 0.550698, 0.548991, 0.550788", \
+            "0.802923, 0.758831, 0.727929, 0.704442, 0.670605, 0.647287, 0.617312, 0.599287, 0.580333, 0.571311, 0.56125", \
+            "1.02514, 0.966133, 0.923058, 0.889053, 0.837329, 0.799126, 0.745805, 0.710147, 0.665783, 0.639975, 0.59819", \
+            "1.25389, 1.18308, 1.13016, 1.08753, 1.02105, 0.970323, 0.896397, 0.844415, 0.775642, 0.732278, 0.653148" \
           );
         }
         fall_power (energy_template) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 34.56, 46.08, 92.16");
           values ( \
-            "-0.150714, -0.132559, -0.124038, -0.118385, -0.112334, -0.10894, -0.105573, -0.10394, -0.101734, -0.100373, -0.0986678", \
-            "-0.171443, -0.153436, -0.137889, -0.132556, -0.122689, -0.117145, -0.111679, -0.108284, -0.105344, -0.103938, -0.0998989", \
-            "-0.179963, -0.171114, -0.15651, -0.148962, -0.137954, -0.130436, -0.121643, -0.116292, -0.110751, -0.107697, -0.10285", \
-            "-0.159205, -0.161095, -0.158815, -0.15558, -0.147772, -0.141389, -0.132021, -0.125688, -0.118086, -0.113814, -0.106316", \
-            "-0.0835843, -0.105056, -0.116115, -0.122379, -0.127992, -0.129142, -0.12798, -0.125529, -0.120263, -0.11647, -0.108724", \
-            "0.00816768, -0.0283301, -0.0501508, -0.064756, -0.082747, -0.092838, -0.102959, -0.106647, -0.10903, -0.10866, -0.105624", \
-            "0.107679, 0.0584729, 0.0271541, 0.00507259, -0.0242783, -0.0428227, -0.0645953, -0.0761753, -0.0875911, -0.0924947, -0.0976376", \
-            "0.319032, 0.249029, 0.201298, 0.165862, 0.115793, 0.0815333, 0.0369733, 0.00929467, -0.022969, -0.0408376, -0.0691648", \
-            "0.53981, 0.453112, 0.39157, 0.344442, 0.27559, 0.226741, 0.160488, 0.116986, 0.0627659, 0.0303302, -0.0267322" \
+            "-0.153426, -0.133662, -0.124061, -0.118472, -0.11228, -0.10894, -0.105427, -0.103604, -0.101738, -0.100788, -0.0993438", \
+            "-0.170965, -0.151705, -0.139887, -0.132158, -0.1228, -0.117418, -0.111481, -0.108284, -0.104929, -0.103189, -0.100499", \
+            "-0.179872, -0.168014, -0.157582, -0.149395, -0.13793, -0.130488, -0.121544, -0.116401, -0.110741, -0.1077, -0.102855", \
+            "-0.159449, -0.161438, -0.158961, -0.155284, -0.147758, -0.141359, -0.132018, -0.125799, -0.118218, -0.113817, -0.106322", \
+            "-0.0836624, -0.105142, -0.116149, -0.122354, -0.127911, -0.129296, -0.127937, -0.12524, -0.120219, -0.116474, -0.10873", \
+            "0.00813752, -0.0283943, -0.0501794, -0.0647372, -0.0827012, -0.0928781, -0.102844, -0.106827, -0.108908, -0.108664, -0.10563", \
+            "0.107633, 0.0584202, 0.0271349, 0.00508269, -0.0242515, -0.0428478, -0.0645645, -0.0762603, -0.0875748, -0.0924992, -0.0976442", \
+            "0.31902, 0.249002, 0.201286, 0.165865, 0.115806, 0.0815176, 0.0369855, 0.00927255, -0.0229873, -0.0408426, -0.0691722", \
+            "0.539791, 0.453091, 0.391561, 0.344442, 0.275595, 0.22673, 0.160493, 0.116971, 0.0627579, 0.0303244, -0.0267404" \
           );
         }
       }
@@ -411,26 +411,26 @@ library (itwire_asap7_R_ff) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "0.452324, 0.496653, 0.473184, 0.507461, 0.565503, 0.454306, 0.415809", \
-            "0.509053, 0.459474, 0.421155, 0.566707, 0.521743, 0.392236, 0.632002", \
-            "0.39724, 0.423878, 0.4583, 0.481856, 0.46697, 0.493349, 0.497014", \
-            "0.429368, 0.424454, 0.450635, 0.47033, 0.486072, 0.496713, 0.502186", \
-            "0.439015, 0.444517, 0.458455, 0.475455, 0.494177, 0.507173, 0.515116", \
-            "0.50445, 0.500254, 0.505742, 0.519197, 0.536565, 0.551808, 0.562603", \
-            "0.661108, 0.646561, 0.640234, 0.644324, 0.65676, 0.671955, 0.684676" \
+            "0.44812, 0.47064, 0.492351, 0.507435, 0.515929, 0.520366, 0.522618", \
+            "0.448295, 0.472533, 0.494829, 0.511092, 0.522011, 0.527295, 0.530085", \
+            "0.41623, 0.431905, 0.454039, 0.4768, 0.486203, 0.493335, 0.497049", \
+            "0.427242, 0.430528, 0.450406, 0.470542, 0.486736, 0.496717, 0.502202", \
+            "0.439035, 0.444523, 0.458479, 0.475828, 0.493885, 0.507177, 0.515126", \
+            "0.504446, 0.500232, 0.505757, 0.519171, 0.536519, 0.551813, 0.562612", \
+            "0.661101, 0.646554, 0.640244, 0.644317, 0.656746, 0.671963, 0.684686" \
           );
         }
         fall_power (energy_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "0.856, 0.860795, 0.911299, 0.909972, 0.88703, 0.956102, 0.92213", \
-            "0.872413, 0.858216, 0.837529, 0.93702, 0.904059, 0.784172, 1.05199", \
-            "0.812485, 0.836237, 0.878979, 0.864343, 0.855955, 0.901066, 0.903868", \
-            "0.833357, 0.839016, 0.863107, 0.881407, 0.895418, 0.902098, 0.906478", \
-            "0.855996, 0.862023, 0.875703, 0.893079, 0.908721, 0.919597, 0.926013", \
-            "0.930014, 0.925785, 0.931789, 0.945261, 0.960936, 0.973919, 0.982553", \
-            "1.10365, 1.08194, 1.07566, 1.08099, 1.09312, 1.10636, 1.11694" \
+            "0.85792, 0.879079, 0.89781, 0.91001, 0.91693, 0.920382, 0.922136", \
+            "0.844622, 0.864286, 0.883172, 0.896349, 0.904262, 0.9082, 0.910308", \
+            "0.832168, 0.849854, 0.869179, 0.885213, 0.895443, 0.90099, 0.903861", \
+            "0.83191, 0.845299, 0.863107, 0.880811, 0.894061, 0.902095, 0.906474", \
+            "0.855994, 0.862022, 0.875703, 0.893076, 0.90872, 0.919596, 0.926008", \
+            "0.930012, 0.925784, 0.931787, 0.945257, 0.960932, 0.973917, 0.982547", \
+            "1.10365, 1.08194, 1.07566, 1.08099, 1.09311, 1.10635, 1.11693" \
           );
         }
       }

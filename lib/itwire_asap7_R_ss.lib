@@ -145,30 +145,30 @@ library (itwire_asap7_R_ss) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.189262, 0.189795, 0.191238, 0.196017, 0.19702, 0.196638, 0.197454, 0.194832, 0.164897, 0.0385696", \
-            "0.184094, 0.186608, 0.188092, 0.189418, 0.190776, 0.195042, 0.196211, 0.19418, 0.165856, 0.0465319", \
-            "0.179584, 0.182684, 0.184919, 0.187359, 0.188712, 0.190793, 0.193764, 0.19528, 0.173355, 0.0632766", \
-            "0.177379, 0.178269, 0.179675, 0.182703, 0.185227, 0.188491, 0.189593, 0.192729, 0.18164, 0.0918237", \
-            "0.184731, 0.184046, 0.183742, 0.183683, 0.184563, 0.186378, 0.187272, 0.19105, 0.189256, 0.131649", \
-            "0.195446, 0.193242, 0.191764, 0.189972, 0.18905, 0.188814, 0.188673, 0.190868, 0.19211, 0.156341", \
-            "0.207866, 0.204469, 0.201944, 0.198507, 0.196306, 0.193943, 0.192623, 0.192292, 0.193623, 0.1718", \
-            "0.23524, 0.229975, 0.225813, 0.219568, 0.215092, 0.209091, 0.205313, 0.198958, 0.197082, 0.188267", \
-            "0.26447, 0.257715, 0.25223, 0.243693, 0.237265, 0.228128, 0.221919, 0.20947, 0.202727, 0.196589" \
+            "0.189698, 0.192038, 0.193471, 0.195111, 0.196027, 0.197009, 0.197527, 0.19833, 0.198683, 0.198809", \
+            "0.183154, 0.186282, 0.188368, 0.190947, 0.19248, 0.194199, 0.195132, 0.196651, 0.19741, 0.197752", \
+            "0.178704, 0.181585, 0.183799, 0.186958, 0.189052, 0.191634, 0.193152, 0.195765, 0.197221, 0.197905", \
+            "0.17776, 0.178955, 0.180408, 0.182969, 0.185031, 0.188004, 0.19, 0.193907, 0.196343, 0.19769", \
+            "0.184787, 0.184109, 0.183775, 0.183816, 0.184442, 0.186047, 0.187558, 0.191552, 0.194817, 0.196934", \
+            "0.195479, 0.193293, 0.191817, 0.189986, 0.189025, 0.188583, 0.188909, 0.191243, 0.194227, 0.196484", \
+            "0.20789, 0.204504, 0.201982, 0.198526, 0.196311, 0.193853, 0.192806, 0.192637, 0.194454, 0.196433", \
+            "0.235253, 0.229993, 0.225834, 0.21958, 0.215097, 0.209098, 0.205355, 0.199271, 0.197264, 0.197527", \
+            "0.264477, 0.257726, 0.252243, 0.243703, 0.237273, 0.228137, 0.221943, 0.209716, 0.202821, 0.200102" \
           );
         }
         fall_power (energy_template) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04, 46.08");
           values ( \
-            "-0.030849, -0.0273914, -0.0265312, -0.0257928, -0.0248524, -0.0244796, -0.0240605, -0.0238816, -0.023491, -0.0233702", \
-            "-0.0361815, -0.0311606, -0.0284178, -0.0271161, -0.0267366, -0.0260545, -0.0247132, -0.0244745, -0.0235637, -0.023659", \
-            "-0.0418957, -0.0367252, -0.0333515, -0.0311573, -0.0287431, -0.0279498, -0.0260974, -0.0259163, -0.0244727, -0.0239126", \
-            "-0.044983, -0.0406976, -0.0378052, -0.0357464, -0.0328835, -0.0307079, -0.0288779, -0.0272849, -0.0255085, -0.0244636", \
-            "-0.0408848, -0.0404101, -0.0391675, -0.0379051, -0.0355778, -0.0336004, -0.0312915, -0.0295822, -0.0268566, -0.0252146", \
-            "-0.0317931, -0.034406, -0.0351804, -0.0352081, -0.0344483, -0.0332765, -0.0315836, -0.0301148, -0.0273974, -0.0255818", \
-            "-0.0206385, -0.0258108, -0.028391, -0.0297456, -0.0307651, -0.0307254, -0.0301622, -0.0292769, -0.0272012, -0.0255689", \
-            "0.00480486, -0.00457579, -0.0102828, -0.0140842, -0.0186674, -0.0211314, -0.0235191, -0.0243527, -0.0249041, -0.0245088", \
-            "0.0326208, 0.0197879, 0.011399, 0.00542483, -0.00250724, -0.00745398, -0.0131581, -0.0161237, -0.0204496, -0.0221918" \
+            "-0.0309284, -0.0277435, -0.0264016, -0.0256672, -0.0248873, -0.0244806, -0.0240649, -0.0238558, -0.0235542, -0.0234442", \
+            "-0.0359898, -0.0312941, -0.0290853, -0.0278131, -0.0264142, -0.0256627, -0.024879, -0.0244765, -0.0238691, -0.0236011", \
+            "-0.041718, -0.0362579, -0.0331991, -0.0312787, -0.0290211, -0.0277446, -0.0263584, -0.0256223, -0.0244741, -0.0239144", \
+            "-0.0451809, -0.0409984, -0.0379108, -0.0356651, -0.0326949, -0.0308489, -0.0286985, -0.0274925, -0.0255096, -0.0244658", \
+            "-0.0409329, -0.0404978, -0.0392275, -0.0378619, -0.0354847, -0.0336683, -0.0312123, -0.0296691, -0.026858, -0.025217", \
+            "-0.0318295, -0.0344626, -0.0352027, -0.0351852, -0.0343683, -0.033332, -0.0315213, -0.0301823, -0.0273988, -0.0255843", \
+            "-0.0206627, -0.0258475, -0.0284046, -0.0297357, -0.0307204, -0.0307719, -0.0301154, -0.0293265, -0.0272029, -0.0255716", \
+            "0.0047902, -0.00459774, -0.010291, -0.0140798, -0.0186542, -0.0211479, -0.023481, -0.0243907, -0.0249061, -0.0245117", \
+            "0.0326109, 0.0197736, 0.0113932, 0.00542681, -0.00250057, -0.00746225, -0.0131433, -0.0161573, -0.0204518, -0.0221951" \
           );
         }
       }
@@ -282,30 +282,30 @@ library (itwire_asap7_R_ss) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "0.2961, 0.299842, 0.303049, 0.308648, 0.310481, 0.31165, 0.312746, 0.308439, 0.246426, -0.0128714", \
-            "0.284413, 0.290667, 0.294257, 0.298022, 0.300982, 0.307269, 0.309218, 0.306339, 0.250397, 0.00287582", \
-            "0.276299, 0.28296, 0.287471, 0.292803, 0.296046, 0.300634, 0.305077, 0.307344, 0.264053, 0.0378101", \
-            "0.275695, 0.276358, 0.279024, 0.284624, 0.289221, 0.295272, 0.298213, 0.304552, 0.280987, 0.0960478", \
-            "0.290615, 0.288834, 0.288078, 0.287512, 0.28877, 0.291925, 0.294008, 0.301297, 0.296696, 0.177517", \
-            "0.31302, 0.308022, 0.304668, 0.300606, 0.298359, 0.297345, 0.297182, 0.301211, 0.302682, 0.228266", \
-            "0.338593, 0.331106, 0.325605, 0.318113, 0.313329, 0.308035, 0.305353, 0.304259, 0.306003, 0.260183", \
-            "0.394489, 0.383108, 0.374212, 0.360984, 0.351554, 0.338986, 0.331143, 0.317893, 0.313266, 0.294309", \
-            "0.453852, 0.439385, 0.427762, 0.409836, 0.396432, 0.377484, 0.364699, 0.339155, 0.324749, 0.311668" \
+            "0.2965, 0.301637, 0.304682, 0.308077, 0.309916, 0.311867, 0.312877, 0.314411, 0.315137, 0.315387", \
+            "0.283553, 0.290246, 0.294615, 0.299912, 0.302985, 0.306391, 0.30822, 0.311142, 0.312643, 0.313289", \
+            "0.275513, 0.28145, 0.285957, 0.2923, 0.296463, 0.301551, 0.304512, 0.309513, 0.312311, 0.313675", \
+            "0.275503, 0.277288, 0.28, 0.284976, 0.288988, 0.294763, 0.298623, 0.306103, 0.310777, 0.313316", \
+            "0.290667, 0.288874, 0.287969, 0.287641, 0.288629, 0.291531, 0.294345, 0.301835, 0.308012, 0.311927", \
+            "0.31305, 0.30807, 0.304721, 0.300606, 0.298374, 0.297081, 0.297482, 0.301595, 0.307006, 0.311174", \
+            "0.338615, 0.33114, 0.325643, 0.318138, 0.313355, 0.307986, 0.30559, 0.304636, 0.307706, 0.311219", \
+            "0.394502, 0.383127, 0.374234, 0.361003, 0.351571, 0.339019, 0.331186, 0.318281, 0.313638, 0.313605", \
+            "0.45386, 0.439398, 0.427777, 0.409852, 0.396451, 0.377511, 0.364739, 0.339486, 0.324944, 0.31903" \
           );
         }
         fall_power (energy_template) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08, 92.16");
           values ( \
-            "-0.0629245, -0.0585439, -0.0559613, -0.052955, -0.0514473, -0.0499469, -0.0491192, -0.0483635, -0.0480513, -0.0471042, -0.0468942", \
-            "-0.073143, -0.0671123, -0.0627937, -0.0578525, -0.0553442, -0.052972, -0.0514468, -0.0498485, -0.0490583, -0.0479989, -0.0471425", \
-            "-0.082187, -0.0777908, -0.073173, -0.0664064, -0.0623905, -0.0578708, -0.0554394, -0.0527038, -0.0512481, -0.0490481, -0.0479746", \
-            "-0.0894308, -0.0845193, -0.0815439, -0.0752221, -0.0708625, -0.0650254, -0.0613094, -0.0571993, -0.054763, -0.0510028, -0.049006", \
-            "-0.0793354, -0.0797638, -0.079212, -0.0769999, -0.0745703, -0.0700172, -0.0665518, -0.0618131, -0.058902, -0.0535268, -0.0504167", \
-            "-0.059971, -0.0639995, -0.0663179, -0.0683342, -0.0686398, -0.067404, -0.0654953, -0.0621145, -0.0596731, -0.0544403, -0.0510529", \
-            "-0.0367411, -0.0437017, -0.0484307, -0.0541954, -0.0572556, -0.0597147, -0.0600055, -0.0590284, -0.0577513, -0.0538969, -0.0509372", \
-            "0.0155874, 0.00387527, -0.00485837, -0.0170825, -0.025173, -0.0349228, -0.0402463, -0.0453847, -0.0474976, -0.0490306, -0.0486449", \
-            "0.0723504, 0.0568035, 0.0447489, 0.027006, 0.0144649, -0.00210959, -0.0124475, -0.0243369, -0.0306445, -0.0398903, -0.0438576" \
+            "-0.0628745, -0.0583962, -0.0558244, -0.0530056, -0.0514989, -0.049928, -0.0491204, -0.0483029, -0.0478948, -0.0473116, -0.0471039", \
+            "-0.0730235, -0.0667913, -0.0628731, -0.0582768, -0.055684, -0.052876, -0.0513883, -0.0498474, -0.0490606, -0.0478874, -0.0473746", \
+            "-0.0839692, -0.0773651, -0.0725951, -0.0663257, -0.0624443, -0.0579374, -0.0554164, -0.0527007, -0.0512691, -0.0490507, -0.0479788", \
+            "-0.0896195, -0.0852897, -0.0814209, -0.0752822, -0.0708245, -0.0649649, -0.0613464, -0.0571587, -0.0548237, -0.0510053, -0.0490103", \
+            "-0.0793773, -0.0798282, -0.0792891, -0.0770819, -0.0745417, -0.0700207, -0.0665415, -0.0618358, -0.0588851, -0.0535296, -0.0504212", \
+            "-0.0600034, -0.0640458, -0.0663662, -0.0683536, -0.0686189, -0.0673406, -0.0654873, -0.0621459, -0.0596488, -0.0544433, -0.0510579", \
+            "-0.0367615, -0.0437318, -0.0484618, -0.0542075, -0.0572489, -0.0596684, -0.060044, -0.0590705, -0.057709, -0.0539002, -0.0509425", \
+            "0.015574, 0.00385667, -0.0048774, -0.0170907, -0.0251709, -0.0349145, -0.0402611, -0.0453602, -0.0474502, -0.0490345, -0.0486506", \
+            "0.0723406, 0.0567905, 0.0447357, 0.0269995, 0.0144646, -0.0021064, -0.0124556, -0.0243267, -0.030666, -0.039895, -0.0438638" \
           );
         }
       }
@@ -411,26 +411,26 @@ library (itwire_asap7_R_ss) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "0.26928, 0.27988, 0.292159, 0.29656, 0.288221, 0.219253, -0.0629205", \
-            "0.265312, 0.278007, 0.289257, 0.292149, 0.28926, 0.224281, -0.055108", \
-            "0.257333, 0.266802, 0.282793, 0.28516, 0.280329, 0.233606, -0.0164487", \
-            "0.252378, 0.263035, 0.270566, 0.281402, 0.286751, 0.25085, 0.0441016", \
-            "0.246546, 0.253957, 0.263441, 0.273116, 0.280143, 0.270704, 0.135733", \
-            "0.257706, 0.261439, 0.268291, 0.277077, 0.285517, 0.289666, 0.239722", \
-            "0.296801, 0.295337, 0.297834, 0.303894, 0.311568, 0.318624, 0.316685" \
+            "0.269551, 0.281501, 0.291075, 0.296804, 0.29972, 0.301061, 0.301601", \
+            "0.265939, 0.277776, 0.287608, 0.293545, 0.296454, 0.297802, 0.29834", \
+            "0.260054, 0.271191, 0.281446, 0.288318, 0.291894, 0.29353, 0.294153", \
+            "0.250943, 0.260688, 0.271295, 0.279941, 0.285288, 0.287985, 0.289194", \
+            "0.246442, 0.253925, 0.263505, 0.273077, 0.280346, 0.284707, 0.286902", \
+            "0.257695, 0.261423, 0.26832, 0.277085, 0.285518, 0.291618, 0.295174", \
+            "0.2968, 0.295338, 0.297862, 0.303931, 0.31164, 0.31882, 0.323832" \
           );
         }
         fall_power (energy_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "0.509783, 0.518673, 0.533421, 0.53675, 0.533424, 0.541217, 0.557062", \
-            "0.505816, 0.516639, 0.526653, 0.532338, 0.535339, 0.526603, 0.549836", \
-            "0.502462, 0.511056, 0.520762, 0.527084, 0.533548, 0.532157, 0.532878", \
-            "0.493164, 0.502201, 0.51259, 0.520492, 0.524752, 0.527774, 0.528955", \
-            "0.488782, 0.497952, 0.507943, 0.517252, 0.523907, 0.527731, 0.529726", \
-            "0.504036, 0.507534, 0.515053, 0.524117, 0.532129, 0.537506, 0.540548", \
-            "0.548416, 0.544988, 0.547586, 0.554342, 0.562134, 0.568626, 0.572797" \
+            "0.510317, 0.521918, 0.531131, 0.536754, 0.539755, 0.541237, 0.54191", \
+            "0.505834, 0.517339, 0.526625, 0.532357, 0.535354, 0.536824, 0.537489", \
+            "0.500022, 0.511068, 0.520761, 0.527085, 0.530479, 0.532167, 0.532915", \
+            "0.492103, 0.502206, 0.512589, 0.520492, 0.525264, 0.527779, 0.528978", \
+            "0.490204, 0.49795, 0.507942, 0.517242, 0.523847, 0.52773, 0.529736", \
+            "0.504035, 0.507532, 0.515051, 0.524136, 0.532137, 0.537503, 0.540549", \
+            "0.548414, 0.544985, 0.547584, 0.554342, 0.562133, 0.568621, 0.572791" \
           );
         }
       }

@@ -145,30 +145,30 @@ library (itwire_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.72, 1.08, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04, 46.08");
           values ( \
-            "0.240009, 0.240665, 0.243254, 0.252852, 0.255037, 0.254137, 0.256073, 0.256603, 0.257131, 0.258587, 0.257646", \
-            "0.227893, 0.234692, 0.237181, 0.239745, 0.242324, 0.25034, 0.252855, 0.251872, 0.254053, 0.253241, 0.256505", \
-            "0.232571, 0.229381, 0.234639, 0.237647, 0.239577, 0.243087, 0.248821, 0.249086, 0.255064, 0.255935, 0.256709", \
-            "0.229141, 0.229961, 0.228236, 0.23159, 0.235012, 0.239743, 0.241036, 0.247252, 0.247536, 0.253882, 0.256286", \
-            "0.240461, 0.238767, 0.237849, 0.237109, 0.236832, 0.238144, 0.238464, 0.242854, 0.243647, 0.250548, 0.254777", \
-            "0.257064, 0.253602, 0.251079, 0.247789, 0.245812, 0.24359, 0.242508, 0.243973, 0.243752, 0.249219, 0.253682", \
-            "0.275565, 0.270701, 0.266954, 0.261539, 0.25781, 0.25314, 0.250444, 0.248598, 0.246943, 0.249635, 0.253401", \
-            "0.315449, 0.308404, 0.302706, 0.293903, 0.287319, 0.278056, 0.271853, 0.264288, 0.259763, 0.254944, 0.255047", \
-            "0.357531, 0.348687, 0.341421, 0.329876, 0.320927, 0.307718, 0.298336, 0.285929, 0.27816, 0.264943, 0.259595" \
+            "0.240799, 0.244935, 0.247658, 0.25094, 0.252843, 0.254942, 0.256074, 0.257275, 0.257896, 0.25884, 0.259329", \
+            "0.228811, 0.234196, 0.237689, 0.242385, 0.245311, 0.248781, 0.250747, 0.2529, 0.25406, 0.255898, 0.256869", \
+            "0.226511, 0.22933, 0.23234, 0.236875, 0.240206, 0.244692, 0.247539, 0.250917, 0.252832, 0.256033, 0.257828", \
+            "0.229186, 0.229656, 0.229901, 0.232105, 0.234597, 0.238711, 0.241846, 0.246134, 0.248868, 0.253927, 0.257029", \
+            "0.240522, 0.238863, 0.237946, 0.237105, 0.236768, 0.237523, 0.239019, 0.242061, 0.244592, 0.25056, 0.255105", \
+            "0.2571, 0.253656, 0.251135, 0.247809, 0.2458, 0.243544, 0.242808, 0.243323, 0.244573, 0.249223, 0.25383", \
+            "0.275589, 0.270737, 0.266992, 0.261552, 0.257799, 0.253129, 0.25046, 0.248141, 0.247676, 0.249638, 0.253468", \
+            "0.31546, 0.308421, 0.302723, 0.293909, 0.287315, 0.278045, 0.271863, 0.264286, 0.260111, 0.254947, 0.255067", \
+            "0.357537, 0.348696, 0.341429, 0.329878, 0.320925, 0.307714, 0.29834, 0.285926, 0.27816, 0.264946, 0.259603" \
           );
         }
         fall_power (energy_template) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.72, 1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 23.04, 46.08");
           values ( \
-            "-0.0473355, -0.0415424, -0.0393543, -0.0378757, -0.0362781, -0.0354317, -0.0346267, -0.0342348, -0.0333427, -0.0329854", \
-            "-0.0535644, -0.0480696, -0.0437394, -0.0413431, -0.0395394, -0.038102, -0.0361089, -0.0353839, -0.0340781, -0.0332773", \
-            "-0.0638047, -0.0562919, -0.0514914, -0.0480904, -0.0439565, -0.0421583, -0.0389463, -0.038081, -0.0353709, -0.0340838", \
-            "-0.0647287, -0.0607361, -0.0575342, -0.0549234, -0.0507024, -0.0472558, -0.0439208, -0.0411478, -0.0374742, -0.0352032", \
-            "-0.0559898, -0.0572731, -0.0569995, -0.0561409, -0.0539605, -0.0514553, -0.0481329, -0.0453879, -0.0403136, -0.0368734", \
-            "-0.0418124, -0.0468002, -0.0491416, -0.0502307, -0.0506338, -0.0498967, -0.0482094, -0.0461805, -0.0415527, -0.0378142", \
-            "-0.0252884, -0.0333893, -0.0379683, -0.0407971, -0.0437629, -0.0448876, -0.0452987, -0.044465, -0.041399, -0.0380535", \
-            "0.0114905, -0.00184535, -0.0103111, -0.0162216, -0.0238874, -0.0284965, -0.0335115, -0.035735, -0.0376621, -0.0366604", \
-            "0.0511788, 0.0334491, 0.0216012, 0.0129515, 0.00102098, -0.00683637, -0.0165088, -0.021993, -0.0302522, -0.0330662" \
+            "-0.0474677, -0.04183, -0.0392775, -0.0378346, -0.0362664, -0.0354322, -0.0345632, -0.0341152, -0.0334273, -0.0330781", \
+            "-0.0553189, -0.0480756, -0.0442546, -0.0419352, -0.039276, -0.0378003, -0.0362187, -0.0353854, -0.0340788, -0.0334015", \
+            "-0.0628917, -0.0559224, -0.0513539, -0.0482254, -0.0442809, -0.0419191, -0.0392416, -0.0377684, -0.0353724, -0.0340856", \
+            "-0.0648787, -0.0611794, -0.0577064, -0.0547946, -0.0504434, -0.0474492, -0.0436764, -0.0414224, -0.0374752, -0.0352053", \
+            "-0.0560495, -0.0573651, -0.0570346, -0.0561051, -0.0537866, -0.0515643, -0.048023, -0.0454999, -0.0403149, -0.0368755", \
+            "-0.0418605, -0.0468716, -0.0491672, -0.0502113, -0.0505755, -0.0499802, -0.0480992, -0.0462735, -0.0415541, -0.0378165", \
+            "-0.0253193, -0.0334343, -0.0379846, -0.0407857, -0.0437338, -0.0449169, -0.0452072, -0.0445599, -0.0414006, -0.0380558", \
+            "0.0114734, -0.00187211, -0.0103209, -0.0162158, -0.0238722, -0.0285102, -0.0334924, -0.0357869, -0.0376639, -0.036663", \
+            "0.0511674, 0.0334322, 0.0215945, 0.0129544, 0.00102925, -0.00684515, -0.0165005, -0.0220091, -0.0302544, -0.0330691" \
           );
         }
       }
@@ -282,30 +282,30 @@ library (itwire_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.16, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08, 92.16");
           values ( \
-            "0.378132, 0.384268, 0.390166, 0.401332, 0.405132, 0.407709, 0.410261, 0.412447, 0.413887, 0.414538, 0.412739", \
-            "0.345379, 0.368091, 0.37323, 0.379834, 0.385462, 0.397934, 0.402169, 0.403162, 0.406295, 0.407847, 0.40885", \
-            "0.359709, 0.357325, 0.368349, 0.374344, 0.379, 0.386689, 0.395478, 0.398922, 0.405941, 0.410072, 0.411117", \
-            "0.359764, 0.361964, 0.359996, 0.364142, 0.370145, 0.378804, 0.382659, 0.392752, 0.395921, 0.406466, 0.410694", \
-            "0.384237, 0.38024, 0.378024, 0.376069, 0.375058, 0.376893, 0.378147, 0.385391, 0.388405, 0.400434, 0.408114", \
-            "0.418565, 0.41088, 0.405321, 0.39807, 0.393699, 0.388669, 0.386623, 0.388305, 0.388893, 0.398197, 0.406385", \
-            "0.456384, 0.445809, 0.437723, 0.426122, 0.418188, 0.408277, 0.402672, 0.398074, 0.395411, 0.399449, 0.406054", \
-            "0.537469, 0.522316, 0.510234, 0.491704, 0.477947, 0.458705, 0.445917, 0.430217, 0.421173, 0.410558, 0.40985", \
-            "0.622685, 0.603825, 0.58848, 0.564324, 0.545754, 0.518515, 0.499258, 0.473846, 0.457988, 0.430767, 0.419298" \
+            "0.378837, 0.387747, 0.393423, 0.400128, 0.403934, 0.408061, 0.410264, 0.412547, 0.413733, 0.415554, 0.416484", \
+            "0.354574, 0.366655, 0.373927, 0.38346, 0.389297, 0.396125, 0.399951, 0.404076, 0.406311, 0.409736, 0.411563", \
+            "0.35406, 0.35821, 0.364222, 0.373258, 0.379836, 0.388591, 0.394104, 0.400573, 0.404207, 0.410287, 0.413615", \
+            "0.359808, 0.360942, 0.361109, 0.364817, 0.369583, 0.377532, 0.383556, 0.391747, 0.396922, 0.406565, 0.412362", \
+            "0.384305, 0.380335, 0.378108, 0.376021, 0.375088, 0.376128, 0.378848, 0.384527, 0.389281, 0.400461, 0.408857", \
+            "0.418594, 0.410928, 0.405369, 0.398088, 0.393697, 0.38876, 0.386951, 0.387526, 0.38976, 0.398207, 0.40672", \
+            "0.456404, 0.44584, 0.437755, 0.426133, 0.41818, 0.408293, 0.40262, 0.397525, 0.396259, 0.399456, 0.406213", \
+            "0.537477, 0.522329, 0.510246, 0.491709, 0.477945, 0.458699, 0.445921, 0.430263, 0.421578, 0.410565, 0.409895", \
+            "0.622688, 0.603829, 0.588484, 0.564326, 0.545753, 0.518514, 0.499261, 0.473852, 0.457956, 0.430773, 0.419317" \
           );
         }
         fall_power (energy_template) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("1.44, 2.88, 4.32, 5.76, 8.64, 11.52, 17.28, 23.04, 46.08, 92.16");
           values ( \
-            "-0.0962799, -0.0848928, -0.078704, -0.0756738, -0.0730524, -0.0712333, -0.0698257, -0.069215, -0.0668761, -0.0662485", \
-            "-0.104897, -0.0969919, -0.0885565, -0.0839345, -0.0785658, -0.0754925, -0.0728631, -0.0710398, -0.0694587, -0.0663343", \
-            "-0.127205, -0.109533, -0.102236, -0.0961719, -0.0883597, -0.0836431, -0.0786148, -0.0753735, -0.0709739, -0.0685016", \
-            "-0.127868, -0.120608, -0.114093, -0.108718, -0.100146, -0.0942353, -0.0869226, -0.0825425, -0.074957, -0.0706093", \
-            "-0.108323, -0.111959, -0.11182, -0.110308, -0.106222, -0.101773, -0.0949204, -0.0902973, -0.0802974, -0.0737587", \
-            "-0.0786086, -0.0900118, -0.0952908, -0.0978032, -0.0990316, -0.0979853, -0.0946864, -0.0914567, -0.0824703, -0.0754461", \
-            "-0.0444482, -0.0623826, -0.0723039, -0.0784027, -0.0848737, -0.0875345, -0.0886811, -0.0876241, -0.0819078, -0.0757521", \
-            "0.0309028, 0.00202324, -0.0159476, -0.0283806, -0.0444347, -0.0541153, -0.0646228, -0.0694791, -0.0740191, -0.0726599", \
-            "0.111709, 0.0737061, 0.048755, 0.0306989, 0.0059485, -0.0103075, -0.0302352, -0.0416024, -0.0588853, -0.0652179" \
+            "-0.096592, -0.0843118, -0.078984, -0.076036, -0.0728861, -0.0712335, -0.0695275, -0.0686536, -0.067322, -0.0666494", \
+            "-0.1119, -0.096585, -0.0887058, -0.0840018, -0.0786826, -0.075767, -0.0726651, -0.0710406, -0.0685146, -0.0672119", \
+            "-0.125878, -0.11172, -0.10247, -0.0961914, -0.0883512, -0.0836987, -0.0784634, -0.0756027, -0.0709762, -0.0685057", \
+            "-0.128009, -0.121098, -0.114342, -0.108633, -0.100104, -0.0942542, -0.086919, -0.0825581, -0.0749592, -0.0706136", \
+            "-0.108369, -0.11204, -0.111851, -0.110276, -0.10599, -0.101777, -0.0950157, -0.0901925, -0.0803, -0.0737631", \
+            "-0.0786457, -0.0900752, -0.0953128, -0.0977882, -0.0989832, -0.0980855, -0.0947102, -0.0913236, -0.0824733, -0.0754508", \
+            "-0.0444703, -0.0624204, -0.0723184, -0.0783943, -0.0848514, -0.0875592, -0.0885745, -0.0875712, -0.0819111, -0.0757571", \
+            "0.0308847, 0.00200072, -0.0159571, -0.0283773, -0.0444241, -0.054128, -0.0646115, -0.0695324, -0.074023, -0.0726653", \
+            "0.111697, 0.0736906, 0.0487478, 0.0306995, 0.00595326, -0.0103166, -0.0302311, -0.0416145, -0.0588897, -0.0652239" \
           );
         }
       }
@@ -411,26 +411,26 @@ library (itwire_asap7_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "0.345164, 0.358557, 0.380643, 0.387235, 0.38463, 0.405648, 0.411798", \
-            "0.338675, 0.356656, 0.3635, 0.389523, 0.387749, 0.37884, 0.409201", \
-            "0.319326, 0.320388, 0.371985, 0.355311, 0.337476, 0.385797, 0.384743", \
-            "0.309368, 0.328196, 0.342096, 0.356485, 0.366437, 0.371406, 0.372465", \
-            "0.316281, 0.325764, 0.337126, 0.35183, 0.364247, 0.371976, 0.375675", \
-            "0.332178, 0.336645, 0.345834, 0.358854, 0.372079, 0.382398, 0.388974", \
-            "0.385842, 0.384094, 0.387709, 0.396771, 0.40892, 0.420698, 0.429582" \
+            "0.346007, 0.363148, 0.377809, 0.387237, 0.392227, 0.394675, 0.395911", \
+            "0.341316, 0.357757, 0.372592, 0.382475, 0.387815, 0.390467, 0.391747", \
+            "0.332387, 0.347498, 0.363202, 0.375318, 0.382492, 0.386047, 0.387778", \
+            "0.315076, 0.327233, 0.342244, 0.356179, 0.365963, 0.37154, 0.37447", \
+            "0.316223, 0.325251, 0.337021, 0.35165, 0.363918, 0.372009, 0.376548", \
+            "0.332161, 0.336611, 0.345847, 0.358823, 0.371939, 0.382406, 0.389143", \
+            "0.385834, 0.384082, 0.387718, 0.396768, 0.408911, 0.420708, 0.429602" \
           );
         }
         fall_power (energy_template) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "0.659973, 0.670928, 0.695293, 0.698659, 0.690657, 0.722315, 0.734942", \
-            "0.675257, 0.663757, 0.649719, 0.714473, 0.694862, 0.641698, 0.74615", \
-            "0.658418, 0.677417, 0.665678, 0.698341, 0.726525, 0.690878, 0.692409", \
-            "0.640382, 0.649268, 0.660483, 0.672829, 0.681, 0.685587, 0.687982", \
-            "0.633399, 0.642674, 0.656113, 0.669783, 0.680485, 0.687254, 0.691031", \
-            "0.65385, 0.658327, 0.668221, 0.681138, 0.693196, 0.702274, 0.707767", \
-            "0.714641, 0.710887, 0.714865, 0.724697, 0.736452, 0.746888, 0.754284" \
+            "0.661156, 0.677496, 0.690655, 0.698666, 0.70295, 0.70511, 0.706182", \
+            "0.653837, 0.669253, 0.682235, 0.690449, 0.69499, 0.697176, 0.698329", \
+            "0.643118, 0.657899, 0.672098, 0.682102, 0.687806, 0.690879, 0.692378", \
+            "0.633298, 0.646028, 0.660513, 0.672829, 0.680999, 0.685585, 0.687981", \
+            "0.633399, 0.642674, 0.656112, 0.669783, 0.680484, 0.687255, 0.691029", \
+            "0.653851, 0.658327, 0.66822, 0.681137, 0.693196, 0.702272, 0.707768", \
+            "0.714641, 0.710886, 0.714864, 0.724697, 0.736452, 0.746886, 0.754279" \
           );
         }
       }

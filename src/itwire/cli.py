@@ -2,7 +2,9 @@ import argparse
 import json
 import sys
 
-from .characterise import stage
+import tomllib
+
+from .characterise import report, stage
 
 
 def main(argv=None):
@@ -17,14 +19,31 @@ def main(argv=None):
     characterise.add_argument("--cache", default=None, help="run cache (default: ~/.cache/itwire)")
     characterise.add_argument("--keep", action="store_true", help="keep every run folder")
 
+    cells_report = commands.add_parser("report", help="write the characterisation report from a run and its signoff")
+    cells_report.add_argument("--summary", default="build/lib/summary.json")
+    cells_report.add_argument("--signoff", default="build/signoff/itwire/report.json")
+    cells_report.add_argument("--limits", default="signoff/itwire.limits.toml")
+    cells_report.add_argument("--out", default="reports/first-cells.md")
+
     args = parser.parse_args(argv)
     if args.command == "characterise":
         try:
-            summary = stage.run(args.spec, args.cells, args.out, args.jobs, args.cache, args.keep)
+            summary = stage.run(args.spec, args.cells, args.out, args.jobs, args.cache, args.keep,
+                                command="itwire " + " ".join(sys.argv[1:] if argv is None else argv))
         except (stage.SpecError, stage.BudgetError, *stage.FAILURES) as error:
             print(f"itwire characterise: {error}", file=sys.stderr)
             return 1
         print(json.dumps({k: summary[k] for k in ("liberty", "runs", "analyses", "wall_seconds")}, indent=1))
+    elif args.command == "report":
+        try:
+            with open(args.limits, "rb") as handle:
+                limits = tomllib.load(handle)["limits"]
+            summary = json.loads(open(args.summary).read())
+            command = f"{summary['command']}, then signoff run signoff/itwire.toml, then itwire report"
+            report.write(args.summary, args.signoff, args.out, command, limits)
+        except (OSError, KeyError, tomllib.TOMLDecodeError, json.JSONDecodeError, report.ReportError) as error:
+            print(f"itwire report: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -25,6 +25,7 @@ class Job:
     includes: tuple = ()  # files named in the deck, hashed into the key
     points: tuple = ()  # the labels that the deck must print results for
     values: tuple = ()  # the names that each point must print
+    owner: str = ""  # whose ngspice seconds this run adds to
 
 
 @dataclass
@@ -33,10 +34,12 @@ class Counts:
     analyses: int = 0
     hits: int = 0
     seconds: float = 0.0
+    by_owner: dict = field(default_factory=dict)
     lock: threading.Lock = field(default_factory=threading.Lock, repr=False)
 
-    def add(self, runs=0, analyses=0, hits=0, seconds=0.0):
+    def add(self, runs=0, analyses=0, hits=0, seconds=0.0, owner=""):
         with self.lock:
+            self.by_owner[owner] = self.by_owner.get(owner, 0.0) + seconds
             self.runs += runs
             self.analyses += analyses
             self.hits += hits
@@ -46,7 +49,7 @@ class Counts:
 # NGSPICE OUTPUT
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
-FAILURE = re.compile(r"error|failed|fatal|abort|singular|timestep too small|no such vector|out of interval|doAnalyses", re.I)
+FAILURE = re.compile(r"error|failed|fatal|abort|singular|timestep too small|no such vector|out of interval|doAnalyses|not a valid|ignored!", re.I)
 
 
 def parse_output(text, points, values):
@@ -173,7 +176,7 @@ class Pool:
         except subprocess.TimeoutExpired:
             raise RunError(f"{job.name}: ngspice hung past {self.guard:.0f} s in {folder}")
         elapsed = time.monotonic() - start
-        self.counts.add(runs=1, analyses=len(job.points), seconds=elapsed)
+        self.counts.add(runs=1, analyses=len(job.points), seconds=elapsed, owner=job.owner)
         (folder / "ngspice.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise RunError(f"{job.name}: ngspice exit {result.returncode} in {folder}")

@@ -164,8 +164,9 @@ class Cell:
                     continue
                 for edge in ("rise", "fall"):
                     self.groups.append(ArcGroup(output, pin, edge, states, self.slews, self.loads))
-        self.settle = {}
+        self.leakage = {}  # pW by input vector, filled before any arc runs
         self.halving = []
+        self.halving_energy = []  # reported, not gated
 
     # DECK FIELDS
     def _common(self, title_fields):
@@ -240,6 +241,12 @@ class Cell:
         return jobpool.Job(f"{self.name}/{self.corner.name} {pin} capacitance {edge} {state.label}", deck,
                            self.spiceinit, (self.models, self.netlist), ("pin",), ("q_in",))
 
+    def arc_leakage(self, pin, arc):
+        """Leakage of the input states before and after an arc's input edge."""
+        start = {**dict(arc.state.values), pin: arc.input_edge == "fall"}
+        end = {**start, pin: arc.input_edge == "rise"}
+        return self.leakage[_vector_key(start)], self.leakage[_vector_key(end)]
+
     def leakage_vectors(self):
         return [dict(zip(self.inputs, levels)) for levels in itertools.product((False, True), repeat=len(self.inputs))]
 
@@ -268,6 +275,10 @@ def _load_label(load_ff):
     return f"{load_ff:.6g}e-15"
 
 
+def _vector_key(vector):
+    return tuple(sorted((pin, bool(level)) for pin, level in vector.items()))
+
+
 def _when(vector):
     return " & ".join(pin if level else f"!{pin}" for pin, level in vector.items())
 
@@ -278,6 +289,8 @@ def characterise(cell, runner):
     stats = {"analyses": 0, "jobs": 0}
 
     def run(jobs):
+        for job in jobs:
+            job.owner = f"{cell.name}/{cell.corner.name}"
         stats["jobs"] += len(jobs)
         stats["analyses"] += sum(len(job.points) for job in jobs)
         return runner(jobs)
@@ -303,6 +316,7 @@ def characterise(cell, runner):
         inputs_now = {pin: (cell._level(level), values[f"i_{pin}"]) for pin, level in vector.items()}
         power = measure.leakage_power(values["i_vss"], inputs_now, vdd)
         leakage.append((_when(vector), power))
+        cell.leakage[_vector_key(vector)] = power
     inputs = {pin: {"rise_capacitance": 0.0, "fall_capacitance": 0.0} for pin in cell.inputs}
     ramp = {"rise": (0.0, vdd), "fall": (vdd, 0.0)}
     for (pin, edge), points in zip(pincap_keys, pincap_points):
@@ -340,6 +354,7 @@ def characterise(cell, runner):
     stats["rounds"] = {f"{g.pin}->{g.output} {g.output_edge}": g.rounds for g in cell.groups}
     stats["midpoint_misses"] = [m for g in cell.groups for m in g.misses]
     stats["halving"] = cell.halving
+    stats["halving_energy_fj"] = max(cell.halving_energy, default=None)
     return CellResult(cell.name, cell.corner.name, cell.area, inputs, outputs, leakage, stats)
 
 
@@ -361,7 +376,8 @@ def _run_arcs(cell, wanted, run, max_step=None):
                 if not measure.settled(values["v_final"], cell.corner.vdd, rises):
                     late.append(load)
                     continue
-                found[(id(arc), slew, load)] = measure.arc_point(values, cell.corner.vdd, load, rises)
+                found[(id(arc), slew, load)] = measure.arc_point(values, cell.corner.vdd, load, rises,
+                                                                 *cell.arc_leakage(group.pin, arc))
                 if max_step is None:
                     arc.points[(slew, load)] = found[(id(arc), slew, load)]
             if late:
@@ -382,6 +398,7 @@ def _halving(cell, run):
         for arc in group.arcs:
             for load in group.loads:
                 base, half = arc.points[(slew, load)], found[(id(arc), slew, load)]
+                cell.halving_energy.append(abs(half.energy_fj - base.energy_fj))
                 for name in ("delay_ps", "slew_ps"):
                     moved = abs(getattr(half, name) - getattr(base, name))
                     limit = max(HALVING_PS, HALVING_PCT / 100 * abs(getattr(base, name)))

@@ -30,7 +30,7 @@ def render(template, fields, folder=None):
     deck = text.format(**{name: str(value) for name, value in fields.items()})
     if not deck.split("\n", 1)[0].strip():
         raise DeckError(f"{path}: the deck has no title line")
-    tran = [line for line in deck.splitlines() if re.match(r"\s*tran\s", line)]
+    tran = [line for line in deck.splitlines() if re.match(r"\s*\.?tran\s", line, re.I)]
     for line in tran:
         if len(line.split()) < 5:
             raise DeckError(f"{path}: .tran without its maximum step: {line.strip()}")

@@ -8,7 +8,8 @@ class FunctionError(Exception):
 
 
 # PARSER
-# Liberty function syntax: ! and ' invert, * & and a space are AND, + and | are OR, ^ is XOR.
+# Liberty function syntax: ! and ' invert, ^ is XOR, * & and a space are AND, + and | are OR, in that order
+# of binding.
 TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<const>[01])|(?P<op>[!'*&+|^()]))")
 
 
@@ -52,30 +53,30 @@ class _Parser:
         return tree
 
     def expr_or(self):
-        node = self.expr_xor()
+        node = self.expr_and()
         while self.peek() in (("op", "+"), ("op", "|")):
             self.take()
-            node = ("or", node, self.expr_xor())
-        return node
-
-    def expr_xor(self):
-        node = self.expr_and()
-        while self.peek() == ("op", "^"):
-            self.take()
-            node = ("xor", node, self.expr_and())
+            node = ("or", node, self.expr_and())
         return node
 
     def expr_and(self):
-        node = self.unary()
+        node = self.expr_xor()
         while True:
             kind, value = self.peek()
             if (kind, value) in (("op", "*"), ("op", "&")):
                 self.take()
-                node = ("and", node, self.unary())
+                node = ("and", node, self.expr_xor())
             elif kind in ("name", "const") or (kind, value) in (("op", "!"), ("op", "(")):
-                node = ("and", node, self.unary())
+                node = ("and", node, self.expr_xor())
             else:
                 return node
+
+    def expr_xor(self):
+        node = self.unary()
+        while self.peek() == ("op", "^"):
+            self.take()
+            node = ("xor", node, self.unary())
+        return node
 
     def unary(self):
         kind, value = self.take()

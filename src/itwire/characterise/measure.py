@@ -5,7 +5,7 @@ class MeasureError(Exception):
     pass
 
 
-ARC_VALUES = ("t_end", "delay", "t_low", "t_high", "t_in_mid", "q_vdd", "i_start", "i_end", "v_final")
+ARC_VALUES = ("t_end", "delay", "t_low", "t_high", "t_in_mid", "q_vdd", "v_initial", "v_final")
 SETTLED_SHARE = 0.01  # of vdd, at the end of the run
 
 
@@ -16,11 +16,14 @@ class ArcPoint:
     energy_fj: float
 
 
-def arc_point(values, vdd, load_ff, output_rises):
+def arc_point(values, vdd, load_ff, output_rises, leak_start_pw, leak_end_pw):
     """Delay at 50 %, 10 to 90 % slew and internal energy of one arc run.
 
-    Internal energy is the energy drawn from VDD less the leakage of the start state up to the input's
-    50 % crossing, less the leakage of the end state after it, and less C V^2 of the load where VDD charges it.
+    Internal energy is the energy drawn from VDD less the leakage of the start state up to the input's 50 %
+    crossing, less the leakage of the end state after it, and less what VDD put on the load where it charges
+    it. The leakage figures are the operating-point ones of the two input states, because the current at the
+    end of the run still holds the last of the output's settling. The load's share is VDD times its charge
+    over the output's measured swing, so an output a few mV short of its rail costs nothing.
     """
     for name in ARC_VALUES:
         if name not in values:
@@ -34,12 +37,13 @@ def arc_point(values, vdd, load_ff, output_rises):
     ordered = values["t_high"] > values["t_low"] if output_rises else values["t_low"] > values["t_high"]
     if not ordered or slew <= 0:
         raise MeasureError("output crossed its slew thresholds in the wrong order")
-    tstop, t_mid = values["t_end"], values["t_in_mid"]
-    if not 0 < t_mid < tstop:
+    t_end, t_mid = values["t_end"], values["t_in_mid"]
+    if not 0 < t_mid < t_end:
         raise MeasureError("input mid crossing lies outside the run")
     supply = -values["q_vdd"] * vdd
-    leak = -values["i_start"] * vdd * t_mid - values["i_end"] * vdd * (tstop - t_mid)
-    load = load_ff * 1e-15 * vdd * vdd if output_rises else 0.0
+    leak = (leak_start_pw * t_mid + leak_end_pw * (t_end - t_mid)) * 1e-12
+    swing = values["v_final"] - values["v_initial"]
+    load = load_ff * 1e-15 * vdd * swing if output_rises else 0.0
     energy = supply - leak - load
     return ArcPoint(delay * 1e12, slew * 1e12, energy * 1e15)
 

@@ -53,7 +53,7 @@ def check_budget(counts, budget):
         raise BudgetError("; ".join(over))
 
 
-def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, log=print):
+def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, log=print, command="itwire characterise"):
     """Characterise the sample of a spec and write one Liberty file for each PVT corner."""
     spec = read_toml(spec_path)
     section = spec.get("characterise")
@@ -64,43 +64,52 @@ def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, lo
             raise SpecError(f"{spec_path}: [characterise] has no {key}")
     kit = kits.load(section["kit"])
     functions = cell_functions(cells_path)
-    omitted = {entry["cell"] + "/" + entry["corner"]: entry for entry in section.get("omit", [])}
+    for short in section["cells"]:
+        if short not in functions:
+            raise SpecError(f"{cells_path}: no function for {short}")
+    names = {short: kit.cell_name(short, section["flavour"]) for short in section["cells"]}
+    omitted = {}
+    for entry in section.get("omit", []):
+        if set(entry) != {"cell", "corner", "reason"} or entry["cell"] not in names:
+            raise SpecError(f"{spec_path}: an omit entry needs a sample cell, a corner and a reason: {entry}")
+        omitted[(names[entry["cell"]], entry["corner"])] = entry["reason"]
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     work = out_dir / "work"
     pool = Pool(workers=workers, cache=cache, workdir=work, keep=keep)
     start = time.monotonic()
-    summary = {"spec": str(spec_path), "cells": {}, "failures": {}}
-    tasks = {}
+    summary = {"command": command, "spec": str(spec_path), "cells": {}, "omitted": {}, "failures": {}}
+    results = {}
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=64) as drivers:
-            for corner_name in section["corners"]:
-                for short in section["cells"]:
-                    if short not in functions:
-                        raise SpecError(f"{cells_path}: no function for {short}")
-                    name = f"{short}_ASAP7_75t_{section['flavour']}"
-                    tasks[(name, corner_name)] = drivers.submit(_one, kit, name, functions[short],
-                                                                corner_name, work, pool)
-            results = {}
-            for (name, corner_name), task in tasks.items():
+            tasks = {(name, corner_name): drivers.submit(_one, kit, name, functions[short], corner_name, work, pool)
+                     for corner_name in section["corners"] for short, name in names.items()}
+            for key, task in tasks.items():
                 try:
-                    results[(name, corner_name)] = task.result()
+                    results[key] = task.result()
                 except FAILURES as error:
-                    summary["failures"][f"{name}/{corner_name}"] = str(error)
-                    log(f"FAILED {name}/{corner_name}: {error}")
+                    summary["failures"]["/".join(key)] = str(error)
+                    log(f"FAILED {'/'.join(key)}: {error}")
     finally:
         pool.close()
+
+    # Omitted cell-corners are still characterised and counted, and left out of the Liberty.
     written = {}
     for corner_name in section["corners"]:
         corner = kit.corner(corner_name)
         cells = []
-        for short in section["cells"]:
-            name = f"{short}_ASAP7_75t_{section['flavour']}"
-            if f"{short}/{corner_name}" in omitted or (name, corner_name) not in results:
+        for name in names.values():
+            key = (name, corner_name)
+            if key not in results:
                 continue
-            result, seconds = results[(name, corner_name)]
+            result, seconds = results[key]
+            stats = {**result.stats, "seconds": round(seconds, 2),
+                     "ngspice_seconds": round(pool.counts.by_owner.get("/".join(key), 0.0), 2)}
+            if key in omitted:
+                summary["omitted"]["/".join(key)] = {"reason": omitted[key], **stats}
+                continue
             cells.append(result)
-            summary["cells"][f"{name}/{corner_name}"] = {**result.stats, "seconds": round(seconds, 2)}
+            summary["cells"]["/".join(key)] = stats
         if not cells:
             continue
         path = out_dir / f"{liberty.library_name(kit, section['flavour'], corner)}.lib"
@@ -116,16 +125,11 @@ def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, lo
     summary["wall_seconds"] = round(time.monotonic() - start, 1)
     summary["workers"] = pool.workers
     (out_dir / "summary.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
-    failed = [key for key in summary["failures"] if _short(key) not in omitted]
+    failed = [key for key in summary["failures"] if tuple(key.split("/")) not in omitted]
     if failed:
         raise CellError(f"{len(failed)} cell-corners failed: {', '.join(failed)}")
     check_budget(summary, spec.get("budget", {}))
     return summary
-
-
-def _short(key):
-    name, corner_name = key.split("/")
-    return f"{name.split('_ASAP7_75t_')[0]}/{corner_name}"
 
 
 def _one(kit, name, functions, corner_name, work, pool):

@@ -96,6 +96,12 @@ def spiceinit():
     return f"osdi {osdi_path()}\nset num_threads=1\n"
 
 
+def cell_name(short, flavour):
+    if flavour not in FLAVOURS:
+        raise KitError(f"asap7: unknown flavour {flavour!r}")
+    return f"{short}_ASAP7_75t_{flavour}"
+
+
 def flavour_of(cell):
     match = re.fullmatch(r"\w+_ASAP7_75t_(R|L|SL)", cell)
     if not match:

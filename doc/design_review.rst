@@ -1,0 +1,89 @@
+Design review findings
+======================
+
+The design review of the architecture raised ten findings, DR1 to DR10. A second review added the case R2-1.
+Each row names the test or run that covers it, or says that the part is not built yet. Parts not built yet
+stand in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - With no maximum step in ``.tran``, ngspice takes the print step as the maximum step, so a fine print step
+       made a 2 ns race deck take minutes.
+     - high
+     - Every ``.tran`` gives its maximum step, a fifth of the input slew from 0.2 to 2 ps. A deck whose ``tran``
+       line lacks it is refused when rendered. At ff every arc's 5 ps row is rerun at half the step.
+     - The halving test runs in ``itwire characterise`` at ff and fails the cell-corner when a delay or slew moves
+       by more than 0.1 ps and 0.5 % (largest moves in ``reports/first-cells.md``); ``tests/test_decks.py`` holds
+       the refused deck. The race deck at ff and ss is not built yet (``halving:race``).
+   * - DR2
+     - Race nets drove cells past their last load and slew index, and OpenSTA extrapolated in silence.
+     - high
+     - Every output pin carries ``max_capacitance`` at its last load index and every input pin ``max_transition``
+       at its last slew index. The net generator's driver bounds come with the route stage.
+     - ``signoff run`` reads both attributes in the Liberty check. The net bounds are not built yet
+       (``stage:route``).
+   * - DR3
+     - Unused layers gave exact ties, and the miss list depended on loop order.
+     - high
+     - Unused layers are written ``-`` and take no part in comparing corners; exactly equal slacks are all worst.
+     - Not built yet (``stage:search``).
+   * - DR4
+     - A writer that read corner letters in reverse order stayed inside the 10 % path gate.
+     - high
+     - One corner-name function for every writer, direction and agreement checks on read-back, and a sign gate on
+       layer sensitivities.
+     - Not built yet (``stage:extract``, ``fault:spef-rc-same``, ``fault:rc-netlist-rc-same``,
+       ``fault:corner-letters-reversed``).
+   * - DR5
+     - AO22 side states differed between the Liberty's slowest table and the tied side inputs of a race.
+     - medium
+     - A ``when`` group for each side state beside the slowest group; XOR2 gets ``when`` groups only.
+     - The groups are written from the cell's function (``tests/test_function.py`` checks side states, senses and
+       ``when`` strings, ``tests/test_arcs.py`` the slowest pick). The multi-input cells and the hand-timed race
+       case are not built yet (``race:hand-timed``).
+   * - DR6
+     - Dask threads shared one run folder and could cache a sibling's result under their own key.
+     - high
+     - One folder for each run, named by key and a unique suffix; cache entries written to a temporary file,
+       moved into place and holding their own key, which is checked on read; failures never cached.
+     - Built in ``src/itwire/pool.py``. The dask comparison run is not built yet (``pool:dask``).
+   * - DR7
+     - Pairing branches at opposite extremes did not bound the real worst die.
+     - medium
+     - Each branch timed alone over its own layers; the guard band must never exceed the exhaustive worst slack.
+     - Not built yet (``stage:search``).
+   * - DR8
+     - The CI sample did not fit in 45 minutes on two cores.
+     - high
+     - An explicit maximum step, and the sample held by count.
+     - ``itwire characterise`` fails when the CI sample's ngspice runs or analyses pass the numbers in
+       ``spec/ci.toml`` (``tests/test_stage.py`` holds a count one over the limit); the CI time on two cores is
+       given in each closing note.
+   * - DR9
+     - The study and library budgets left out both root edges, long enough race decks and the midpoints.
+     - medium
+     - Budgets count both edges, decks of 3 ns or more, midpoints and per-cell run times.
+     - Characterisation counts and times are in ``reports/first-cells.md``. The race budget waits for the race
+       decks (``budget:readme``).
+   * - DR10
+     - The median against the kit's tables was held to the plain-netlist bound of 25 %.
+     - low
+     - The locked limits set ``reference_plain_pct = 10``.
+     - ``signoff run`` reference check at tt, ff and ss in CI.
+   * - R2-1
+     - A sign gate on layer sensitivities passes a library that shows a tenth of the layer effect. Three clock
+       layers at -3 ps each in ngspice and -0.3 ps in STA give a hold slack of -4 ps at transistor level and
+       +4.1 ps in STA, and every path and sign gate passes.
+     - high
+     - For every layer whose ngspice sensitivity is at least 2 ps, the STA sensitivity must also lie within 25 %
+       of it or 0.5 ps, whichever is larger, so a factor of 2 either way fails. The rule is in the Races section
+       of ``doc/architecture.md``.
+     - Not built yet (``gate:layer-size``).

@@ -1,0 +1,10 @@
+* Two cells, the second with a resistor that has lost its value
+
+.subckt GOOD_INV VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3
+.ends
+
+.subckt BROKEN_INV VSS VDD A Y
+R0 A Y
+.ends

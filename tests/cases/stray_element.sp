@@ -1,0 +1,7 @@
+* A resistor placed ahead of the first subcircuit
+
+R9 A Y 100
+.subckt GOOD_INV VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3
+.ends

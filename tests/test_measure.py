@@ -1,0 +1,86 @@
+import pytest
+
+from itwire.characterise.measure import MeasureError, arc_point, leakage_power, pin_capacitance
+
+VDD = 0.7
+LOAD_FF = 2.0
+
+
+def run_values(output_rises):
+    t_low, t_high = (20e-12, 35e-12) if output_rises else (35e-12, 20e-12)
+    return {"t_end": 1e-9, "delay": 12e-12, "t_low": t_low, "t_high": t_high, "t_in_mid": 0.2e-9,
+            "q_vdd": -10e-15, "v_initial": 0.0 if output_rises else VDD, "v_final": VDD if output_rises else 0.0}
+
+
+LEAK_START_PW = 1e6  # 1 uA at 0.7 V, so the leakage share is large enough to see
+LEAK_END_PW = 2e6
+
+
+def point(values, output_rises, start=LEAK_START_PW, end=LEAK_END_PW):
+    return arc_point(values, VDD, LOAD_FF, output_rises, start, end)
+
+
+# ARC POINTS
+@pytest.mark.parametrize("output_rises", [True, False])
+def test_delay_and_slew(output_rises):
+    result = point(run_values(output_rises), output_rises)
+    assert result.delay_ps == pytest.approx(12.0, rel=1e-12)
+    assert result.slew_ps == pytest.approx(15.0, rel=1e-12)
+
+
+# Supply 0.7 V x 10 fC = 7 fJ. Leakage 1 uW x 0.2 ns before the input's mid crossing and 2 uW x 0.8 ns
+# after it = 1.8 fJ. Load 2 fF x 0.7 V x 0.7 V = 0.98 fJ, only when VDD charges it.
+@pytest.mark.parametrize("output_rises, hand", [(True, 7.0 - 1.8 - 0.98), (False, 7.0 - 1.8)])
+def test_internal_energy(output_rises, hand):
+    assert point(run_values(output_rises), output_rises).energy_fj == pytest.approx(hand, rel=1e-9)
+
+
+def test_leakage_is_split_at_input_mid_crossing():
+    result = point(run_values(False), False, start=LEAK_END_PW, end=LEAK_START_PW)
+    assert result.energy_fj == pytest.approx(7.0 - 0.4 - 0.8, rel=1e-9)
+
+
+def test_load_share_follows_the_measured_swing():
+    # 5 mV short of the rail is still settled, and the load takes 2 fF x 0.7 V x 0.695 V
+    values = run_values(True)
+    values["v_final"] = VDD - 0.005
+    assert point(values, True).energy_fj == pytest.approx(7.0 - 1.8 - 2 * 0.7 * 0.695, rel=1e-9)
+
+
+def test_unsettled_output_fails():
+    values = run_values(True)
+    values["v_final"] = 0.6
+    with pytest.raises(MeasureError):
+        point(values, True)
+
+
+@pytest.mark.parametrize("output_rises", [True, False])
+def test_slew_thresholds_in_wrong_order_fail(output_rises):
+    values = run_values(output_rises)
+    values["t_low"], values["t_high"] = values["t_high"], values["t_low"]
+    with pytest.raises(MeasureError):
+        point(values, output_rises)
+
+
+# PIN CAPACITANCE
+@pytest.mark.parametrize("q_in, start, end", [(-0.35e-15, 0.0, VDD), (0.35e-15, VDD, 0.0)])
+def test_pin_capacitance_both_swings(q_in, start, end):
+    assert pin_capacitance(q_in, start, end) == pytest.approx(0.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("q_in, start, end", [(0.0, 0.0, VDD), (0.35e-15, 0.0, VDD), (-0.35e-15, VDD, 0.0)])
+def test_pin_capacitance_without_charge_fails(q_in, start, end):
+    with pytest.raises(MeasureError):
+        pin_capacitance(q_in, start, end)
+
+
+# LEAKAGE
+def test_leakage_power():
+    # 10 nA from VDD to VSS, and the input at VDD sinks 1 nA into the cell that also leaves through VSS
+    power = leakage_power(11e-9, {"A": (VDD, -1e-9)}, VDD)
+    assert power == pytest.approx((VDD * 10e-9 + VDD * 1e-9) * 1e12, rel=1e-12)
+
+
+def test_leakage_power_given_out_fails():
+    with pytest.raises(MeasureError):
+        leakage_power(-1e-9, {"A": (0.0, 0.0)}, VDD)

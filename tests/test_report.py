@@ -1,0 +1,64 @@
+import json
+
+import pytest
+
+from itwire.characterise import report
+
+
+def item(name, table, ngspice):
+    return {"name": name, "status": "pass", "table_ps": table, "ngspice_ps": [ngspice]}
+
+
+def signoff(items):
+    return {"checks": {"arcs": {"items": items}}, "figures": {}}
+
+
+# WORST ARC PICK
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_arc_is_nearest_its_bound_in_either_order(order):
+    items = [
+        item("INV/tt/delay/A-Y/rise", 100.0, 103.0),  # 3 ps against a 5.15 ps bound
+        item("INV/tt/delay/A-Y/fall", 10.0, 11.5),  # 1.5 ps against a 2 ps floor
+    ][::order]
+    worst = report.worst_arcs(signoff(items), 5, 2)
+    share, name, table, ngspice, error, pct = worst[("INV", "tt")]
+    assert name == "INV/tt/delay/A-Y/fall"
+    assert share == pytest.approx(0.75)
+    assert error == pytest.approx(1.5)
+    assert pct == pytest.approx(100 * 1.5 / 11.5)
+
+
+def test_worst_arc_takes_the_farther_ngspice_figure():
+    items = [{"name": "INV/tt/slew/A-Y/rise", "table_ps": 50.0, "ngspice_ps": [50.5, 48.0]}]
+    assert report.worst_arcs(signoff(items), 5, 2)[("INV", "tt")][3] == 48.0
+
+
+# BAD INPUTS
+def test_report_without_arcs_fails():
+    with pytest.raises(report.ReportError, match="arcs"):
+        report.worst_arcs({"checks": {}}, 5, 2)
+
+
+def test_arc_without_ngspice_figure_fails():
+    with pytest.raises(report.ReportError, match="no ngspice figure"):
+        report.worst_arcs(signoff([{"name": "INV/tt/delay/A-Y/rise", "table_ps": 1.0, "ngspice_ps": []}]), 5, 2)
+
+
+def test_missing_or_garbled_files_fail(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{not json")
+    with pytest.raises(report.ReportError, match="missing"):
+        report.write(tmp_path / "none.json", garbled, tmp_path / "out.md", "itwire", {})
+    with pytest.raises(report.ReportError):
+        report.write(garbled, garbled, tmp_path / "out.md", "itwire", {})
+
+
+def test_cell_corner_that_signoff_did_not_judge_fails(tmp_path):
+    summary = {"workers": 2, "runs": 1, "analyses": 1, "wall_seconds": 1.0, "failures": {},
+               "cells": {"BUF/tt": {"grid": {}, "rounds": {"A->Y rise": 0}, "halving": [], "jobs": 1,
+                                    "analyses": 1, "ngspice_seconds": 1.0, "seconds": 1.0}}}
+    (tmp_path / "summary.json").write_text(json.dumps(summary))
+    (tmp_path / "signoff.json").write_text(json.dumps(signoff([item("INV/tt/delay/A-Y/rise", 1, 1)])))
+    with pytest.raises(report.ReportError, match="judged no arc of BUF/tt"):
+        report.write(tmp_path / "summary.json", tmp_path / "signoff.json", tmp_path / "out.md", "itwire",
+                     {"arc_error_pct": 5, "arc_error_ps": 2})

@@ -1,0 +1,134 @@
+import re
+
+import pytest
+
+from itwire import pool as jobpool
+from itwire.characterise import liberty
+from itwire.characterise.cell import PIN_CAP_SLEW_PS, RAMP_PER_SLEW, Cell, characterise
+from itwire.characterise.measure import MeasureError
+
+VDD = 0.7  # tt
+LOAD_RANGE = (0.72, 46.08)
+RAMP_S = PIN_CAP_SLEW_PS * RAMP_PER_SLEW * 1e-12
+
+# SWITCH_INV and SWITCH_INV_SMALL
+RON = 1e3
+ROFF = 1e12
+C_INT = 3e-15
+C_INT_SMALL = 0.3e-15
+R_RAIL = 2e9
+R_OUT = 10e9
+
+# SWITCH_COUPLED and SWITCH_COUPLED_FAST
+C_IN = 0.5e-15
+C_M = 1e-15
+R_DOWN = 2e3
+R_DOWN_FAST = 10.0
+
+
+def parallel(first, second):
+    return first * second / (first + second)
+
+
+def characterised(kit, netlist, name, folder):
+    runner = jobpool.Pool(workers=2, cache=folder / "cache", workdir=folder / "runs")
+    try:
+        cell = Cell(kit, name, {"Y": "!A"}, "tt", folder, netlist=netlist, load_range=LOAD_RANGE, area=1.0)
+        return cell, characterise(cell, runner.map)
+    finally:
+        runner.close()
+
+
+@pytest.fixture(scope="module")
+def inverter(switch_kit, cases, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("inverter")
+    return characterised(switch_kit, cases / "switch_inverter.sp", "SWITCH_INV", folder)
+
+
+@pytest.fixture(scope="module")
+def coupled(switch_kit, cases, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("coupled")
+    return characterised(switch_kit, cases / "switch_coupled.sp", "SWITCH_COUPLED", folder)
+
+
+def first_power(result, name):
+    timings = [t for t in result.outputs["Y"]["timing"] if t.when is None and name in t.power]
+    assert len(timings) == 1
+    table = timings[0].power[name]
+    assert (table.index_1[0], table.index_2[0]) == (5.0, 0.72)
+    return table.values[0][0]
+
+
+# INTERNAL ENERGY
+# The switches step their current, so the integral of i(VDD) over the run's time points misses a
+# share of the switched charge that depends on the maximum step. The check is made at the first grid
+# point, where the step is smallest, and C_INT is 3 fF to keep that share small against C_INT V^2.
+def test_rising_output_energy_is_internal_cap_only(inverter):
+    _, result = inverter
+    assert first_power(result, "rise_power") == pytest.approx(C_INT * VDD**2 * 1e15, rel=0.03)
+
+
+def test_falling_output_draws_no_energy(inverter):
+    _, result = inverter
+    assert first_power(result, "fall_power") == pytest.approx(0.0, abs=0.01 * C_INT * VDD**2 * 1e15)
+
+
+@pytest.mark.xfail(strict=True, reason="with 0.3 fF inside, the charge missed at the switch step is about "
+                                       "17 % of C V^2 at the first grid point")
+def test_rising_output_energy_of_small_internal_cap(switch_kit, cases, tmp_path):
+    _, result = characterised(switch_kit, cases / "switch_inverter_small.sp", "SWITCH_INV_SMALL", tmp_path)
+    assert first_power(result, "rise_power") == pytest.approx(C_INT_SMALL * VDD**2 * 1e15, rel=0.03)
+
+
+# LEAKAGE
+def test_leakage_by_input_state_in_liberty(inverter, tmp_path):
+    cell, result = inverter
+    text = liberty.write(tmp_path / "switch.lib", cell.kit, "R", cell.corner, [result], "switch cells")
+    found = {when: float(value) for when, value in
+             re.findall(r'leakage_power \(\) \{\s*when : "([^"]*)";\s*value : (\S+);', text)}
+    pull_up_on = VDD**2 / R_RAIL + VDD**2 / (RON + parallel(R_OUT, ROFF))
+    pull_down_on = VDD**2 / R_RAIL + VDD**2 / (ROFF + parallel(R_OUT, RON))
+    assert found["!A"] == pytest.approx(pull_up_on * 1e12, rel=0.01)
+    assert found["A"] == pytest.approx(pull_down_on * 1e12, rel=0.01)
+
+
+# PIN CAPACITANCE
+def hand_capacitance(load_ff, pull_down):
+    """Rise and fall capacitance of A in F.
+
+    The pull-down holds Y off its rail by pull_down * C_M * dV/dt while A ramps, which takes
+    C_M^2 * pull_down / ramp off both figures.
+    """
+    loss = C_M**2 * pull_down / RAMP_S
+    rise = C_IN + 2 * C_M - loss
+    fall = C_IN + C_M / 2 + parallel(C_M, load_ff * 1e-15) / 2 - loss
+    return rise, fall
+
+
+def test_rise_capacitance_sees_twice_the_coupling(coupled):
+    cell, result = coupled
+    rise, _ = hand_capacitance(cell.loads[0], R_DOWN)
+    assert result.inputs["A"]["rise_capacitance"] == pytest.approx(rise * 1e15, rel=0.03)
+
+
+def test_fall_capacitance_sees_floating_output(coupled):
+    cell, result = coupled
+    _, fall = hand_capacitance(cell.loads[0], R_DOWN)
+    assert result.inputs["A"]["fall_capacitance"] == pytest.approx(fall * 1e15, rel=0.03)
+
+
+def test_rise_and_fall_capacitance_differ(coupled):
+    _, result = coupled
+    rise, fall = result.inputs["A"]["rise_capacitance"], result.inputs["A"]["fall_capacitance"]
+    assert rise > 1.5 * fall
+    assert result.inputs["A"]["capacitance"] == rise
+
+
+@pytest.mark.xfail(strict=True, raises=MeasureError,
+                   reason="the 10 ohm pull-down falls Y within one time step, the falling arc measures a "
+                          "delay just under zero and measure.arc_point rejects it")
+def test_pin_capacitance_with_fast_pull_down(switch_kit, cases, tmp_path):
+    cell, result = characterised(switch_kit, cases / "switch_coupled_fast.sp", "SWITCH_COUPLED_FAST", tmp_path)
+    rise, fall = hand_capacitance(cell.loads[0], R_DOWN_FAST)
+    assert result.inputs["A"]["rise_capacitance"] == pytest.approx(rise * 1e15, rel=0.03)
+    assert result.inputs["A"]["fall_capacitance"] == pytest.approx(fall * 1e15, rel=0.03)

@@ -1,0 +1,48 @@
+# itwire
+
+itwire times clock and data races on ASAP7 against metal variation that differs from layer to layer. Each routing layer moves between a low and a high RC state on its own, and a race is timed at every combination of layer states, in OpenSTA from our own models and in ngspice at transistor level. The method follows the paper Process and Environmental Variation Impacts on ASIC Timing (section Modeling Inter-die Variation at the Chip Level).
+
+The timing models are our own. Cells are characterised in ngspice from the kit's extracted netlists into NLDM Liberty at the PVT corners tt, ff and ss, and every number in a written table comes from those runs. A failed run is never given a default value.
+
+What is built today is the characterisation stage. The routing, extraction, reduction, race and search stages of the design note `doc/architecture.md` are not built yet, and `signoff/pending` lists them with every cell, format and planted fault still to come.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with NumPy | the package (`pyproject.toml`) |
+| ngspice with OSDI | every simulation, with the kit's BSIM-CMG model compiled to OSDI |
+| OpenSTA | reads our Liberty (through `signoff`) and, later, times the races |
+| Yosys | reads our Liberty (through `signoff`) |
+| `signoff` | the project's sign-off of the Liberty against fresh ngspice runs and the kit's tables |
+
+The ASAP7 kit is read from `$PDK_ROOT/asap7` (cell netlists and models) and the platform from `$FLOW_HOME/platforms/asap7` (LEF sizes, the kit's load index spans, layer R and C).
+
+Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, SIGNOFF OPEN means that all that failed stands in `signoff/pending`, and anything else is a failure.
+
+## Commands
+
+Set up and run the main job on the CI sample (`spec/ci.toml`), then sign it off:
+
+    python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/itwire characterise --spec spec/ci.toml --out build/lib --jobs 2 && signoff run signoff/itwire.toml
+
+Set up and run the tests:
+
+    python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/python -m pytest -q
+
+`.ci/run` runs both on a fresh clone and prints `signoff/pending`. The package must be installed editable, because the deck templates are read from `decks/` in the checkout.
+
+## Characterisation
+
+| item | rule |
+|---|---|
+| cells | `spec/cells.toml` gives each cell's function in Liberty syntax; the sample names the cells, flavour and corners |
+| input edge | a straight ramp whose 10 to 90 % time is the table's slew |
+| delay, slew | 50 % to 50 %, and 10 % to 90 % of the output |
+| grid | 7 points per axis (slew 5 to 320 ps, load over the kit's own span for that cell), then midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5 % and 1 ps, for at most 3 rounds and 13 points per axis |
+| maximum step | a fifth of the input slew, from 0.2 to 2 ps, given in every `.tran`; at ff the 5 ps row is rerun at half the step and must move no delay or slew by more than 0.1 ps or 0.5 % |
+| pin capacitance | charge into the pin over its own 40 ps ramp, rise and fall apart, the largest over side states, outputs loaded with the first load index |
+| internal energy | VDD's energy over the run, less the leakage of the start and end states and less C V^2 of the load where VDD charges it |
+| leakage | each input state at its operating point; the cell's figure is the mean |
+
+Every ngspice run is cached under `~/.cache/itwire` by the hash of its deck, its included files and the ngspice version (`--cache` moves it). Each run has its own folder and one thread. The size of the CI sample is held by count: `spec/ci.toml` bounds the ngspice runs and analyses, and characterisation fails above them.

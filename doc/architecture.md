@@ -1,0 +1,212 @@
+# itwire architecture
+
+## The design
+
+itwire times clock/data races on ASAP7 against metal variation that differs from layer to layer. We generate small routed RC nets whose segments carry their metal layer, move each routing layer between a low and a high RC state on its own, and time every race at every combination of layer states. The timing models are our own: NLDM Liberty characterised in ngspice from the kit's transistor netlists, and one SPEF file for each layer corner. OpenSTA times the races from these models and ngspice times the same races at transistor level, so every model is held against the circuit that it describes.
+
+The method follows the paper Process and Environmental Variation Impacts on ASIC Timing (section Modeling Inter-die Variation at the Chip Level). Each metal layer is its own process step, so its R and C move independently of the other layers. A race whose clock and data branches use different layers can fail hold at a combination of layer states that neither the all-low nor the all-high corner shows. The paper finds the bounding corner of each race from N+1 sensitivity runs instead of 2^N corners; we do the same and check the result against all 2^N corners simulated in ngspice.
+
+The flow has five stages. Each stage reads files and writes files, so a stage can be rerun alone and its output can be read by an engineer or by another tool.
+
+| stage | reads | writes |
+|---|---|---|
+| characterise | kit cell netlists and models, PVT corners, cell list | Liberty for each PVT corner |
+| route | layer R and C of the platform, layer spec, seed | net descriptions with layer-tagged segments |
+| extract | net descriptions, layer spec | SPEF for each layer corner, reduced pi and Elmore tables |
+| race | race descriptions, Liberty, SPEF, net descriptions | Verilog, Tcl, decks, STA and ngspice slacks for each corner |
+| search | race slacks | bounding corner from N+1 runs, exhaustive worst corner, misses, slack histograms |
+
+Every number in a written model comes from the project's own ngspice runs. No table is copied from a shipped Liberty file, and a failed run never gets a default value.
+
+## Kit
+
+ASAP7 is the only kit for now. Everything that is special to it lives in one module (`itwire/kits/asap7.py`), so IHP SG13G2 can be added as a second module later.
+
+| item | ASAP7 |
+|---|---|
+| cell netlists | `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp`, extracted, with `PM_` subcircuits for the pin networks |
+| device fix-up | MOS lines become OSDI instances (`N` prefix) and lose `W=`, because `nfin` sets the width |
+| models | `models/ngspice/7nm_{TT,FF,SS}.pm`, with `models/osdi/bsimcmg.osdi` loaded by `osdi` in `.spiceinit` |
+| PVT corners | tt 0.70 V 25 C, ff 0.77 V 0 C, ss 0.63 V 100 C (the conditions of the kit's own Liberty, so the reference comparison is like for like) |
+| Liberty units | 1 ps, 1 fF, 1 kohm, 1 V, 1 mA, 1 pW leakage; internal energy in fJ (V times fF) |
+| thresholds | delay at 50 %, slew between 10 % and 90 % |
+| layer R and C | `$FLOW_HOME/platforms/asap7/setRC.tcl`, `set_layer_rc` per layer in kohm/um and fF/um, per via in kohm per cut |
+| routing layers | M2 to M7 (`MIN_ROUTING_LAYER`, `MAX_ROUTING_LAYER` of the platform), so N = 6 and 2^N = 64; clock nets from M4 (`MIN_CLK_ROUTING_LAYER`) |
+| layer directions | M2, M4, M6 horizontal; M3, M5, M7 vertical (technology LEF) |
+
+Two hazards of the platform files are handled where they are read:
+
+- The file sets M1's capacitance to 1e-10 as a placeholder. We never route on M1, and the reader refuses any routing layer whose capacitance is below 0.01 fF/um.
+- The units of `set_layer_rc` are the platform Liberty's. The reader takes them from the kit module, and a test holds one M2 segment against a hand calculation (10 um of M2 is 0.462 kohm and 1.845 fF).
+
+## Characterisation
+
+We characterise the kit's cells from their extracted SPICE netlists, which is also the netlist that `signoff` simulates. The central cells are the same in each threshold flavour (R, L, SL):
+
+| kind | cells |
+|---|---|
+| inverter | INVx1, INVx2, INVx3, INVx4, INVx5, INVx6, INVx8 |
+| buffer | BUFx2, BUFx3, BUFx4, BUFx5, BUFx6f, BUFx8 (the kit has no BUFx1) |
+| AND-OR | AO22x1, AO22x2 |
+| XOR | XOR2xp5, XOR2x1, XOR2x2 |
+| majority | MAJIxp5, MAJx2 |
+
+That is 20 cells a flavour, 60 cells, and 180 cell-corners.
+
+Method:
+
+- Deck templates live in `decks/` as plain ngspice decks with a title line and `{name}` fields. One template measures one arc at one side state and one input slew over a list of loads, in a `.control` loop (`alterparam`, `reset`, `tran`, `meas`). Other templates measure pin capacitance and leakage.
+- The input edge is a straight ramp whose 10 to 90 % time is the table's slew, the same driver waveform that `signoff` uses by default.
+- The logic function of each cell is written once in a small table (Liberty syntax). From it we enumerate, for each input pin, the side states that make the output follow that pin, and the unateness at each state.
+- Each side state gets its own timing group with a `when` condition, and one more group with no `when` holds, at each grid point, the slowest of the states. XOR2's states differ in sense (positive and negative unate), so it has only `when` groups. Races tie side inputs to constants, and OpenSTA then takes the group whose `when` matches; the hand-timed race case proves that it does. Every choice of the slowest state has a test with unequal values in both orders.
+- Grid: the slew index spans 5 to 320 ps and the load index spans the range of the kit's template for that drive. We start from 7 points per axis and add a midpoint wherever bilinear interpolation misses a simulated midpoint by more than half the arc bound (2.5 % or 1 ps), for at most three rounds and 13 points per axis. Each table carries its own `index_1` and `index_2`.
+- Every output pin gets `max_capacitance` at its last load index, and every input pin `max_transition` at the last slew index, so no user of the library is led outside the tables.
+- Pin capacitance is charge over swing at the pin, rise and fall apart, the largest over side states. The charge is taken over the input's own 40 ps ramp with every output loaded by its first load index, so the Miller charge of an output that switches inside the ramp is included.
+- Internal energy is the supply energy of one transition less leakage and the load's C V^2 where the supply charges the load. Leakage is given for each input state, and the cell's leakage is their mean.
+- Leakage is the power of VDD and the input sources at the operating point, with VDD's current taken as the current that returns through VSS and the inputs. The kit's pin networks hold resistors of a few milliohms, and the solved VDD branch current carries a residual across them, while the VSS and input currents agree between solvers. `tests/test_leakage_residual.py` runs BUFx2 at tt with A low: the sum of the source currents is over 10 pA with the kit's netlist and under 1 pA with those resistors raised to 1 ohm, and the VSS current moves by less than 0.1 %.
+- Every deck uses the KLU solver and sets each output's `.nodeset` to its logic level. With the default solver the operating point of BUFx2 with A low does not converge at tt and ss.
+- Every `.tran` gives its maximum step (the fourth argument) explicitly. Without it ngspice takes the print step as the maximum step whenever the print step is below a fiftieth of the span, so a fine print step silently becomes a fine internal step. The maximum step is a rule of the fastest edge in the deck, fixed by a halving test: halving it moves no delay or slew by more than 0.1 ps or 0.5 %. The test runs at ff on the 5 ps slew row and on one race deck at ff and at ss. (Planning figures, timed once on an 8-core machine before the project's own runs and not repeated since: a 2 ns race deck took 232 s with a 0.2 ps print step and no maximum step, 1.45 s with a 0.25 ps print step and a 2 ps maximum step, and 7.0 s with a 1 ps maximum step, all within 0.02 ps of each other.)
+
+`signoff run` judges the Liberty (kind `models`): OpenSTA and Yosys read it, its arcs and senses agree with the netlist, delays and slews agree with fresh ngspice runs at grid points and between them to 5 % or 2 ps, and the median error against the kit's own tables is held to 10 %. The kit's `.sp` netlists carry its extracted parasitics, so the locked limits tighten `reference_plain_pct` from 25 to the 10 % that extracted netlists get. A cell or corner whose model misses is left out of the written library and listed in `signoff/pending` by name with its measured error.
+
+## Nets
+
+A net description is the single source of each net. SPEF, the reduced models and the SPICE RC netlists are all written from it.
+
+- Pins: one driver and one to four sinks, placed by a seeded generator inside a box whose side is drawn from a list of lengths (5 to 200 um).
+- Routing: a rectilinear Steiner tree built by joining each sink to the nearest point of the tree (Prim order), each joint routed as an L. Horizontal runs go on a horizontal layer and vertical runs on a vertical layer of the layer pair chosen for the net. Vias join runs on different layers, with the platform's via resistance and no via capacitance.
+- Net classes: data nets use M2 to M5 and clock nets use M4 to M7. A race mixes both, so its clock and data branches differ in layer content by construction.
+- Each segment is cut into pi sections no longer than 5 um, at least three per segment.
+- A net is kept only when its driver can drive it inside the driver's tables: its total capacitance with every layer at `H`, pins included, is at most the driver's last load index, and the slew at its farthest sink at ss with every layer at `L` (driver slew from our table plus the wire's own slew from its moments) is at most the last slew index. Otherwise the generator draws again, up to a fixed count, or moves to the next drive strength, and it reports what it refused. Tests hold a net 1 % past each limit (refused) and 1 % inside (kept).
+- The description is a TOML file: pins with their cell and pin name, nodes, and segments with layer, length and end nodes. The same seed always gives the same file.
+
+## Layer corners
+
+The layer spec is a TOML file with a low and a high scale factor for R and for C on every routing layer. A layer is in state `H` (C times `c_high`, R times `r_low`) or `L` (C times `c_low`, R times `r_high`), so R and C move in opposite directions, as they do when a line comes out wider or narrower. The reader requires `c_low < 1 < c_high` and `r_low < 1 < r_high` on every routing layer and stops with the file's line otherwise.
+
+A corner is named by one letter per routing layer from M2 up, so `HLLHHL` has M2, M5 and M6 high. `HHHHHH` and `LLLLLL` are the two traditional corners, and `nominal` has every factor at 1. Vias stay nominal at every corner. A layer that carries no segment of a race is written `-` in that race's corner names (`HL--HL`): it has no sensitivity run and takes no part in comparing corners.
+
+One function maps a corner name to the factors of each layer. The SPEF writer, the ngspice RC writer and every read-back call it, and nothing else parses corner names.
+
+The project's default spec for ASAP7 takes C within plus or minus 10 % and R within plus or minus 15 % on every layer. These are assumptions of the spec and not kit data, and the spec file says so.
+
+## Extraction and reduction
+
+SPEF follows IEEE 1481: one `*D_NET` per net, `*CONN` with the driver and sink pins, ground `*CAP` and `*RES`, units 1 PS, 1 FF and 1 KOHM. One file is written for each layer corner (64 and nominal). After writing, each SPEF file and each ngspice RC netlist is read back and, for each layer, its total R and C are compared with nominal: at an `H` state C must rise and R must fall, and the reverse at `L`. The SPEF and the RC netlist of the same race and corner must also agree layer by layer. These output checks catch a layer whose R and C track the same way, and a writer that reads the corner letters in another order, in whichever writer the fault sits. Each of those faults is a `[[fault]]` entry.
+
+Each net is also reduced, from the same description:
+
+- Moments of the tree by path tracing: the Elmore delay to each sink is the first moment, and the first three moments of the driving-point admittance give an O'Brien and Savarino pi model (near C, R, far C).
+- A test holds the pi model of a uniform line against the closed form (C/6, 12R/25, 5C/6), and the Elmore delay of one segment against R C/2 plus R times its load.
+
+OpenSTA 3.1.0 does not read SPEF `*R_NET` reduced nets (it stops at `*DRIVER_REDUCTION`), so the reduced models are a model that neither tool reads. They are played back in ngspice: a driver cell into the pi model against the same driver into the full tree. The driver pin's delay and slew must agree to 5 % or 2 ps. Elmore is an upper bound of the 50 % step delay of an RC tree, and it is checked as a bound at every sink; its error against ngspice is reported, not gated.
+
+## Races
+
+A race has a common root driven by an ideal ramp, a clock branch and a data branch.
+
+| part | contents |
+|---|---|
+| clock branch | a root buffer, one or two inverters or buffers, clock nets on M4 to M7, ending at a capture pin |
+| data branch | a launch buffer, one to three gates from AO22, XOR2 and MAJ, data nets on M2 to M5, ending at a data pin |
+| endpoints | the input pins of two INVx1 loads, so the endpoint loads are real pins in both STA and ngspice |
+| checks | hold: slack = data arrival minus clock arrival minus hold margin; setup: slack = clock arrival plus period minus data arrival minus setup margin; for each edge that the root launches |
+
+Races are generated from a seed like the nets and written as TOML. For each race we write a Verilog netlist and an OpenSTA Tcl script (`tcl/race.tcl`): read the Liberty of the PVT corner, read the SPEF of the layer corner, define the root as a clock with the same input transition as the deck, constrain the endpoint pair with `set_data_check`, and report the checks as JSON. The delay calculator is chosen by measurement against ngspice and recorded. The semantics of `set_data_check` (which edge and which cycle each check compares) are pinned by a hand-timed case in which the STA slack must equal our own definition above.
+
+The same race is a ngspice deck built from the kit's cell netlists and the nets' RC from the description. It measures the crossing time of each endpoint for each root edge.
+
+The nets of a race obey the driver bounds above, and the race script runs OpenSTA's maximum slew and capacitance checks and fails on any violation, so no STA number comes from an extrapolated table.
+
+Accuracy gates (CI fails when one is missed), at every layer corner that CI runs:
+
+- each endpoint's STA arrival is within 10 % of ngspice's, and the STA slack is within 10 % of the longer branch's ngspice arrival;
+- the effect under study must also agree, because the 10 % path bound can be as large as the whole layer spread: for every layer whose ngspice sensitivity (slack change when that layer alone goes to `H`) is at least 2 ps, the STA sensitivity has the same sign, and it lies within 25 % of the ngspice sensitivity or 0.5 ps, whichever is larger. The size bound is needed because a sign gate alone passes a library that shows a tenth of the layer effect: three clock layers each worth -3 ps in ngspice and -0.3 ps in STA turn a +5 ps hold slack into -4 ps at transistor level while STA reports +4.1 ps, inside the path bounds. With the size bound a factor of 2 either way fails.
+
+The STA and ngspice sensitivities of every layer, and their differences, are reported for every race.
+
+The same races are also timed with the kit's shipped NLDM Liberty (read where it lies, never copied), and its errors against ngspice are reported beside ours. The gates apply to our own Liberty; the comparison shows whether our tables beat the shipped ones on the paths that matter.
+
+## Search
+
+For each race, check (hold, setup) and PVT corner:
+
+- N+1 search: one run at `LLLLLL`, then one run for each layer with that layer alone at `H`. The sensitivity of layer i is its slack change. The bounding corner puts layer i at `H` where that change is negative and at `L` otherwise. One more run at the bounding corner gives its slack. That is N+2 = 8 runs, against 64.
+- The search runs twice: on OpenSTA slacks (the paper's place for it) and on ngspice slacks.
+- Exhaustive sweep: all 64 corner names in ngspice. Names that differ only in unused layers give the same deck, so the cache runs each distinct deck once; the report gives the used layers U and the 2^U runs. The worst corner has the least slack.
+- A miss is a race whose bounding corner, over its used layers, is not the exhaustive worst corner. Corners whose slacks are exactly equal are all worst. Misses are listed by race with both slacks and the gap between them. They are results of the method and do not fail CI. A miss is not excused by a near tie: the list gives the gap and the reader judges it. Tests hold an exact tie in both enumeration orders.
+- Reported beside them: the slack at the two traditional corners, and the guard-banded slack. The guard band times each branch alone over its own used layers and pairs the latest clock arrival with the earliest data arrival for hold (the reverse for setup), which no die can show. It is checked never to exceed the exhaustive worst slack; a net that is slower at `L` than at `H` (a wire-dominated net behind a strong driver) is the case that a naive all-`H` against all-`L` pairing gets wrong, and it is a test. Over a race population this gives the three slack histograms of the paper's Figure 7 (traditional, layer-aware, guard-banded) as PNG and CSV.
+
+## Job pool and cache
+
+- Each ngspice run is a job. Its key is the sha256 of the deck text, the contents of every included file, the ngspice version and the OSDI file.
+- The cache is a folder keyed by that hash (default `~/.cache/itwire`, option `--cache`). It holds the parsed measurements as JSON and the tail of the log, never waveforms. A hit runs nothing.
+- Each job runs in its own folder, named by its key and a unique suffix, with its own `.spiceinit`, so jobs that share a worker (dask threads) never share files. ngspice runs with one thread (`set num_threads=1`, `OMP_NUM_THREADS=1`). The number of workers is a count (default: the cores).
+- A cache entry is written to a temporary file and moved into place, and it holds its own key, which is checked on every read. A failed or timed-out run is never cached.
+- Limits are counts: time points, Newton iterations, refinement rounds, grid points. A wall-clock guard only turns a hung run into a failure; it is set from a calibration deck timed when the pool starts, so it scales with the machine.
+- A run that fails (an ngspice error, a measure that did not trigger, a non-zero exit) raises. Its table is not written, and nothing downstream uses a default.
+- The pool accepts any `concurrent.futures` executor. The default is local processes. `--scheduler ADDRESS` uses dask.distributed, which also fronts Slurm, LSF and PBS through dask-jobqueue. The cache folder then sits on shared storage. CI runs a small subset through a dask LocalCluster of one worker with two threads, on a cold cache of its own, and requires results identical to the process pool's.
+- Long runs show a progress bar with the job count and cache hits.
+
+## Formats and tools
+
+| format | written by | read by | check |
+|---|---|---|---|
+| Liberty (NLDM, power, leakage) | characterise | OpenSTA, Yosys, `signoff` | `signoff run`, and Yosys maps a small design with each Liberty (`abc -liberty`, every cell mapped) |
+| SPEF (detailed, per layer corner) | extract | OpenSTA | read with no error or warning; layer direction check on read-back |
+| SDF (per race, bounding corner) | OpenSTA `write_sdf` | OpenSTA `read_sdf` | read back with no error or warning |
+| Verilog netlist (per race) | race | OpenSTA | linked with no warning |
+| pi and Elmore tables (CSV) | extract | ngspice playback | 5 % or 2 ps on the driver pin |
+| reports (Markdown, CSV, PNG) | search | people | each names the command and commit that made it |
+
+## Repository layout
+
+| path | contents |
+|---|---|
+| `src/itwire/` | the package: `kits/`, `characterise/`, `nets/`, `corners.py`, `spef.py`, `reduce.py`, `races.py`, `search.py`, `sta.py`, `pool.py`, `cli.py` |
+| `decks/` | ngspice deck templates |
+| `tcl/` | OpenSTA and Yosys scripts |
+| `spec/` | layer spec, cell list, race population, CI sample |
+| `signoff/` | `itwire.toml`, the locked `itwire.limits.toml`, `pending` |
+| `lib/` | small committed Liberty samples, rebuilt and compared in CI |
+| `reports/` | short reports, each naming the run that made it |
+| `doc/` | notes, `design_review.rst` |
+| `tests/cases/` | inputs that the project writes itself |
+| `tests/fixtures/` | files taken from elsewhere |
+| `tests/faults/` | planted faults as patches, each headed as a deliberate test bug |
+
+The command is `itwire` with one subcommand per stage (`characterise`, `route`, `extract`, `race`, `search`) and `flow`, which runs them all on a spec. The embedded default is the CI sample on one machine with a local cache.
+
+## CI
+
+`.ci/run` installs what it uses (pip packages from `pyproject.toml`, Debian packages where needed), passes with an empty HOME, and then:
+
+1. characterises the fixed CI sample afresh and writes its Liberty;
+2. runs `signoff run signoff/itwire.toml`, whole, and fails when it fails;
+3. routes, extracts and races the fixed CI race sample at one PVT corner, with its gates;
+4. runs the test suite (the README's test command);
+5. prints `signoff/pending`.
+
+The CI sample is fixed in `spec/ci.toml`. Its size is held by count: a test counts the ngspice runs that each stage of the sample makes and fails above fixed numbers, which are set from per-run times measured on the decks as they run, so that the whole run ends within 45 minutes on two cores.
+
+## Budgets
+
+Planning figures, timed once on an 8-core machine before the project's own runs; they are starting points to be measured again on the decks as they run. The characterisation figures measured by the project are in `reports/first-cells.md`.
+
+| run | time |
+|---|---|
+| INVx1 arc, one point, 600 ps transient, 1 ps maximum step | 0.06 s wall |
+| the same with a 0.1 ps print step and no maximum step | 0.32 s wall |
+| race deck, 7 cells, 6 RC lines, 1013 equations, 2 ns, 2 ps maximum step | 1.45 s wall |
+| `signoff run` on one inverter at one corner | 2.4 s wall |
+
+From these:
+
+- A table is about 85 runs (49 grid points and 36 midpoints) before refinement. Counting pin, side state and edge, the central cells have 122 tables a flavour and corner (14 for the inverters, 12 for the buffers, 48 for AO22, 24 each for XOR2 and MAJ), so the central library (180 cell-corners) is about 1,100 tables and 100,000 to 130,000 runs. With 0.06 s for an inverter point and 0.2 s assumed for the larger cells, that is roughly 5 to 7 core-hours, under an hour on 8 cores with the pool. It is never run whole in CI.
+- A race deck holds both root edges and lasts long enough for the slowest branch at ss (3 ns or more). An exhaustive sweep is at most 64 distinct runs of about 2 to 3 s, so about 3 core-minutes for each race and PVT corner; the N+1 search is 8 runs. A study of 100 races at three PVT corners is about 15 core-hours exhaustive, about 2 hours on 8 cores.
+- The CI sample is set by count from these figures, measured again on two cores.
+
+## Later
+
+- Per-layer derates: a derate for each net from its layer content and the layer sensitivities, as a one-run alternative to the N+1 search.
+- IHP SG13G2 as a second kit, from its platform in `$FLOW_HOME` and its models on the machine.
