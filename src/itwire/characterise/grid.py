@@ -1,5 +1,6 @@
-import bisect
 import math
+
+import numpy
 
 
 class GridError(Exception):
@@ -10,10 +11,8 @@ class GridError(Exception):
 def geometric(first, last, count):
     if not (0 < first < last) or count < 2:
         raise GridError(f"bad index span {first} to {last} in {count} points")
-    ratio = (last / first) ** (1.0 / (count - 1))
-    values = [first * ratio**k for k in range(count)]
-    values[-1] = last
-    return [round(v, 6) for v in values]
+    values = numpy.geomspace(first, last, count)
+    return [round(float(v), 6) for v in values]
 
 
 def midpoints(index):
@@ -22,13 +21,14 @@ def midpoints(index):
 
 # INTERPOLATION
 def _bracket(index, x):
+    index = numpy.asarray(index, dtype=float)
     if len(index) < 2:
         raise GridError("an index needs two points")
-    if any(b <= a for a, b in zip(index, index[1:])):
-        raise GridError(f"index is not increasing: {index}")
+    if numpy.any(numpy.diff(index) <= 0):
+        raise GridError(f"index is not increasing: {index.tolist()}")
     if x < index[0] or x > index[-1]:
         raise GridError(f"{x} lies outside the index {index[0]} to {index[-1]}")
-    k = bisect.bisect_right(index, x) - 1
+    k = int(numpy.searchsorted(index, x, side="right")) - 1
     return min(k, len(index) - 2)
 
 
