@@ -200,7 +200,6 @@ class Cell:
         return {"t0": f"{T0_PS}p", "t1": f"{T0_PS + ramp:.6g}p", "v_start": start, "v_end": end}
 
     def arc_job(self, group, arc, slew_ps, loads, max_step=None, settle=1.0):
-        output_rises = group.output_edge == "rise"
         fields = self._common({"pin": group.pin, "edge": arc.input_edge, "state": arc.state.label,
                                "slew_ps": slew_ps})
         fields.update(self._ramp(slew_ps, arc.input_edge))
@@ -295,7 +294,7 @@ def characterise(cell, runner):
         stats["analyses"] += sum(len(job.points) for job in jobs)
         return runner(jobs)
 
-    # leakage
+    # leakage and pin capacitance
     leak_job = cell.leakage_job()
     pincap_keys = []
     pincap_jobs = []
