@@ -27,9 +27,12 @@ stand in ``signoff/pending`` under the key given.
      - Race nets drove cells past their last load and slew index, and OpenSTA extrapolated in silence.
      - high
      - Every output pin carries ``max_capacitance`` at its last load index and every input pin ``max_transition``
-       at its last slew index. The net generator's driver bounds come with the route stage.
-     - ``signoff run`` reads both attributes in the Liberty check. The net bounds are not built yet
-       (``stage:route``).
+       at its last slew index. The route stage keeps a net only when its all-H load is inside the driver's last
+       load index and its sink slew, bounded over every layer corner, inside the sink's last slew index; it
+       steps up the drive or draws again, and lists what it refused.
+     - ``tests/test_nets.py`` holds a net 1 % past and 1 % inside each bound, the load and wire slew against hand
+       figures, and a net lighter than the first load index. ``signoff run`` reads both attributes in the
+       Liberty check. OpenSTA's slew and capacitance checks on the races wait for the race stage.
    * - DR3
      - Unused layers gave exact ties, and the miss list depended on loop order.
      - high
@@ -40,8 +43,10 @@ stand in ``signoff/pending`` under the key given.
      - high
      - One corner-name function for every writer, direction and agreement checks on read-back, and a sign gate on
        layer sensitivities.
-     - Not built yet (``stage:extract``, ``fault:spef-rc-same``, ``fault:rc-netlist-rc-same``,
-       ``fault:corner-letters-reversed``).
+     - ``itwire extract`` runs both checks on every SPEF and RC netlist of the CI sample in CI, and
+       ``tests/test_spef.py`` holds each failing direction. The ``[[fault]]`` entries ``spef_rc_same``,
+       ``rc_netlist_rc_same`` and ``corner_letters_reversed`` are caught by ``signoff run``. The sign gate waits
+       for the race stage (``stage:race``).
    * - DR5
      - AO22 side states differed between the Liberty's slowest table and the tied side inputs of a race.
      - medium

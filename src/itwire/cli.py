@@ -5,6 +5,9 @@ import sys
 import tomllib
 
 from .characterise import report, stage
+from .nets import stage as nets_stage
+from .corners import CornerError
+from .kits import KitError
 
 
 def main(argv=None):
@@ -18,6 +21,15 @@ def main(argv=None):
     characterise.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
     characterise.add_argument("--cache", default=None, help="run cache (default: ~/.cache/itwire)")
     characterise.add_argument("--keep", action="store_true", help="keep every run folder")
+
+    route = commands.add_parser("route", help="draw the sample's layer-tagged nets")
+    route.add_argument("--spec", default="spec/ci.toml")
+    route.add_argument("--out", default="build/nets")
+
+    extract = commands.add_parser("extract", help="write SPEF and RC netlists for every layer corner and check them")
+    extract.add_argument("--spec", default="spec/ci.toml")
+    extract.add_argument("--nets", default="build/nets")
+    extract.add_argument("--out", default="build/extract")
 
     cells_report = commands.add_parser("report", help="write the characterisation report from a run and its signoff")
     cells_report.add_argument("--summary", default="build/lib/summary.json")
@@ -34,6 +46,17 @@ def main(argv=None):
             print(f"itwire characterise: {error}", file=sys.stderr)
             return 1
         print(json.dumps({k: summary[k] for k in ("liberty", "runs", "analyses", "wall_seconds")}, indent=1))
+    elif args.command in ("route", "extract"):
+        failures = (stage.SpecError, nets_stage.NetError, nets_stage.CheckError, CornerError, KitError,
+                    *stage.FAILURES)
+        try:
+            if args.command == "route":
+                nets_stage.route(args.spec, args.out)
+            else:
+                nets_stage.extract(args.spec, args.nets, args.out)
+        except failures as error:
+            print(f"itwire {args.command}: {error}", file=sys.stderr)
+            return 1
     elif args.command == "report":
         try:
             with open(args.limits, "rb") as handle:

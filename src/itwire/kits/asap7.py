@@ -284,3 +284,99 @@ def load_range(cell, corner_name):
         raise KitError(f"{path}: no delay table for {cell}")
     values = [float(v) for v in match.group(1).split(",")]
     return values[0], values[-1]
+
+
+# ROUTING LAYERS
+# set_layer_rc takes the platform Liberty's units: kohm and fF, per um of wire and per via cut.
+LAYER_R_UNIT = "kohm/um"
+LAYER_C_UNIT = "fF/um"
+VIA_R_UNIT = "kohm"
+MIN_LAYER_C = 0.01  # fF/um; the platform sets M1 to 1e-10 as a placeholder
+
+
+def _platform_setting(name):
+    path = flow_platform() / "config.mk"
+    if not path.is_file():
+        raise KitError(f"asap7: missing platform config {path}")
+    for line in path.read_text().splitlines():
+        match = re.match(rf"\s*export\s+{name}\s*\??=\s*(\S+)\s*$", line)
+        if match:
+            return match.group(1)
+    raise KitError(f"{path}: no setting {name}")
+
+
+def routing_layers():
+    first, last = _platform_setting("MIN_ROUTING_LAYER"), _platform_setting("MAX_ROUTING_LAYER")
+    numbers = [int(re.fullmatch(r"M(\d+)", name).group(1)) for name in (first, last)]
+    return [f"M{n}" for n in range(numbers[0], numbers[1] + 1)]
+
+
+def clock_layers():
+    first = int(re.fullmatch(r"M(\d+)", _platform_setting("MIN_CLK_ROUTING_LAYER")).group(1))
+    return [name for name in routing_layers() if int(name[1:]) >= first]
+
+
+def set_rc_path():
+    path = flow_platform() / "setRC.tcl"
+    if not path.is_file():
+        raise KitError(f"asap7: missing {path}")
+    return path
+
+
+def layer_rc(path=None):
+    """R in kohm/um and C in fF/um of every routing layer, and R in kohm of every via cut."""
+    path = Path(path) if path else set_rc_path()
+    layers, vias = {}, {}
+    pattern = re.compile(r"set_layer_rc\s+-(layer|via)\s+(\S+)\s+-resistance\s+(\S+)(?:\s+-capacitance\s+(\S+))?\s*$")
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text.startswith("set_layer_rc"):
+            continue
+        match = pattern.match(text)
+        try:
+            values = [float(v) for v in match.groups()[2:] if v is not None] if match else None
+        except ValueError:
+            values = None
+        if not values or (match.group(1) == "layer") != (len(values) == 2):
+            raise KitError(f"{path}:{number}: cannot read {text}")
+        if match.group(1) == "layer":
+            layers[match.group(2)] = (values[0], values[1], number)
+        else:
+            vias[match.group(2)] = values[0]
+    found = {}
+    for name in routing_layers():
+        if name not in layers:
+            raise KitError(f"{path}: no set_layer_rc for routing layer {name}")
+        resistance, capacitance, number = layers[name]
+        if capacitance < MIN_LAYER_C:
+            raise KitError(f"{path}:{number}: routing layer {name} has {capacitance} {LAYER_C_UNIT}, "
+                           f"under {MIN_LAYER_C}")
+        found[name] = (resistance, capacitance)
+    return found, vias
+
+
+def via_between(lower, upper):
+    """Name of the via cut from a metal layer to the one above it."""
+    return f"V{int(lower[1:])}"
+
+
+def tech_lef_path():
+    path = flow_platform() / "lef" / "asap7_tech_1x_201209.lef"
+    if not path.is_file():
+        raise KitError(f"asap7: missing technology LEF {path}")
+    return path
+
+
+def layer_directions():
+    directions = {}
+    layer = None
+    for line in tech_lef_path().read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == ["LAYER"] and len(fields) == 2:
+            layer = fields[1]
+        elif fields[:1] == ["DIRECTION"] and layer:
+            directions[layer] = fields[1].lower()
+    missing = [name for name in routing_layers() if name not in directions]
+    if missing:
+        raise KitError(f"{tech_lef_path()}: no DIRECTION for {', '.join(missing)}")
+    return {name: directions[name] for name in routing_layers()}

@@ -1,0 +1,137 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attributes: dict = field(default_factory=dict)  # simple attributes, name: value
+    complex: dict = field(default_factory=dict)  # complex attributes, name: [args]
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or g.args[:1] == [name])]
+
+
+TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
+
+
+def _tokens(text, path):
+    tokens = []
+    position = 0
+    line = 1
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise LibertyError(f"{path}:{line}: cannot read {text[position:position + 20]!r}")
+        value = match.group(0)
+        if not (value.isspace() or value.startswith("/*") or value == "\\\n"):
+            tokens.append((value, line))
+        line += value.count("\n")
+        position = match.end()
+    return tokens
+
+
+def parse(text, path="liberty"):
+    tokens = _tokens(text, path)
+    position = 0
+
+    def fail(why):
+        line = tokens[min(position, len(tokens) - 1)][1] if tokens else 1
+        raise LibertyError(f"{path}:{line}: {why}")
+
+    def take(expected=None):
+        nonlocal position
+        if position >= len(tokens):
+            fail("ends early")
+        value = tokens[position][0]
+        if expected is not None and value != expected:
+            fail(f"expected {expected!r}, found {value!r}")
+        position += 1
+        return value
+
+    def arguments():
+        take("(")
+        values = []
+        while tokens[position][0] != ")":
+            value = take()
+            if value != ",":
+                values.append(value.strip('"'))
+        take(")")
+        return values
+
+    def body(group):
+        take("{")
+        while position < len(tokens) and tokens[position][0] != "}":
+            name = take()
+            if tokens[position][0] == ":":
+                take(":")
+                value = take()
+                if tokens[position][0] == ";":
+                    take(";")
+                group.attributes[name] = value.strip('"')
+            elif tokens[position][0] == "(":
+                values = arguments()
+                if position < len(tokens) and tokens[position][0] == "{":
+                    child = Group(name, values)
+                    body(child)
+                    group.groups.append(child)
+                else:
+                    if position < len(tokens) and tokens[position][0] == ";":
+                        take(";")
+                    group.complex[name] = values
+            else:
+                fail(f"cannot read {name!r}")
+        take("}")
+
+    name = take()
+    root = Group(name, arguments())
+    body(root)
+    if position != len(tokens):
+        fail("text after the library")
+    return root
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"missing Liberty {path}")
+    return parse(path.read_text(), path)
+
+
+def numbers(text):
+    return [float(v) for v in text.replace("\\", " ").split(",") if v.strip()]
+
+
+@dataclass(frozen=True)
+class Table:
+    index_1: list
+    index_2: list
+    values: list
+
+
+def table(group):
+    if "index_1" not in group.complex or "index_2" not in group.complex or "values" not in group.complex:
+        raise LibertyError(f"table {group.kind} has no own index_1, index_2 and values")
+    rows = [numbers(row) for row in group.complex["values"]]
+    return Table(numbers(group.complex["index_1"][0]), numbers(group.complex["index_2"][0]), rows)
+
+
+def cell(library, name):
+    found = library.find("cell", name)
+    if len(found) != 1:
+        raise LibertyError(f"library {library.args[0]} has no cell {name}")
+    return found[0]
+
+
+def pin(cell_group, name):
+    found = cell_group.find("pin", name)
+    if len(found) != 1:
+        raise LibertyError(f"cell {cell_group.args[0]} has no pin {name}")
+    return found[0]

@@ -4,7 +4,7 @@ itwire times clock and data races on ASAP7 against metal variation that differs 
 
 The timing models are our own. Cells are characterised in ngspice from the kit's extracted netlists into NLDM Liberty at the PVT corners tt, ff and ss, and every number in a written table comes from those runs. A failed run is never given a default value.
 
-What is built today is the characterisation stage. The routing, extraction, reduction, race and search stages of the design note `doc/architecture.md` are not built yet, and `signoff/pending` lists them with every cell, format and planted fault still to come.
+What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the SPEF part of the extract stage (SPEF and ngspice RC netlists at every layer corner, with their read-back checks). The reduction, race and search stages of the design note `doc/architecture.md` are not built yet, and `signoff/pending` lists them with every cell and format still to come.
 
 ## Tools
 
@@ -24,7 +24,7 @@ Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, SIGNOFF
 
 Set up and run the main job on the CI sample (`spec/ci.toml`), then sign it off:
 
-    python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/itwire characterise --spec spec/ci.toml --out build/lib --jobs 2 && signoff run signoff/itwire.toml
+    python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/itwire characterise --spec spec/ci.toml --out build/lib --jobs 2 && build/venv/bin/itwire route --spec spec/ci.toml --out build/nets && build/venv/bin/itwire extract --spec spec/ci.toml --nets build/nets --out build/extract && signoff run signoff/itwire.toml
 
 Set up and run the tests:
 
@@ -46,3 +46,17 @@ Set up and run the tests:
 | leakage | each input state at its operating point; the cell's figure is the mean |
 
 Every ngspice run is cached under `~/.cache/itwire` by the hash of its deck, its included files and the ngspice version (`--cache` moves it). Each run has its own folder and one thread. The size of the CI sample is held by count: `spec/ci.toml` bounds the ngspice runs and analyses, and characterisation fails above them.
+
+## Nets and layer corners
+
+| item | rule |
+|---|---|
+| layer R and C | `set_layer_rc` of the platform's `setRC.tcl`, in kohm/um and fF/um; a routing layer under 0.01 fF/um is refused |
+| layer spec | `spec/asap7_layers.toml`: C within 10 % and R within 15 % on every layer, an assumption of the spec |
+| corner names | one letter a routing layer from M2 up: `H` (C high, R low), `L` (C low, R high), `-` for a layer the design does not use; `nominal` |
+| net classes | data on M2/M3 or M4/M5, clock on M4/M5 or M6/M7; horizontal runs on M2, M4, M6 |
+| sections | pi sections of at most 5 um, at least three a segment; vias with the platform's cut resistance, no capacitance |
+| driver bounds | all-`H` capacitance with pins at most the driver's last load index; at ss, the driver's table slew at its own last input slew and the all-`H` load, plus ln 9 times the farthest sink's Elmore delay with every layer at `r_high` and `c_high`, at most the sink's last slew index |
+| SPEF | IEEE 1481, 1 PS, 1 FF, 1 KOHM; an internal node's index is its metal number times 100000 plus a serial, so the read-back knows its layer |
+
+`itwire extract` writes SPEF and an ngspice RC netlist for `nominal` and for every corner over the used layers, reads each back, and fails unless every layer's C rises and R falls by the spec's factors at `H` (the reverse at `L`), vias stay nominal, and the SPEF and RC netlist of each corner agree layer by layer. OpenSTA then reads every SPEF with the design's Verilog and our tt Liberty, and any warning, error or unannotated sample net fails the stage. Refused draws of the generator are listed in `build/nets/refused.txt`.

@@ -77,7 +77,7 @@ A net description is the single source of each net. SPEF, the reduced models and
 - Routing: a rectilinear Steiner tree built by joining each sink to the nearest point of the tree (Prim order), each joint routed as an L. Horizontal runs go on a horizontal layer and vertical runs on a vertical layer of the layer pair chosen for the net. Vias join runs on different layers, with the platform's via resistance and no via capacitance.
 - Net classes: data nets use M2 to M5 and clock nets use M4 to M7. A race mixes both, so its clock and data branches differ in layer content by construction.
 - Each segment is cut into pi sections no longer than 5 um, at least three per segment.
-- A net is kept only when its driver can drive it inside the driver's tables: its total capacitance with every layer at `H`, pins included, is at most the driver's last load index, and the slew at its farthest sink at ss with every layer at `L` (driver slew from our table plus the wire's own slew from its moments) is at most the last slew index. Otherwise the generator draws again, up to a fixed count, or moves to the next drive strength, and it reports what it refused. Tests hold a net 1 % past each limit (refused) and 1 % inside (kept).
+- A net is kept only when its driver can drive it inside the driver's tables: its total capacitance with every layer at `H`, pins included, is at most the driver's last load index, and the slew at its farthest sink at ss with every layer at `L` (driver slew from our table plus the wire's own slew from its moments) is at most the last slew index. The driver's table slew is taken at its own last input slew, the worst a chain of kept nets can hand it, and at the all-`H` load. The wire's own slew is ln 9 times the farthest sink's Elmore delay, the 10 to 90 % time of a single pole, with every layer's R at `r_high` and C at `c_high` together. No corner is that slow, so the sum bounds the slew at every layer corner and not only at all-`L`. Otherwise the generator draws again, up to a fixed count, or moves to the next drive strength, and it reports what it refused. Tests hold a net 1 % past each limit (refused) and 1 % inside (kept).
 - The description is a TOML file: pins with their cell and pin name, nodes, and segments with layer, length and end nodes. The same seed always gives the same file.
 
 ## Layer corners
@@ -92,7 +92,7 @@ The project's default spec for ASAP7 takes C within plus or minus 10 % and R wit
 
 ## Extraction and reduction
 
-SPEF follows IEEE 1481: one `*D_NET` per net, `*CONN` with the driver and sink pins, ground `*CAP` and `*RES`, units 1 PS, 1 FF and 1 KOHM. One file is written for each layer corner (64 and nominal). After writing, each SPEF file and each ngspice RC netlist is read back and, for each layer, its total R and C are compared with nominal: at an `H` state C must rise and R must fall, and the reverse at `L`. The SPEF and the RC netlist of the same race and corner must also agree layer by layer. These output checks catch a layer whose R and C track the same way, and a writer that reads the corner letters in another order, in whichever writer the fault sits. Each of those faults is a `[[fault]]` entry.
+SPEF follows IEEE 1481: one `*D_NET` per net, `*CONN` with the driver and sink pins, ground `*CAP` and `*RES`, units 1 PS, 1 FF and 1 KOHM. An internal node's index is its metal number times 100000 plus a serial, so a reader recovers each element's layer from the file alone: a resistor between two nodes of one layer is that layer's, any other is a via. One file is written for each layer corner (64 and nominal). After writing, each SPEF file and each ngspice RC netlist is read back and, for each layer, its total R and C are compared with nominal: at an `H` state C must rise and R must fall, and the reverse at `L`. The SPEF and the RC netlist of the same race and corner must also agree layer by layer. These output checks catch a layer whose R and C track the same way, and a writer that reads the corner letters in another order, in whichever writer the fault sits. Each of those faults is a `[[fault]]` entry.
 
 Each net is also reduced, from the same description:
 
