@@ -8,6 +8,8 @@ from .characterise import report, stage
 from .nets import stage as nets_stage
 from .corners import CornerError
 from .kits import KitError
+from . import playback
+from .reduce import ReduceError
 
 
 def main(argv=None):
@@ -30,6 +32,15 @@ def main(argv=None):
     extract.add_argument("--spec", default="spec/ci.toml")
     extract.add_argument("--nets", default="build/nets")
     extract.add_argument("--out", default="build/extract")
+
+    reduction = commands.add_parser("reduce", help="pi models and Elmore delays of every net, played back in ngspice")
+    reduction.add_argument("--spec", default="spec/ci.toml")
+    reduction.add_argument("--nets", default="build/nets")
+    reduction.add_argument("--extract", default="build/extract")
+    reduction.add_argument("--out", default="build/reduce")
+    reduction.add_argument("--jobs", type=int, default=None)
+    reduction.add_argument("--cache", default=None)
+    reduction.add_argument("--report", default=None, help="also write this Markdown report")
 
     cells_report = commands.add_parser("report", help="write the characterisation report from a run and its signoff")
     cells_report.add_argument("--summary", default="build/lib/summary.json")
@@ -56,6 +67,17 @@ def main(argv=None):
                 nets_stage.extract(args.spec, args.nets, args.out)
         except failures as error:
             print(f"itwire {args.command}: {error}", file=sys.stderr)
+            return 1
+    elif args.command == "reduce":
+        failures = (stage.SpecError, nets_stage.NetError, CornerError, KitError, playback.PlaybackError,
+                    ReduceError, *stage.FAILURES)
+        try:
+            summary = playback.run(args.spec, args.nets, args.extract, args.out, args.jobs, args.cache)
+            if args.report:
+                command = "itwire " + " ".join(sys.argv[1:] if argv is None else argv)
+                playback.report(summary, args.report, command, report.commit())
+        except failures as error:
+            print(f"itwire reduce: {error}", file=sys.stderr)
             return 1
     elif args.command == "report":
         try:

@@ -51,3 +51,49 @@ def elmore(resistors, capacitors, root, loads=None):
         up, kohm = parent[node]
         delay[node] = delay[up] + kohm * downstream[node]
     return delay
+
+
+# MOMENTS
+def moments(resistors, capacitors, root, loads=None):
+    """First and second voltage moments of every node, and the first three admittance moments at the root.
+
+    A node's voltage is 1 - m1 s + m2 s^2 - ..., with m1 its Elmore delay. The driving-point admittance is
+    y1 s + y2 s^2 + y3 s^3 + ..., with y1 = sum C, y2 = -sum C m1 and y3 = sum C m2. Units: kohm, fF, ps.
+    """
+    parent, order = tree(resistors, root)
+    node_c = {node: 0.0 for node in order}
+    for cap in capacitors:
+        if cap.node not in node_c:
+            raise ReduceError(f"capacitor on {cap.node}, which is not in the tree")
+        node_c[cap.node] += cap.ff
+    for node, ff in (loads or {}).items():
+        if node not in node_c:
+            raise ReduceError(f"load on {node}, which is not in the tree")
+        node_c[node] += ff
+    if sum(node_c.values()) <= 0:
+        raise ReduceError("the network holds no capacitance")
+
+    def trace(weight):
+        downstream = dict(weight)
+        for node in reversed(order[1:]):
+            downstream[parent[node][0]] += downstream[node]
+        found = {root: 0.0}
+        for node in order[1:]:
+            up, kohm = parent[node]
+            found[node] = found[up] + kohm * downstream[node]
+        return found
+
+    m1 = trace(node_c)
+    m2 = trace({node: node_c[node] * m1[node] for node in order})
+    y1 = sum(node_c.values())
+    y2 = -sum(node_c[node] * m1[node] for node in order)
+    y3 = sum(node_c[node] * m2[node] for node in order)
+    return m1, m2, (y1, y2, y3)
+
+
+def pi_model(y1, y2, y3):
+    """O'Brien and Savarino pi model (near C, R, far C) matching the first three admittance moments."""
+    if y1 <= 0 or y2 >= 0 or y3 <= 0:
+        raise ReduceError(f"admittance moments {y1:.6g}, {y2:.6g}, {y3:.6g} are not those of an RC tree")
+    c_far = y2 * y2 / y3
+    return y1 - c_far, -y3 * y3 / (y2 * y2 * y2), c_far

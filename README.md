@@ -4,7 +4,7 @@ itwire times clock and data races on ASAP7 against metal variation that differs 
 
 The timing models are our own. Cells are characterised in ngspice from the kit's extracted netlists into NLDM Liberty at the PVT corners tt, ff and ss, and every number in a written table comes from those runs. A failed run is never given a default value.
 
-What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the SPEF part of the extract stage (SPEF and ngspice RC netlists at every layer corner, with their read-back checks). The reduction, race and search stages of the design note `doc/architecture.md` are not built yet, and `signoff/pending` lists them with every cell and format still to come.
+What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The race and search stages of the design note `doc/architecture.md` are not built yet, and `signoff/pending` lists them with every cell and format still to come.
 
 ## Tools
 
@@ -24,7 +24,7 @@ Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, SIGNOFF
 
 Set up and run the main job on the CI sample (`spec/ci.toml`), then sign it off:
 
-    python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/itwire characterise --spec spec/ci.toml --out build/lib --jobs 2 && build/venv/bin/itwire route --spec spec/ci.toml --out build/nets && build/venv/bin/itwire extract --spec spec/ci.toml --nets build/nets --out build/extract && signoff run signoff/itwire.toml
+    python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/itwire characterise --spec spec/ci.toml --out build/lib --jobs 2 && build/venv/bin/itwire route --spec spec/ci.toml --out build/nets && build/venv/bin/itwire extract --spec spec/ci.toml --nets build/nets --out build/extract && build/venv/bin/itwire reduce --spec spec/ci.toml --jobs 2 && signoff run signoff/itwire.toml
 
 Set up and run the tests:
 
@@ -60,3 +60,15 @@ Every ngspice run is cached under `~/.cache/itwire` by the hash of its deck, its
 | SPEF | IEEE 1481, 1 PS, 1 FF, 1 KOHM; an internal node's index is its metal number times 100000 plus a serial, so the read-back knows its layer |
 
 `itwire extract` writes SPEF and an ngspice RC netlist for `nominal` and for every corner over the used layers, reads each back, and fails unless every layer's C rises and R falls by the spec's factors at `H` (the reverse at `L`), vias stay nominal, and the SPEF and RC netlist of each corner agree layer by layer. OpenSTA then reads every SPEF with the design's Verilog and our tt Liberty, and any warning, error or unannotated sample net fails the stage. Refused draws of the generator are listed in `build/nets/refused.txt`.
+
+## Reduction
+
+`itwire reduce` takes each net at every layer corner, with the sinks' pin capacitance from the tt Liberty as loads, and writes `build/reduce/pi.csv`: one row a sink with its Elmore delay and the net's O'Brien and Savarino pi model (near C, R, far C) from the first three moments of the driving-point admittance, found by path tracing. Neither OpenSTA nor Yosys reads these models, so they are checked in ngspice:
+
+| check | rule | gate |
+|---|---|---|
+| pi playback | the net's driver cell into the pi model against the same driver into the full tree, at tt, ff and ss and at nominal, all-`H` and all-`L`, both input edges, 40 ps input slew; the driver pin's delay and slew must agree to 5 % or 2 ps | fails CI |
+| Elmore bound | an ideal step into the RC tree at nominal, all-`H` and all-`L`; every sink's 50 % delay must not pass its Elmore delay by more than the run's maximum step | fails CI |
+| Elmore error | Elmore against that step delay, by sink | reported |
+
+`reports/reduction.md` holds the figures of the last CI run that was written out.

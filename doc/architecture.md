@@ -99,7 +99,7 @@ Each net is also reduced, from the same description:
 - Moments of the tree by path tracing: the Elmore delay to each sink is the first moment, and the first three moments of the driving-point admittance give an O'Brien and Savarino pi model (near C, R, far C).
 - A test holds the pi model of a uniform line against the closed form (C/6, 12R/25, 5C/6), and the Elmore delay of one segment against R C/2 plus R times its load.
 
-OpenSTA 3.1.0 does not read SPEF `*R_NET` reduced nets (it stops at `*DRIVER_REDUCTION`), so the reduced models are a model that neither tool reads. They are played back in ngspice: a driver cell into the pi model against the same driver into the full tree. The driver pin's delay and slew must agree to 5 % or 2 ps. Elmore is an upper bound of the 50 % step delay of an RC tree, and it is checked as a bound at every sink; its error against ngspice is reported, not gated.
+OpenSTA 3.1.0 does not read SPEF `*R_NET` reduced nets (it stops at `*DRIVER_REDUCTION`), so the reduced models are a model that neither tool reads. They are played back in ngspice: a driver cell into the pi model against the same driver into the full tree. The driver pin's delay and slew must agree to 5 % or 2 ps, at tt, ff and ss, at nominal, all-`H` and all-`L`, for both input edges at a 40 ps input slew. The sinks are loaded with their pin capacitance from our Liberty of that PVT corner, in the pi model's moments and as capacitors on the full tree alike. Elmore is an upper bound of the 50 % step delay of an RC tree, and it is checked as a bound at every sink with an ideal step (0.01 ps rise) at the same three layer corners, allowing the run's maximum step (a thousandth of the largest Elmore delay); its error against ngspice is reported, not gated.
 
 ## Races
 
