@@ -18,7 +18,7 @@ stand in ``signoff/pending`` under the key given.
      - With no maximum step in ``.tran``, ngspice takes the print step as the maximum step, so a fine print step
        made a 2 ns race deck take minutes.
      - high
-     - Every ``.tran`` gives its maximum step, a fifth of the input slew from 0.2 to 2 ps. A deck whose ``tran``
+     - Every ``.tran`` gives its maximum step, a tenth of the input slew from 0.2 to 2 ps. A deck whose ``tran``
        line lacks it is refused when rendered. At ff every arc's 5 ps row is rerun at half the step.
      - The halving test runs in ``itwire characterise`` at ff and fails the cell-corner when a delay or slew moves
        by more than 0.1 ps and 0.5 % (largest moves in ``reports/first-cells.md``); ``tests/test_decks.py`` holds
@@ -51,9 +51,10 @@ stand in ``signoff/pending`` under the key given.
      - AO22 side states differed between the Liberty's slowest table and the tied side inputs of a race.
      - medium
      - A ``when`` group for each side state beside the slowest group; XOR2 gets ``when`` groups only.
-     - The groups are written from the cell's function (``tests/test_function.py`` checks side states, senses and
-       ``when`` strings, ``tests/test_arcs.py`` the slowest pick). The multi-input cells and the hand-timed race
-       case are not built yet (``race:hand-timed``).
+     - AO22x1, XOR2xp5 and MAJIxp5 are characterised in CI with a group for each side state and signed off by
+       ``signoff run``. ``tests/test_cell_kinds.py`` checks every ``when`` string against its cell's function
+       over every input vector and the slowest pick of every cell kind in both orders of the states. The
+       hand-timed race case waits for the race stage (``race:hand-timed``).
    * - DR6
      - Dask threads shared one run folder and could cache a sibling's result under their own key.
      - high

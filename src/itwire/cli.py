@@ -4,7 +4,7 @@ import sys
 
 import tomllib
 
-from .characterise import report, stage
+from .characterise import libread, mapping, report, stage
 from .nets import stage as nets_stage
 from .corners import CornerError
 from .kits import KitError
@@ -42,6 +42,12 @@ def main(argv=None):
     reduction.add_argument("--cache", default=None)
     reduction.add_argument("--report", default=None, help="also write this Markdown report")
 
+    mapping_parser = commands.add_parser("map", help="map a small design onto each Liberty with Yosys")
+    mapping_parser.add_argument("--design", default="spec/map_design.v")
+    mapping_parser.add_argument("--top", default="map_design")
+    mapping_parser.add_argument("--out", default="build/map")
+    mapping_parser.add_argument("liberty", nargs="+")
+
     cells_report = commands.add_parser("report", help="write the characterisation report from a run and its signoff")
     cells_report.add_argument("--summary", default="build/lib/summary.json")
     cells_report.add_argument("--signoff", default="build/signoff/itwire/report.json")
@@ -78,6 +84,14 @@ def main(argv=None):
                 playback.report(summary, args.report, command, report.commit())
         except failures as error:
             print(f"itwire reduce: {error}", file=sys.stderr)
+            return 1
+    elif args.command == "map":
+        try:
+            for path in args.liberty:
+                counts = mapping.map_design(path, args.design, args.top, args.out)
+                print(f"{path}: " + ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items())))
+        except (mapping.MappingError, libread.LibertyError) as error:
+            print(f"itwire map: {error}", file=sys.stderr)
             return 1
     elif args.command == "report":
         try:

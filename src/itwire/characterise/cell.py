@@ -20,8 +20,11 @@ HALVING_PCT = 0.5
 
 
 def max_step_ps(slew_ps):
-    """Maximum transient step: a fifth of the input slew, from 0.2 to 2 ps."""
-    return min(2.0, max(0.2, slew_ps / 5.0))
+    """Maximum transient step: a tenth of the input slew, from 0.2 to 2 ps.
+
+    A fifth was too coarse for XOR2xp5 at ff: halving it moved the slew at 5 ps and 0.36 fF by 0.101 ps.
+    """
+    return min(2.0, max(0.2, slew_ps / 10.0))
 
 
 class CellError(Exception):

@@ -18,6 +18,10 @@ def _table(out, indent, name, template, table):
     out.append(f"{pad}}}")
 
 
+def _shape(table):
+    return f"{len(table.index_1)}x{len(table.index_2)}"
+
+
 def library_name(kit, flavour, corner):
     return f"itwire_{kit.NAME}_{flavour}_{corner.name}"
 
@@ -57,15 +61,25 @@ def write(path, kit, flavour, corner, cells, note):
         "  }",
         f"  default_operating_conditions : {corner.name};",
         "  default_max_transition : 320;",
-        "  lu_table_template (delay_template) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        "  }",
-        "  power_lut_template (energy_template) {",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        "  }",
     ]
+    # ABC reads a table only when its index sizes match its template's, so each table shape has a template.
+    shapes = {}
+    for cell in cells:
+        for data in cell.outputs.values():
+            for timing in data["timing"]:
+                for table in list(timing.tables.values()) + list(timing.power.values()):
+                    shapes.setdefault(_shape(table), table)
+    for shape, table in sorted(shapes.items()):
+        for kind, name, variable in (("lu_table_template", "delay", "input_net_transition"),
+                                     ("power_lut_template", "energy", "input_transition_time")):
+            out += [
+                f"  {kind} ({name}_template_{shape}) {{",
+                f"    variable_1 : {variable};",
+                "    variable_2 : total_output_net_capacitance;",
+                f'    index_1 ("{_list(table.index_1)}");',
+                f'    index_2 ("{_list(table.index_2)}");',
+                "  }",
+            ]
     for cell in cells:
         _cell(out, cell)
     out.append("}")
@@ -113,7 +127,7 @@ def _cell(out, cell):
                 out.append(f'        sdf_cond : "{timing.when.replace("!", "~").replace(" & ", " && ")}";')
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if name in timing.tables:
-                    _table(out, 8, name, "delay_template", timing.tables[name])
+                    _table(out, 8, name, f"delay_template_{_shape(timing.tables[name])}", timing.tables[name])
             out.append("      }")
         for timing in data["timing"]:
             if not timing.power:
@@ -124,7 +138,7 @@ def _cell(out, cell):
                 out.append(f'        when : "{timing.when}";')
             for name in ("rise_power", "fall_power"):
                 if name in timing.power:
-                    _table(out, 8, name, "energy_template", timing.power[name])
+                    _table(out, 8, name, f"energy_template_{_shape(timing.power[name])}", timing.power[name])
             out.append("      }")
         out.append("    }")
     out.append("  }")

@@ -30,17 +30,18 @@ Set up and run the tests:
 
     python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/python -m pytest -q
 
-`.ci/run` runs both on a fresh clone and prints `signoff/pending`. The package must be installed editable, because the deck templates are read from `decks/` in the checkout.
+`.ci/run` runs both on a fresh clone, maps `spec/map_design.v` onto each Liberty with Yosys and ABC (`itwire map`, every cell of the netlist must be a library cell), and prints `signoff/pending`. NAND2xp5 is characterised beside the central cells because ABC maps a design only when the library holds a two-input AND-like gate. The package must be installed editable, because the deck templates are read from `decks/` in the checkout.
 
 ## Characterisation
 
 | item | rule |
 |---|---|
 | cells | `spec/cells.toml` gives each cell's function in Liberty syntax; the sample names the cells, flavour and corners |
+| side states | every state of the other inputs under which the output follows the pin gets a `when` group; one group with no `when` holds the slowest state at each grid point, except where the states differ in sense (XOR2) |
 | input edge | a straight ramp whose 10 to 90 % time is the table's slew |
 | delay, slew | 50 % to 50 %, and 10 % to 90 % of the output |
 | grid | 7 points per axis (slew 5 to 320 ps, load over the kit's own span for that cell), then midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5 % and 1 ps, for at most 3 rounds and 13 points per axis |
-| maximum step | a fifth of the input slew, from 0.2 to 2 ps, given in every `.tran`; at ff the 5 ps row is rerun at half the step and must move no delay or slew by more than 0.1 ps or 0.5 % |
+| maximum step | a tenth of the input slew, from 0.2 to 2 ps, given in every `.tran`; at ff the 5 ps row is rerun at half the step and must move no delay or slew by more than 0.1 ps or 0.5 % |
 | pin capacitance | charge into the pin over its own 40 ps ramp, rise and fall apart, the largest over side states, outputs loaded with the first load index |
 | internal energy | VDD's energy over the run, less the leakage of the start and end states and less C V^2 of the load where VDD charges it |
 | leakage | each input state at its operating point; the cell's figure is the mean |

@@ -51,7 +51,7 @@ We characterise the kit's cells from their extracted SPICE netlists, which is al
 | XOR | XOR2xp5, XOR2x1, XOR2x2 |
 | majority | MAJIxp5, MAJx2 |
 
-That is 20 cells a flavour, 60 cells, and 180 cell-corners.
+That is 20 cells a flavour, 60 cells, and 180 cell-corners. NAND2xp5 is characterised beside them in the CI sample, because ABC maps a design only when the library holds a two-input AND-like gate; Yosys's mapping of a small design fails on a library of the central cells alone.
 
 Method:
 
