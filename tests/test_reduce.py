@@ -1,5 +1,5 @@
-import numpy
 import pytest
+from nodal import nodal_moments
 
 from itwire.nets.rc import Capacitor, Resistor
 from itwire.reduce import ReduceError, elmore
@@ -30,28 +30,9 @@ TREE_C = [Capacitor("a", 0.21, "M2"), Capacitor("b", 0.47, "M2"), Capacitor("c",
 TREE_LOADS = {"c": 0.55, "f": 1.02, "h": 0.61}
 
 
-def first_moments(resistors, capacitors, root, loads):
-    """Elmore delay as G^-1 C 1 from a dense nodal solve with the root grounded."""
-    nodes = sorted(({r.start for r in resistors} | {r.end for r in resistors}) - {root})
-    place = {node: k for k, node in enumerate(nodes)}
-    conductance = numpy.zeros((len(nodes), len(nodes)))
-    for r in resistors:
-        for one, other in ((r.start, r.end), (r.end, r.start)):
-            if one != root:
-                conductance[place[one], place[one]] += 1.0 / r.kohm
-                if other != root:
-                    conductance[place[one], place[other]] -= 1.0 / r.kohm
-    charge = numpy.zeros(len(nodes))
-    for c in capacitors:
-        charge[place[c.node]] += c.ff
-    for node, ff in loads.items():
-        charge[place[node]] += ff
-    return dict(zip(nodes, numpy.linalg.solve(conductance, charge)))
-
-
 def test_branched_tree_against_nodal_solve():
     delay = elmore(TREE, TREE_C, "d", TREE_LOADS)
-    expected = first_moments(TREE, TREE_C, "d", TREE_LOADS)
+    expected = nodal_moments(TREE, TREE_C, "d", TREE_LOADS)[0]
     assert set(delay) == set(expected) | {"d"} and delay["d"] == 0.0
     for node, value in expected.items():
         assert delay[node] == pytest.approx(value, rel=1e-9), node

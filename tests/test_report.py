@@ -28,9 +28,22 @@ def test_worst_arc_is_nearest_its_bound_in_either_order(order):
     assert pct == pytest.approx(100 * 1.5 / 11.5)
 
 
-def test_worst_arc_takes_the_farther_ngspice_figure():
-    items = [{"name": "INV/tt/slew/A-Y/rise", "table_ps": 50.0, "ngspice_ps": [50.5, 48.0]}]
-    assert report.worst_arcs(signoff(items), 5, 2)[("INV", "tt")][3] == 48.0
+def test_delay_answers_to_the_slowest_state():
+    items = [{"name": "AO22/tt/delay/B1-Y/fall", "table_ps": 62.95, "ngspice_ps": [54.83, 62.86]}]
+    worst = report.worst_arcs(signoff(items), 5, 2)[("AO22", "tt")]
+    assert worst[3] == 62.86
+    assert worst[4] == pytest.approx(0.09)
+
+
+@pytest.mark.parametrize("table, expected", [(38.16, 38.01), (36.0, 36.0), (34.0, 35.0)])
+def test_slew_answers_to_the_nearest_figure_of_the_range(table, expected):
+    items = [{"name": "MAJ/ss/slew/B-Y/rise", "table_ps": table, "ngspice_ps": [35.0, 38.01]}]
+    assert report.worst_arcs(signoff(items), 5, 2)[("MAJ", "ss")][3] == expected
+
+
+def test_arc_of_unknown_kind_fails():
+    with pytest.raises(report.ReportError, match="unknown kind"):
+        report.worst_arcs(signoff([{"name": "INV/tt/power/A-Y/rise", "table_ps": 1.0, "ngspice_ps": [1.0]}]), 5, 2)
 
 
 # BAD INPUTS

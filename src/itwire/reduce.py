@@ -32,25 +32,35 @@ def tree(resistors, root):
     return parent, order
 
 
+def _node_capacitance(order, capacitors, loads):
+    node_c = {node: 0.0 for node in order}
+    for cap in capacitors:
+        if cap.node not in node_c:
+            raise ReduceError(f"capacitor on {cap.node}, which is not in the tree")
+        node_c[cap.node] += cap.ff
+    for node, ff in (loads or {}).items():
+        if node not in node_c:
+            raise ReduceError(f"load on {node}, which is not in the tree")
+        node_c[node] += ff
+    return node_c
+
+
+def _trace(parent, order, weight):
+    """Path tracing: at each node, the sum along its path of R times the weight downstream."""
+    downstream = dict(weight)
+    for node in reversed(order[1:]):
+        downstream[parent[node][0]] += downstream[node]
+    found = {order[0]: 0.0}
+    for node in order[1:]:
+        up, kohm = parent[node]
+        found[node] = found[up] + kohm * downstream[node]
+    return found
+
+
 def elmore(resistors, capacitors, root, loads=None):
     """Elmore delay in ps from the root to every node: kohm times fF, summed along the path."""
     parent, order = tree(resistors, root)
-    downstream = {node: 0.0 for node in order}
-    for cap in capacitors:
-        if cap.node not in downstream:
-            raise ReduceError(f"capacitor on {cap.node}, which is not in the tree")
-        downstream[cap.node] += cap.ff
-    for node, ff in (loads or {}).items():
-        if node not in downstream:
-            raise ReduceError(f"load on {node}, which is not in the tree")
-        downstream[node] += ff
-    for node in reversed(order[1:]):
-        downstream[parent[node][0]] += downstream[node]
-    delay = {root: 0.0}
-    for node in order[1:]:
-        up, kohm = parent[node]
-        delay[node] = delay[up] + kohm * downstream[node]
-    return delay
+    return _trace(parent, order, _node_capacitance(order, capacitors, loads))
 
 
 # MOMENTS
@@ -61,30 +71,11 @@ def moments(resistors, capacitors, root, loads=None):
     y1 s + y2 s^2 + y3 s^3 + ..., with y1 = sum C, y2 = -sum C m1 and y3 = sum C m2. Units: kohm, fF, ps.
     """
     parent, order = tree(resistors, root)
-    node_c = {node: 0.0 for node in order}
-    for cap in capacitors:
-        if cap.node not in node_c:
-            raise ReduceError(f"capacitor on {cap.node}, which is not in the tree")
-        node_c[cap.node] += cap.ff
-    for node, ff in (loads or {}).items():
-        if node not in node_c:
-            raise ReduceError(f"load on {node}, which is not in the tree")
-        node_c[node] += ff
+    node_c = _node_capacitance(order, capacitors, loads)
     if sum(node_c.values()) <= 0:
         raise ReduceError("the network holds no capacitance")
-
-    def trace(weight):
-        downstream = dict(weight)
-        for node in reversed(order[1:]):
-            downstream[parent[node][0]] += downstream[node]
-        found = {root: 0.0}
-        for node in order[1:]:
-            up, kohm = parent[node]
-            found[node] = found[up] + kohm * downstream[node]
-        return found
-
-    m1 = trace(node_c)
-    m2 = trace({node: node_c[node] * m1[node] for node in order})
+    m1 = _trace(parent, order, node_c)
+    m2 = _trace(parent, order, {node: node_c[node] * m1[node] for node in order})
     y1 = sum(node_c.values())
     y2 = -sum(node_c[node] * m1[node] for node in order)
     y3 = sum(node_c[node] * m2[node] for node in order)

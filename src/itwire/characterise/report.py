@@ -18,6 +18,20 @@ def _load(path, what):
         raise ReportError(f"{path}: {error}") from None
 
 
+def reference(kind, table, figures):
+    """The ngspice figure that a table entry answers to.
+
+    signoff gives the range over the side states that a group's when allows. A delay answers to the slowest
+    state, and a slew to the nearest figure of the range, because the group with no when holds the slew of
+    whichever state is slowest in delay there.
+    """
+    if kind == "delay":
+        return max(figures)
+    if kind == "slew":
+        return min(max(table, min(figures)), max(figures))
+    raise ReportError(f"arc item of unknown kind {kind}")
+
+
 def worst_arcs(signoff_report, bound_pct, bound_ps):
     """Per cell-corner, the arc item nearest its bound: (name, table ps, ngspice ps, error ps, error %)."""
     checks = signoff_report.get("checks", {})
@@ -29,8 +43,8 @@ def worst_arcs(signoff_report, bound_pct, bound_ps):
             continue
         if not item.get("ngspice_ps"):
             raise ReportError(f"arc item {item.get('name')} has no ngspice figure")
-        cell, corner = item["name"].split("/")[:2]
-        ngspice = max(item["ngspice_ps"], key=lambda value: abs(value - item["table_ps"]))
+        cell, corner, kind = item["name"].split("/")[:3]
+        ngspice = reference(kind, item["table_ps"], item["ngspice_ps"])
         error = abs(item["table_ps"] - ngspice)
         share = error / max(bound_pct / 100 * abs(ngspice), bound_ps)
         key = (cell, corner)
@@ -60,7 +74,9 @@ def write(summary_path, signoff_path, out_path, command, limits):
         f"Made by `{command}` at commit {commit()}, on {summary['workers']} ngspice workers.",
         f"Signoff verdict: {signoff.get('verdict', 'none recorded')}.",
         "",
-        "The worst arc is the `signoff` arcs item nearest its bound (5 % or 2 ps) for that cell-corner. Runs are "
+        "The worst arc is the `signoff` arcs item nearest its bound (5 % or 2 ps) for that cell-corner. Where a "
+        "group covers several side states, signoff gives the range over them, and a delay is held against the "
+        "slowest state and a slew against the nearest figure of the range. Runs are "
         "ngspice processes and analyses are the transient or operating-point analyses inside them. Seconds are the "
         "ngspice time of the cell-corner's own runs and the elapsed time from its first run to its last; "
         "cell-corners run side by side. The halving moves are the largest changes of a delay or slew, and of an "

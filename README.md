@@ -12,8 +12,8 @@ What is built today is the characterisation stage, the route stage (layer-tagged
 |---|---|
 | Python 3.11 with NumPy | the package (`pyproject.toml`) |
 | ngspice with OSDI | every simulation, with the kit's BSIM-CMG model compiled to OSDI |
-| OpenSTA | reads our Liberty (through `signoff`) and, later, times the races |
-| Yosys | reads our Liberty (through `signoff`) |
+| OpenSTA | reads our Liberty (through `signoff`) and every SPEF written; later it times the races |
+| Yosys | reads our Liberty (through `signoff`) and maps a small design onto it with ABC |
 | `signoff` | the project's sign-off of the Liberty against fresh ngspice runs and the kit's tables |
 
 The ASAP7 kit is read from `$PDK_ROOT/asap7` (cell netlists and models) and the platform from `$FLOW_HOME/platforms/asap7` (LEF sizes, the kit's load index spans, layer R and C).
@@ -54,9 +54,9 @@ Every ngspice run is cached under `~/.cache/itwire` by the hash of its deck, its
 |---|---|
 | layer R and C | `set_layer_rc` of the platform's `setRC.tcl`, in kohm/um and fF/um; a routing layer under 0.01 fF/um is refused |
 | layer spec | `spec/asap7_layers.toml`: C within 10 % and R within 15 % on every layer, an assumption of the spec |
-| corner names | one letter a routing layer from M2 up: `H` (C high, R low), `L` (C low, R high), `-` for a layer the design does not use; `nominal` |
+| corner names | one letter per routing layer from M2 up: `H` (C high, R low), `L` (C low, R high), `-` for a layer the design does not use; `nominal` |
 | net classes | data on M2/M3 or M4/M5, clock on M4/M5 or M6/M7; horizontal runs on M2, M4, M6 |
-| sections | pi sections of at most 5 um, at least three a segment; vias with the platform's cut resistance, no capacitance |
+| sections | pi sections of at most 5 um, at least three per segment; vias with the platform's cut resistance, no capacitance |
 | driver bounds | all-`H` capacitance with pins at most the driver's last load index; at ss, the driver's table slew at its own last input slew and the all-`H` load, plus ln 9 times the farthest sink's Elmore delay with every layer at `r_high` and `c_high`, at most the sink's last slew index |
 | SPEF | IEEE 1481, 1 PS, 1 FF, 1 KOHM; an internal node's index is its metal number times 100000 plus a serial, so the read-back knows its layer |
 
@@ -72,4 +72,4 @@ Every ngspice run is cached under `~/.cache/itwire` by the hash of its deck, its
 | Elmore bound | an ideal step into the RC tree at nominal, all-`H` and all-`L`; every sink's 50 % delay must not pass its Elmore delay by more than the run's maximum step | fails CI |
 | Elmore error | Elmore against that step delay, by sink | reported |
 
-`reports/reduction.md` holds the figures of the last CI run that was written out.
+`reports/reduction.md` and `reports/first-cells.md` hold the figures of the CI runs that they name.
