@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The design review of the architecture raised ten findings, DR1 to DR10. A second review added the case R2-1.
-Each row names the test or run that covers it, or says that the part is not built yet. Parts not built yet
-stand in ``signoff/pending`` under the key given.
+The design review of the architecture raised ten findings, DR1 to DR10. A second review of the plan added the
+cases R2-1 to R2-3, and a review of the changes after the first build added R3-1 to R3-5. Each row names the test
+or run that covers it, or says that the part is not built yet. Parts not built yet stand in ``signoff/pending``
+under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +94,57 @@ stand in ``signoff/pending`` under the key given.
        of it or 0.5 ps, whichever is larger, so a factor of 2 either way fails. The rule is in the Races section
        of ``doc/architecture.md``.
      - Not built yet (``gate:layer-size``).
+   * - R2-2
+     - A stale cache after a correction: the run key held the deck, ``.spiceinit`` and included files but not the
+       OSDI file's contents nor the code that parses ngspice's output, so a corrected parser or a rebuilt model
+       library kept hitting old entries. The deck's absolute netlist path also tied the key to the output folder.
+     - high
+     - The key hashes every included file and the OSDI file that ``.spiceinit`` loads, puts each file's hash in
+       place of its path in the deck, and adds the ngspice version and a hash of the parsing code. A truncated or
+       unreadable entry is named and run again.
+     - ``tests/test_pool.py``: a changed parser version misses, a changed OSDI file changes the key and a moved
+       one does not, the same deck from another folder hits, a changed include misses, and a truncated or
+       unreadable entry is named and run again.
+   * - R2-3
+     - Most of the library, and races at two PVT corners, could ship without a sign-off.
+     - high
+     - No cell-corner leaves ``signoff/pending`` until a recorded ``signoff run`` over it has passed, and no release
+       is cut while the pending list holds a row. The rule is in the Releases section of ``doc/architecture.md``.
+     - The cell-corners not signed off stand in ``signoff/pending`` by name. The recorded sign-off with its
+       characterisation-input hash is not built yet (``release:recorded-signoff``).
+   * - R3-1
+     - The sensitivity gate judged a difference of two branch effects, so a shared layer hid or made errors.
+     - high
+     - The gate is taken on each branch's arrival change per layer, and the slack sensitivity is held to the sum
+       of both branches' changes.
+     - Not built yet (``gate:layer-size``).
+   * - R3-2
+     - CI accepted any SIGNOFF OPEN, so an accuracy row on the pending list would also pass.
+     - medium
+     - CI passes on SIGNOFF PASS, or on SIGNOFF OPEN where every open row under a check of ``signoff`` is a
+       ``tool:`` row or a cell-corner that an ``omit`` entry of the spec leaves out; an arcs or reference row
+       always fails.
+     - ``itwire verdict`` in ``.ci/run``; ``tests/test_verdict.py`` holds a ``tool:`` row, a left-out row with and
+       without its ``omit`` entry, an arcs and a reference row, another row under a check of ``signoff``, a
+       project row, the other endings, an empty output and garbled rows.
+   * - R3-3
+     - Outputs were not tied to the code that made them, and an interrupted stage left a mix of old and new files.
+     - high
+     - Each stage writes its set into a new folder, moved into place once with a manifest written last (commit,
+       spec hash, input hashes, upstream manifests); the next stage refuses a set that does not match.
+     - ``tests/test_outputs.py``: an interrupted rerun leaves the old set whole, and a changed deck template,
+       spec table, set file or upstream set is refused. ``tests/test_cli.py``: an extract interrupted after 20 of
+       its 65 corners leaves the old set whole, a route rerun with a bad spec keeps the nets, and reduce refuses
+       an extract of nets that were routed again. The recorded library sign-off and its stale hash wait for the
+       central library run (``release:recorded-signoff``).
+   * - R3-4
+     - Folding both root edges into one slack made misses that searching each edge does not make.
+     - medium
+     - Search, sweep, misses and guard band are per race, check, root edge and PVT corner.
+     - Not built yet (``stage:search``).
+   * - R3-5
+     - The keep rule checked the sink slew only at all-L, so a net could pass OpenSTA's slew limit at no corner
+       with its layers high.
+     - medium
+     - The driver's slew at the all-H load plus the wire's slew with R and C both at their high factors.
+     - ``tests/test_nets.py`` holds a net 1 % past and 1 % inside each bound and the slew bounded at both extremes.

@@ -1,10 +1,13 @@
+import shutil
 import types
 from pathlib import Path
 
 import pytest
 
+from itwire import outputs
 from itwire.kits import asap7
 
+ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 
 
@@ -37,3 +40,15 @@ def switch_kit():
         model_path=lambda corner: CASES / "empty.lib",
         spiceinit=lambda: "set num_threads=1\n",
     )
+
+
+@pytest.fixture(scope="session")
+def library_set(tmp_path_factory):
+    """The committed Liberty samples as a characterise set, so that later stages accept them."""
+    folder = tmp_path_factory.mktemp("sets") / "lib"
+    with outputs.OutputSet(folder, "characterise", ROOT / "spec" / "ci.toml", ("characterise", "budget"),
+                           [ROOT / "spec" / "cells.toml"]) as output:
+        for path in sorted((ROOT / "lib").glob("*.lib")):
+            shutil.copy(path, output.path)
+        output.commit(note="the committed Liberty samples")
+    return folder

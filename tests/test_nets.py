@@ -26,11 +26,12 @@ V1_R = 1.72e-02
 
 # ROUTE OUTPUT
 @pytest.fixture
-def route_spec(tmp_path):
+def route_spec(tmp_path, library_set):
     def write(seed):
         text = CI.read_text()
         for old, new in (('layers = "spec/asap7_layers.toml"', f'layers = "{SPEC}"'),
-                         ('liberty = "build/lib/itwire_asap7_R_ss.lib"', f'liberty = "{LIB_SS}"'),
+                         ('liberty = "build/lib/itwire_asap7_R_ss.lib"',
+                          f'liberty = "{library_set / LIB_SS.name}"'),
                          ("seed = 11\n", f"seed = {seed}\n")):
             assert old in text
             text = text.replace(old, new)

@@ -1,4 +1,7 @@
 import json
+import os
+import time
+
 import pytest
 
 from itwire import pool as jobpool
@@ -90,3 +93,155 @@ def test_failed_run_is_not_cached(runner):
     with pytest.raises(jobpool.RunError):
         runner.run(job)
     assert not runner._cache_file(runner.key(job)).exists()
+
+
+def test_truncated_cache_entry_is_named_and_run_again(tmp_path):
+    said = []
+    pool = jobpool.Pool(workers=1, cache=tmp_path / "cache", workdir=tmp_path / "runs", log=said.append)
+    job = divider_job()
+    pool.run(job)
+    path = pool._cache_file(pool.key(job))
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    assert pool.run(job) == {"op": {"v_out": pytest.approx(0.75)}}
+    assert (pool.counts.runs, pool.counts.hits) == (2, 0)
+    assert len(said) == 1 and str(path) in said[0]
+    assert json.loads(path.read_text())["key"] == pool.key(job)
+    pool.close()
+
+
+@pytest.mark.parametrize("text", ['{"key": "0"}', "[]", ""], ids=["no points", "not a table", "empty"])
+def test_unreadable_cache_entry_is_not_used(runner, text):
+    job = divider_job()
+    path = runner._cache_file(runner.key(job))
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    assert runner.run(job) == {"op": {"v_out": pytest.approx(0.75)}}
+    assert runner.counts.runs == 1
+
+
+# KEYS
+INCLUDING = """itwire divider with an include
+.include "{path}"
+V1 in 0 1
+R1 in out 1k
+X2 out 0 lower
+.control
+op
+let v_out = v(out)
+echo "point op"
+print v_out
+echo "end point"
+.endc
+.end
+"""
+
+
+def including_job(folder, r2="3k"):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "lower.sp"
+    path.write_text(f".subckt lower a b\nR2 a b {r2}\n.ends\n")
+    return jobpool.Job("divider", INCLUDING.format(path=path), "set num_threads=1\n", (path,), ("op",), ("v_out",))
+
+
+def test_same_deck_from_another_folder_hits(runner, tmp_path):
+    runner.run(including_job(tmp_path / "first"))
+    assert runner.run(including_job(tmp_path / "second")) == {"op": {"v_out": pytest.approx(0.75)}}
+    assert (runner.counts.runs, runner.counts.hits) == (1, 1)
+
+
+def test_changed_include_misses(runner, tmp_path):
+    runner.run(including_job(tmp_path / "first"))
+    assert runner.run(including_job(tmp_path / "second", r2="1k")) == {"op": {"v_out": pytest.approx(0.5)}}
+    assert runner.counts.runs == 2
+
+
+def test_changed_parser_version_misses(runner, monkeypatch):
+    runner.run(divider_job())
+    monkeypatch.setattr(jobpool, "PARSER_VERSION", "another")
+    runner.run(divider_job())
+    assert (runner.counts.runs, runner.counts.hits) == (2, 0)
+
+
+def test_osdi_file_named_by_spiceinit_is_in_the_key(runner, tmp_path):
+    model = tmp_path / "model.osdi"
+    model.write_bytes(b"first")
+    job = jobpool.Job("divider", DIVIDER.format(r2="3k"), f"osdi {model}\nset num_threads=1\n", (), ("op",),
+                      ("v_out",))
+    first = runner.key(job)
+    model.write_bytes(b"second")
+    assert runner.key(job) != first
+    moved = tmp_path / "elsewhere" / "model.osdi"
+    moved.parent.mkdir()
+    moved.write_bytes(b"second")
+    assert runner.key(jobpool.Job("divider", job.deck, f"osdi {moved}\nset num_threads=1\n")) == runner.key(job)
+
+
+def test_missing_include_fails(runner, tmp_path):
+    job = including_job(tmp_path / "first")
+    job.includes[0].unlink()
+    with pytest.raises(RunError, match="lower.sp"):
+        runner.run(job)
+
+
+# POOL SET-UP
+def test_cache_that_is_a_file_fails(tmp_path):
+    (tmp_path / "cache").write_text("")
+    with pytest.raises(RunError, match=f"{tmp_path / 'cache'} is a file"):
+        jobpool.Pool(workers=1, cache=tmp_path / "cache", workdir=tmp_path / "runs")
+
+
+@pytest.mark.parametrize("workers", [0, -1])
+def test_job_count_under_one_fails(tmp_path, workers):
+    with pytest.raises(RunError, match="at least 1"):
+        jobpool.Pool(workers=workers, cache=tmp_path / "cache", workdir=tmp_path / "runs")
+
+
+def test_missing_ngspice_is_named(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RunError, match="ngspice is not on PATH"):
+        jobpool.Pool(workers=1, cache=tmp_path / "cache", workdir=tmp_path / "runs")
+
+
+# BUDGET AND ABORT
+def test_first_run_past_the_budget_stops_the_pool(tmp_path):
+    def limit(counts):
+        if counts["runs"] > 2:
+            raise jobpool.BudgetError(f"runs {counts['runs']} over 2")
+    pool = jobpool.Pool(workers=1, cache=tmp_path / "cache", workdir=tmp_path / "runs", limit=limit)
+    jobs = [divider_job(r2=f"{k}k") for k in (1, 2, 3, 4)]
+    with pytest.raises(jobpool.BudgetError, match="runs 3 over 2"):
+        pool.map(jobs)
+    assert pool.counts.runs == 2 and pool.stopped
+    with pytest.raises(jobpool.Stopped):
+        pool.run(divider_job(r2="5k"))
+    pool.close()
+
+
+def test_abort_ends_running_ngspice(tmp_path, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    pids = tmp_path / "pids"
+    (fake / "ngspice").write_text(f"""#!/bin/sh
+if [ "$1" = "-v" ]; then echo "** ngspice-45 : Circuit level simulation program"; exit 0; fi
+grep -q "itwire calibration" "$2" && exit 0
+echo $$ >> {pids}
+exec sleep 120
+""")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    pool = jobpool.Pool(workers=2, cache=tmp_path / "cache", workdir=tmp_path / "runs")
+    futures = [pool.executor.submit(pool.run, divider_job(r2=f"{k}k")) for k in (1, 2, 3)]
+    for _ in range(600):
+        if pids.exists() and len(pids.read_text().split()) == 2:
+            break
+        time.sleep(0.05)
+    running = [int(pid) for pid in pids.read_text().split()]
+    assert pool.abort("interrupted") == 2
+    pool.close()
+    for future in futures:
+        assert future.cancelled() or isinstance(future.exception(), jobpool.Stopped)
+    for pid in running:
+        with pytest.raises(ProcessLookupError):
+            os.kill(pid, 0)
+    assert not list((tmp_path / "cache").rglob("*.json"))

@@ -67,7 +67,8 @@ def test_missing_or_garbled_files_fail(tmp_path):
 
 
 def test_cell_corner_that_signoff_did_not_judge_fails(tmp_path):
-    summary = {"workers": 2, "runs": 1, "analyses": 1, "wall_seconds": 1.0, "failures": {},
+    summary = {"workers": 2, "runs": 1, "ngspice_runs": 1, "cache_hits": 0, "analyses": 1, "wall_seconds": 1.0,
+               "failures": {},
                "cells": {"BUF/tt": {"grid": {}, "rounds": {"A->Y rise": 0}, "halving": [], "jobs": 1,
                                     "analyses": 1, "ngspice_seconds": 1.0, "seconds": 1.0}}}
     (tmp_path / "summary.json").write_text(json.dumps(summary))

@@ -1,8 +1,14 @@
+import concurrent.futures
+import threading
 import types
+from pathlib import Path
 
 import pytest
 
+from itwire import pool as jobpool
 from itwire.characterise import stage
+from itwire.characterise.function import FunctionError
+from itwire.kits import KitError
 from itwire.characterise.cell import CellError, CellResult
 from itwire.characterise.stage import BudgetError, check_budget
 from itwire.kits import asap7
@@ -28,20 +34,29 @@ def test_budget_without_key_fails(key):
 
 
 # OMITTED AND FAILED CELL-CORNERS
-class QuietPool:
-    def __init__(self, workers=None, **_):
-        self.workers = workers or 1
-        self.counts = types.SimpleNamespace(runs=0, hits=0, seconds=0.0, by_owner={})
+class QuietPool(jobpool.Pool):
+    """The pool's counting and budget without ngspice."""
 
-    def close(self):
-        pass
+    def __init__(self, workers=None, limit=None, **_):
+        self.workers = workers or 1
+        self.limit = limit
+        self.counts = jobpool.Counts()
+        self.jobs = self.analyses = 0
+        self.stopped = None
+        self.running = set()
+        self.lock = threading.Lock()
+        self.keep = True
+        self.workdir = Path("unused")
+        self.executor = concurrent.futures.ThreadPoolExecutor(max_workers=1)
 
 
 def fake_one(failing):
-    def one(kit, name, functions, corner_name, work, pool):
-        if name in failing:
-            raise CellError(f"{name}/{corner_name}: a measure did not trigger")
-        result = CellResult(name, corner_name, 1.0,
+    def one(cell, pool):
+        for points in (("a", "b"), ("c", "d"), ("e", "f", "g")):
+            pool._count(jobpool.Job("fake", "", "", points=points))
+        if cell.name in failing:
+            raise CellError(f"{cell.name}/{cell.corner}: a measure did not trigger")
+        result = CellResult(cell.name, cell.corner, 1.0,
                             {"A": {"rise_capacitance": 1.0, "fall_capacitance": 1.0, "capacitance": 1.0,
                                    "max_transition": 320.0}},
                             {"Y": {"function": "!A", "max_capacitance": 46.08, "timing": []}},
@@ -50,20 +65,27 @@ def fake_one(failing):
     return one
 
 
+REAL_CELL = stage._cell
+SPEC = ('[characterise]\nkit = "nokit"\nflavour = "R"\ncells = ["INVa", "INVb"]\ncorners = ["tt"]\n{omit}'
+        '[budget]\ncharacterise_runs = 6\ncharacterise_analyses = 14\n')
+
+
 @pytest.fixture
 def sample(tmp_path, monkeypatch):
     kit = types.SimpleNamespace(NAME="nokit", UNITS=asap7.UNITS, DELAY_PCT=50.0, SLEW_LOW_PCT=10.0,
                                 SLEW_HIGH_PCT=90.0, corner=asap7.corner,
-                                cell_name=lambda short, flavour: f"{short}_{flavour}")
+                                cell_name=lambda short, flavour: f"{short}_{flavour}",
+                                characterise_inputs=lambda cells, flavour, corners: [])
     monkeypatch.setattr(stage.kits, "load", lambda name: kit)
     monkeypatch.setattr(stage, "Pool", QuietPool)
+    monkeypatch.setattr(stage, "_cell", lambda kit, name, functions, corner, work:
+                        types.SimpleNamespace(name=name, corner=corner))
     cells = tmp_path / "cells.toml"
     cells.write_text('[cell.INVa]\nY = "!A"\n[cell.INVb]\nY = "!A"\n')
 
-    def write(omit=""):
+    def write(omit="", text=None):
         spec = tmp_path / "spec.toml"
-        spec.write_text('[characterise]\nkit = "nokit"\nflavour = "R"\ncells = ["INVa", "INVb"]\ncorners = ["tt"]\n'
-                        + omit + '[budget]\ncharacterise_runs = 6\ncharacterise_analyses = 14\n')
+        spec.write_text(SPEC.format(omit=omit) if text is None else text)
         return spec, cells, tmp_path / "out"
     return write
 
@@ -75,6 +97,7 @@ def test_omitted_cell_corner_is_left_out_of_the_liberty(sample, monkeypatch):
     text = (out / "itwire_nokit_R_tt.lib").read_text()
     assert "cell (INVa_R)" in text and "INVb_R" not in text
     assert summary["omitted"]["INVb_R/tt"]["reason"] == "slew 6 % off"
+    assert (summary["runs"], summary["analyses"]) == (6, 14)
 
 
 def test_failed_cell_corner_fails_the_stage(sample, monkeypatch):
@@ -82,7 +105,8 @@ def test_failed_cell_corner_fails_the_stage(sample, monkeypatch):
     spec, cells, out = sample()
     with pytest.raises(CellError, match="INVb_R/tt"):
         stage.run(spec, cells, out, log=lambda text: None)
-    assert "INVb_R" not in (out / "itwire_nokit_R_tt.lib").read_text()
+    assert not (out / "itwire_nokit_R_tt.lib").exists()
+    assert "INVb_R/tt" in (out.parent / "out.failed" / "summary.json").read_text()
 
 
 def test_failed_cell_corner_that_is_omitted_does_not_fail(sample, monkeypatch):
@@ -92,12 +116,62 @@ def test_failed_cell_corner_that_is_omitted_does_not_fail(sample, monkeypatch):
     assert summary["failures"] == {"INVb_R/tt": "INVb_R/tt: a measure did not trigger"}
 
 
-def test_run_count_one_over_the_sample_budget_fails(sample, monkeypatch):
+def test_run_count_one_over_the_sample_budget_stops_the_stage(sample, monkeypatch):
     monkeypatch.setattr(stage, "_one", fake_one(set()))
     spec, cells, out = sample()
+    stage.run(spec, cells, out, log=lambda text: None)
+    before = {path.name: path.read_bytes() for path in out.iterdir() if path.is_file()}
     spec.write_text(spec.read_text().replace("characterise_runs = 6", "characterise_runs = 5"))
     with pytest.raises(BudgetError, match="characterise_runs 6 over 5"):
         stage.run(spec, cells, out, log=lambda text: None)
+    assert {path.name: path.read_bytes() for path in out.iterdir() if path.is_file()} == before
+
+
+# A FAILED RUN KEEPS THE LAST GOOD SET
+def test_failed_rerun_leaves_the_good_liberty(sample, monkeypatch):
+    monkeypatch.setattr(stage, "_one", fake_one(set()))
+    spec, cells, out = sample()
+    stage.run(spec, cells, out, log=lambda text: None)
+    before = {path.name: path.read_bytes() for path in out.iterdir() if path.is_file()}
+    assert {"itwire_nokit_R_tt.lib", "summary.json", "manifest.json"} <= set(before)
+    monkeypatch.setattr(stage, "_one", fake_one({"INVb_R"}))
+    with pytest.raises(CellError):
+        stage.run(spec, cells, out, log=lambda text: None)
+    assert {path.name: path.read_bytes() for path in out.iterdir() if path.is_file()} == before
+
+
+BAD_SPECS = {
+    "garbled function": None,
+    "no budget": SPEC.format(omit="").split("[budget]")[0],
+    "budget without analyses": SPEC.format(omit="").replace("characterise_analyses = 14\n", ""),
+    "unknown corner": SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt", "zz"]'),
+    "no cells": SPEC.format(omit="").replace('cells = ["INVa", "INVb"]', "cells = []"),
+    "no corners": SPEC.format(omit="").replace('corners = ["tt"]', "corners = []"),
+    "cell twice": SPEC.format(omit="").replace('["INVa", "INVb"]', '["INVa", "INVa"]'),
+    "unknown cell": SPEC.format(omit="").replace('"INVb"]', '"INVc"]'),
+    "omit of another corner": SPEC.format(omit='[[characterise.omit]]\ncell = "INVb"\ncorner = "ss"\n'
+                                               'reason = "slew 6 % off"\n'),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_SPECS))
+def test_bad_spec_fails_before_any_run_and_keeps_the_set(sample, monkeypatch, case):
+    monkeypatch.setattr(stage, "_one", fake_one(set()))
+    spec, cells, out = sample()
+    stage.run(spec, cells, out, log=lambda text: None)
+    before = {path.name: path.read_bytes() for path in out.iterdir() if path.is_file()}
+    if case == "garbled function":
+        monkeypatch.setattr(stage, "_cell", REAL_CELL)
+        cells.write_text('[cell.INVa]\nY = "!(A &"\n[cell.INVb]\nY = "!A"\n')
+    else:
+        spec.write_text(BAD_SPECS[case])
+
+    def no_run(cell, pool):
+        raise AssertionError("a run started")
+    monkeypatch.setattr(stage, "_one", no_run)
+    with pytest.raises((stage.SpecError, KitError, FunctionError)):
+        stage.run(spec, cells, out, log=lambda text: None)
+    assert {path.name: path.read_bytes() for path in out.iterdir() if path.is_file()} == before
 
 
 @pytest.mark.parametrize("text", ["", "[characterise]\nkit = \"nokit\"\n", "[characterise\n"])

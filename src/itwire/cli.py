@@ -4,11 +4,14 @@ import sys
 
 import tomllib
 
+from . import playback, verdict
 from .characterise import libread, mapping, report, stage
-from .nets import stage as nets_stage
 from .corners import CornerError
 from .kits import KitError
-from . import playback
+from .nets import stage as nets_stage
+from .nets.description import NetError
+from .outputs import SetError
+from .pool import BudgetError, Interrupted
 from .reduce import ReduceError
 
 
@@ -54,38 +57,30 @@ def main(argv=None):
     cells_report.add_argument("--limits", default="signoff/itwire.limits.toml")
     cells_report.add_argument("--out", default="reports/first-cells.md")
 
+    verdict_parser = commands.add_parser("verdict", help="pass or fail CI on a signoff run and the pending list")
+    verdict_parser.add_argument("--signoff", default="build/signoff.txt", help="the printed output of signoff run")
+    verdict_parser.add_argument("--pending", default="signoff/pending")
+    verdict_parser.add_argument("--spec", default="spec/ci.toml", help="sample whose omit entries leave cells out")
+    verdict_parser.add_argument("--name", default="itwire", help="name of the signoff configuration")
+
     args = parser.parse_args(argv)
-    if args.command == "characterise":
+    if getattr(args, "jobs", None) is not None and args.jobs < 1:
+        print(f"itwire {args.command}: --jobs must be at least 1, not {args.jobs}", file=sys.stderr)
+        return 2
+    command = "itwire " + " ".join(sys.argv[1:] if argv is None else argv)
+    if args.command in STAGES:
         try:
-            summary = stage.run(args.spec, args.cells, args.out, args.jobs, args.cache, args.keep,
-                                command="itwire " + " ".join(sys.argv[1:] if argv is None else argv))
-        except (stage.SpecError, stage.BudgetError, *stage.FAILURES) as error:
-            print(f"itwire characterise: {error}", file=sys.stderr)
-            return 1
-        print(json.dumps({k: summary[k] for k in ("liberty", "runs", "analyses", "wall_seconds")}, indent=1))
-    elif args.command in ("route", "extract"):
-        failures = (stage.SpecError, nets_stage.NetError, nets_stage.CheckError, CornerError, KitError,
-                    *stage.FAILURES)
-        try:
-            if args.command == "route":
-                nets_stage.route(args.spec, args.out)
-            else:
-                nets_stage.extract(args.spec, args.nets, args.out)
-        except failures as error:
+            return STAGES[args.command](args, command)
+        except FAILURES as error:
             print(f"itwire {args.command}: {error}", file=sys.stderr)
             return 1
-    elif args.command == "reduce":
-        failures = (stage.SpecError, nets_stage.NetError, CornerError, KitError, playback.PlaybackError,
-                    ReduceError, *stage.FAILURES)
-        try:
-            summary = playback.run(args.spec, args.nets, args.extract, args.out, args.jobs, args.cache)
-            if args.report:
-                command = "itwire " + " ".join(sys.argv[1:] if argv is None else argv)
-                playback.report(summary, args.report, command, report.commit())
-        except failures as error:
-            print(f"itwire reduce: {error}", file=sys.stderr)
-            return 1
-    elif args.command == "map":
+        except Interrupted as error:
+            print(f"itwire {args.command}: {error}", file=sys.stderr)
+            return 130
+        except KeyboardInterrupt:
+            print(f"itwire {args.command}: interrupted; {args.out} is kept as it was", file=sys.stderr)
+            return 130
+    if args.command == "map":
         try:
             for path in args.liberty:
                 counts = mapping.map_design(path, args.design, args.top, args.out)
@@ -103,7 +98,45 @@ def main(argv=None):
         except (OSError, KeyError, tomllib.TOMLDecodeError, json.JSONDecodeError, report.ReportError) as error:
             print(f"itwire report: {error}", file=sys.stderr)
             return 1
+    elif args.command == "verdict":
+        try:
+            rows = verdict.read_pending(args.pending)
+            passed, why = verdict.judge(open(args.signoff).read(), rows, verdict.left_out(args.spec), args.name)
+        except (OSError, UnicodeDecodeError, stage.SpecError, KitError, verdict.VerdictError) as error:
+            passed, why = False, str(error)
+        print(f"itwire verdict: {'pass' if passed else 'fail'}, {why}")
+        return 0 if passed else 1
     return 0
+
+
+# STAGES
+def _characterise(args, command):
+    summary = stage.run(args.spec, args.cells, args.out, args.jobs, args.cache, args.keep, command=command)
+    keys = ("liberty", "runs", "ngspice_runs", "cache_hits", "analyses", "wall_seconds")
+    print(json.dumps({k: summary[k] for k in keys}, indent=1))
+    return 0
+
+
+def _route(args, command):
+    nets_stage.route(args.spec, args.out)
+    return 0
+
+
+def _extract(args, command):
+    nets_stage.extract(args.spec, args.nets, args.out)
+    return 0
+
+
+def _reduce(args, command):
+    summary = playback.run(args.spec, args.nets, args.extract, args.out, args.jobs, args.cache)
+    if args.report:
+        playback.report(summary, args.report, command, report.commit())
+    return 0
+
+
+STAGES = {"characterise": _characterise, "route": _route, "extract": _extract, "reduce": _reduce}
+FAILURES = (stage.SpecError, BudgetError, *stage.FAILURES, SetError, libread.LibertyError, CornerError, KitError,
+            NetError, nets_stage.CheckError, playback.PlaybackError, ReduceError, report.ReportError)
 
 
 if __name__ == "__main__":

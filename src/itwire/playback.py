@@ -3,7 +3,7 @@ import json
 import statistics
 from pathlib import Path
 
-from . import corners, kits, reduce
+from . import corners, kits, outputs, reduce
 from .characterise import decks, function, libread, measure
 from .characterise.stage import SpecError, read_toml
 from .nets import description, rc
@@ -139,64 +139,80 @@ def run(spec_path, nets_dir, extract_dir, out_dir, workers=None, cache=None, log
             raise SpecError(f"{spec_path}: [reduce] has no {key}")
     if not section["corners"] or set(section["corners"]) - set(section["libraries"]):
         raise SpecError(f"{spec_path}: [reduce] corners must be a list of PVT corners with a Liberty each")
+    if section["loads_from"] not in section["libraries"]:
+        raise SpecError(f"{spec_path}: [reduce] loads_from names no Liberty of [reduce.libraries]")
     kit = kits.load(spec["characterise"]["kit"])
+    for corner_name in section["corners"]:
+        kit.corner(corner_name)
     layer_spec = corners.read_spec(section["layers"], kit)
     layer_rc, vias = kit.layer_rc()
+    library_sets = sorted({outputs.require(path, "characterise", "itwire characterise")
+                           for path in section["libraries"].values()})
+    nets_set = outputs.require(nets_dir, "route", "itwire route")
+    extract_set = outputs.require(extract_dir, "extract", "itwire extract", made_from=[nets_set])
     nets = [description.read(p) for p in sorted(Path(nets_dir).glob("*.toml"))]
     if not nets:
         raise PlaybackError(f"no net descriptions in {nets_dir}")
+    libraries = {name: libread.read(path) for name, path in section["libraries"].items()}
+    inputs = [section["layers"]] + kit.layer_inputs()
+    with outputs.OutputSet(out_dir, "reduce", spec_path, ("reduce",), inputs,
+                           [nets_set, extract_set] + library_sets) as output:
+        summary = _reduce(spec_path, section, kit, layer_spec, layer_rc, vias, nets, libraries, extract_dir,
+                          output, workers, cache, log)
+        output.commit(rows=summary["rows"])
+    return summary
+
+
+def _reduce(spec_path, section, kit, layer_spec, layer_rc, vias, nets, libraries, extract_dir, output, workers,
+            cache, log):
+    out_dir = output.path
     used = sorted({layer for net in nets for layer in net.used_layers()}, key=lambda layer: int(layer[1:]))
     names = [corners.NOMINAL] + corners.names(used, layer_spec)
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    libraries = {name: libread.read(path) for name, path in section["libraries"].items()}
     base = libraries[section["loads_from"]]
     base_caps = {net.name: _sink_caps(base, net) for net in nets}
     note = f"itwire reduce of {spec_path}; sink loads from the {section['loads_from']} Liberty"
     rows = pi_rows(nets, layer_spec, names, layer_rc, vias, base_caps)
     write_csv(out_dir / "pi.csv", rows, note)
 
-    pool = Pool(workers=workers, cache=cache, workdir=out_dir / "work")
     checked = _layer_corners(used, layer_spec)
     rc_dir = Path(extract_dir) / "rc"
     netlists = {}
     for net in nets:
-        path = out_dir / "work" / f"{net.driver.cell}.sp"
+        path = output.work / f"{net.driver.cell}.sp"
         path.write_text(kit.cell_netlist(net.driver.cell))
         netlists[net.driver.cell] = path.resolve()
-    try:
-        jobs, keys = [], []
-        for corner_name in section["corners"]:
-            corner = kit.corner(corner_name)
-            library = libraries[corner_name]
-            for layer_corner in checked:
-                rc_netlist = (rc_dir / f"{layer_corner}.sp").resolve()
-                if not rc_netlist.is_file():
-                    raise PlaybackError(f"missing RC netlist {rc_netlist}; run itwire extract first")
-                factors = corners.factors(layer_corner, layer_spec)
-                for net in nets:
-                    caps = _sink_caps(library, net)
-                    network = rc.build(net, factors, layer_rc, vias)
-                    _, _, moments = reduce.moments(network.resistors, network.capacitors, network.root, caps)
-                    pi = reduce.pi_model(*moments)
-                    for edge in ("rise", "fall"):
-                        for kind in ("tree", "pi"):
-                            job, rises = playback_job(kit, library, net, corner, layer_corner, kind, edge, rc_netlist,
-                                                      netlists[net.driver.cell], pi, caps,
-                                                      section["input_slew_ps"])
-                            jobs.append(job)
-                            keys.append((net.name, corner_name, layer_corner, edge, kind, rises))
-        step_jobs, step_keys = [], []
+    jobs, keys = [], []
+    for corner_name in section["corners"]:
+        corner = kit.corner(corner_name)
+        library = libraries[corner_name]
         for layer_corner in checked:
             rc_netlist = (rc_dir / f"{layer_corner}.sp").resolve()
+            if not rc_netlist.is_file():
+                raise PlaybackError(f"missing RC netlist {rc_netlist}; run itwire extract first")
+            factors = corners.factors(layer_corner, layer_spec)
             for net in nets:
-                delays = {r["sink"]: r["elmore_ps"] for r in rows if r["net"] == net.name and r["corner"] == layer_corner}
-                job, tmax = step_job(net, layer_corner, rc_netlist, base_caps[net.name], max(delays.values()))
-                step_jobs.append(job)
-                step_keys.append((net, layer_corner, delays, tmax))
+                caps = _sink_caps(library, net)
+                network = rc.build(net, factors, layer_rc, vias)
+                _, _, moments = reduce.moments(network.resistors, network.capacitors, network.root, caps)
+                pi = reduce.pi_model(*moments)
+                for edge in ("rise", "fall"):
+                    for kind in ("tree", "pi"):
+                        job, rises = playback_job(kit, library, net, corner, layer_corner, kind, edge, rc_netlist,
+                                                  netlists[net.driver.cell], pi, caps, section["input_slew_ps"])
+                        jobs.append(job)
+                        keys.append((net.name, corner_name, layer_corner, edge, kind, rises))
+    step_jobs, step_keys = [], []
+    for layer_corner in checked:
+        rc_netlist = (rc_dir / f"{layer_corner}.sp").resolve()
+        for net in nets:
+            delays = {r["sink"]: r["elmore_ps"] for r in rows if r["net"] == net.name and r["corner"] == layer_corner}
+            job, tmax = step_job(net, layer_corner, rc_netlist, base_caps[net.name], max(delays.values()))
+            step_jobs.append(job)
+            step_keys.append((net, layer_corner, delays, tmax))
+    with Pool(workers=workers, cache=cache, workdir=output.work) as pool:
         results = pool.map(jobs + step_jobs)
-    finally:
-        pool.close()
+        counts = {"runs": len(jobs) + len(step_jobs), "ngspice_runs": pool.counts.runs,
+                  "cache_hits": pool.counts.hits}
 
     playback = {}
     for key, points in zip(keys, results[:len(jobs)]):
@@ -225,7 +241,7 @@ def run(spec_path, nets_dir, extract_dir, out_dir, workers=None, cache=None, log
             bounds.append({"net": net.name, "layer_corner": layer_corner, "sink": label,
                            "elmore_ps": delays[label], "ngspice_ps": step, "bound_ok": step <= delays[label] + tmax})
     summary = {"note": note, "rows": len(rows), "corners": len(names), "playback": comparisons,
-               "elmore": bounds, "runs": len(jobs) + len(step_jobs)}
+               "elmore": bounds, **counts}
     (out_dir / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     misses = [c for c in comparisons if not (c["delay_ok"] and c["slew_ok"])]
     broken = [b for b in bounds if not b["bound_ok"]]

@@ -1,10 +1,13 @@
 import concurrent.futures
 import hashlib
+import inspect
 import json
 import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
 import tempfile
 import threading
 import time
@@ -14,6 +17,18 @@ from pathlib import Path
 
 
 class RunError(Exception):
+    pass
+
+
+class Stopped(RunError):
+    """A job refused or ended because the pool was stopped by an interrupt or a budget."""
+
+
+class Interrupted(Exception):
+    pass
+
+
+class BudgetError(Exception):
     pass
 
 
@@ -88,9 +103,17 @@ def parse_output(text, points, values):
     return found
 
 
+# A cached entry holds parsed values, so the parser is part of its key.
+PARSER_VERSION = hashlib.sha256("\n".join(
+    [inspect.getsource(parse_output), NUMBER, VALUE_LINE.pattern, FAILURE.pattern]).encode()).hexdigest()[:16]
+
+
 # POOL
 def ngspice_version():
-    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
+    except OSError:
+        raise RunError("ngspice is not on PATH") from None
     line = next((l for l in result.stdout.splitlines() if "ngspice-" in l), "")
     if not line:
         raise RunError("ngspice is not on PATH or prints no version")
@@ -109,15 +132,45 @@ tran 1p 20n 0 1p
 
 
 class Pool:
-    def __init__(self, workers=None, cache=None, workdir=None, keep=False):
+    def __init__(self, workers=None, cache=None, workdir=None, keep=False, limit=None, log=None):
+        if workers is not None and workers < 1:
+            raise RunError(f"the job count must be at least 1, not {workers}")
         self.workers = workers or os.cpu_count() or 1
         self.cache = Path(cache) if cache else Path.home() / ".cache" / "itwire"
+        if self.cache.exists() and not self.cache.is_dir():
+            raise RunError(f"the cache {self.cache} is a file, not a folder")
+        try:
+            self.cache.mkdir(parents=True, exist_ok=True)
+        except OSError as error:
+            raise RunError(f"cannot make the cache {self.cache}: {error.strerror}") from None
         self.workdir = Path(workdir) if workdir else Path(tempfile.mkdtemp(prefix="itwire-runs-"))
         self.keep = keep
+        self.limit = limit  # called with the job and analysis counts so far; raises BudgetError past them
+        self.log = log or (lambda text: print(text, file=sys.stderr))
         self.counts = Counts()
+        self.jobs = 0
+        self.analyses = 0
+        self.stopped = None
+        self.running = set()
+        self.lock = threading.Lock()
         self.version = ngspice_version()
         self.guard = self._calibrate()
         self.executor = concurrent.futures.ThreadPoolExecutor(max_workers=self.workers)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.close()
+            return False
+        ended = self.abort("interrupted" if issubclass(kind, KeyboardInterrupt) else f"stopped: {error}")
+        self.close()
+        if issubclass(kind, KeyboardInterrupt):
+            raise Interrupted(f"interrupted after {self.counts.runs} ngspice runs and {self.counts.hits} cache "
+                              f"hits; {ended} running ngspice runs ended; the cache {self.cache} is kept, so a "
+                              f"rerun continues from it") from None
+        return False
 
     def _calibrate(self):
         # The hang guard scales with a fixed deck of 20,000 time points timed on this machine.
@@ -130,26 +183,52 @@ class Pool:
                        env=_environment())
         return max(60.0, 600.0 * (time.monotonic() - start))
 
+    # KEYS
     def key(self, job):
+        """Hash of what the run depends on, by content only, so the same deck hits from any folder.
+
+        Each included file and each OSDI file loaded by .spiceinit is hashed, and its path in the deck is replaced
+        by that hash. The ngspice version and the version of the output parser are part of the key too.
+        """
+        deck, spiceinit = job.deck, job.spiceinit
+        files = list(job.includes)
+        for line in spiceinit.splitlines():
+            fields = line.split()
+            if fields[:1] == ["osdi"] and len(fields) == 2:
+                files.append(fields[1])
         digest = hashlib.sha256()
-        digest.update(job.deck.encode())
-        digest.update(job.spiceinit.encode())
-        for path in job.includes:
-            digest.update(Path(path).read_bytes())
-        digest.update(self.version.encode())
+        for path in sorted(set(map(str, files)), key=len, reverse=True):
+            try:
+                content = hashlib.sha256(Path(path).read_bytes()).hexdigest()
+            except OSError as error:
+                raise RunError(f"{job.name}: cannot read {path}: {error.strerror}") from None
+            deck = deck.replace(path, f"<{content}>")
+            spiceinit = spiceinit.replace(path, f"<{content}>")
+            digest.update(content.encode())
+        for text in (deck, spiceinit, self.version, PARSER_VERSION):
+            digest.update(text.encode())
+            digest.update(b"\0")
         return digest.hexdigest()
 
+    # CACHE
     def _cache_file(self, key):
         return self.cache / key[:2] / f"{key}.json"
 
     def _read_cache(self, key):
         path = self._cache_file(key)
-        if not path.is_file():
+        if not path.exists():
             return None
-        entry = json.loads(path.read_text())
-        if entry.get("key") != key:
-            raise RunError(f"cache entry {path} holds key {entry.get('key')}")
-        return entry["points"]
+        try:
+            entry = json.loads(path.read_text())
+            held, points = entry["key"], entry["points"]
+            if not isinstance(points, dict):
+                raise ValueError("points is not a table")
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            self.log(f"itwire: cache entry {path} cannot be read ({error}); running it again")
+            return None
+        if held != key:
+            raise RunError(f"cache entry {path} holds key {held}")
+        return points
 
     def _write_cache(self, key, points, tail):
         path = self._cache_file(key)
@@ -159,7 +238,23 @@ class Pool:
             json.dump({"key": key, "points": points, "log_tail": tail}, out)
         os.replace(temporary, path)
 
+    # RUNS
+    def _count(self, job):
+        with self.lock:
+            if self.stopped:
+                raise Stopped(f"{job.name}: the pool was {self.stopped}")
+            self.jobs += 1
+            self.analyses += len(job.points)
+            counts = {"runs": self.jobs, "analyses": self.analyses}
+        if self.limit:
+            try:
+                self.limit(counts)
+            except BudgetError as error:
+                self.abort(f"stopped at the budget: {error}")
+                raise
+
     def run(self, job):
+        self._count(job)
         key = self.key(job)
         cached = self._read_cache(key)
         if cached is not None:
@@ -170,21 +265,36 @@ class Pool:
         (folder / "deck.sp").write_text(job.deck)
         (folder / ".spiceinit").write_text(job.spiceinit)
         start = time.monotonic()
+
+        # ngspice gets a session of its own, so a terminal's interrupt reaches only us and we end it.
+        with self.lock:
+            if self.stopped:
+                raise Stopped(f"{job.name}: the pool was {self.stopped}")
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                       stderr=subprocess.PIPE, text=True, env=_environment(),
+                                       start_new_session=True)
+            self.running.add(process)
         try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                    timeout=self.guard, env=_environment())
+            stdout, stderr = process.communicate(timeout=self.guard)
         except subprocess.TimeoutExpired:
-            raise RunError(f"{job.name}: ngspice hung past {self.guard:.0f} s in {folder}")
+            _end(process)
+            raise RunError(f"{job.name}: ngspice hung past {self.guard:.0f} s in {folder}") from None
+        finally:
+            with self.lock:
+                self.running.discard(process)
+        if self.stopped:
+            shutil.rmtree(folder, ignore_errors=True)
+            raise Stopped(f"{job.name}: the pool was {self.stopped}")
         elapsed = time.monotonic() - start
         self.counts.add(runs=1, analyses=len(job.points), seconds=elapsed, owner=job.owner)
-        (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise RunError(f"{job.name}: ngspice exit {result.returncode} in {folder}")
+        (folder / "ngspice.log").write_text(stdout + stderr)
+        if process.returncode != 0:
+            raise RunError(f"{job.name}: ngspice exit {process.returncode} in {folder}")
         try:
-            points = parse_output(result.stdout + "\n" + result.stderr, job.points, job.values)
+            points = parse_output(stdout + "\n" + stderr, job.points, job.values)
         except RunError as error:
             raise RunError(f"{job.name}: {error} (log in {folder})") from None
-        self._write_cache(key, points, (result.stdout + result.stderr)[-2000:])
+        self._write_cache(key, points, (stdout + stderr)[-2000:])
         if not self.keep:
             shutil.rmtree(folder, ignore_errors=True)
         return points
@@ -193,11 +303,31 @@ class Pool:
         futures = [self.executor.submit(self.run, job) for job in jobs]
         return [future.result() for future in futures]
 
+    def abort(self, reason):
+        """Refuse every further job and end the running ngspice processes; returns how many were ended."""
+        with self.lock:
+            self.stopped = self.stopped or reason
+            running = list(self.running)
+        for process in running:
+            _end(process)
+        return len(running)
+
     def close(self):
         # Folders of failed runs stay for their logs.
-        self.executor.shutdown(wait=True)
+        self.executor.shutdown(wait=True, cancel_futures=self.stopped is not None)
         if not self.keep:
             shutil.rmtree(self.workdir / "calibration", ignore_errors=True)
+
+
+def _end(process):
+    try:
+        os.killpg(process.pid, signal.SIGTERM)
+        process.wait(timeout=5)
+    except ProcessLookupError:
+        return
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.wait()
 
 
 def _environment():

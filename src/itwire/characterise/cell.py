@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import pool as jobpool
-from . import decks, grid, measure
+from . import decks, grid, measure, tables
 from .function import parse, side_states, slowest
 
 SLEW_FIRST_PS = 5.0
@@ -357,7 +357,9 @@ def characterise(cell, runner):
     stats["midpoint_misses"] = [m for g in cell.groups for m in g.misses]
     stats["halving"] = cell.halving
     stats["halving_energy_fj"] = max(cell.halving_energy, default=None)
-    return CellResult(cell.name, cell.corner.name, cell.area, inputs, outputs, leakage, stats)
+    result = CellResult(cell.name, cell.corner.name, cell.area, inputs, outputs, leakage, stats)
+    tables.check_rising(result)
+    return result
 
 
 def _run_arcs(cell, wanted, run, max_step=None):

@@ -106,7 +106,10 @@ def read(path):
 
 
 def numbers(text):
-    return [float(v) for v in text.replace("\\", " ").split(",") if v.strip()]
+    try:
+        return [float(v) for v in text.replace("\\", " ").split(",") if v.strip()]
+    except ValueError:
+        raise LibertyError(f"cannot read the numbers {text[:40]!r}") from None
 
 
 @dataclass(frozen=True)

@@ -1,7 +1,8 @@
 import json
 import re
-import subprocess
 from pathlib import Path
+
+from .. import outputs
 
 
 class ReportError(Exception):
@@ -54,13 +55,10 @@ def worst_arcs(signoff_report, bound_pct, bound_ps):
 
 
 def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise ReportError(f"cannot read the commit: {error}") from None
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+    found = outputs.head_commit(short=True)
+    if found is None:
+        raise ReportError("cannot read the commit: not a git checkout")
+    return found
 
 
 def write(summary_path, signoff_path, out_path, command, limits):
@@ -109,7 +107,8 @@ def write(summary_path, signoff_path, out_path, command, limits):
         lines.append(f"| {corner} | {figures[names[0]]:.2f} % |")
     lines += [
         "",
-        f"The stage made {summary['runs']} ngspice runs and {summary['analyses']} analyses in "
+        f"The stage asked for {summary['runs']} ngspice runs ({summary['ngspice_runs']} run, "
+        f"{summary['cache_hits']} from the cache) and {summary['analyses']} analyses in "
         f"{summary['wall_seconds']:.0f} s, against the sample's budget in `spec/ci.toml`.",
     ]
     if summary["failures"]:

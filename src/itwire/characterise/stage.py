@@ -5,7 +5,8 @@ import tomllib
 from pathlib import Path
 
 from .. import kits
-from ..pool import Pool, RunError
+from ..outputs import OutputSet
+from ..pool import BudgetError, Pool, RunError
 from . import liberty
 from .cell import Cell, CellError, characterise
 from .decks import DeckError
@@ -37,12 +38,8 @@ def cell_functions(path):
     return cells
 
 
-class BudgetError(Exception):
-    pass
-
-
 def check_budget(counts, budget):
-    """Counts of ngspice runs and analyses against the spec's fixed numbers."""
+    """Counts of runs (cached or not) and analyses against the spec's fixed numbers."""
     over = []
     for name, used in (("characterise_runs", counts["runs"]), ("characterise_analyses", counts["analyses"])):
         if name not in budget:
@@ -53,8 +50,8 @@ def check_budget(counts, budget):
         raise BudgetError("; ".join(over))
 
 
-def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, log=print, command="itwire characterise"):
-    """Characterise the sample of a spec and write one Liberty file for each PVT corner."""
+def read_sample(spec_path, cells_path):
+    """The whole sample, checked before any run: kit, flavour, cells, corners, functions, omits and budget."""
     spec = read_toml(spec_path)
     section = spec.get("characterise")
     if not isinstance(section, dict):
@@ -62,7 +59,15 @@ def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, lo
     for key in ("kit", "flavour", "cells", "corners"):
         if key not in section:
             raise SpecError(f"{spec_path}: [characterise] has no {key}")
+    for key in ("cells", "corners"):
+        value = section[key]
+        if not isinstance(value, list) or not value or not all(isinstance(v, str) for v in value):
+            raise SpecError(f"{spec_path}: [characterise] {key} must be a list of one or more names")
+        if len(set(value)) != len(value):
+            raise SpecError(f"{spec_path}: [characterise] {key} names one twice")
     kit = kits.load(section["kit"])
+    for corner_name in section["corners"]:
+        kit.corner(corner_name)
     functions = cell_functions(cells_path)
     for short in section["cells"]:
         if short not in functions:
@@ -70,70 +75,103 @@ def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, lo
     names = {short: kit.cell_name(short, section["flavour"]) for short in section["cells"]}
     omitted = {}
     for entry in section.get("omit", []):
-        if set(entry) != {"cell", "corner", "reason"} or entry["cell"] not in names:
-            raise SpecError(f"{spec_path}: an omit entry needs a sample cell, a corner and a reason: {entry}")
+        if (not isinstance(entry, dict) or set(entry) != {"cell", "corner", "reason"} or entry["cell"] not in names
+                or entry["corner"] not in section["corners"]):
+            raise SpecError(f"{spec_path}: an omit entry needs a sample cell, a sample corner and a reason: {entry}")
         omitted[(names[entry["cell"]], entry["corner"])] = entry["reason"]
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    work = out_dir / "work"
-    pool = Pool(workers=workers, cache=cache, workdir=work, keep=keep)
+    budget = spec.get("budget")
+    if not isinstance(budget, dict):
+        raise SpecError(f"{spec_path}: no [budget] table")
+    try:
+        check_budget({"runs": 0, "analyses": 0}, budget)
+    except BudgetError as error:
+        raise SpecError(f"{spec_path}: {error}") from None
+    return kit, section, functions, names, omitted, budget
+
+
+def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, log=print, command="itwire characterise"):
+    """Characterise the sample of a spec and write one Liberty file for each PVT corner, as one set."""
+    kit, section, functions, names, omitted, budget = read_sample(spec_path, cells_path)
+    inputs = [cells_path] + kit.characterise_inputs(list(names.values()), section["flavour"], section["corners"])
+    with OutputSet(out_dir, "characterise", spec_path, ("characterise", "budget"), inputs) as output:
+        cells = {(name, corner_name): _cell(kit, name, functions[short], corner_name, output.work)
+                 for corner_name in section["corners"] for short, name in names.items()}
+        summary = _characterise(cells, output, workers, cache, keep, budget, log, command, spec_path)
+        _write(kit, section, names, cells, omitted, summary, output, spec_path)
+        failed = [key for key in summary["failures"] if tuple(key.split("/")) not in omitted]
+        if failed:
+            raise CellError(f"{len(failed)} cell-corners failed: {', '.join(failed)} (summary in "
+                            f"{output.failed / 'summary.json'})")
+        output.commit(liberty=sorted(summary["liberty"]))
+    summary["liberty"] = {corner: str(Path(out_dir) / name) for corner, name in summary["liberty"].items()}
+    return summary
+
+
+def _characterise(cells, output, workers, cache, keep, budget, log, command, spec_path):
     start = time.monotonic()
     summary = {"command": command, "spec": str(spec_path), "cells": {}, "omitted": {}, "failures": {}}
     results = {}
-    try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=64) as drivers:
-            tasks = {(name, corner_name): drivers.submit(_one, kit, name, functions[short], corner_name, work, pool)
-                     for corner_name in section["corners"] for short, name in names.items()}
+
+    # The pool is left before the drivers, so an interrupt ends its runs before the drivers are waited for.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=64) as drivers:
+        with Pool(workers=workers, cache=cache, workdir=output.work, keep=keep,
+                  limit=lambda counts: check_budget(counts, budget)) as pool:
+            tasks = {key: drivers.submit(_one, cell, pool) for key, cell in cells.items()}
             for key, task in tasks.items():
                 try:
                     results[key] = task.result()
                 except FAILURES as error:
+                    if pool.stopped:
+                        raise BudgetError(pool.stopped) from None
                     summary["failures"]["/".join(key)] = str(error)
                     log(f"FAILED {'/'.join(key)}: {error}")
-    finally:
-        pool.close()
+    summary["results"] = results
+    summary["runs"] = pool.jobs
+    summary["analyses"] = pool.analyses
+    summary["ngspice_runs"] = pool.counts.runs
+    summary["cache_hits"] = pool.counts.hits
+    summary["ngspice_seconds"] = round(pool.counts.seconds, 1)
+    summary["by_owner"] = pool.counts.by_owner
+    summary["wall_seconds"] = round(time.monotonic() - start, 1)
+    summary["workers"] = pool.workers
+    return summary
 
-    # Omitted cell-corners are still characterised and counted, and left out of the Liberty.
+
+def _write(kit, section, names, cells, omitted, summary, output, spec_path):
+    """Liberty of every corner and summary.json, into the new set; omitted cell-corners stay out."""
+    results = summary.pop("results")
+    by_owner = summary.pop("by_owner")
     written = {}
     for corner_name in section["corners"]:
         corner = kit.corner(corner_name)
-        cells = []
+        chosen = []
         for name in names.values():
             key = (name, corner_name)
             if key not in results:
                 continue
             result, seconds = results[key]
             stats = {**result.stats, "seconds": round(seconds, 2),
-                     "ngspice_seconds": round(pool.counts.by_owner.get("/".join(key), 0.0), 2)}
+                     "ngspice_seconds": round(by_owner.get("/".join(key), 0.0), 2)}
             if key in omitted:
                 summary["omitted"]["/".join(key)] = {"reason": omitted[key], **stats}
                 continue
-            cells.append(result)
+            chosen.append(result)
             summary["cells"]["/".join(key)] = stats
-        if not cells:
+        if not chosen:
             continue
-        path = out_dir / f"{liberty.library_name(kit, section['flavour'], corner)}.lib"
-        liberty.write(path, kit, section["flavour"], corner, cells,
+        name = f"{liberty.library_name(kit, section['flavour'], corner)}.lib"
+        liberty.write(output.path / name, kit, section["flavour"], corner, chosen,
                       f"itwire characterise of {Path(spec_path).name}: ngspice runs on the kit's netlists")
-        written[corner_name] = str(path)
+        written[corner_name] = name
     summary["liberty"] = written
-    summary["runs"] = sum(r.stats["jobs"] for r, _ in results.values())
-    summary["analyses"] = sum(r.stats["analyses"] for r, _ in results.values())
-    summary["ngspice_processes"] = pool.counts.runs
-    summary["cache_hits"] = pool.counts.hits
-    summary["ngspice_seconds"] = round(pool.counts.seconds, 1)
-    summary["wall_seconds"] = round(time.monotonic() - start, 1)
-    summary["workers"] = pool.workers
-    (out_dir / "summary.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
-    failed = [key for key in summary["failures"] if tuple(key.split("/")) not in omitted]
-    if failed:
-        raise CellError(f"{len(failed)} cell-corners failed: {', '.join(failed)}")
-    check_budget(summary, spec.get("budget", {}))
-    return summary
+    (output.path / "summary.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
 
 
-def _one(kit, name, functions, corner_name, work, pool):
+def _cell(kit, name, functions, corner_name, work):
+    return Cell(kit, name, functions, corner_name, work)
+
+
+def _one(cell, pool):
     start = time.monotonic()
-    cell = Cell(kit, name, functions, corner_name, work)
     result = characterise(cell, pool.map)
     return result, time.monotonic() - start

@@ -286,6 +286,15 @@ def load_range(cell, corner_name):
     return values[0], values[-1]
 
 
+def characterise_inputs(cells, flavour, corner_names):
+    """Every kit file that characterising these cells reads, each checked to be there."""
+    files = {netlist_path(flavour), osdi_path(), lef_path(flavour)}
+    for corner_name in corner_names:
+        files.add(model_path(corner(corner_name)))
+        files |= {kit_liberty(cell, corner_name) for cell in cells}
+    return sorted(files)
+
+
 # ROUTING LAYERS
 # set_layer_rc takes the platform Liberty's units: kohm and fF, per um of wire and per via cut.
 LAYER_R_UNIT = "kohm/um"
@@ -380,3 +389,8 @@ def layer_directions():
     if missing:
         raise KitError(f"{tech_lef_path()}: no DIRECTION for {', '.join(missing)}")
     return {name: directions[name] for name in routing_layers()}
+
+
+def layer_inputs():
+    """The platform files that layer R and C, routing layers and directions come from."""
+    return [set_rc_path(), tech_lef_path(), flow_platform() / "config.mk"]

@@ -1,9 +1,10 @@
 import json
+import os
 import re
 import subprocess
 from pathlib import Path
 
-from .. import corners, kits, readback, spef
+from .. import corners, kits, outputs, readback, spef
 from ..characterise import libread
 from ..characterise.stage import SpecError, read_toml
 from . import description, generate, spice, verilog
@@ -38,7 +39,7 @@ def _class_settings(route, path, kit, net_class):
 
 # ROUTE
 def route(spec_path, out_dir, log=print):
-    """Draw the sample's nets and write one description each; refused draws go to refused.txt."""
+    """Draw the sample's nets and write one description each, as one set; refused draws go to refused.txt."""
     spec = read_toml(spec_path)
     section = _section(spec, spec_path, "route")
     for key in ("seed", "layers", "liberty", "draws", "data_layers"):
@@ -46,30 +47,35 @@ def route(spec_path, out_dir, log=print):
             raise SpecError(f"{spec_path}: [route] has no {key}")
     kit = kits.load(_section(spec, spec_path, "characterise")["kit"])
     layer_spec = corners.read_spec(section["layers"], kit)
+    settings = {net_class: _class_settings(section, spec_path, kit, net_class) for net_class in CLASSES}
+    library_set = outputs.require(section["liberty"], "characterise", "itwire characterise")
     library = libread.read(section["liberty"])
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    for old in out_dir.glob("*.toml"):
-        old.unlink()
-    written, refused_lines, missing = [], [], []
-    for net_class in CLASSES:
-        settings = _class_settings(section, spec_path, kit, net_class)
-        for index in range(settings["count"]):
-            name = f"{net_class}{index}"
-            net, refused = generate.generate(kit, layer_spec, library, name, net_class, section["seed"], settings)
-            refused_lines += [f"{name} draw {draw} box {box} um: {why}" for draw, box, why in refused]
-            if net is None:
-                missing.append(name)
-                continue
-            path = out_dir / f"{name}.toml"
-            description.write(net, path, f"net description written by itwire route from {spec_path}, "
-                                         f"seed {net.seed}")
-            written.append(str(path))
-    (out_dir / "refused.txt").write_text("".join(line + "\n" for line in refused_lines))
-    log(f"itwire route: {len(written)} nets, {len(refused_lines)} draws refused (refused.txt)")
-    if missing:
-        raise NetError(f"no draw of {', '.join(missing)} stayed inside its driver's tables in "
-                       f"{section['draws']} draws")
+    for net_class, chosen in settings.items():
+        for cell_name in chosen["drivers"]:
+            libread.cell(library, cell_name)
+        libread.pin(libread.cell(library, chosen["sink"][0]), chosen["sink"][1])
+
+    inputs = [section["layers"]] + kit.layer_inputs()
+    with outputs.OutputSet(out_dir, "route", spec_path, ("route",), inputs, [library_set]) as output:
+        written, refused_lines, missing = [], [], []
+        for net_class in CLASSES:
+            for index in range(settings[net_class]["count"]):
+                name = f"{net_class}{index}"
+                net, refused = generate.generate(kit, layer_spec, library, name, net_class, section["seed"],
+                                                 settings[net_class])
+                refused_lines += [f"{name} draw {draw} box {box} um: {why}" for draw, box, why in refused]
+                if net is None:
+                    missing.append(name)
+                    continue
+                description.write(net, output.path / f"{name}.toml",
+                                  f"net description written by itwire route from {spec_path}, seed {net.seed}")
+                written.append(str(Path(out_dir) / f"{name}.toml"))
+        (output.path / "refused.txt").write_text("".join(line + "\n" for line in refused_lines))
+        log(f"itwire route: {len(written)} nets, {len(refused_lines)} draws refused (refused.txt)")
+        if missing:
+            raise NetError(f"no draw of {', '.join(missing)} stayed inside its driver's tables in "
+                           f"{section['draws']} draws (refused draws in {output.failed / 'refused.txt'})")
+        output.commit(nets=len(written))
     return written
 
 
@@ -84,17 +90,24 @@ def extract(spec_path, nets_dir, out_dir, log=print):
     kit = kits.load(_section(spec, spec_path, "characterise")["kit"])
     layer_spec = corners.read_spec(section["layers"], kit)
     layer_rc, vias = kit.layer_rc()
+    library_set = outputs.require(section["liberty"], "characterise", "itwire characterise")
+    nets_set = outputs.require(nets_dir, "route", "itwire route")
     paths = sorted(Path(nets_dir).glob("*.toml"))
     if not paths:
         raise NetError(f"no net descriptions in {nets_dir}")
     nets = [description.read(path) for path in paths]
     used = sorted({layer for net in nets for layer in net.used_layers()}, key=lambda layer: int(layer[1:]))
+    inputs = [section["layers"]] + kit.layer_inputs()
+    with outputs.OutputSet(out_dir, "extract", spec_path, ("extract",), inputs, [nets_set, library_set]) as output:
+        summary = _extract(section, kit, layer_spec, layer_rc, vias, nets, used, spec_path, output.path, log)
+        output.commit(corners=summary["corners"])
+    return summary
+
+
+def _extract(section, kit, layer_spec, layer_rc, vias, nets, used, spec_path, out_dir, log):
     names = corners.names(used, layer_spec)
-    out_dir = Path(out_dir)
     for folder in ("spef", "rc"):
-        (out_dir / folder).mkdir(parents=True, exist_ok=True)
-        for old in (out_dir / folder).iterdir():
-            old.unlink()
+        (out_dir / folder).mkdir()
     note = f"itwire extract of {spec_path}"
     design = section["design"]
     checks = {"agreement": [], "direction": [], "opensta": []}
@@ -153,12 +166,18 @@ def read_in_opensta(liberty, verilog_path, design, spefs, log_path, boundary):
     script = Path(__file__).resolve().parents[3] / "tcl" / "read_spef.tcl"
     if not script.is_file():
         raise CheckError(f"missing {script}")
+    # The script names the set's own files relative to it, so it still runs after the set is moved into place.
     wrapper = Path(log_path).with_suffix(".tcl")
-    files = " ".join(str(Path(s).resolve()) for s in spefs)
-    wrapper.write_text(f"set liberty {Path(liberty).resolve()}\nset verilog {Path(verilog_path).resolve()}\n"
+    folder = wrapper.parent.resolve()
+    files = " ".join(os.path.relpath(Path(s).resolve(), folder) for s in spefs)
+    wrapper.write_text(f"set liberty {Path(liberty).resolve()}\n"
+                       f"set verilog {os.path.relpath(Path(verilog_path).resolve(), folder)}\n"
                        f"set top {design}\nset spefs [list {files}]\nsource {script}\n")
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(wrapper)], capture_output=True,
-                            text=True)
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", wrapper.name], cwd=folder,
+                                capture_output=True, text=True)
+    except OSError:
+        raise CheckError("sta (OpenSTA) is not on PATH") from None
     text = result.stdout + result.stderr
     Path(log_path).write_text(text)
     failures = [f"OpenSTA: {line.strip()}" for line in text.splitlines() if WARNING.search(line)]

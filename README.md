@@ -16,9 +16,9 @@ What is built today is the characterisation stage, the route stage (layer-tagged
 | Yosys | reads our Liberty (through `signoff`) and maps a small design onto it with ABC |
 | `signoff` | the project's sign-off of the Liberty against fresh ngspice runs and the kit's tables |
 
-The ASAP7 kit is read from `$PDK_ROOT/asap7` (cell netlists and models) and the platform from `$FLOW_HOME/platforms/asap7` (LEF sizes, the kit's load index spans, layer R and C).
+`PDK_ROOT` and `FLOW_HOME` must be set. The ASAP7 kit is read from `$PDK_ROOT/asap7` (cell netlists, models, and the BSIM-CMG model compiled for ngspice at `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`, which every deck's `.spiceinit` loads) and the platform from `$FLOW_HOME/platforms/asap7` (LEF sizes, the kit's load index spans, layer R and C). A missing variable, kit file or tool (ngspice, sta, yosys) stops the command before its first run with one line that names it, and `.ci/run` checks every tool first.
 
-Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, SIGNOFF OPEN means that all that failed stands in `signoff/pending`, and anything else is a failure.
+`signoff` is the project's sign-off, and only the last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`; CI accepts it only when every open row under a check of `signoff` is a `tool:` row or a cell-corner that an `omit` entry of the spec leaves out with its measured error (`itwire verdict`), and never for an arcs or reference row. Anything else fails.
 
 ## Commands
 
@@ -30,7 +30,19 @@ Set up and run the tests:
 
     python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/python -m pytest -q
 
-`.ci/run` runs both on a fresh clone, maps `spec/map_design.v` onto each Liberty with Yosys and ABC (`itwire map`, every cell of the netlist must be a library cell), and prints `signoff/pending`. NAND2xp5 is characterised beside the central cells because ABC maps a design only when the library holds a two-input AND-like gate. The package must be installed editable, because the deck templates are read from `decks/` in the checkout.
+`.ci/run` runs both on a fresh clone, maps `spec/map_design.v` onto each Liberty with Yosys and ABC (`itwire map`, every cell of the netlist must be a library cell), and prints `signoff/pending`. NAND2xp5 is characterised beside the central cells because ABC maps a design only when the library holds at least three kinds of cell and among them a two-input AND-like gate. The package must be installed editable, because the deck templates are read from `decks/` in the checkout.
+
+## Output sets
+
+Each stage writes its whole output into a new folder beside `--out` and moves it into place in one rename when the stage has passed, so `--out` holds the last good set and never a mix of two runs. A stage that fails or is interrupted leaves `--out` as it was and moves what it had written to `OUT.failed` for its logs.
+
+| under `--out` | contents |
+|---|---|
+| the set | characterise: one Liberty file a PVT corner and `summary.json`; route: one net description a net and `refused.txt`; extract: `spef/`, `rc/`, the design's Verilog and OpenSTA's log; reduce: `pi.csv` and `summary.json` |
+| `manifest.json` | written last: the commit, the hash of the spec tables that the stage reads, the hash of every input (deck templates, measurement code, kit and platform files) and of the previous stages' manifests, and the hash of every file of the set |
+| `work/` | run folders and netlists of the live run; a failed ngspice run keeps its folder there for its log |
+
+A stage reads an earlier set only when that set's manifest matches what it reads: the files, the spec tables, the inputs and the manifests that it was made from. So a Liberty made before a change of a deck template is refused until `itwire characterise` has run again. A stage checks its whole spec (names, corners, flavour, paths and budget) before its first run. One Ctrl-C stops submitting runs, ends the running ngspice processes, keeps the cache and the last good set, and prints one line; a rerun continues from the cache.
 
 ## Characterisation
 
@@ -39,14 +51,14 @@ Set up and run the tests:
 | cells | `spec/cells.toml` gives each cell's function in Liberty syntax; the sample names the cells, flavour and corners |
 | side states | every state of the other inputs under which the output follows the pin gets a `when` group; one group with no `when` holds the slowest state at each grid point, except where the states differ in sense (XOR2) |
 | input edge | a straight ramp whose 10 to 90 % time is the table's slew |
-| delay, slew | 50 % to 50 %, and 10 % to 90 % of the output |
+| delay, slew | 50 % to 50 %, and 10 % to 90 % of the output; every delay and slew row must rise with load, or its cell-corner fails with the row named |
 | grid | 7 points per axis (slew 5 to 320 ps, load over the kit's own span for that cell), then midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5 % and 1 ps, for at most 3 rounds and 13 points per axis |
 | maximum step | a tenth of the input slew, from 0.2 to 2 ps, given in every `.tran`; at ff the 5 ps row is rerun at half the step and must move no delay or slew by more than 0.1 ps or 0.5 % |
 | pin capacitance | charge into the pin over its own 40 ps ramp, rise and fall apart, the largest over side states, outputs loaded with the first load index |
 | internal energy | VDD's energy over the run, less the leakage of the start and end states and less C V^2 of the load where VDD charges it |
 | leakage | each input state at its operating point; the cell's figure is the mean |
 
-Every ngspice run is cached under `~/.cache/itwire` by the hash of its deck, its included files and the ngspice version (`--cache` moves it). Each run has its own folder and one thread. The size of the CI sample is held by count: `spec/ci.toml` bounds the ngspice runs and analyses, and characterisation fails above them.
+Every ngspice run is cached under `~/.cache/itwire` (`--cache` moves it). The key is the hash of the deck with every included file's path replaced by the hash of its contents, of `.spiceinit` and the OSDI file it loads, of the ngspice version and of the code that parses ngspice's output, so the same deck hits from any output folder and a corrected parser or model misses. A cache entry that cannot be read is named and run again. Each run has its own folder and one thread. The size of the CI sample is held by count: `spec/ci.toml` bounds the runs (from ngspice or the cache) and analyses, and characterisation stops at the first run past either. The printed summary gives the runs, the ngspice runs and the cache hits apart.
 
 ## Nets and layer corners
 

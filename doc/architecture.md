@@ -61,6 +61,8 @@ Method:
 - Each side state gets its own timing group with a `when` condition, and one more group with no `when` holds, at each grid point, the slowest of the states. XOR2's states differ in sense (positive and negative unate), so it has only `when` groups. Races tie side inputs to constants, and OpenSTA then takes the group whose `when` matches; the hand-timed race case proves that it does. Every choice of the slowest state has a test with unequal values in both orders.
 - Grid: the slew index spans 5 to 320 ps and the load index spans the range of the kit's template for that drive. We start from 7 points per axis and add a midpoint wherever bilinear interpolation misses a simulated midpoint by more than half the arc bound (2.5 % or 1 ps), for at most three rounds and 13 points per axis. Each table carries its own `index_1` and `index_2`.
 - Every output pin gets `max_capacitance` at its last load index, and every input pin `max_transition` at the last slew index, so no user of the library is led outside the tables.
+- A 50 % to 50 % delay can be negative: a fast cell (SL at ff) under a slow input edge and a light load switches its output before its input crosses 50 %, and the kit's own SL tables hold such delays. A negative delay is kept where the run is sound (output settled at the right rail, one output crossing, slew thresholds crossed in order) and refused otherwise.
+- The load index must cover the lightest load that a race hands the cell (one INVx1 pin behind a short wire, about 0.6 fF), because OpenSTA extrapolates below the first index in silence just as it does past the last. Either the index starts at or below that load, or the route and race stages refuse a lighter load.
 - Pin capacitance is charge over swing at the pin, rise and fall apart, the largest over side states. The charge is taken over the input's own 40 ps ramp with every output loaded by its first load index, so the Miller charge of an output that switches inside the ramp is included.
 - Internal energy is the supply energy of one transition less leakage and the load's C V^2 where the supply charges the load. Leakage is given for each input state, and the cell's leakage is their mean.
 - Leakage is the power of VDD and the input sources at the operating point, with VDD's current taken as the current that returns through VSS and the inputs. The kit's pin networks hold resistors of a few milliohms, and the solved VDD branch current carries a residual across them, while the VSS and input currents agree between solvers. `tests/test_leakage_residual.py` runs BUFx2 at tt with A low: the sum of the source currents is over 10 pA with the kit's netlist and under 1 pA with those resistors raised to 1 ohm, and the VSS current moves by less than 0.1 %.
@@ -75,9 +77,9 @@ A net description is the single source of each net. SPEF, the reduced models and
 
 - Pins: one driver and one to four sinks, placed by a seeded generator inside a box whose side is drawn from a list of lengths (5 to 200 um).
 - Routing: a rectilinear Steiner tree built by joining each sink to the nearest point of the tree (Prim order), each joint routed as an L. Horizontal runs go on a horizontal layer and vertical runs on a vertical layer of the layer pair chosen for the net. Vias join runs on different layers, with the platform's via resistance and no via capacitance.
-- Net classes: data nets use M2 to M5 and clock nets use M4 to M7. A race mixes both, so its clock and data branches differ in layer content by construction.
+- Net classes: data nets use M2 to M5 and clock nets use M4 to M7. The classes overlap on M4 and M5, so a race's two branches can share layers, and a shared layer moves both arrivals at once.
 - Each segment is cut into pi sections no longer than 5 um, at least three per segment.
-- A net is kept only when its driver can drive it inside the driver's tables: its total capacitance with every layer at `H`, pins included, is at most the driver's last load index, and the slew at its farthest sink at ss with every layer at `L` (driver slew from our table plus the wire's own slew from its moments) is at most the last slew index. The driver's table slew is taken at its own last input slew, the worst a chain of kept nets can hand it, and at the all-`H` load. The wire's own slew is ln 9 times the farthest sink's Elmore delay, the 10 to 90 % time of a single pole, with every layer's R at `r_high` and C at `c_high` together. No corner is that slow, so the sum bounds the slew at every layer corner and not only at all-`L`. Otherwise the generator draws again, up to a fixed count, or moves to the next drive strength, and it reports what it refused. Tests hold a net 1 % past each limit (refused) and 1 % inside (kept).
+- A net is kept only when its driver can drive it inside the driver's tables: its total capacitance with every layer at `H`, pins included, is at most the driver's last load index, and the slew at its farthest sink at ss is at most the last slew index at every layer corner. That slew is bounded by the driver's table slew at its own last input slew and the all-`H` load (a driver-dominated net is slowest at `H`), plus ln 9 times the farthest sink's Elmore delay with every layer's R at `r_high` and C at `c_high` together (a wire-dominated net is slowest at `L`). Otherwise the generator draws again, up to a fixed count, or moves to the next drive strength, and it reports what it refused. Tests hold a net 1 % past each limit (refused) and 1 % inside (kept).
 - The description is a TOML file: pins with their cell and pin name, nodes, and segments with layer, length and end nodes. The same seed always gives the same file.
 
 ## Layer corners
@@ -121,7 +123,13 @@ The nets of a race obey the driver bounds above, and the race script runs OpenST
 Accuracy gates (CI fails when one is missed), at every layer corner that CI runs:
 
 - each endpoint's STA arrival is within 10 % of ngspice's, and the STA slack is within 10 % of the longer branch's ngspice arrival;
-- the effect under study must also agree, because the 10 % path bound can be as large as the whole layer spread: for every layer whose ngspice sensitivity (slack change when that layer alone goes to `H`) is at least 2 ps, the STA sensitivity has the same sign, and it lies within 25 % of the ngspice sensitivity or 0.5 ps, whichever is larger. The size bound is needed because a sign gate alone passes a library that shows a tenth of the layer effect: three clock layers each worth -3 ps in ngspice and -0.3 ps in STA turn a +5 ps hold slack into -4 ps at transistor level while STA reports +4.1 ps, inside the path bounds. With the size bound a factor of 2 either way fails.
+- the effect under study must also agree, because the 10 % path bound can be as large as the whole layer spread. The gate is taken on each branch, because a slack sensitivity is the difference of two branch effects: where a layer is shared, a small error in each branch makes a large error in their difference, and a large error in one branch can hide behind the other. For every branch and layer whose ngspice arrival change (that layer alone from `L` to `H`) is at least 2 ps, the STA change has the same sign and lies within 25 % of it or 0.5 ps, whichever is larger, so that a factor of 2 either way fails (second review, case 1). The slack sensitivity of each layer must also lie within 25 % of the sum of the two branches' ngspice changes, or 0.5 ps;
+- the CI race sample holds at least three branch-layer pairs at or over 2 ps, with both signs among their slack effects, or the sensitivity gate would have nothing to judge, and the stage fails.
+
+Two behaviours of OpenSTA 3.1.0 bear on these gates, both measured on paths built from our Liberty:
+
+- With side inputs under `set_case_analysis`, it takes each delay from the `when` group of the tied state but merges the output slew over every group of the pin, disabled ones included (XOR2xp5 output fall slew 41.2 ps in STA against 24.5 ps in ngspice, and the next stage 26 % slow). Upstream fixed part of this after 3.1.0. The race stage pins the behaviour with a small case and chooses how races tie side inputs by measurement.
+- Its default delay calculator (`dmp_ceff_elmore`) put wire delay 2 to 7.7 % under ngspice on one CI net, and `dmp_ceff_two_pole` came closer. The calculator is chosen by measurement on the race sample.
 
 The STA and ngspice sensitivities of every layer, and their differences, are reported for every race.
 
@@ -129,7 +137,7 @@ The same races are also timed with the kit's shipped NLDM Liberty (read where it
 
 ## Search
 
-For each race, check (hold, setup) and PVT corner:
+For each race, check (hold, setup), root edge and PVT corner, because the two root edges can have opposite layer sensitivities and folding them into one slack makes misses that the method does not make. The race's worst is the least over its edges, with that edge's corner:
 
 - N+1 search: one run at `LLLLLL`, then one run for each layer with that layer alone at `H`. The sensitivity of layer i is its slack change. The bounding corner puts layer i at `H` where that change is negative and at `L` otherwise. One more run at the bounding corner gives its slack. That is N+2 = 8 runs, against 64.
 - The search runs twice: on OpenSTA slacks (the paper's place for it) and on ngspice slacks.
@@ -139,14 +147,21 @@ For each race, check (hold, setup) and PVT corner:
 
 ## Job pool and cache
 
-- Each ngspice run is a job. Its key is the sha256 of the deck text, the contents of every included file, the ngspice version and the OSDI file.
+- Each ngspice run is a job. Its key is the sha256 of the deck text with no machine path in it, the contents of every included file, `.spiceinit`, the ngspice version, the OSDI file's contents and the version of the code that parses ngspice's output, so the same deck hits from any output folder and a corrected parser or model misses.
 - The cache is a folder keyed by that hash (default `~/.cache/itwire`, option `--cache`). It holds the parsed measurements as JSON and the tail of the log, never waveforms. A hit runs nothing.
 - Each job runs in its own folder, named by its key and a unique suffix, with its own `.spiceinit`, so jobs that share a worker (dask threads) never share files. ngspice runs with one thread (`set num_threads=1`, `OMP_NUM_THREADS=1`). The number of workers is a count (default: the cores).
-- A cache entry is written to a temporary file and moved into place, and it holds its own key, which is checked on every read. A failed or timed-out run is never cached.
+- A cache entry is written to a temporary file and moved into place, and it holds its own key, which is checked on every read. A truncated or unreadable entry is reported by path and run again. A failed or timed-out run is never cached.
+- Each stage writes its whole output set into a new folder and moves that folder into place once, at the end, so a set is never a mix of two runs, and a stage that fails leaves the set of its last good run as it was. The set's manifest, written last, holds the commit, the hash of the spec and the hash of the stage's inputs (deck templates, measurement code, the previous stage's manifest). The spec hash covers only the tables of the spec that the stage reads, so an edit of another stage's table keeps the set, and what a failed stage wrote goes to `OUT.failed` for its logs. The next stage refuses a set whose manifest does not match what it reads: its files, the spec tables, the inputs as they are now and the manifests it was made from. A stage checks its whole spec before its first run, stops at the first run past its budget's count, and stops on one interrupt, ending the ngspice processes that it started.
 - Limits are counts: time points, Newton iterations, refinement rounds, grid points. A wall-clock guard only turns a hung run into a failure; it is set from a calibration deck timed when the pool starts, so it scales with the machine.
 - A run that fails (an ngspice error, a measure that did not trigger, a non-zero exit) raises. Its table is not written, and nothing downstream uses a default.
 - The pool accepts any `concurrent.futures` executor. The default is local processes. `--scheduler ADDRESS` uses dask.distributed, which also fronts Slurm, LSF and PBS through dask-jobqueue. The cache folder then sits on shared storage. CI runs a small subset through a dask LocalCluster of one worker with two threads, on a cold cache of its own, and requires results identical to the process pool's.
 - Long runs show a progress bar with the job count and cache hits.
+
+## Releases
+
+The central library (180 cell-corners) and the race population are never run whole in CI. A cell-corner leaves `signoff/pending` only when a recorded `signoff run` over it has passed, and the report of that run is committed with the characterisation-input hash of its manifest. When the deck templates or the measurement code change, that hash no longer matches, so the recorded sign-off is stale: CI then requires a pending row that says so, until the library is run and signed off again. No release is cut while the pending list holds a row (second review, case 3).
+
+A cell-corner whose model misses is left out of the written library by an explicit `omit` entry of its spec, with its measured error, and it stands on the list under `signoff`'s key for a left-out part. A new miss that no `omit` entry names fails CI.
 
 ## Formats and tools
 
@@ -182,7 +197,7 @@ The command is `itwire` with one subcommand per stage (`characterise`, `route`, 
 `.ci/run` installs what it uses (pip packages from `pyproject.toml`, Debian packages where needed), passes with an empty HOME, and then:
 
 1. characterises the fixed CI sample afresh and writes its Liberty;
-2. runs `signoff run signoff/itwire.toml`, whole, and fails when it fails;
+2. runs `signoff run signoff/itwire.toml`, whole, and passes only on SIGNOFF PASS, or on SIGNOFF OPEN where every open row under a check of `signoff` is a `tool:` row or a cell-corner left out by an `omit` entry (`itwire verdict`, rule under Releases);
 3. routes, extracts and races the fixed CI race sample at one PVT corner, with its gates;
 4. runs the test suite (the README's test command);
 5. prints `signoff/pending`.
