@@ -121,20 +121,8 @@ def test_unreadable_cache_entry_is_not_used(runner, text):
 
 
 # KEYS
-INCLUDING = """itwire divider with an include
-.include "{path}"
-V1 in 0 1
-R1 in out 1k
-X2 out 0 lower
-.control
-op
-let v_out = v(out)
-echo "point op"
-print v_out
-echo "end point"
-.endc
-.end
-"""
+INCLUDING = DIVIDER.replace("itwire divider\n", 'itwire divider with an include\n.include "{path}"\n').replace(
+    "R2 out 0 {r2}", "X2 out 0 lower")
 
 
 def including_job(folder, r2="3k"):

@@ -178,7 +178,7 @@ A cell-corner whose model misses is left out of the written library by an explic
 
 | path | contents |
 |---|---|
-| `src/itwire/` | the package: `kits/`, `characterise/`, `nets/`, `corners.py`, `spef.py`, `reduce.py`, `races.py`, `search.py`, `sta.py`, `pool.py`, `cli.py` |
+| `src/itwire/` | the package: `kits/`, `characterise/`, `nets/`, `corners.py`, `spef.py`, `reduce.py`, `races.py`, `search.py`, `sta.py`, `pool.py`, `outputs.py` (output sets and manifests), `verdict.py` (CI's verdict on a signoff run), `cli.py` |
 | `decks/` | ngspice deck templates |
 | `tcl/` | OpenSTA and Yosys scripts |
 | `spec/` | layer spec, cell list, race population, CI sample |
