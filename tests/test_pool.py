@@ -1,6 +1,9 @@
 import json
 import os
+import subprocess
+import sys
 import time
+from pathlib import Path
 
 import pytest
 
@@ -233,3 +236,27 @@ exec sleep 120
         with pytest.raises(ProcessLookupError):
             os.kill(pid, 0)
     assert not list((tmp_path / "cache").rglob("*.json"))
+
+
+KEY_OF_TWO_INCLUDES = """
+from pathlib import Path
+from itwire import pool as jobpool
+pool = jobpool.Pool.__new__(jobpool.Pool)
+pool.version = "ngspice-45"
+names = [Path("first/aa.sp"), Path("other/bb.sp")]
+deck = "title\\n" + "".join(f'.include "{name}"\\n' for name in names)
+print(pool.key(jobpool.Job("two includes", deck, "set num_threads=1\\n", tuple(names))))
+"""
+
+
+def test_key_of_equal_length_paths_is_the_same_in_every_process(tmp_path):
+    # Under these two hash seeds a set holds the two paths in opposite orders; the paths are relative to the
+    # run's folder, so that their strings and the set's order are fixed.
+    for name, text in (("first/aa.sp", "a\n"), ("other/bb.sp", "b\n")):
+        (tmp_path / name).parent.mkdir()
+        (tmp_path / name).write_text(text)
+    source = str(Path(jobpool.__file__).parents[1])
+    keys = {subprocess.run([sys.executable, "-c", KEY_OF_TWO_INCLUDES], cwd=tmp_path, capture_output=True, text=True,
+                           check=True, env={**os.environ, "PYTHONHASHSEED": seed, "PYTHONPATH": source}).stdout
+            for seed in ("0", "1")}
+    assert len(keys) == 1 and len(keys.pop().strip()) == 64

@@ -196,16 +196,20 @@ class Pool:
             fields = line.split()
             if fields[:1] == ["osdi"] and len(fields) == 2:
                 files.append(fields[1])
-        digest = hashlib.sha256()
-        for path in sorted(set(map(str, files)), key=len, reverse=True):
+        # Longer paths go first so that no path is replaced inside a longer one. Contents are hashed in their own
+        # order, because paths of equal length would otherwise come in the order of a set, which changes from run
+        # to run.
+        contents = []
+        for path in sorted(set(map(str, files)), key=lambda path: (-len(path), path)):
             try:
                 content = hashlib.sha256(Path(path).read_bytes()).hexdigest()
             except OSError as error:
                 raise RunError(f"{job.name}: cannot read {path}: {error.strerror}") from None
             deck = deck.replace(path, f"<{content}>")
             spiceinit = spiceinit.replace(path, f"<{content}>")
-            digest.update(content.encode())
-        for text in (deck, spiceinit, self.version, PARSER_VERSION):
+            contents.append(content)
+        digest = hashlib.sha256()
+        for text in sorted(contents) + [deck, spiceinit, self.version, PARSER_VERSION]:
             digest.update(text.encode())
             digest.update(b"\0")
         return digest.hexdigest()
