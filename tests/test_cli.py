@@ -164,6 +164,11 @@ exec sleep 120
 """
 
 
+def default_interrupt():
+    # A shell that starts a job in the background has it ignore SIGINT, and Python then leaves it ignored.
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def test_one_interrupt_stops_characterise(tmp_path):
     fake = tmp_path / "bin"
     fake.mkdir()
@@ -175,7 +180,8 @@ def test_one_interrupt_stops_characterise(tmp_path):
     environment = {**os.environ, "PATH": f"{fake}:{os.environ['PATH']}"}
     process = subprocess.Popen([sys.executable, "-m", "itwire.cli", "characterise", "--spec", str(spec), "--out",
                                 str(tmp_path / "lib"), "--cache", str(tmp_path / "cache"), "--jobs", "2"],
-                               env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                               env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=default_interrupt)
     for _ in range(1200):
         if pids.exists() and len(pids.read_text().split()) == 2:
             break
