@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import signal
@@ -215,3 +216,11 @@ def test_failed_reduce_leaves_no_new_files(capsys, tmp_path, nets, monkeypatch):
     one_line(capsys, "a playback run failed")
     assert snapshot(out) == {}
     assert (tmp_path / "reduce.failed" / "pi.csv").is_file()
+
+
+def test_printed_summary_gives_ngspice_runs_and_cache_hits_apart(capsys, monkeypatch):
+    summary = {"liberty": {"tt": "lib/a.lib"}, "runs": 63, "ngspice_runs": 0, "cache_hits": 63, "analyses": 383,
+               "wall_seconds": 0.5}
+    monkeypatch.setattr(cli.stage, "run", lambda *args, **keywords: summary)
+    assert cli.main(["characterise"]) == 0
+    assert json.loads(capsys.readouterr().out) == summary
