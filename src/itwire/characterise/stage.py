@@ -96,8 +96,9 @@ def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, lo
     with OutputSet(out_dir, "characterise", spec_path, ("characterise", "budget"), inputs) as output:
         cells = {(name, corner_name): _cell(kit, name, functions[short], corner_name, output.work)
                  for corner_name in section["corners"] for short, name in names.items()}
-        summary = _characterise(cells, output, workers, cache, keep, budget, log, command, spec_path)
-        _write(kit, section, names, cells, omitted, summary, output, spec_path)
+        summary, results, by_owner = _characterise(cells, output, workers, cache, keep, budget, log, command,
+                                                   spec_path)
+        _write(kit, section, names, omitted, summary, results, by_owner, output, spec_path)
         failed = [key for key in summary["failures"] if tuple(key.split("/")) not in omitted]
         if failed:
             raise CellError(f"{len(failed)} cell-corners failed: {', '.join(failed)} (summary in "
@@ -125,22 +126,18 @@ def _characterise(cells, output, workers, cache, keep, budget, log, command, spe
                         raise BudgetError(pool.stopped) from None
                     summary["failures"]["/".join(key)] = str(error)
                     log(f"FAILED {'/'.join(key)}: {error}")
-    summary["results"] = results
     summary["runs"] = pool.jobs
     summary["analyses"] = pool.analyses
     summary["ngspice_runs"] = pool.counts.runs
     summary["cache_hits"] = pool.counts.hits
     summary["ngspice_seconds"] = round(pool.counts.seconds, 1)
-    summary["by_owner"] = pool.counts.by_owner
     summary["wall_seconds"] = round(time.monotonic() - start, 1)
     summary["workers"] = pool.workers
-    return summary
+    return summary, results, pool.counts.by_owner
 
 
-def _write(kit, section, names, cells, omitted, summary, output, spec_path):
+def _write(kit, section, names, omitted, summary, results, by_owner, output, spec_path):
     """Liberty of every corner and summary.json, into the new set; omitted cell-corners stay out."""
-    results = summary.pop("results")
-    by_owner = summary.pop("by_owner")
     written = {}
     for corner_name in section["corners"]:
         corner = kit.corner(corner_name)
