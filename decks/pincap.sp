@@ -14,8 +14,10 @@ XDUT {ports} {cell}
 set num_threads=1
 tran {tstep} {tstop} 0 {tmax}
 meas tran q_in integ i(VIN) from={t0} to={t1}
+let t_stop = {tstop_s}
+let t_reached = time[length(time) - 1]
 echo "point pin"
-print q_in
+print t_stop t_reached q_in
 echo "end point"
 .endc
 .end

@@ -6,10 +6,12 @@ VDD = 0.7
 LOAD_FF = 2.0
 
 
-def run_values(output_rises):
-    t_low, t_high = (20e-12, 35e-12) if output_rises else (35e-12, 20e-12)
-    return {"t_end": 1e-9, "delay": 12e-12, "t_low": t_low, "t_high": t_high, "t_in_mid": 0.2e-9,
-            "q_vdd": -10e-15, "v_initial": 0.0 if output_rises else VDD, "v_final": VDD if output_rises else 0.0}
+def run_values(output_rises, delay=12e-12):
+    t_out = 0.2e-9 + delay
+    t_low, t_high = (t_out - 7e-12, t_out + 8e-12) if output_rises else (t_out + 8e-12, t_out - 7e-12)
+    return {"t_stop": 1.0005e-9, "t_reached": 1.0005e-9, "t_end": 1e-9, "delay": delay, "t_low": t_low,
+            "t_high": t_high, "t_in_mid": 0.2e-9, "t_out_first": t_out, "t_out_last": t_out, "q_vdd": -10e-15,
+            "v_initial": 0.0 if output_rises else VDD, "v_final": VDD if output_rises else 0.0}
 
 
 LEAK_START_PW = 1e6  # 1 uA at 0.7 V, so the leakage share is large enough to see
@@ -84,3 +86,46 @@ def test_leakage_power():
 def test_leakage_power_given_out_fails():
     with pytest.raises(MeasureError):
         leakage_power(-1e-9, {"A": (0.0, 0.0)}, VDD)
+
+
+# NEGATIVE DELAYS
+@pytest.mark.parametrize("output_rises", [True, False])
+def test_sound_negative_delay_stands(output_rises):
+    # MAJIxp5_ASAP7_75t_SL at tt gave down to -11 ps at 320 ps input slew and light loads
+    assert point(run_values(output_rises, delay=-4.1e-12), output_rises).delay_ps == pytest.approx(-4.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("gap, sound", [(0.9e-14, True), (1.1e-14, False)])
+def test_second_output_crossing(gap, sound):
+    values = run_values(False, delay=-4.1e-12)
+    values["t_out_last"] += gap
+    if sound:
+        point(values, False)
+    else:
+        with pytest.raises(MeasureError, match="more than once"):
+            point(values, False)
+
+
+def test_output_crossing_elsewhere_than_its_edge_fails():
+    # first and last agree, but the delay's own crossing is another one: the edge crossed back
+    values = run_values(True, delay=-4.1e-12)
+    values["t_out_first"] = values["t_out_last"] = values["t_in_mid"] + 30e-12
+    with pytest.raises(MeasureError, match="against its edge"):
+        point(values, True)
+
+
+@pytest.mark.parametrize("output_rises", [True, False])
+def test_mid_crossing_outside_its_slew_thresholds_fails(output_rises):
+    values = run_values(output_rises, delay=-4.1e-12)
+    values["t_low"] -= 20e-12
+    values["t_high"] -= 20e-12
+    with pytest.raises(MeasureError, match="out of order"):
+        point(values, output_rises)
+
+
+@pytest.mark.parametrize("output_rises", [True, False])
+def test_output_off_its_start_rail_fails(output_rises):
+    values = run_values(output_rises, delay=-4.1e-12)
+    values["v_initial"] = 0.02 * VDD if output_rises else 0.98 * VDD
+    with pytest.raises(MeasureError, match="does not start at its rail"):
+        point(values, output_rises)

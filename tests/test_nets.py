@@ -234,14 +234,16 @@ def test_sink_slew_is_bounded_at_both_extremes(probe):
     assert not generate.bounds(net, spec, layer_rc, vias, drv, caps, {"p1": limit}, 50.0).kept
 
 
-def test_net_lighter_than_the_first_load_index_is_kept():
-    library = libread.read(LIB_SS)
-    pins = [Pin("d_q", INVERTER, "Y", "output", "p0", 0.0, 0.0), Pin("s_q_0", INVERTER, "A", "input", "p1", 0.5, 0.0)]
-    net = generate.build_net(asap7, "q", "data", "t", 5.0, ["M2", "M3"], pins, [((0.0, 0.0), (0.5, 0.0))],
-                             asap7.layer_directions())
-    drv = generate.driver(library, INVERTER)
+@pytest.mark.parametrize("share, kept", [(0.99, False), (1.01, True)])
+def test_first_load_index(probe, share, kept):
+    # the all-L load, pins included, 1 % above and below the driver's first load index
+    net, caps = probe
     layer_rc, vias = asap7.layer_rc()
-    found = generate.bounds(net, corners.read_spec(SPEC), layer_rc, vias, drv,
-                            {"p1": generate.pin_capacitance(library, INVERTER, "A")},
-                            {"p1": generate.sink_limit(library, INVERTER, "A")}, drv.max_transition)
-    assert found.kept
+    spec = corners.read_spec(SPEC)
+    light = caps["p1"] + M2_C * 0.90 * WIRE_UM
+    first = light / share
+    table = libread.Table([1.0, 1000.0], [first, 1000.0], [[DRIVER_SLEW_PS] * 2] * 2)
+    drv = generate.Driver("FLAT", "A", "Y", GENEROUS, 320.0, (table, table))
+    found = generate.bounds(net, spec, layer_rc, vias, drv, caps, {"p1": GENEROUS}, 50.0)
+    assert found.light == pytest.approx(light, rel=1e-3)
+    assert found.kept is kept

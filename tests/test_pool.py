@@ -26,7 +26,8 @@ end point
 
 
 def test_good_output_parses():
-    found = parse_output(GOOD, POINTS, VALUES)
+    found, ended = parse_output(GOOD, POINTS, VALUES)
+    assert ended == 0
     assert found == {"0.72e-15": {"delay": 1.25e-12, "q_vdd": -6.78957e-16},
                      "1.44e-15": {"delay": 2.5e-12, "q_vdd": -1.2e-15}}
 

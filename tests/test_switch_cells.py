@@ -4,8 +4,7 @@ import pytest
 
 from itwire import pool as jobpool
 from itwire.characterise import liberty
-from itwire.characterise.cell import PIN_CAP_SLEW_PS, RAMP_PER_SLEW, Cell, characterise
-from itwire.characterise.measure import MeasureError
+from itwire.characterise.cell import LOAD_FLOOR_FF, PIN_CAP_SLEW_PS, RAMP_PER_SLEW, Cell, CellError, characterise
 
 VDD = 0.7  # tt
 LOAD_RANGE = (0.72, 46.08)
@@ -55,7 +54,7 @@ def first_power(result, name):
     timings = [t for t in result.outputs["Y"]["timing"] if t.when is None and name in t.power]
     assert len(timings) == 1
     table = timings[0].power[name]
-    assert (table.index_1[0], table.index_2[0]) == (5.0, 0.72)
+    assert (table.index_1[0], table.index_2[0]) == (5.0, LOAD_FLOOR_FF)
     return table.values[0][0]
 
 
@@ -124,9 +123,9 @@ def test_rise_and_fall_capacitance_differ(coupled):
     assert result.inputs["A"]["capacitance"] == rise
 
 
-@pytest.mark.xfail(strict=True, raises=MeasureError,
-                   reason="the 10 ohm pull-down falls Y within one time step, the falling arc measures a "
-                          "delay just under zero and measure.arc_point rejects it")
+@pytest.mark.xfail(strict=True, raises=CellError,
+                   reason="the 10 ohm pull-down switches Y as A crosses 50 %, so the falling delay is a few fs "
+                          "below zero and shrinks with load, and the rising-with-load check rejects the cell")
 def test_pin_capacitance_with_fast_pull_down(switch_kit, cases, tmp_path):
     cell, result = characterised(switch_kit, cases / "switch_coupled_fast.sp", "SWITCH_COUPLED_FAST", tmp_path)
     rise, fall = hand_capacitance(cell.loads[0], R_DOWN_FAST)

@@ -15,7 +15,7 @@ WORK = "work"  # scratch of the live set: run folders and netlists, never part o
 # Inputs of each stage in the checkout, besides the spec and the files it names
 CODE = {
     "characterise": ["decks/arc.sp", "decks/pincap.sp", "decks/leakage.sp", "src/itwire/pool.py",
-                     "src/itwire/characterise/cell.py", "src/itwire/characterise/decks.py",
+                     "src/itwire/ngspice.py", "src/itwire/characterise/cell.py", "src/itwire/characterise/decks.py",
                      "src/itwire/characterise/function.py", "src/itwire/characterise/grid.py",
                      "src/itwire/characterise/liberty.py", "src/itwire/characterise/measure.py",
                      "src/itwire/characterise/stage.py", "src/itwire/characterise/tables.py",
@@ -28,8 +28,8 @@ CODE = {
                 "src/itwire/nets/verilog.py", "src/itwire/nets/rc.py", "src/itwire/nets/description.py",
                 "src/itwire/nets/stage.py", "src/itwire/corners.py", "src/itwire/characterise/libread.py",
                 "src/itwire/kits/__init__.py", "src/itwire/kits/asap7.py", "tcl/read_spef.tcl"],
-    "reduce": ["src/itwire/playback.py", "src/itwire/reduce.py", "src/itwire/pool.py", "decks/playback.sp",
-               "decks/step.sp", "src/itwire/characterise/decks.py", "src/itwire/characterise/function.py",
+    "reduce": ["src/itwire/playback.py", "src/itwire/reduce.py", "src/itwire/pool.py", "src/itwire/ngspice.py",
+               "decks/playback.sp", "decks/step.sp", "src/itwire/characterise/decks.py", "src/itwire/characterise/function.py",
                "src/itwire/characterise/libread.py", "src/itwire/characterise/measure.py",
                "src/itwire/nets/rc.py", "src/itwire/nets/description.py", "src/itwire/corners.py",
                "src/itwire/kits/__init__.py", "src/itwire/kits/asap7.py"],

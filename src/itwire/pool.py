@@ -1,9 +1,7 @@
 import concurrent.futures
 import hashlib
-import inspect
 import json
 import os
-import re
 import shutil
 import signal
 import subprocess
@@ -15,9 +13,7 @@ import uuid
 from dataclasses import dataclass, field
 from pathlib import Path
 
-
-class RunError(Exception):
-    pass
+from .ngspice import PARSER_VERSION, RunError, parse_output
 
 
 class Stopped(RunError):
@@ -59,53 +55,6 @@ class Counts:
             self.analyses += analyses
             self.hits += hits
             self.seconds += seconds
-
-
-# NGSPICE OUTPUT
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
-FAILURE = re.compile(r"error|failed|fatal|abort|singular|timestep too small|no such vector|out of interval|doAnalyses|not a valid|ignored!", re.I)
-
-
-def parse_output(text, points, values):
-    """Values printed between 'point LABEL' and 'end point'; every point and value must be there."""
-    found = {}
-    current = None
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if FAILURE.search(stripped):
-            raise RunError(f"ngspice output line {number}: {stripped}")
-        if stripped.startswith("point "):
-            if current is not None:
-                raise RunError(f"ngspice output line {number}: point {current} has no end")
-            current = stripped.split(None, 1)[1]
-            if current in found:
-                raise RunError(f"point {current} printed twice")
-            found[current] = {}
-        elif stripped == "end point":
-            if current is None:
-                raise RunError(f"ngspice output line {number}: end with no point")
-            current = None
-        elif current is not None:
-            match = VALUE_LINE.match(stripped)
-            if not match:
-                raise RunError(f"ngspice output line {number}: cannot read {stripped!r}")
-            found[current][match.group(1).lower()] = float(match.group(2))
-    if current is not None:
-        raise RunError(f"point {current} has no end")
-    for point in points:
-        if point not in found:
-            raise RunError(f"no result for point {point}")
-        missing = [name for name in values if name.lower() not in found[point]]
-        if missing:
-            raise RunError(f"point {point}: no value for {', '.join(missing)}")
-        found[point] = {name: found[point][name.lower()] for name in values}
-    return found
-
-
-# A cached entry holds parsed values, so the parser is part of its key.
-PARSER_VERSION = hashlib.sha256("\n".join(
-    [inspect.getsource(parse_output), NUMBER, VALUE_LINE.pattern, FAILURE.pattern]).encode()).hexdigest()[:16]
 
 
 # POOL
@@ -292,12 +241,15 @@ class Pool:
         elapsed = time.monotonic() - start
         self.counts.add(runs=1, analyses=len(job.points), seconds=elapsed, owner=job.owner)
         (folder / "ngspice.log").write_text(stdout + stderr)
-        if process.returncode != 0:
-            raise RunError(f"{job.name}: ngspice exit {process.returncode} in {folder}")
         try:
-            points = parse_output(stdout + "\n" + stderr, job.points, job.values)
+            points, ended = parse_output(stdout + "\n" + stderr, job.points, job.values)
         except RunError as error:
+            if process.returncode != 0:
+                raise RunError(f"{job.name}: ngspice exit {process.returncode} in {folder} ({error})") from None
             raise RunError(f"{job.name}: {error} (log in {folder})") from None
+        # Exit status 1 stands only for transients that failed a rounding step past their reached stop time.
+        if process.returncode != 0 and not (process.returncode == 1 and ended):
+            raise RunError(f"{job.name}: ngspice exit {process.returncode} in {folder}")
         self._write_cache(key, points, (stdout + stderr)[-2000:])
         if not self.keep:
             shutil.rmtree(folder, ignore_errors=True)

@@ -10,6 +10,11 @@ SLEW_FIRST_PS = 5.0
 SLEW_LAST_PS = 320.0
 START_POINTS = 7
 PIN_CAP_SLEW_PS = 40.0
+PIN_CAP_VALUES = ("t_stop", "t_reached", "q_in")
+# The first load index of every output: the kit's first index of its xp5 cells, below one INVx1 pin (about 0.6 fF),
+# the lightest load that the route and race stages hand a driver. A cell whose kit span starts higher gets it as
+# an extra point below its own span, so no stage reads a table below its first load index.
+LOAD_FLOOR_FF = 0.36
 SETTLE_BASE_PS = 200.0
 SETTLE_AT_LAST_LOAD_PS = 1500.0
 SETTLE_TRIES = 3
@@ -158,6 +163,8 @@ class Cell:
         first_load, last_load = load_range or kit.load_range(name, corner_name)
         self.slews = grid.geometric(SLEW_FIRST_PS, SLEW_LAST_PS, START_POINTS)
         self.loads = grid.geometric(first_load, last_load, START_POINTS)
+        if first_load > LOAD_FLOOR_FF:
+            self.loads.insert(0, LOAD_FLOOR_FF)
         self.area = area if area is not None else kit.cell_area(name)
         self.groups = []
         for output, function in self.functions.items():
@@ -237,11 +244,12 @@ class Cell:
             "loads": "\n".join(f"CLOAD_{o} {o} 0 {self.loads[0]}f" for o in self.outputs),
             "tstep": "1p",
             "tstop": f"{T0_PS + ramp + SETTLE_BASE_PS:.6g}p",
+            "tstop_s": f"{(T0_PS + ramp + SETTLE_BASE_PS) * 1e-12:.6g}",
             "tmax": f"{max_step_ps(PIN_CAP_SLEW_PS):.6g}p",
         })
         deck = decks.render("pincap.sp", fields)
         return jobpool.Job(f"{self.name}/{self.corner.name} {pin} capacitance {edge} {state.label}", deck,
-                           self.spiceinit, (self.models, self.netlist), ("pin",), ("q_in",))
+                           self.spiceinit, (self.models, self.netlist), ("pin",), PIN_CAP_VALUES)
 
     def arc_leakage(self, pin, arc):
         """Leakage of the input states before and after an arc's input edge."""

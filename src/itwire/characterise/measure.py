@@ -5,8 +5,10 @@ class MeasureError(Exception):
     pass
 
 
-ARC_VALUES = ("t_end", "delay", "t_low", "t_high", "t_in_mid", "q_vdd", "v_initial", "v_final")
-SETTLED_SHARE = 0.01  # of vdd, at the end of the run
+ARC_VALUES = ("t_stop", "t_reached", "t_end", "delay", "t_low", "t_high", "t_in_mid", "t_out_first", "t_out_last",
+              "q_vdd", "v_initial", "v_final")
+SETTLED_SHARE = 0.01  # of vdd, at the start and the end of the run
+SAME_TIME_S = 1e-14  # two crossing times printed by ngspice that stand for one crossing
 
 
 @dataclass(frozen=True)
@@ -28,18 +30,29 @@ def arc_point(values, vdd, load_ff, output_rises, leak_start_pw, leak_end_pw):
     for name in ARC_VALUES:
         if name not in values:
             raise MeasureError(f"arc run has no value for {name}")
+    if not settled(values["v_initial"], vdd, not output_rises):
+        raise MeasureError(f"output at {values['v_initial']:.4g} V does not start at its rail")
     if not settled(values["v_final"], vdd, output_rises):
         raise MeasureError(f"output at {values['v_final']:.4g} V has not settled at the end of the run")
-    delay = values["delay"]
-    if delay <= 0:
-        raise MeasureError(f"delay {delay:.4g} s is not positive")
-    slew = abs(values["t_low"] - values["t_high"])
-    ordered = values["t_high"] > values["t_low"] if output_rises else values["t_low"] > values["t_high"]
-    if not ordered or slew <= 0:
-        raise MeasureError("output crossed its slew thresholds in the wrong order")
     t_end, t_mid = values["t_end"], values["t_in_mid"]
     if not 0 < t_mid < t_end:
         raise MeasureError("input mid crossing lies outside the run")
+    # The delay may be negative: a fast cell under a slow input edge and a light load switches its output before
+    # its input crosses 50 %. It stands where the output crossed 50 % once, in its own sense, inside the run, with
+    # its 10, 50 and 90 % thresholds in order.
+    delay = values["delay"]
+    t_out = t_mid + delay
+    first, last = values["t_out_first"], values["t_out_last"]
+    if abs(first - last) > SAME_TIME_S:
+        raise MeasureError(f"output crossed 50 % more than once ({first:.4g} s and {last:.4g} s)")
+    if abs(first - t_out) > SAME_TIME_S:
+        raise MeasureError(f"output crossed 50 % at {first:.4g} s against its edge at {t_out:.4g} s")
+    if not 0 < t_out < t_end:
+        raise MeasureError("output mid crossing lies outside the run")
+    slew = abs(values["t_low"] - values["t_high"])
+    before, after = (values["t_low"], values["t_high"]) if output_rises else (values["t_high"], values["t_low"])
+    if not before < t_out < after:
+        raise MeasureError("output crossed its thresholds out of order")
     supply = -values["q_vdd"] * vdd
     leak = (leak_start_pw * t_mid + leak_end_pw * (t_end - t_mid)) * 1e-12
     swing = values["v_final"] - values["v_initial"]

@@ -52,8 +52,8 @@ def sink_limit(library, cell_name, pin_name):
 def driver_slew(drv, input_slew, load):
     """Slowest output transition of the driver's tables at an input slew and load.
 
-    A load under the first index is read at the first index, which bounds it from above. A load past the last
-    index is refused by the capacitance bound, so it is read at the last one only to report the figure.
+    A load outside the indexes is refused by the bounds, so it is read at the nearest end only to report the
+    figure.
     """
     found = []
     for t in drv.slews:
@@ -166,27 +166,35 @@ class Bounds:
     capacitance_limit: float
     slew: float  # ps, farthest sink at ss, every layer at L
     slew_limit: float
+    light: float  # fF, every layer at L, pins included
+    light_limit: float  # the driver's first load index
 
     @property
     def kept(self):
-        return self.capacitance <= self.capacitance_limit and self.slew <= self.slew_limit
+        return (self.light_limit <= self.light and self.capacitance <= self.capacitance_limit
+                and self.slew <= self.slew_limit)
 
 
 def bounds(net, spec, layer_rc, vias, drv, sink_caps, sink_limits, input_slew):
     """The net's load on its driver and its farthest sink's slew, against the driver's and sinks' tables.
 
-    The load is taken with every layer at H. The slew is bounded over every layer corner at once: the
-    driver's table slew at the all-H load plus the wire's slew with each layer's R at r_high and C at c_high.
+    The load is taken with every layer at H against the last load index, and with every layer at L against the
+    first, so that no layer corner reads the driver's tables outside them. The slew is bounded over every layer
+    corner at once: the driver's table slew at the all-H load plus the wire's slew with each layer's R at r_high
+    and C at c_high.
     """
     used = net.used_layers()
     high = corners.factors("".join("H" if l in used else "-" for l in spec.layers), spec)
+    low = corners.factors("".join("L" if l in used else "-" for l in spec.layers), spec)
     pins = sum(sink_caps[p.node] for p in net.sinks)
     c_high = sum(c.ff for c in rc.build(net, high, layer_rc, vias).capacitors) + pins
+    c_low = sum(c.ff for c in rc.build(net, low, layer_rc, vias).capacitors) + pins
     slowest = rc.build(net, corners.envelope(used, spec), layer_rc, vias)
     delays = elmore(slowest.resistors, slowest.capacitors, net.driver.node, sink_caps)
     wire = WIRE_SLEW_PER_ELMORE * max(delays[p.node] for p in net.sinks)
     slew = driver_slew(drv, input_slew, c_high) + wire
-    return Bounds(c_high, drv.max_capacitance, slew, min(sink_limits[p.node] for p in net.sinks))
+    return Bounds(c_high, drv.max_capacitance, slew, min(sink_limits[p.node] for p in net.sinks), c_low,
+                  max(t.index_2[0] for t in drv.slews))
 
 
 # GENERATOR
@@ -225,6 +233,7 @@ def generate(kit, spec, library, name, net_class, seed, settings):
                                                                                     drv.max_transition))
             if found.kept:
                 return net, refused
-            refused.append((draw, box, f"{drive}: {found.capacitance:.2f} fF against {found.capacitance_limit} "
-                                       f"fF, {found.slew:.1f} ps against {found.slew_limit} ps"))
+            refused.append((draw, box, f"{drive}: {found.light:.2f} to {found.capacitance:.2f} fF against "
+                                       f"{found.light_limit} to {found.capacitance_limit} fF, {found.slew:.1f} ps "
+                                       f"against {found.slew_limit} ps"))
     return None, refused

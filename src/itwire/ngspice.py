@@ -1,0 +1,121 @@
+"""Reading ngspice's batch output: the values that a deck prints, and which lines fail a run."""
+import hashlib
+import inspect
+import re
+
+
+class RunError(Exception):
+    pass
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
+FAILURE = re.compile(r"error|failed|fatal|abort|singular|timestep too small|no such vector|out of interval|doAnalyses|not a valid|ignored!", re.I)
+
+# An operating point whose first Newton solve met a singular matrix and which ngspice's own dynamic gmin stepping
+# then solved. The BSIM-CMG model compiled to OSDI has an internal node per device that carries no conductance
+# until gmin is added (seen as 'check node n.xdut.nm5#t'); the stepping ends at the normal gmin, so the solution
+# is the circuit's own. The three lines must follow each other, blank lines aside.
+SOLVED_BY_GMIN = (re.compile(r"^Warning: singular matrix:\s+check node \S+$"),
+                  re.compile(r"^Note: Starting dynamic gmin stepping$"),
+                  re.compile(r"^Note: Dynamic gmin stepping completed$"))
+
+# A transient that had reached its stop time and then failed a step of a few units in the last place past it:
+# ngspice's last accepted time point lies a rounding error short of the stop time and the step that closes the gap
+# cannot converge. The deck prints t_stop and t_reached (the last time point) for each point, and the line is
+# forgiven only where its time is a point's stop time and that point reached it. The lines after it are ngspice's
+# own account of the aborted analysis at the end of a batch run.
+END_OF_RUN = re.compile(rf"^doAnalyses: TRAN:\s+Timestep too small; time = ({NUMBER}), timestep = ({NUMBER}): "
+                        r"trouble with node \S+$")
+END_OF_RUN_TRAILER = (re.compile(r"^tran simulation\(s\) aborted$"),
+                      re.compile(r"^Error: incomplete or empty netlist$"),
+                      re.compile(r'^or no "\.plot", "\.print", or "\.fourier" lines in batch mode;$'),
+                      re.compile(r"^no simulations run!$"))
+STOP_MATCH = 1e-6  # relative: the failing time and the last time point against the stop time, as ngspice prints them
+
+
+def _forgiven_gmin(lines):
+    """Indexes of singular-matrix warnings that dynamic gmin stepping resolved, with their two notes."""
+    forgiven = set()
+    text = [(k, line.strip()) for k, line in enumerate(lines) if line.strip()]
+    for n in range(len(text) - 2):
+        if all(pattern.match(text[n + m][1]) for m, pattern in enumerate(SOLVED_BY_GMIN)):
+            forgiven.update(text[n + m][0] for m in range(3))
+    return forgiven
+
+
+def _end_of_run(lines):
+    """Times of end-of-run step failures and the indexes of their lines and of the batch trailer."""
+    times, indexes = [], set()
+    for k, line in enumerate(lines):
+        match = END_OF_RUN.match(line.strip())
+        if match:
+            times.append(float(match.group(1)))
+            indexes.add(k)
+    if times:
+        for k, line in enumerate(lines):
+            if any(pattern.match(line.strip()) for pattern in END_OF_RUN_TRAILER):
+                indexes.add(k)
+    return times, indexes
+
+
+def parse_output(text, points, values):
+    """Values printed between 'point LABEL' and 'end point'; every point and value must be there.
+
+    Returns the values and how many end-of-run step failures were forgiven: the caller accepts ngspice's exit
+    status 1 only when that count is not zero.
+    """
+    lines = text.splitlines()
+    forgiven = _forgiven_gmin(lines)
+    end_times, end_lines = _end_of_run(lines)
+    forgiven |= end_lines
+    found = {}
+    current = None
+    for number, line in enumerate(lines, 1):
+        stripped = line.strip()
+        if number - 1 not in forgiven and FAILURE.search(stripped):
+            raise RunError(f"ngspice output line {number}: {stripped}")
+        if stripped.startswith("point "):
+            if current is not None:
+                raise RunError(f"ngspice output line {number}: point {current} has no end")
+            current = stripped.split(None, 1)[1]
+            if current in found:
+                raise RunError(f"point {current} printed twice")
+            found[current] = {}
+        elif stripped == "end point":
+            if current is None:
+                raise RunError(f"ngspice output line {number}: end with no point")
+            current = None
+        elif current is not None:
+            match = VALUE_LINE.match(stripped)
+            if not match:
+                raise RunError(f"ngspice output line {number}: cannot read {stripped!r}")
+            found[current][match.group(1).lower()] = float(match.group(2))
+    if current is not None:
+        raise RunError(f"point {current} has no end")
+    for point in points:
+        if point not in found:
+            raise RunError(f"no result for point {point}")
+        missing = [name for name in values if name.lower() not in found[point]]
+        if missing:
+            raise RunError(f"point {point}: no value for {', '.join(missing)}")
+    for time in end_times:
+        if not any(_reached(found[point], time) for point in points):
+            raise RunError(f"ngspice stopped at {time:.6g} s with a step too small, and no point of the run had "
+                           f"reached its stop time there")
+    return {point: {name: found[point][name.lower()] for name in values} for point in points}, len(end_times)
+
+
+def _reached(point, time):
+    if "t_stop" not in point or "t_reached" not in point:
+        return False
+    stop, reached = point["t_stop"], point["t_reached"]
+    return stop > 0 and abs(time - stop) <= STOP_MATCH * stop and abs(reached - stop) <= STOP_MATCH * stop
+
+
+# A cached entry holds parsed values, so the parser is part of its key.
+PARSER_VERSION = hashlib.sha256("\n".join(
+    [inspect.getsource(parse_output), inspect.getsource(_forgiven_gmin), inspect.getsource(_end_of_run),
+     inspect.getsource(_reached), NUMBER, VALUE_LINE.pattern, FAILURE.pattern, END_OF_RUN.pattern,
+     repr(STOP_MATCH)] + [p.pattern for p in SOLVED_BY_GMIN + END_OF_RUN_TRAILER]
+).encode()).hexdigest()[:16]
