@@ -28,11 +28,12 @@ under the key given.
      - Race nets drove cells past their last load and slew index, and OpenSTA extrapolated in silence.
      - high
      - Every output pin carries ``max_capacitance`` at its last load index and every input pin ``max_transition``
-       at its last slew index. The route stage keeps a net only when its all-H load is inside the driver's last
-       load index and its sink slew, bounded over every layer corner, inside the sink's last slew index; it
-       steps up the drive or draws again, and lists what it refused.
-     - ``tests/test_nets.py`` holds a net 1 % past and 1 % inside each bound, the load and wire slew against hand
-       figures, and a net lighter than the first load index. ``signoff run`` reads both attributes in the
+       at its last slew index. The route stage keeps a net only when its all-L load is at least the driver's
+       first load index, its all-H load is inside the last, and its sink slew, bounded over every layer corner,
+       inside the sink's last slew index; it steps up the drive or draws again, and lists what it refused. Every
+       load index starts at 0.36 fF, below one INVx1 pin.
+     - ``tests/test_nets.py`` holds a net 1 % past and 1 % inside each bound, the first load index among them,
+       and the load and wire slew against hand figures. ``signoff run`` reads both attributes in the
        Liberty check. OpenSTA's slew and capacitance checks on the races wait for the race stage.
    * - DR3
      - Unused layers gave exact ties, and the miss list depended on loop order.

@@ -1,6 +1,8 @@
 import argparse
 import json
+import os
 import sys
+from pathlib import Path
 
 import tomllib
 
@@ -57,6 +59,15 @@ def main(argv=None):
     cells_report.add_argument("--limits", default="signoff/itwire.limits.toml")
     cells_report.add_argument("--out", default="reports/first-cells.md")
 
+    central = commands.add_parser("central-report", help="write the central library report from its run")
+    central.add_argument("--flavours", nargs="+", default=["R", "L", "SL"])
+    central.add_argument("--run", default="build/central/{flavour}", help="characterise set of each flavour")
+    central.add_argument("--signoff", default="build/signoff/central_{flavour}/report.json")
+    central.add_argument("--output", default="build/central-signoff-{flavour}.txt", help="printed signoff output")
+    central.add_argument("--times", default="build/central-times.txt", help="lines 'signoff FLAVOUR rc=N SECONDS s'")
+    central.add_argument("--limits", default="signoff/itwire.limits.toml")
+    central.add_argument("--out", default="reports/central-library.md")
+
     verdict_parser = commands.add_parser("verdict", help="pass or fail CI on a signoff run and the pending list")
     verdict_parser.add_argument("--signoff", default="build/signoff.txt", help="the printed output of signoff run")
     verdict_parser.add_argument("--pending", default="signoff/pending")
@@ -98,6 +109,25 @@ def main(argv=None):
         except (OSError, KeyError, tomllib.TOMLDecodeError, json.JSONDecodeError, report.ReportError) as error:
             print(f"itwire report: {error}", file=sys.stderr)
             return 1
+    elif args.command == "central-report":
+        try:
+            with open(args.limits, "rb") as handle:
+                limits = tomllib.load(handle)["limits"]
+            times = _signoff_seconds(args.times)
+            runs = {}
+            for flavour in args.flavours:
+                folder = Path(args.run.format(flavour=flavour))
+                if flavour not in times:
+                    raise report.ReportError(f"{args.times} has no signoff time for {flavour}")
+                runs[flavour] = {"summary": folder / "summary.json", "manifest": folder / "manifest.json",
+                                 "report": args.signoff.format(flavour=flavour),
+                                 "output": args.output.format(flavour=flavour), "signoff_seconds": times[flavour]}
+            workers = {json.loads(Path(run["summary"]).read_text())["workers"] for run in runs.values()}
+            report.write_central(runs, args.out, limits, ", ".join(map(str, sorted(workers))), os.cpu_count(),
+                                 record.signoff_hash)
+        except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError, report.ReportError) as error:
+            print(f"itwire central-report: {error}", file=sys.stderr)
+            return 1
     elif args.command == "verdict":
         try:
             rows = verdict.read_pending(args.pending)
@@ -107,6 +137,17 @@ def main(argv=None):
         print(f"itwire verdict: {'pass' if passed else 'fail'}, {why}")
         return 0 if passed else 1
     return 0
+
+
+def _signoff_seconds(path):
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == ["signoff"]:
+            if len(fields) != 5 or not fields[2].startswith("rc=") or fields[4] != "s":
+                raise report.ReportError(f"{path}: cannot read {line!r}")
+            found[fields[1]] = float(fields[3])
+    return found
 
 
 # STAGES

@@ -61,29 +61,24 @@ def commit():
     return found
 
 
-def write(summary_path, signoff_path, out_path, command, limits):
-    summary = _load(summary_path, "characterisation summary")
-    signoff = _load(signoff_path, "signoff report")
-    worst = worst_arcs(signoff, limits["arc_error_pct"], limits["arc_error_ps"])
-    figures = signoff.get("figures", {})
-    lines = [
-        "# First cells",
-        "",
-        f"Made by `{command}` at commit {commit()}, on {summary['workers']} ngspice workers.",
-        f"Signoff verdict: {signoff.get('verdict', 'none recorded')}.",
-        "",
-        "The worst arc is the `signoff` arcs item nearest its bound (5 % or 2 ps) for that cell-corner. Where a "
-        "group covers several side states, signoff gives the range over them, and a delay is held against the "
-        "slowest state and a slew against the nearest figure of the range. Runs are "
-        "ngspice processes and analyses are the transient or operating-point analyses inside them. Seconds are the "
-        "ngspice time of the cell-corner's own runs and the elapsed time from its first run to its last; "
-        "cell-corners run side by side. The halving moves are the largest changes of a delay or slew, and of an "
-        "internal energy, when the 5 ps row is rerun at half the maximum step (ff only); energy is not gated.",
-        "",
-        "| cell | corner | worst arc | table ps | ngspice ps | error | grid (slew x load) | rounds | runs | "
-        "analyses | ngspice s | elapsed s | halving move ps | halving move fJ |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
-    ]
+ROW_HEAD = ["| cell | corner | worst arc | table ps | ngspice ps | error | grid (slew x load) | rounds | runs | "
+            "analyses | ngspice s | elapsed s | halving move ps | halving move fJ |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+
+
+ROW_NOTE = (
+    "The worst arc is the `signoff` arcs item nearest its bound (5 % or 2 ps) for that cell-corner. Where a group "
+    "covers several side states, signoff gives the range over them, and a delay is held against the slowest state "
+    "and a slew against the nearest figure of the range. Runs are ngspice processes and analyses are the transient "
+    "or operating-point analyses inside them. Seconds are the ngspice time of the cell-corner's own runs and the "
+    "elapsed time from its first run to its last; cell-corners run side by side. The halving moves are the largest "
+    "changes of a delay or slew, and of an internal energy, when the 5 ps row is rerun at half the maximum step "
+    "(ff only); energy is not gated.")
+
+
+def cell_rows(summary, worst):
+    """One table row a cell-corner of the written library: its worst arc, grid, runs and seconds."""
+    lines = []
     for key, stats in summary["cells"].items():
         cell, corner = key.split("/")
         if (cell, corner) not in worst:
@@ -99,12 +94,34 @@ def write(summary_path, signoff_path, out_path, command, limits):
             f"{rounds} | {stats['jobs']} | {stats['analyses']} | {stats['ngspice_seconds']:.1f} | "
             f"{stats['seconds']:.1f} | {'-' if halving is None else f'{halving:.3f}'} | "
             f"{'-' if energy is None else f'{energy:.4f}'} |")
+    return lines
+
+
+def kit_median(figures, corner):
+    names = [name for name in figures if re.fullmatch(rf"kit_median_error_{corner}_\w+_pct", name)]
+    if not names:
+        raise ReportError(f"the signoff report has no kit median for {corner}")
+    return figures[names[0]]
+
+
+def write(summary_path, signoff_path, out_path, command, limits):
+    summary = _load(summary_path, "characterisation summary")
+    signoff = _load(signoff_path, "signoff report")
+    worst = worst_arcs(signoff, limits["arc_error_pct"], limits["arc_error_ps"])
+    figures = signoff.get("figures", {})
+    lines = [
+        "# First cells",
+        "",
+        f"Made by `{command}` at commit {commit()}, on {summary['workers']} ngspice workers.",
+        f"Signoff verdict: {signoff.get('verdict', 'none recorded')}.",
+        "",
+        ROW_NOTE,
+        "",
+    ] + ROW_HEAD
+    lines += cell_rows(summary, worst)
     lines += ["", "| corner | kit median error |", "|---|---|"]
     for corner in sorted({key.split("/")[1] for key in summary["cells"]}):
-        names = [name for name in figures if re.fullmatch(rf"kit_median_error_{corner}_\w+_pct", name)]
-        if not names:
-            raise ReportError(f"the signoff report has no kit median for {corner}")
-        lines.append(f"| {corner} | {figures[names[0]]:.2f} % |")
+        lines.append(f"| {corner} | {kit_median(figures, corner):.2f} % |")
     lines += [
         "",
         f"The stage asked for {summary['runs']} ngspice runs ({summary['ngspice_runs']} run, "
@@ -115,3 +132,66 @@ def write(summary_path, signoff_path, out_path, command, limits):
         lines += ["", "Cell-corners left out of the Liberty:", ""]
         lines += [f"- {key}: {why}" for key, why in summary["failures"].items()]
     Path(out_path).write_text("\n".join(lines) + "\n")
+
+
+# CENTRAL LIBRARY
+def verdict_line(path):
+    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or not lines[-1].startswith("SIGNOFF "):
+        raise ReportError(f"{path} does not end in a signoff verdict")
+    return lines[-1]
+
+
+def write_central(runs, out_path, limits, workers, cores, input_hash):
+    """The central library report: one section a flavour, from its summary, manifest and signoff run.
+
+    runs holds, for each flavour, the paths of its characterise summary and manifest, its signoff report.json and
+    the printed output of its signoff run, and the wall seconds of that signoff run.
+    """
+    sections, totals = [], {"runs": 0, "ngspice_runs": 0, "analyses": 0, "wall": 0.0, "ngspice": 0.0, "signoff": 0.0}
+    commits = set()
+    for flavour, run in runs.items():
+        summary = _load(run["summary"], "characterisation summary")
+        manifest = _load(run["manifest"], "manifest")
+        signoff = _load(run["report"], "signoff report")
+        verdict = verdict_line(run["output"])
+        worst = worst_arcs(signoff, limits["arc_error_pct"], limits["arc_error_ps"])
+        figures = signoff.get("figures", {})
+        commits.add(manifest["commit"])
+        corners = sorted({key.split("/")[1] for key in summary["cells"]})
+        medians = ", ".join(f"{corner} {kit_median(figures, corner):.2f} %" for corner in corners)
+        sections += [
+            f"## {flavour}",
+            "",
+            f"`{summary['command']}`, then `signoff run signoff/central_{flavour}.toml`: {verdict}. "
+            f"Kit median error: {medians}. Characterisation-input hash: `{input_hash(manifest)}`.",
+            "",
+        ] + ROW_HEAD + cell_rows(summary, worst)
+        left = {**{key: why for key, why in summary["failures"].items()},
+                **{key: entry["reason"] for key, entry in summary["omitted"].items()}}
+        if left:
+            sections += ["", "Left out of the Liberty:", ""] + [f"- {key}: {why}" for key, why in left.items()]
+        sections.append("")
+        for name in ("runs", "ngspice_runs", "analyses"):
+            totals[name] += summary[name]
+        totals["wall"] += summary["wall_seconds"]
+        totals["ngspice"] += summary["ngspice_seconds"]
+        totals["signoff"] += run["signoff_seconds"]
+    lines = [
+        "# Central library",
+        "",
+        f"The 20 central cells in {', '.join(runs)}, characterised at commit {', '.join(sorted(commits))} on "
+        f"{workers} ngspice workers of a {cores}-core machine, then signed off by `signoff run` one flavour at a "
+        "time. The Liberty files of this run are bulk results and are not committed; this report is written by "
+        "`itwire central-report` from the run's summaries, manifests and signoff reports.",
+        "",
+        f"Characterisation asked for {totals['runs']} runs ({totals['ngspice_runs']} from ngspice) and "
+        f"{totals['analyses']} analyses in {totals['wall']:.0f} s of wall time, with "
+        f"{totals['ngspice'] / 3600:.2f} core-hours of ngspice time. The architecture's planning budget for the "
+        "library was about 100,000 to 130,000 runs and 5 to 7 core-hours. The three signoff runs took "
+        f"{totals['signoff']:.0f} s of wall time.",
+        "",
+        ROW_NOTE,
+        "",
+    ] + sections
+    Path(out_path).write_text("\n".join(lines))

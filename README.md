@@ -52,7 +52,8 @@ A stage reads an earlier set only when that set's manifest matches what it reads
 | side states | every state of the other inputs under which the output follows the pin gets a `when` group; one group with no `when` holds the slowest state at each grid point, except where the states differ in sense (XOR2) |
 | input edge | a straight ramp whose 10 to 90 % time is the table's slew |
 | delay, slew | 50 % to 50 %, and 10 % to 90 % of the output; every delay and slew row must rise with load, or its cell-corner fails with the row named |
-| grid | 7 points per axis (slew 5 to 320 ps, load over the kit's own span for that cell), then midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5 % and 1 ps, for at most 3 rounds and 13 points per axis |
+| sound run | the output starts and ends within 1 % of VDD of its rails and crosses 50 % once, between its 10 and 90 % crossings; a delay may then be negative (fast SL cells under slow input edges) |
+| grid | 7 points per axis (slew 5 to 320 ps, load over the kit's own span for that cell, with 0.36 fF put in front where that span starts higher), then midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5 % and 1 ps, for at most 3 rounds and 13 points per axis |
 | maximum step | a tenth of the input slew, from 0.2 to 2 ps, given in every `.tran`; at ff the 5 ps row is rerun at half the step and must move no delay or slew by more than 0.1 ps or 0.5 % |
 | pin capacitance | charge into the pin over its own 40 ps ramp, rise and fall apart, the largest over side states, outputs loaded with the first load index |
 | internal energy | VDD's energy over the run, less the leakage of the start and end states and less C V^2 of the load where VDD charges it |
@@ -69,7 +70,7 @@ Every ngspice run is cached under `~/.cache/itwire` (`--cache` moves it). The ke
 | corner names | one letter per routing layer from M2 up: `H` (C high, R low), `L` (C low, R high), `-` for a layer the design does not use; `nominal` |
 | net classes | data on M2/M3 or M4/M5, clock on M4/M5 or M6/M7; horizontal runs on M2, M4, M6 |
 | sections | pi sections of at most 5 um, at least three per segment; vias with the platform's cut resistance, no capacitance |
-| driver bounds | all-`H` capacitance with pins at most the driver's last load index; at ss, the driver's table slew at its own last input slew and the all-`H` load, plus ln 9 times the farthest sink's Elmore delay with every layer at `r_high` and `c_high`, at most the sink's last slew index |
+| driver bounds | all-`L` capacitance with pins at least the driver's first load index, and all-`H` capacitance with pins at most its last; at ss, the driver's table slew at its own last input slew and the all-`H` load, plus ln 9 times the farthest sink's Elmore delay with every layer at `r_high` and `c_high`, at most the sink's last slew index |
 | SPEF | IEEE 1481, 1 PS, 1 FF, 1 KOHM; an internal node's index is its metal number times 100000 plus a serial, so the read-back knows its layer |
 
 `itwire extract` writes SPEF and an ngspice RC netlist for `nominal` and for every corner over the used layers, reads each back, and fails unless every layer's C rises and R falls by the spec's factors at `H` (the reverse at `L`), vias stay nominal, and the SPEF and RC netlist of each corner agree layer by layer. OpenSTA then reads every SPEF with the design's Verilog and our tt Liberty, and any warning, error or unannotated sample net fails the stage. Refused draws of the generator are listed in `build/nets/refused.txt`.

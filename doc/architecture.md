@@ -59,14 +59,17 @@ Method:
 - The input edge is a straight ramp whose 10 to 90 % time is the table's slew, the same driver waveform that `signoff` uses by default.
 - The logic function of each cell is written once in a small table (Liberty syntax). From it we enumerate, for each input pin, the side states that make the output follow that pin, and the unateness at each state.
 - Each side state gets its own timing group with a `when` condition, and one more group with no `when` holds, at each grid point, the slowest of the states. XOR2's states differ in sense (positive and negative unate), so it has only `when` groups. Races tie side inputs to constants, and OpenSTA then takes the group whose `when` matches; the hand-timed race case proves that it does. Every choice of the slowest state has a test with unequal values in both orders.
-- Grid: the slew index spans 5 to 320 ps and the load index spans the range of the kit's template for that drive. We start from 7 points per axis and add a midpoint wherever bilinear interpolation misses a simulated midpoint by more than half the arc bound (2.5 % or 1 ps), for at most three rounds and 13 points per axis. Each table carries its own `index_1` and `index_2`.
+- Grid: the slew index spans 5 to 320 ps and the load index spans the range of the kit's template for that drive, with 0.36 fF put in front where that range starts higher. We start from 7 points per axis (8 loads where 0.36 fF was added) and add a midpoint wherever bilinear interpolation misses a simulated midpoint by more than half the arc bound (2.5 % or 1 ps), for at most three rounds and 13 points per axis. Each table carries its own `index_1` and `index_2`.
 - Every output pin gets `max_capacitance` at its last load index, and every input pin `max_transition` at the last slew index, so no user of the library is led outside the tables.
-- A 50 % to 50 % delay can be negative: a fast cell (SL at ff) under a slow input edge and a light load switches its output before its input crosses 50 %, and the kit's own SL tables hold such delays. A negative delay is kept where the run is sound (output settled at the right rail, one output crossing, slew thresholds crossed in order) and refused otherwise.
-- The load index must cover the lightest load that a race hands the cell (one INVx1 pin behind a short wire, about 0.6 fF), because OpenSTA extrapolates below the first index in silence just as it does past the last. Either the index starts at or below that load, or the route and race stages refuse a lighter load.
+- A 50 % to 50 % delay can be negative: a fast cell (SL at ff) under a slow input edge and a light load switches its output before its input crosses 50 %, and the kit's own SL tables hold such delays. A negative delay is kept where the run is sound and refused otherwise. Every arc run is held to the same rules, whatever the sign of its delay: the output starts and ends within 1 % of VDD of its rails, it crosses 50 % exactly once (its first and last crossing agree to 0.01 ps, at the delay's own crossing), and its 10, 50 and 90 % crossings come in order.
+- The load index must cover the lightest load that a race hands the cell (one INVx1 pin behind a short wire, about 0.6 fF), because OpenSTA extrapolates below the first index in silence just as it does past the last. We do both: every output's index starts at 0.36 fF (the kit's first index of its xp5 cells), and the route and race stages refuse a net whose all-`L` load, pins included, lies below its driver's first index, as they refuse one whose all-`H` load passes the last. `tests/test_nets.py` holds a load 1 % below and 1 % above the first index.
 - Pin capacitance is charge over swing at the pin, rise and fall apart, the largest over side states. The charge is taken over the input's own 40 ps ramp with every output loaded by its first load index, so the Miller charge of an output that switches inside the ramp is included.
 - Internal energy is the supply energy of one transition less leakage and the load's C V^2 where the supply charges the load. Leakage is given for each input state, and the cell's leakage is their mean.
 - Leakage is the power of VDD and the input sources at the operating point, with VDD's current taken as the current that returns through VSS and the inputs. The kit's pin networks hold resistors of a few milliohms, and the solved VDD branch current carries a residual across them, while the VSS and input currents agree between solvers. `tests/test_leakage_residual.py` runs BUFx2 at tt with A low: the sum of the source currents is over 10 pA with the kit's netlist and under 1 pA with those resistors raised to 1 ohm, and the VSS current moves by less than 0.1 %.
 - Every deck uses the KLU solver and sets each output's `.nodeset` to its logic level. With the default solver the operating point of BUFx2 with A low does not converge at tt and ss.
+- A run fails on any ngspice line that reports an error, a failed measurement, a singular matrix or a time step too small, with two exceptions, each matched line by line and tested in `tests/test_ngspice.py`:
+  - a singular matrix in the first Newton solve of an operating point, followed at once by ngspice's dynamic gmin stepping and its completion. The BSIM-CMG model compiled to OSDI has an internal node per device that carries no conductance until gmin is added (AO22x1 SL at tt, node `nm5#t`), and the stepping ends at the normal gmin, so the solution is the circuit's own;
+  - a time step too small at a point's stop time, where that point's last time point is its stop time. ngspice's last accepted time then lies a rounding error short of the stop time, and the step that closes the gap cannot converge (BUFx2 SL at tt, 92.16 fF). On that deck 4 of 80 stop times between 1.6 and 1.8 ns failed this way, and the failing ones changed with the print step, so no deck setting avoids it. Every measurement ends a maximum step before the stop time, and exit status 1 is accepted only for such a run.
 - Every `.tran` gives its maximum step (the fourth argument) explicitly. Without it ngspice takes the print step as the maximum step whenever the print step is below a fiftieth of the span, so a fine print step silently becomes a fine internal step. The maximum step is a rule of the fastest edge in the deck, fixed by a halving test: halving it moves no delay or slew by more than 0.1 ps or 0.5 %. The test runs at ff on the 5 ps slew row and on one race deck at ff and at ss. (Planning figures, timed once on an 8-core machine before the project's own runs and not repeated since: a 2 ns race deck took 232 s with a 0.2 ps print step and no maximum step, 1.45 s with a 0.25 ps print step and a 2 ps maximum step, and 7.0 s with a 1 ps maximum step, all within 0.02 ps of each other.)
 
 `signoff run` judges the Liberty (kind `models`): OpenSTA and Yosys read it, its arcs and senses agree with the netlist, delays and slews agree with fresh ngspice runs at grid points and between them to 5 % or 2 ps, and the median error against the kit's own tables is held to 10 %. The kit's `.sp` netlists carry its extracted parasitics, so the locked limits tighten `reference_plain_pct` from 25 to the 10 % that extracted netlists get. A cell or corner whose model misses is left out of the written library and listed in `signoff/pending` by name with its measured error.
