@@ -76,3 +76,43 @@ def test_cell_corner_that_signoff_did_not_judge_fails(tmp_path):
     with pytest.raises(report.ReportError, match="judged no arc of BUF/tt"):
         report.write(tmp_path / "summary.json", tmp_path / "signoff.json", tmp_path / "out.md", "itwire",
                      {"arc_error_pct": 5, "arc_error_ps": 2})
+
+
+# CENTRAL REPORT
+def central_run(tmp_path, flavour, verdict="SIGNOFF PASS", ngspice_seconds=3600.0):
+    folder = tmp_path / flavour
+    folder.mkdir()
+    stats = {"grid": {"A->Y rise": [7, 8]}, "rounds": {"A->Y rise": 1}, "halving": [], "jobs": 60,
+             "analyses": 400, "ngspice_seconds": 20.0, "seconds": 30.0}
+    summary = {"command": f"itwire characterise --spec spec/central_{flavour}.toml", "workers": 7, "runs": 100,
+               "ngspice_runs": 90, "cache_hits": 10, "analyses": 700, "wall_seconds": 600.0,
+               "ngspice_seconds": ngspice_seconds, "failures": {}, "omitted": {},
+               "cells": {f"INV_{flavour}/tt": stats}}
+    (folder / "summary.json").write_text(json.dumps(summary))
+    (folder / "manifest.json").write_text(json.dumps({"commit": "abc1234", "inputs": {}}))
+    report_json = signoff([item(f"INV_{flavour}/tt/delay/A-Y/rise", 20.0, 20.4)])
+    report_json["figures"] = {"kit_median_error_tt_delay_pct": 2.5}
+    (folder / "report.json").write_text(json.dumps(report_json))
+    (folder / "output.txt").write_text(f"arcs ...\n{verdict}\n")
+    return {"summary": folder / "summary.json", "manifest": folder / "manifest.json", "report": folder / "report.json",
+            "output": folder / "output.txt", "signoff_seconds": 300.0}
+
+
+def test_central_report_totals_against_hand_sums(tmp_path):
+    runs = {"R": central_run(tmp_path, "R"), "SL": central_run(tmp_path, "SL", "SIGNOFF FAIL", 1800.0)}
+    out = tmp_path / "central.md"
+    report.write_central(runs, out, {"arc_error_pct": 5, "arc_error_ps": 2}, "7", 8, lambda manifest: "h" * 8)
+    text = out.read_text()
+    # 100 + 100 runs, 700 + 700 analyses, 600 + 600 s, (3600 + 1800) / 3600 core-hours, 300 + 300 s of signoff
+    assert "asked for 200 runs (180 from ngspice) and 1400 analyses in 1200 s" in text
+    assert "1.50 core-hours" in text and "took 600 s" in text
+    assert "SIGNOFF FAIL" in text and "tt 2.50 %" in text
+    assert "| INV_SL | tt | delay/A-Y/rise | 20.00 | 20.40 | 0.40 ps (1.96 %) |" in text
+
+
+def test_central_report_without_a_verdict_fails(tmp_path):
+    runs = {"R": central_run(tmp_path, "R")}
+    runs["R"]["output"].write_text("arcs ...\nthe run stopped\n")
+    with pytest.raises(report.ReportError, match="does not end in a signoff verdict"):
+        report.write_central(runs, tmp_path / "central.md", {"arc_error_pct": 5, "arc_error_ps": 2}, "7", 8,
+                             lambda manifest: "h")
