@@ -1,4 +1,5 @@
 import concurrent.futures
+import sys
 import threading
 import types
 from pathlib import Path
@@ -12,6 +13,8 @@ from itwire.kits import KitError
 from itwire.characterise.cell import CellError, CellResult
 from itwire.characterise.stage import BudgetError, check_budget
 from itwire.kits import asap7
+
+from test_progress import Terminal
 
 BUDGET = {"characterise_runs": 700, "characterise_analyses": 4200}
 
@@ -107,6 +110,17 @@ def test_failed_cell_corner_fails_the_stage(sample, monkeypatch):
         stage.run(spec, cells, out, log=lambda text: None)
     assert not (out / "itwire_nokit_R_tt.lib").exists()
     assert "INVb_R/tt" in (out.parent / "out.failed" / "summary.json").read_text()
+
+
+def test_failed_stage_closes_its_bar_on_standard_error(sample, monkeypatch, capsys):
+    terminal = Terminal()
+    monkeypatch.setattr(sys, "stderr", terminal)
+    monkeypatch.setattr(stage, "_one", fake_one({"INVb_R"}))
+    spec, cells, out = sample()
+    with pytest.raises(CellError):
+        stage.run(spec, cells, out, log=print)
+    assert "2/2 cell-corners" in terminal.getvalue().split("\r")[-1] and terminal.getvalue().endswith("\n")
+    assert capsys.readouterr().out == "FAILED INVb_R/tt: INVb_R/tt: a measure did not trigger\n"
 
 
 def test_failed_cell_corner_that_is_omitted_does_not_fail(sample, monkeypatch):

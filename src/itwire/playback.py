@@ -8,6 +8,7 @@ from .characterise import decks, function, libread, measure
 from .characterise.stage import SpecError, read_toml
 from .nets import description, rc
 from .pool import Job, Pool
+from .progress import Progress
 
 PI_BOUND_PCT = 5.0
 PI_BOUND_PS = 2.0
@@ -209,7 +210,8 @@ def _reduce(spec_path, section, kit, layer_spec, layer_rc, vias, nets, libraries
             job, tmax = step_job(net, layer_corner, rc_netlist, base_caps[net.name], max(delays.values()))
             step_jobs.append(job)
             step_keys.append((net, layer_corner, delays, tmax))
-    with Pool(workers=workers, cache=cache, workdir=output.work) as pool:
+    with (Progress("reduce") as progress,
+          Pool(workers=workers, cache=cache, workdir=output.work, progress=progress) as pool):
         results = pool.map(jobs + step_jobs)
         counts = {"runs": len(jobs) + len(step_jobs), "ngspice_runs": pool.counts.runs,
                   "cache_hits": pool.counts.hits}

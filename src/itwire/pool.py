@@ -81,7 +81,7 @@ tran 1p 20n 0 1p
 
 
 class Pool:
-    def __init__(self, workers=None, cache=None, workdir=None, keep=False, limit=None, log=None):
+    def __init__(self, workers=None, cache=None, workdir=None, keep=False, limit=None, log=None, progress=None):
         if workers is not None and workers < 1:
             raise RunError(f"the job count must be at least 1, not {workers}")
         self.workers = workers or os.cpu_count() or 1
@@ -96,6 +96,7 @@ class Pool:
         self.keep = keep
         self.limit = limit  # called with the job and analysis counts so far; raises BudgetError past them
         self.log = log or (lambda text: print(text, file=sys.stderr))
+        self.progress = progress
         self.counts = Counts()
         self.jobs = 0
         self.analyses = 0
@@ -212,6 +213,8 @@ class Pool:
         cached = self._read_cache(key)
         if cached is not None:
             self.counts.add(hits=1)
+            if self.progress:
+                self.progress.job(hit=True)
             return cached
         folder = self.workdir / f"{key[:16]}-{uuid.uuid4().hex[:8]}"
         folder.mkdir(parents=True)
@@ -240,6 +243,8 @@ class Pool:
             raise Stopped(f"{job.name}: the pool was {self.stopped}")
         elapsed = time.monotonic() - start
         self.counts.add(runs=1, analyses=len(job.points), seconds=elapsed, owner=job.owner)
+        if self.progress:
+            self.progress.job(seconds=elapsed)
         (folder / "ngspice.log").write_text(stdout + stderr)
         try:
             points, ended = parse_output(stdout + "\n" + stderr, job.points, job.values)
@@ -256,6 +261,8 @@ class Pool:
         return points
 
     def map(self, jobs):
+        if self.progress:
+            self.progress.add(len(jobs))
         futures = [self.executor.submit(self.run, job) for job in jobs]
         return [future.result() for future in futures]
 

@@ -7,6 +7,7 @@ from pathlib import Path
 from .. import kits
 from ..outputs import OutputSet
 from ..pool import BudgetError, Pool, RunError
+from ..progress import Progress
 from . import liberty
 from .cell import Cell, CellError, characterise
 from .decks import DeckError
@@ -114,10 +115,14 @@ def _characterise(cells, output, workers, cache, keep, budget, log, command, spe
     results = {}
 
     # The pool is left before the drivers, so an interrupt ends its runs before the drivers are waited for.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=64) as drivers:
+    with (Progress("characterise", len(cells)) as progress,
+          concurrent.futures.ThreadPoolExecutor(max_workers=64) as drivers):
+        log = progress.wrap(log)
         with Pool(workers=workers, cache=cache, workdir=output.work, keep=keep,
-                  limit=lambda counts: check_budget(counts, budget)) as pool:
+                  limit=lambda counts: check_budget(counts, budget), progress=progress) as pool:
             tasks = {key: drivers.submit(_one, cell, pool) for key, cell in cells.items()}
+            for task in tasks.values():
+                task.add_done_callback(lambda _: progress.corner())
             for key, task in tasks.items():
                 try:
                     results[key] = task.result()

@@ -60,6 +60,8 @@ A stage reads an earlier set only when that set's manifest matches what it reads
 
 Every ngspice run is cached under `~/.cache/itwire` (`--cache` moves it). The key is the hash of the deck with every included file's path replaced by the hash of its contents, of `.spiceinit` and the OSDI file it loads, of the ngspice version and of the code that parses ngspice's output, so the same deck hits from any output folder and a corrected parser or model misses. A cache entry that cannot be read is named and run again. Each run has its own folder and one thread. The size of the CI sample is held by count: `spec/ci.toml` bounds the runs (from ngspice or the cache) and analyses, and characterisation stops at the first run past either. The printed summary gives the runs, the ngspice runs and the cache hits apart.
 
+While `itwire characterise` and `itwire reduce` run, a progress bar on standard error shows the runs done against the runs submitted so far (the total grows as each cell submits its next wave), the cache hits, the ngspice seconds and, for characterisation, the cell-corners finished out of the sample. The bar is off when standard error is not a terminal, as in CI, and it never writes to standard output, which carries the stage's summary.
+
 ## Nets and layer corners
 
 | item | rule |

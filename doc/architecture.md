@@ -155,7 +155,7 @@ For each race, check (hold, setup), root edge and PVT corner, because the two ro
 - Limits are counts: time points, Newton iterations, refinement rounds, grid points. A wall-clock guard only turns a hung run into a failure; it is set from a calibration deck timed when the pool starts, so it scales with the machine.
 - A run that fails (an ngspice error, a measure that did not trigger, a non-zero exit) raises. Its table is not written, and nothing downstream uses a default.
 - The pool accepts any `concurrent.futures` executor. The default is local processes. `--scheduler ADDRESS` uses dask.distributed, which also fronts Slurm, LSF and PBS through dask-jobqueue. The cache folder then sits on shared storage. CI runs a small subset through a dask LocalCluster of one worker with two threads, on a cold cache of its own, and requires results identical to the process pool's.
-- Long runs show a progress bar with the job count and cache hits.
+- The pool drives a progress bar (tqdm) on standard error with the jobs done against the jobs submitted so far, the cache hits and the ngspice seconds, and characterisation adds the cell-corners finished. The bar is off when standard error is not a terminal, so CI logs and redirected output hold none of it.
 
 ## Releases
 
