@@ -149,3 +149,47 @@ under the key given.
      - medium
      - The driver's slew at the all-H load plus the wire's slew with R and C both at their high factors.
      - ``tests/test_nets.py`` holds a net 1 % past and 1 % inside each bound and the slew bounded at both extremes.
+
+Findings of the L and SL review run
+-----------------------------------
+
+A review run of the unchanged characteriser on six cells in L and SL at tt, ff and ss failed five SL cell-corners.
+Each cause is repaired in the method and held by a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - SL-1
+     - MAJIxp5 at tt and ff and XOR2xp5 at ff gave true negative delays (-0.3 to -11 ps at slow input edges
+       and light loads), and the measurement refused every delay that was not positive.
+     - A delay of any sign stands where the run is sound: the output starts and ends at its rails, crosses 50 %
+       once, at the delay's own crossing, between its 10 and 90 % crossings.
+     - ``tests/test_measure.py`` holds a sound negative delay in both senses, a second crossing 0.01 ps past the
+       match and just inside it, a crossing away from the edge, thresholds out of order and an output off its
+       start rail. The ``[[fault]]`` entry ``second_crossing_kept`` drops the one-crossing rule.
+   * - SL-2
+     - BUFx2 at tt: ngspice stopped with a time step too small at exactly the stop time of its last load point
+       and exited 1.
+     - The deck prints each point's stop time and last time point; such a failure is accepted only at a point's
+       stop time where that point reached it, with ngspice's batch trailer, and exit status 1 only then.
+     - ``tests/test_ngspice.py`` holds the line as ngspice printed it, a failure before the stop time, one 2e-6
+       past the match, a point that stopped short, a deck without stop values and the trailer alone. The
+       ``[[fault]]`` entry ``step_failure_anywhere`` forgives it at any time.
+   * - SL-3
+     - AO22x1 at tt: a singular matrix at an internal OSDI node in the first Newton solve of a pin-capacitance
+       operating point, which ngspice's gmin stepping then solved, failed the run.
+     - Accepted only when the warning is followed at once by the start and the completion of dynamic gmin
+       stepping.
+     - ``tests/test_ngspice.py`` holds the lines as ngspice printed them, and the warning with the stepping
+       missing, failed or not completed.
+   * - L-1
+     - An INVx2 drove 0.52 fF, below its first load index of 1.44 fF, and OpenSTA extrapolated (stage error 17
+       to 22 %).
+     - Every load index starts at 0.36 fF, and route refuses a net whose all-L load lies below its driver's first
+       load index.
+     - ``tests/test_nets.py::test_first_load_index`` holds a load 1 % below and 1 % above the first index.
