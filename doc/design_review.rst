@@ -110,8 +110,9 @@ under the key given.
      - high
      - No cell-corner leaves ``signoff/pending`` until a recorded ``signoff run`` over it has passed, and no release
        is cut while the pending list holds a row. The rule is in the Releases section of ``doc/architecture.md``.
-     - The cell-corners not signed off stand in ``signoff/pending`` by name. The recorded sign-off with its
-       characterisation-input hash is not built yet (``release:recorded-signoff``).
+     - The cells not signed off stand in ``signoff/pending`` by name. ``itwire record`` and the ``--recorded``
+       check of ``itwire verdict`` are tested in ``tests/test_record.py``. The record itself waits for the
+       central library run (``release:recorded-signoff``).
    * - R3-1
      - The sensitivity gate judged a difference of two branch effects, so a shared layer hid or made errors.
      - high
@@ -135,8 +136,10 @@ under the key given.
      - ``tests/test_outputs.py``: an interrupted rerun leaves the old set whole, and a changed deck template,
        spec table, set file or upstream set is refused. ``tests/test_cli.py``: an extract interrupted after 20 of
        its 65 corners leaves the old set whole, a route rerun with a bad spec keeps the nets, and reduce refuses
-       an extract of nets that were routed again. The recorded library sign-off and its stale hash wait for the
-       central library run (``release:recorded-signoff``).
+       an extract of nets that were routed again. ``tests/test_record.py``: a changed deck template, measurement
+       file or kit model, or a missing input, makes a recorded sign-off stale and CI then needs its ``stale:``
+       row, while job control does not. The record of the central library waits for its run
+       (``release:recorded-signoff``).
    * - R3-4
      - Folding both root edges into one slack made misses that searching each edge does not make.
      - medium

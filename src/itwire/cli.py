@@ -4,7 +4,7 @@ import sys
 
 import tomllib
 
-from . import playback, verdict
+from . import playback, record, verdict
 from .characterise import libread, mapping, report, stage
 from .corners import CornerError
 from .kits import KitError
@@ -13,6 +13,8 @@ from .nets.description import NetError
 from .outputs import SetError
 from .pool import BudgetError, Interrupted
 from .reduce import ReduceError
+
+CENTRAL = ["spec/central_R.toml", "spec/central_L.toml", "spec/central_SL.toml"]
 
 
 def main(argv=None):
@@ -62,6 +64,17 @@ def main(argv=None):
     verdict_parser.add_argument("--pending", default="signoff/pending")
     verdict_parser.add_argument("--spec", default="spec/ci.toml", help="sample whose omit entries leave cells out")
     verdict_parser.add_argument("--name", default="itwire", help="name of the signoff configuration")
+    verdict_parser.add_argument("--recorded", default=None, help="also judge this record of central sign-offs")
+    verdict_parser.add_argument("--central", nargs="+", default=CENTRAL, help="specs of the central library")
+
+    record_parser = commands.add_parser("record", help="write one flavour's central sign-off into the record")
+    record_parser.add_argument("--flavour", required=True)
+    record_parser.add_argument("--manifest", required=True, help="manifest.json of the characterise set")
+    record_parser.add_argument("--signoff-output", required=True, help="the printed output of signoff run")
+    record_parser.add_argument("--signoff-report", required=True, help="report.json of that run")
+    record_parser.add_argument("--spec", required=True)
+    record_parser.add_argument("--config", required=True, help="the signoff configuration")
+    record_parser.add_argument("--out", default="reports/central-library.toml")
 
     args = parser.parse_args(argv)
     if getattr(args, "jobs", None) is not None and args.jobs < 1:
@@ -102,10 +115,25 @@ def main(argv=None):
         try:
             rows = verdict.read_pending(args.pending)
             passed, why = verdict.judge(open(args.signoff).read(), rows, verdict.left_out(args.spec), args.name)
-        except (OSError, UnicodeDecodeError, stage.SpecError, KitError, verdict.VerdictError) as error:
+            if passed and args.recorded:
+                centrals = [verdict.central_cells(path) for path in args.central]
+                passed, central = verdict.judge_recorded(record.read(args.recorded), centrals, rows)
+                why = f"{why}; {central}" if passed else central
+        except (OSError, UnicodeDecodeError, stage.SpecError, KitError, verdict.VerdictError,
+                record.RecordError) as error:
             passed, why = False, str(error)
         print(f"itwire verdict: {'pass' if passed else 'fail'}, {why}")
         return 0 if passed else 1
+    elif args.command == "record":
+        try:
+            run = record.make_run(args.flavour, args.manifest, args.signoff_output, args.signoff_report, args.spec,
+                                  args.config, command)
+            record.write(args.out, run)
+        except (OSError, record.RecordError) as error:
+            print(f"itwire record: {error}", file=sys.stderr)
+            return 1
+        print(f"itwire record: flavour {args.flavour} in {args.out}, {len(run['signed_off'])} cell-corners signed "
+              f"off, inputs {run['inputs_sha256'][:12]}")
     return 0
 
 

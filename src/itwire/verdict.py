@@ -2,7 +2,7 @@ import fnmatch
 import re
 from pathlib import Path
 
-from . import kits
+from . import kits, outputs, record
 from .characterise.stage import read_toml
 
 CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
@@ -65,3 +65,56 @@ def judge(output, rows, omitted, name):
         if present.groups() not in omitted:
             return False, f"{key} leaves out {present[1]} at {present[2]}, which no omit entry of the spec names"
     return True, "SIGNOFF OPEN, with only tool: rows, omitted cell-corners and the project's own rows pending"
+
+
+# RECORDED CENTRAL LIBRARY
+STALE = "stale:central_"
+
+
+def central_cells(spec_path):
+    """The spec as a record names it, its flavour, its cells by kit name and its corners."""
+    section = read_toml(spec_path).get("characterise", {})
+    if not isinstance(section, dict) or not all(key in section for key in ("kit", "flavour", "cells", "corners")):
+        raise VerdictError(f"{spec_path}: [characterise] needs its kit, flavour, cells and corners")
+    for key in ("cells", "corners"):
+        if not isinstance(section[key], list) or not section[key] or not all(isinstance(v, str) for v in section[key]):
+            raise VerdictError(f"{spec_path}: [characterise] {key} must be a list of names")
+    kit = kits.load(section["kit"])
+    names = [kit.cell_name(short, section["flavour"]) for short in section["cells"]]
+    return outputs.recorded(spec_path), section["flavour"], names, list(section["corners"])
+
+
+def judge_recorded(runs, centrals, rows):
+    """CI's verdict on the recorded sign-offs of the central library and their pending rows, as (passed, why)."""
+    keys = {key for key, _ in rows}
+    stale_keys = {STALE + run["flavour"] for run in runs}
+    current = {}
+    for run in runs:
+        key, why = STALE + run["flavour"], record.staleness(run)
+        if why and key not in keys:
+            return False, f"the recorded sign-off of flavour {run['flavour']} is stale ({why}); add the row {key}"
+        if not why and key in keys:
+            return False, f"{key} is pending, but the recorded sign-off of flavour {run['flavour']} is current"
+        if not why:
+            current[run["flavour"]] = run
+    for key in sorted(keys):
+        if key.startswith("stale:") and key not in stale_keys:
+            return False, f"{key} is pending, but the record holds no such sign-off"
+
+    signed = total = 0
+    for spec, flavour, names, corners in centrals:
+        made_from = {run["spec"] for run in runs if run["flavour"] == flavour}
+        if made_from - {spec}:
+            return False, f"the recorded sign-off of flavour {flavour} is of {made_from.pop()}, not of {spec}"
+        done = set(current[flavour]["signed_off"]) if flavour in current else set()
+        for name in names:
+            missing = [corner for corner in corners if f"{name}/{corner}" not in done]
+            row = f"cell:{name}"
+            if not missing and row in keys:
+                return False, f"{name} is signed off at {', '.join(corners)} in a current record; remove the row {row}"
+            if missing and row not in keys:
+                return False, (f"{name} is not signed off at {', '.join(missing)} in a current record, and no row "
+                               f"{row} is pending")
+            signed += not missing
+            total += 1
+    return True, f"{signed} of {total} central cells signed off in a current record, the rest pending"

@@ -20,11 +20,17 @@ What is built today is the characterisation stage, the route stage (layer-tagged
 
 `signoff` is the project's sign-off, and only the last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`; CI accepts it only when every open row under a check of `signoff` is a `tool:` row or a cell-corner that an `omit` entry of the spec leaves out with its measured error (`itwire verdict`), and never for an arcs or reference row. Anything else fails.
 
+The central library is signed off outside CI, and `itwire record` keeps each flavour's run in `reports/central-library.toml` with its verdict line, the cell-corners it signed off and the sign-off hash of its characterisation inputs. The hash covers the manifest's inputs (deck templates, measurement code, cell functions, kit netlists and models) but not the job control in `src/itwire/pool.py` and `src/itwire/characterise/stage.py`, which changes no number. With `--recorded`, `itwire verdict` hashes those inputs again and requires the pending row `stale:central_FLAVOUR` while they differ, and a `cell:` row for every central cell that no current run signs off at all its corners. A `stale:` or `cell:` row under which nothing is wrong fails too. The rules are under Releases in `doc/architecture.md`.
+
 ## Commands
 
 Set up and run the main job on the CI sample (`spec/ci.toml`), then sign it off:
 
     python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/itwire characterise --spec spec/ci.toml --out build/lib --jobs 2 && build/venv/bin/itwire route --spec spec/ci.toml --out build/nets && build/venv/bin/itwire extract --spec spec/ci.toml --nets build/nets --out build/extract && build/venv/bin/itwire reduce --spec spec/ci.toml --jobs 2 && signoff run signoff/itwire.toml
+
+Record a flavour of the central library after its sign-off (here R):
+
+    build/venv/bin/itwire characterise --spec spec/central_R.toml --out build/central/R && signoff run signoff/central_R.toml | tee build/central-signoff-R.txt && build/venv/bin/itwire record --flavour R --manifest build/central/R/manifest.json --signoff-output build/central-signoff-R.txt --signoff-report build/signoff/central_R/report.json --spec spec/central_R.toml --config signoff/central_R.toml --out reports/central-library.toml
 
 Set up and run the tests:
 

@@ -159,7 +159,31 @@ For each race, check (hold, setup), root edge and PVT corner, because the two ro
 
 ## Releases
 
-The central library (180 cell-corners) and the race population are never run whole in CI. A cell-corner leaves `signoff/pending` only when a recorded `signoff run` over it has passed, and the report of that run is committed with the characterisation-input hash of its manifest. When the deck templates or the measurement code change, that hash no longer matches, so the recorded sign-off is stale: CI then requires a pending row that says so, until the library is run and signed off again. No release is cut while the pending list holds a row (second review, case 3).
+The central library (180 cell-corners) and the race population are never run whole in CI. A central cell leaves `signoff/pending` only when a recorded `signoff run` has signed it off at every corner of its spec, and the record of that run carries the characterisation-input hash of its manifest. When the deck templates or the measurement code change, that hash no longer matches and the recorded sign-off is stale. CI then requires a pending row that says so until the library is run and signed off again. No release is cut while the pending list holds a row (second review, case 3).
+
+We keep the record in `reports/central-library.toml`, one `[[run]]` table a flavour. `itwire record` writes a flavour's run, or replaces it, from the characterise manifest, the printed output of `signoff run` and its `report.json`. It refuses a report that read a Liberty file other than the one the manifest lists, and a report whose verdict is not the printed one.
+
+| key | contents |
+|---|---|
+| `flavour` | R, L or SL |
+| `spec`, `config` | the central spec and the signoff configuration |
+| `command` | the `itwire record` command that wrote the run |
+| `commit` | the commit in the characterise manifest |
+| `verdict` | the last line printed by `signoff run` |
+| `inputs` | each characterisation input with its SHA-256, as the manifest names it (`decks/arc.sp`, `$PDK_ROOT/...`) |
+| `inputs_sha256` | the sign-off hash of `inputs` |
+| `signed_off` | the signed-off cell-corners, as `CELL/CORNER` |
+
+The sign-off hash is the SHA-256 of the lines `PATH SHA256` of `inputs`, sorted by path. The inputs are those of the manifest: deck templates, the measurement code with `src/itwire/ngspice.py`, the cell functions, and the kit's netlists and models. The job control (`src/itwire/pool.py` and `src/itwire/characterise/stage.py`) is left out, because scheduling and the run cache change no number in a table, and an edit there must not send the whole library back to ngspice. The cache key itself is guarded by the tests of the pool.
+
+With SIGNOFF PASS every cell of the configuration is signed off at every corner. With SIGNOFF OPEN or FAIL a cell-corner is signed off when no failed item of `report.json` belongs to it. An item belongs to the cell-corner that its name begins with (`INVx1_ASAP7_75t_R/ss/present`), to every cell of a corner when its name begins with that corner (`ss/opensta`), and to every cell-corner otherwise. Any other verdict, or a run with checks left out, signs off nothing.
+
+`itwire verdict --recorded` applies these rules to the record and `signoff/pending`:
+
+- Each run's inputs are hashed again. While the hash differs from `inputs_sha256`, the row `stale:central_FLAVOUR` must be pending, and the verdict names the first changed or unreadable path. A stale run signs off nothing.
+- A `stale:` row under a current run, or with no run of its flavour, fails, because a row under which nothing is wrong must be removed.
+- Every cell of the three central specs, by its kit name (`INVx3_ASAP7_75t_SL`), needs a `cell:` row unless a current run signs it off at every corner of its spec. A signed-off cell must not have one.
+- A missing or garbled record, or a run without its inputs or whose `inputs_sha256` is not the hash of its inputs, fails.
 
 A cell-corner whose model misses is left out of the written library by an explicit `omit` entry of its spec, with its measured error, and it stands on the list under `signoff`'s key for a left-out part. A new miss that no `omit` entry names fails CI.
 
@@ -178,7 +202,7 @@ A cell-corner whose model misses is left out of the written library by an explic
 
 | path | contents |
 |---|---|
-| `src/itwire/` | the package: `kits/`, `characterise/`, `nets/`, `corners.py`, `spef.py`, `reduce.py`, `races.py`, `search.py`, `sta.py`, `pool.py`, `outputs.py` (output sets and manifests), `verdict.py` (CI's verdict on a signoff run), `cli.py` |
+| `src/itwire/` | the package: `kits/`, `characterise/`, `nets/`, `corners.py`, `spef.py`, `reduce.py`, `races.py`, `search.py`, `sta.py`, `pool.py`, `outputs.py` (output sets and manifests), `verdict.py` (CI's verdict on a signoff run), `record.py` (recorded central sign-offs), `cli.py` |
 | `decks/` | ngspice deck templates |
 | `tcl/` | OpenSTA and Yosys scripts |
 | `spec/` | layer spec, cell list, race population, CI sample |
