@@ -11,8 +11,11 @@ from .kits import KitError
 from .nets import stage as nets_stage
 from .nets.description import NetError
 from .outputs import SetError
-from .pool import BudgetError, Interrupted
+from .pool import BudgetError, Interrupted, SchedulerError, local_workers
 from .reduce import ReduceError
+
+
+SCHEDULER_HELP = "address of a dask scheduler to run ngspice on, or local:N for a cluster of N processes here"
 
 
 def main(argv=None):
@@ -23,9 +26,11 @@ def main(argv=None):
     characterise.add_argument("--spec", default="spec/ci.toml", help="sample to characterise")
     characterise.add_argument("--cells", default="spec/cells.toml", help="logic functions of the cells")
     characterise.add_argument("--out", default="build/lib", help="folder for the Liberty files")
-    characterise.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+    characterise.add_argument("--jobs", type=int, default=None,
+                              help="ngspice runs at once (default: cores); with local:N, threads of each worker")
     characterise.add_argument("--cache", default=None, help="run cache (default: ~/.cache/itwire)")
     characterise.add_argument("--keep", action="store_true", help="keep every run folder")
+    characterise.add_argument("--scheduler", default=None, help=SCHEDULER_HELP)
 
     route = commands.add_parser("route", help="draw the sample's layer-tagged nets")
     route.add_argument("--spec", default="spec/ci.toml")
@@ -44,6 +49,7 @@ def main(argv=None):
     reduction.add_argument("--jobs", type=int, default=None)
     reduction.add_argument("--cache", default=None)
     reduction.add_argument("--report", default=None, help="also write this Markdown report")
+    reduction.add_argument("--scheduler", default=None, help=SCHEDULER_HELP)
 
     mapping_parser = commands.add_parser("map", help="map a small design onto each Liberty with Yosys")
     mapping_parser.add_argument("--design", default="spec/map_design.v")
@@ -63,14 +69,29 @@ def main(argv=None):
     verdict_parser.add_argument("--spec", default="spec/ci.toml", help="sample whose omit entries leave cells out")
     verdict_parser.add_argument("--name", default="itwire", help="name of the signoff configuration")
 
+    same = commands.add_parser("same-cells", help="fail unless cells are the same, character for character, in two "
+                                                  "Liberty files")
+    same.add_argument("--cell", action="append", required=True, help="cell to compare (may be given again)")
+    same.add_argument("first")
+    same.add_argument("second")
+
     args = parser.parse_args(argv)
     if getattr(args, "jobs", None) is not None and args.jobs < 1:
         print(f"itwire {args.command}: --jobs must be at least 1, not {args.jobs}", file=sys.stderr)
         return 2
+    if getattr(args, "scheduler", None):
+        try:
+            local_workers(args.scheduler)
+        except SchedulerError as error:
+            print(f"itwire {args.command}: {error}", file=sys.stderr)
+            return 2
     command = "itwire " + " ".join(sys.argv[1:] if argv is None else argv)
     if args.command in STAGES:
         try:
             return STAGES[args.command](args, command)
+        except SchedulerError as error:
+            print(f"itwire {args.command}: {error}", file=sys.stderr)
+            return 2
         except FAILURES as error:
             print(f"itwire {args.command}: {error}", file=sys.stderr)
             return 1
@@ -106,12 +127,38 @@ def main(argv=None):
             passed, why = False, str(error)
         print(f"itwire verdict: {'pass' if passed else 'fail'}, {why}")
         return 0 if passed else 1
+    elif args.command == "same-cells":
+        try:
+            for name in args.cell:
+                difference = _difference(name, args.first, args.second)
+                if difference:
+                    print(f"itwire same-cells: {difference}", file=sys.stderr)
+                    return 1
+        except libread.LibertyError as error:
+            print(f"itwire same-cells: {error}", file=sys.stderr)
+            return 1
+        print(f"itwire same-cells: {', '.join(args.cell)} the same in {args.first} and {args.second}")
     return 0
+
+
+def _difference(name, first, second):
+    """The first line where a cell group differs between two files, or None."""
+    first_text, first_line = libread.cell_text(first, name)
+    second_text, second_line = libread.cell_text(second, name)
+    if first_text == second_text:
+        return None
+    first_lines, second_lines = first_text.split("\n"), second_text.split("\n")
+    k = next(k for k in range(max(len(first_lines), len(second_lines)))
+             if first_lines[k:k + 1] != second_lines[k:k + 1])
+    shown = [repr(lines[k]) if k < len(lines) else "the end of the cell" for lines in (first_lines, second_lines)]
+    return (f"{name} differs at {first}:{first_line + k} and {second}:{second_line + k}: {shown[0]} against "
+            f"{shown[1]}")
 
 
 # STAGES
 def _characterise(args, command):
-    summary = stage.run(args.spec, args.cells, args.out, args.jobs, args.cache, args.keep, command=command)
+    summary = stage.run(args.spec, args.cells, args.out, args.jobs, args.cache, args.keep, command=command,
+                        scheduler=args.scheduler)
     keys = ("liberty", "runs", "ngspice_runs", "cache_hits", "analyses", "wall_seconds")
     print(json.dumps({k: summary[k] for k in keys}, indent=1))
     return 0
@@ -128,7 +175,8 @@ def _extract(args, command):
 
 
 def _reduce(args, command):
-    summary = playback.run(args.spec, args.nets, args.extract, args.out, args.jobs, args.cache)
+    summary = playback.run(args.spec, args.nets, args.extract, args.out, args.jobs, args.cache,
+                           scheduler=args.scheduler)
     if args.report:
         playback.report(summary, args.report, command, report.commit())
     return 0

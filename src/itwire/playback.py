@@ -129,7 +129,7 @@ def step_job(net, layer_corner, rc_netlist, caps, elmore_max):
 
 
 # STAGE
-def run(spec_path, nets_dir, extract_dir, out_dir, workers=None, cache=None, log=print):
+def run(spec_path, nets_dir, extract_dir, out_dir, workers=None, cache=None, log=print, scheduler=None):
     spec = read_toml(spec_path)
     section = spec.get("reduce")
     if not isinstance(section, dict):
@@ -158,13 +158,13 @@ def run(spec_path, nets_dir, extract_dir, out_dir, workers=None, cache=None, log
     with outputs.OutputSet(out_dir, "reduce", spec_path, ("reduce",), inputs,
                            [nets_set, extract_set] + library_sets) as output:
         summary = _reduce(spec_path, section, kit, layer_spec, layer_rc, vias, nets, libraries, extract_dir,
-                          output, workers, cache, log)
+                          output, workers, cache, log, scheduler)
         output.commit(rows=summary["rows"])
     return summary
 
 
 def _reduce(spec_path, section, kit, layer_spec, layer_rc, vias, nets, libraries, extract_dir, output, workers,
-            cache, log):
+            cache, log, scheduler=None):
     out_dir = output.path
     used = sorted({layer for net in nets for layer in net.used_layers()}, key=lambda layer: int(layer[1:]))
     names = [corners.NOMINAL] + corners.names(used, layer_spec)
@@ -209,7 +209,7 @@ def _reduce(spec_path, section, kit, layer_spec, layer_rc, vias, nets, libraries
             job, tmax = step_job(net, layer_corner, rc_netlist, base_caps[net.name], max(delays.values()))
             step_jobs.append(job)
             step_keys.append((net, layer_corner, delays, tmax))
-    with Pool(workers=workers, cache=cache, workdir=output.work) as pool:
+    with Pool(workers=workers, cache=cache, workdir=output.work, scheduler=scheduler) as pool:
         results = pool.map(jobs + step_jobs)
         counts = {"runs": len(jobs) + len(step_jobs), "ngspice_runs": pool.counts.runs,
                   "cache_hits": pool.counts.hits}

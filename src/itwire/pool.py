@@ -1,6 +1,9 @@
 import concurrent.futures
+import contextlib
+import functools
 import hashlib
 import json
+import logging
 import os
 import shutil
 import signal
@@ -28,6 +31,10 @@ class BudgetError(Exception):
     pass
 
 
+class SchedulerError(Exception):
+    """A --scheduler address that is malformed, unreachable or whose cluster failed a run."""
+
+
 @dataclass
 class Job:
     name: str
@@ -37,6 +44,13 @@ class Job:
     points: tuple = ()  # the labels that the deck must print results for
     values: tuple = ()  # the names that each point must print
     owner: str = ""  # whose ngspice seconds this run adds to
+
+
+@dataclass
+class Outcome:
+    points: dict = None  # None when the run failed
+    seconds: float = None  # ngspice's time, None when it hung
+    error: str = None
 
 
 @dataclass
@@ -58,6 +72,19 @@ class Counts:
 
 
 # POOL
+CONNECT_SECONDS = 5  # to a scheduler at an address
+
+
+def local_workers(scheduler):
+    """Worker count of a 'local:N' scheduler, or None for the address of a running one."""
+    if not scheduler.startswith("local:"):
+        return None
+    count = scheduler.removeprefix("local:")
+    if not count.isdigit() or int(count) < 1:
+        raise SchedulerError(f"--scheduler local:N needs a worker count N of at least 1, not {count!r}")
+    return int(count)
+
+
 def ngspice_version():
     try:
         result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
@@ -81,7 +108,9 @@ tran 1p 20n 0 1p
 
 
 class Pool:
-    def __init__(self, workers=None, cache=None, workdir=None, keep=False, limit=None, log=None):
+    client = cluster = None  # dask, with a scheduler
+
+    def __init__(self, workers=None, cache=None, workdir=None, keep=False, limit=None, log=None, scheduler=None):
         if workers is not None and workers < 1:
             raise RunError(f"the job count must be at least 1, not {workers}")
         self.workers = workers or os.cpu_count() or 1
@@ -101,9 +130,16 @@ class Pool:
         self.analyses = 0
         self.stopped = None
         self.running = set()
+        self.pending = set()  # dask futures
         self.lock = threading.Lock()
-        self.version = ngspice_version()
-        self.guard = self._calibrate()
+        try:
+            if scheduler:
+                self._connect(scheduler, workers)
+            self.version = ngspice_version()
+            self.guard = self._calibrate()
+        except BaseException:
+            self._disconnect()
+            raise
         self.executor = concurrent.futures.ThreadPoolExecutor(max_workers=self.workers)
 
     def __enter__(self):
@@ -120,6 +156,33 @@ class Pool:
                               f"hits; {ended} running ngspice runs ended; the cache {self.cache} is kept, so a "
                               f"rerun continues from it") from None
         return False
+
+    def _connect(self, scheduler, threads):
+        # A client thread waits on each run that is out on the cluster, so the pool has one for each worker thread.
+        # The threads of a cluster that has no workers yet cannot be counted, so the local cores stand in for them.
+        import distributed
+
+        count = local_workers(scheduler)
+        try:
+            if count:
+                with _interrupts_ignored():
+                    self.cluster = distributed.LocalCluster(n_workers=count, threads_per_worker=threads or 1,
+                                                            processes=True, dashboard_address=None,
+                                                            silence_logs=logging.ERROR)
+                self.client = distributed.Client(self.cluster, timeout=CONNECT_SECONDS)
+                self.workers = count * (threads or 1)
+            else:
+                self.client = distributed.Client(scheduler, timeout=CONNECT_SECONDS)
+                self.workers = threads or sum(self.client.nthreads().values()) or os.cpu_count() or 1
+        except (OSError, ValueError, TypeError) as error:
+            self._disconnect()
+            raise SchedulerError(f"cannot reach the scheduler {scheduler}: {error}") from None
+
+    def _disconnect(self):
+        if self.client is not None:
+            self.client.close()
+        if self.cluster is not None:
+            self.cluster.close()
 
     def _calibrate(self):
         # The hang guard scales with a fixed deck of 20,000 time points timed on this machine.
@@ -165,7 +228,7 @@ class Pool:
 
     # CACHE
     def _cache_file(self, key):
-        return self.cache / key[:2] / f"{key}.json"
+        return cache_file(self.cache, key)
 
     def _read_cache(self, key):
         path = self._cache_file(key)
@@ -182,14 +245,6 @@ class Pool:
         if held != key:
             raise RunError(f"cache entry {path} holds key {held}")
         return points
-
-    def _write_cache(self, key, points, tail):
-        path = self._cache_file(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-        with os.fdopen(handle, "w") as out:
-            json.dump({"key": key, "points": points, "log_tail": tail}, out)
-        os.replace(temporary, path)
 
     # RUNS
     def _count(self, job):
@@ -213,47 +268,52 @@ class Pool:
         if cached is not None:
             self.counts.add(hits=1)
             return cached
-        folder = self.workdir / f"{key[:16]}-{uuid.uuid4().hex[:8]}"
-        folder.mkdir(parents=True)
-        (folder / "deck.sp").write_text(job.deck)
-        (folder / ".spiceinit").write_text(job.spiceinit)
-        start = time.monotonic()
+        if self.client is None:
+            outcome = execute(job, key, self.workdir, self.cache, self.guard, self.keep, watch=self)
+        else:
+            outcome = self._submit(job, key)
+        if outcome.seconds is not None:
+            self.counts.add(runs=1, analyses=len(job.points), seconds=outcome.seconds, owner=job.owner)
+        if outcome.error:
+            raise RunError(outcome.error)
+        return outcome.points
 
+    def launch(self, job, folder):
         # ngspice gets a session of its own, so a terminal's interrupt reaches only us and we end it.
         with self.lock:
             if self.stopped:
                 raise Stopped(f"{job.name}: the pool was {self.stopped}")
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
-                                       stderr=subprocess.PIPE, text=True, env=_environment(),
-                                       start_new_session=True)
+            process = _ngspice(folder)
             self.running.add(process)
+        return process
+
+    def landed(self, process):
+        with self.lock:
+            self.running.discard(process)
+
+    def _submit(self, job, key):
+        import distributed
+
+        with self.lock:
+            if self.stopped:
+                raise Stopped(f"{job.name}: the pool was {self.stopped}")
+            future = self.client.submit(execute, job, key, self.workdir.resolve(), self.cache.resolve(), self.guard,
+                                        self.keep, version=self.version, pure=False)
+            self.pending.add(future)
         try:
-            stdout, stderr = process.communicate(timeout=self.guard)
-        except subprocess.TimeoutExpired:
-            _end(process)
-            raise RunError(f"{job.name}: ngspice hung past {self.guard:.0f} s in {folder}") from None
+            outcome = future.result()
+        except RunError:
+            raise
+        except (concurrent.futures.CancelledError, distributed.KilledWorker, OSError) as error:
+            if self.stopped:
+                raise Stopped(f"{job.name}: the pool was {self.stopped}") from None
+            raise SchedulerError(f"{job.name}: the cluster failed the run: {error}") from None
         finally:
             with self.lock:
-                self.running.discard(process)
+                self.pending.discard(future)
         if self.stopped:
-            shutil.rmtree(folder, ignore_errors=True)
             raise Stopped(f"{job.name}: the pool was {self.stopped}")
-        elapsed = time.monotonic() - start
-        self.counts.add(runs=1, analyses=len(job.points), seconds=elapsed, owner=job.owner)
-        (folder / "ngspice.log").write_text(stdout + stderr)
-        try:
-            points, ended = parse_output(stdout + "\n" + stderr, job.points, job.values)
-        except RunError as error:
-            if process.returncode != 0:
-                raise RunError(f"{job.name}: ngspice exit {process.returncode} in {folder} ({error})") from None
-            raise RunError(f"{job.name}: {error} (log in {folder})") from None
-        # Exit status 1 stands only for transients that failed a rounding step past their reached stop time.
-        if process.returncode != 0 and not (process.returncode == 1 and ended):
-            raise RunError(f"{job.name}: ngspice exit {process.returncode} in {folder}")
-        self._write_cache(key, points, (stdout + stderr)[-2000:])
-        if not self.keep:
-            shutil.rmtree(folder, ignore_errors=True)
-        return points
+        return outcome
 
     def map(self, jobs):
         futures = [self.executor.submit(self.run, job) for job in jobs]
@@ -266,13 +326,102 @@ class Pool:
             running = list(self.running)
         for process in running:
             _end(process)
+
+        # Runs that a dask worker has started are left to finish there, and the client drops their results.
+        if self.client is not None:
+            with self.lock:
+                pending = list(self.pending)
+            self.client.cancel(pending)
         return len(running)
 
     def close(self):
         # Folders of failed runs stay for their logs.
         self.executor.shutdown(wait=True, cancel_futures=self.stopped is not None)
+        self._disconnect()
         if not self.keep:
             shutil.rmtree(self.workdir / "calibration", ignore_errors=True)
+
+
+@contextlib.contextmanager
+def _interrupts_ignored():
+    # Worker processes start with SIGINT ignored, so that a terminal's Ctrl-C reaches only the client, which then
+    # cancels the pending runs and closes the cluster. A Ctrl-C during the start itself, a second or two, is lost.
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGINT, previous)
+
+
+# WORKER
+def cache_file(cache, key):
+    return Path(cache) / key[:2] / f"{key}.json"
+
+
+def write_cache(cache, key, points, tail):
+    path = cache_file(cache, key)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+    with os.fdopen(handle, "w") as out:
+        json.dump({"key": key, "points": points, "log_tail": tail}, out)
+    os.replace(temporary, path)
+
+
+@functools.cache
+def _worker_version():
+    return ngspice_version()
+
+
+def execute(job, key, workdir, cache, guard, keep, watch=None, version=None):
+    """One ngspice run in a folder of its own, its values cached under its key; the same code in both pools.
+
+    The thread pool passes itself as watch, so that abort can end the process. A dask worker has no watch and
+    checks instead that its ngspice is the version that the key was made with.
+    """
+    if version and _worker_version() != version:
+        raise RunError(f"{job.name}: the worker runs {_worker_version()}, not {version}")
+    folder = Path(workdir) / f"{key[:16]}-{uuid.uuid4().hex[:8]}"
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(job.deck)
+    (folder / ".spiceinit").write_text(job.spiceinit)
+    start = time.monotonic()
+
+    process = watch.launch(job, folder) if watch else _ngspice(folder)
+    try:
+        stdout, stderr = process.communicate(timeout=guard)
+    except subprocess.TimeoutExpired:
+        _end(process)
+        raise RunError(f"{job.name}: ngspice hung past {guard:.0f} s in {folder}") from None
+    finally:
+        if watch:
+            watch.landed(process)
+    if watch and watch.stopped:
+        shutil.rmtree(folder, ignore_errors=True)
+        raise Stopped(f"{job.name}: the pool was {watch.stopped}")
+    seconds = time.monotonic() - start
+    (folder / "ngspice.log").write_text(stdout + stderr)
+
+    try:
+        points, ended = parse_output(stdout + "\n" + stderr, job.points, job.values)
+    except RunError as error:
+        if process.returncode != 0:
+            return Outcome(None, seconds, f"{job.name}: ngspice exit {process.returncode} in {folder} ({error})")
+        return Outcome(None, seconds, f"{job.name}: {error} (log in {folder})")
+    # Exit status 1 stands only for transients that failed a rounding step past their reached stop time.
+    if process.returncode != 0 and not (process.returncode == 1 and ended):
+        return Outcome(None, seconds, f"{job.name}: ngspice exit {process.returncode} in {folder}")
+    write_cache(cache, key, points, (stdout + stderr)[-2000:])
+    if not keep:
+        shutil.rmtree(folder, ignore_errors=True)
+    return Outcome(points, seconds)
+
+
+def _ngspice(folder):
+    return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True, env=_environment(), start_new_session=True)
 
 
 def _end(process):

@@ -32,7 +32,7 @@ def _tokens(text, path):
             raise LibertyError(f"{path}:{line}: cannot read {text[position:position + 20]!r}")
         value = match.group(0)
         if not (value.isspace() or value.startswith("/*") or value == "\\\n"):
-            tokens.append((value, line))
+            tokens.append((value, line, position))
         line += value.count("\n")
         position = match.end()
     return tokens
@@ -59,7 +59,7 @@ def parse(text, path="liberty"):
     def arguments():
         take("(")
         values = []
-        while tokens[position][0] != ")":
+        while position < len(tokens) and tokens[position][0] != ")":
             value = take()
             if value != ",":
                 values.append(value.strip('"'))
@@ -70,13 +70,13 @@ def parse(text, path="liberty"):
         take("{")
         while position < len(tokens) and tokens[position][0] != "}":
             name = take()
-            if tokens[position][0] == ":":
+            if position < len(tokens) and tokens[position][0] == ":":
                 take(":")
                 value = take()
-                if tokens[position][0] == ";":
+                if position < len(tokens) and tokens[position][0] == ";":
                     take(";")
                 group.attributes[name] = value.strip('"')
-            elif tokens[position][0] == "(":
+            elif position < len(tokens) and tokens[position][0] == "(":
                 values = arguments()
                 if position < len(tokens) and tokens[position][0] == "{":
                     child = Group(name, values)
@@ -102,7 +102,26 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"missing Liberty {path}")
-    return parse(path.read_text(), path)
+    try:
+        return parse(path.read_text(), path)
+    except UnicodeDecodeError:
+        raise LibertyError(f"{path}: not a text file") from None
+
+
+def cell_text(path, name):
+    """A cell group as the file spells it, from 'cell' to its closing brace, and the line that it starts on."""
+    cell(read(path), name)
+    text = Path(path).read_text()
+    tokens = _tokens(text, path)
+    depth = 0
+    start = None
+    for k, (value, line, offset) in enumerate(tokens):
+        if start is None and depth == 1 and [t[0].strip('"') for t in tokens[k:k + 5]] == ["cell", "(", name, ")", "{"]:
+            start = (offset, line)
+        depth += {"{": 1, "}": -1}.get(value, 0)
+        if start and value == "}" and depth == 1:
+            return text[start[0]:offset + 1], start[1]
+    raise LibertyError(f"{path}: cell {name} is not a group of one name")
 
 
 def numbers(text):

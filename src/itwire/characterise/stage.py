@@ -89,7 +89,8 @@ def read_sample(spec_path, cells_path):
     return kit, section, functions, names, omitted, budget
 
 
-def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, log=print, command="itwire characterise"):
+def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, log=print, command="itwire characterise",
+        scheduler=None):
     """Characterise the sample of a spec and write one Liberty file for each PVT corner, as one set."""
     kit, section, functions, names, omitted, budget = read_sample(spec_path, cells_path)
     inputs = [cells_path] + kit.characterise_inputs(list(names.values()), section["flavour"], section["corners"])
@@ -97,7 +98,7 @@ def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, lo
         cells = {(name, corner_name): _cell(kit, name, functions[short], corner_name, output.work)
                  for corner_name in section["corners"] for short, name in names.items()}
         summary, results, by_owner = _characterise(cells, output, workers, cache, keep, budget, log, command,
-                                                   spec_path)
+                                                   spec_path, scheduler)
         _write(kit, section, names, omitted, summary, results, by_owner, output, spec_path)
         failed = [key for key in summary["failures"] if tuple(key.split("/")) not in omitted]
         if failed:
@@ -108,7 +109,7 @@ def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, lo
     return summary
 
 
-def _characterise(cells, output, workers, cache, keep, budget, log, command, spec_path):
+def _characterise(cells, output, workers, cache, keep, budget, log, command, spec_path, scheduler=None):
     start = time.monotonic()
     summary = {"command": command, "spec": str(spec_path), "cells": {}, "omitted": {}, "failures": {}}
     results = {}
@@ -116,7 +117,7 @@ def _characterise(cells, output, workers, cache, keep, budget, log, command, spe
     # The pool is left before the drivers, so an interrupt ends its runs before the drivers are waited for.
     with concurrent.futures.ThreadPoolExecutor(max_workers=64) as drivers:
         with Pool(workers=workers, cache=cache, workdir=output.work, keep=keep,
-                  limit=lambda counts: check_budget(counts, budget)) as pool:
+                  limit=lambda counts: check_budget(counts, budget), scheduler=scheduler) as pool:
             tasks = {key: drivers.submit(_one, cell, pool) for key, cell in cells.items()}
             for key, task in tasks.items():
                 try:
