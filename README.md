@@ -60,6 +60,10 @@ A stage reads an earlier set only when that set's manifest matches what it reads
 
 Every ngspice run is cached under `~/.cache/itwire` (`--cache` moves it). The key is the hash of the deck with every included file's path replaced by the hash of its contents, of `.spiceinit` and the OSDI file it loads, of the ngspice version and of the code that parses ngspice's output, so the same deck hits from any output folder and a corrected parser or model misses. A cache entry that cannot be read is named and run again. Each run has its own folder and one thread. The size of the CI sample is held by count: `spec/ci.toml` bounds the runs (from ngspice or the cache) and analyses, and characterisation stops at the first run past either. The printed summary gives the runs, the ngspice runs and the cache hits apart.
 
+With `--scheduler ADDRESS`, `itwire characterise` and `itwire reduce` send the runs that miss the cache to a dask.distributed cluster at that address (dask-jobqueue starts such a cluster on Slurm, LSF or PBS and gives its address). `--scheduler local:N` starts a LocalCluster of N worker processes on this machine, each with `--jobs` threads, or one thread when `--jobs` is not given. With an address, `--jobs` is the number of runs kept on the cluster at once, by default the cluster's threads when the client connects. The counting, the budget, the cache reads and the interrupt stay in the client, and a worker runs the same code as the thread pool: it makes the run folder, runs ngspice, parses its output, writes the cache entry and removes the folder. The cache, the output folder and the kit must therefore be on storage that every worker sees, and a worker whose ngspice is another version fails its runs. A malformed `local:N`, or a scheduler that does not answer within 5 s, fails the command with one line and exit status 2. An interrupt cancels the runs that have not started and closes the cluster. A run that a worker has already started is left to finish there and its result is dropped. A Ctrl-C during the second or two in which a LocalCluster starts is lost.
+
+CI characterises INVx1 at tt (`spec/ci_dask.toml`) on a LocalCluster of one worker with two threads and a cold cache of its own, and `itwire same-cells` fails the run unless that cell group is identical, character for character, to the one in the thread pool's tt Liberty of the CI sample. Only LocalCluster has been run. No dask-jobqueue cluster has been tried.
+
 ## Nets and layer corners
 
 | item | rule |

@@ -154,7 +154,7 @@ For each race, check (hold, setup), root edge and PVT corner, because the two ro
 - Each stage writes its whole output set into a new folder and moves that folder into place once, at the end, so a set is never a mix of two runs, and a stage that fails leaves the set of its last good run as it was. The set's manifest, written last, holds the commit, the hash of the spec and the hash of the stage's inputs (deck templates, measurement code, the previous stage's manifest). The spec hash covers only the tables of the spec that the stage reads, so an edit of another stage's table keeps the set, and what a failed stage wrote goes to `OUT.failed` for its logs. The next stage refuses a set whose manifest does not match what it reads: its files, the spec tables, the inputs as they are now and the manifests it was made from. A stage checks its whole spec before its first run, stops at the first run past its budget's count, and stops on one interrupt, ending the ngspice processes that it started.
 - Limits are counts: time points, Newton iterations, refinement rounds, grid points. A wall-clock guard only turns a hung run into a failure; it is set from a calibration deck timed when the pool starts, so it scales with the machine.
 - A run that fails (an ngspice error, a measure that did not trigger, a non-zero exit) raises. Its table is not written, and nothing downstream uses a default.
-- The pool accepts any `concurrent.futures` executor. The default is local processes. `--scheduler ADDRESS` uses dask.distributed, which also fronts Slurm, LSF and PBS through dask-jobqueue. The cache folder then sits on shared storage. CI runs a small subset through a dask LocalCluster of one worker with two threads, on a cold cache of its own, and requires results identical to the process pool's.
+- By default a thread pool of `--jobs` threads runs the jobs, each thread waiting on one ngspice process. `--scheduler ADDRESS` sends them to a dask.distributed cluster instead, which also fronts Slurm, LSF and PBS through dask-jobqueue, and `--scheduler local:N` starts a LocalCluster of N processes with `--jobs` threads each. The client keeps the counting, the budget, the cache reads and the abort, and a client thread submits each job that missed the cache to a worker and waits for it. The worker calls the same function as the thread pool, which makes the run folder, runs ngspice, parses the output, writes the cache entry and removes the folder. The cache folder then sits on shared storage. An abort cancels the pending jobs and closes the client, and a run that a worker has started finishes there while its result is dropped. CI runs INVx1 at tt through a LocalCluster of one worker with two threads, on a cold cache of its own, and requires its cell group to be identical, character for character, to the thread pool's (`itwire same-cells`).
 - Long runs show a progress bar with the job count and cache hits.
 
 ## Releases
@@ -196,7 +196,7 @@ The command is `itwire` with one subcommand per stage (`characterise`, `route`, 
 
 `.ci/run` installs what it uses (pip packages from `pyproject.toml`, Debian packages where needed), passes with an empty HOME, and then:
 
-1. characterises the fixed CI sample afresh and writes its Liberty;
+1. characterises the fixed CI sample afresh and writes its Liberty, then characterises INVx1 at tt again on a dask LocalCluster, whose cell group must match;
 2. runs `signoff run signoff/itwire.toml`, whole, and passes only on SIGNOFF PASS, or on SIGNOFF OPEN where every open row under a check of `signoff` is a `tool:` row or a cell-corner left out by an `omit` entry (`itwire verdict`, rule under Releases);
 3. routes, extracts and races the fixed CI race sample at one PVT corner, with its gates;
 4. runs the test suite (the README's test command);
