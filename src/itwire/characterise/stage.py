@@ -90,7 +90,8 @@ def read_sample(spec_path, cells_path):
     return kit, section, functions, names, omitted, budget
 
 
-def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, log=print, command="itwire characterise"):
+def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, log=print, command="itwire characterise",
+        scheduler=None):
     """Characterise the sample of a spec and write one Liberty file for each PVT corner, as one set."""
     kit, section, functions, names, omitted, budget = read_sample(spec_path, cells_path)
     inputs = [cells_path] + kit.characterise_inputs(list(names.values()), section["flavour"], section["corners"])
@@ -98,7 +99,7 @@ def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, lo
         cells = {(name, corner_name): _cell(kit, name, functions[short], corner_name, output.work)
                  for corner_name in section["corners"] for short, name in names.items()}
         summary, results, by_owner = _characterise(cells, output, workers, cache, keep, budget, log, command,
-                                                   spec_path)
+                                                   spec_path, scheduler)
         _write(kit, section, names, omitted, summary, results, by_owner, output, spec_path)
         failed = [key for key in summary["failures"] if tuple(key.split("/")) not in omitted]
         if failed:
@@ -109,7 +110,7 @@ def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, lo
     return summary
 
 
-def _characterise(cells, output, workers, cache, keep, budget, log, command, spec_path):
+def _characterise(cells, output, workers, cache, keep, budget, log, command, spec_path, scheduler=None):
     start = time.monotonic()
     summary = {"command": command, "spec": str(spec_path), "cells": {}, "omitted": {}, "failures": {}}
     results = {}
@@ -119,7 +120,8 @@ def _characterise(cells, output, workers, cache, keep, budget, log, command, spe
           concurrent.futures.ThreadPoolExecutor(max_workers=64) as drivers):
         log = progress.wrap(log)
         with Pool(workers=workers, cache=cache, workdir=output.work, keep=keep,
-                  limit=lambda counts: check_budget(counts, budget), progress=progress) as pool:
+                  limit=lambda counts: check_budget(counts, budget), progress=progress,
+                  scheduler=scheduler) as pool:
             tasks = {key: drivers.submit(_one, cell, pool) for key, cell in cells.items()}
             for task in tasks.values():
                 task.add_done_callback(lambda _: progress.corner())
