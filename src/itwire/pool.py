@@ -187,7 +187,8 @@ class Pool:
             self.cluster.close()
 
     def _calibrate(self):
-        # The hang guard scales with a fixed deck of 20,000 time points timed on this machine.
+        # The hang guard scales with a fixed deck of 20,000 time points timed on this machine. It only catches a
+        # hung ngspice: XOR2x2 at ss runs its 5 ps row (8 loads at a 0.5 ps maximum step) for 4 to 5 minutes.
         ladder = "\n".join(f"R{k} n{k} n{k + 1} 1k\nC{k} n{k + 1} 0 10f" for k in range(40))
         folder = self.workdir / "calibration"
         folder.mkdir(parents=True, exist_ok=True)
@@ -195,7 +196,7 @@ class Pool:
         start = time.monotonic()
         subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, check=False,
                        env=_environment())
-        return max(60.0, 600.0 * (time.monotonic() - start))
+        return max(600.0, 3000.0 * (time.monotonic() - start))
 
     # KEYS
     def key(self, job):
