@@ -104,7 +104,8 @@ def test_central_report_totals_against_hand_sums(tmp_path):
     report.write_central(runs, out, {"arc_error_pct": 5, "arc_error_ps": 2}, "7", 8, lambda manifest: "h" * 8)
     text = out.read_text()
     # 100 + 100 runs, 700 + 700 analyses, 600 + 600 s, (3600 + 1800) / 3600 core-hours, 300 + 300 s of signoff
-    assert "asked for 200 runs (180 from ngspice) and 1400 analyses in 1200 s" in text
+    assert "asked for 200 runs (180 from ngspice, the rest from the cache) and 1400 analyses" in text
+    assert "took 1200 s of wall time" in text
     assert "1.50 core-hours" in text and "took 600 s" in text
     assert "SIGNOFF FAIL" in text and "tt 2.50 %" in text
     assert "| INV_SL | tt | delay/A-Y/rise | 20.00 | 20.40 | 0.40 ps (1.96 %) |" in text
@@ -116,3 +117,21 @@ def test_central_report_without_a_verdict_fails(tmp_path):
     with pytest.raises(report.ReportError, match="does not end in a signoff verdict"):
         report.write_central(runs, tmp_path / "central.md", {"arc_error_pct": 5, "arc_error_ps": 2}, "7", 8,
                              lambda manifest: "h")
+
+
+def test_central_report_takes_seconds_from_the_run_that_made_them(tmp_path):
+    run = central_run(tmp_path, "R", ngspice_seconds=0.0)
+    first = json.loads(run["summary"].read_text())
+    first["cells"]["INV_R/tt"]["ngspice_seconds"] = 50.0
+    first["ngspice_seconds"] = 7200.0
+    (tmp_path / "first.json").write_text(json.dumps(first))
+    rerun = json.loads(run["summary"].read_text())
+    rerun["cells"]["INV_R/tt"]["ngspice_seconds"] = 0.0
+    run["summary"].write_text(json.dumps(rerun))
+    run["first"] = tmp_path / "first.json"
+    out = tmp_path / "central.md"
+    report.write_central({"R": run}, out, {"arc_error_pct": 5, "arc_error_ps": 2}, "7", 8, lambda manifest: "h")
+    text = out.read_text()
+    # the first run's 50 s for the row; 7200 + 0 s of ngspice and 600 + 600 s of wall over both runs
+    assert "| 60 | 400 | 50.0 | 30.0 |" in text
+    assert "2.00 core-hours" in text and "took 1200 s of wall time" in text

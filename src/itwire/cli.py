@@ -72,6 +72,7 @@ def main(argv=None):
     central.add_argument("--run", default="build/central/{flavour}", help="characterise set of each flavour")
     central.add_argument("--signoff", default="build/signoff/central_{flavour}/report.json")
     central.add_argument("--output", default="build/central-signoff-{flavour}.txt", help="printed signoff output")
+    central.add_argument("--first", default=None, help="summary of an earlier run whose cache the sets reused")
     central.add_argument("--times", default="build/central-times.txt", help="lines 'signoff FLAVOUR rc=N SECONDS s'")
     central.add_argument("--limits", default="signoff/itwire.limits.toml")
     central.add_argument("--out", default="reports/central-library.md")
@@ -155,7 +156,8 @@ def main(argv=None):
                     raise report.ReportError(f"{args.times} has no signoff time for {flavour}")
                 runs[flavour] = {"summary": folder / "summary.json", "manifest": folder / "manifest.json",
                                  "report": args.signoff.format(flavour=flavour),
-                                 "output": args.output.format(flavour=flavour), "signoff_seconds": times[flavour]}
+                                 "output": args.output.format(flavour=flavour), "signoff_seconds": times[flavour],
+                                 "first": args.first.format(flavour=flavour) if args.first else None}
             workers = {json.loads(Path(run["summary"]).read_text())["workers"] for run in runs.values()}
             report.write_central(runs, args.out, limits, ", ".join(map(str, sorted(workers))), os.cpu_count(),
                                  record.signoff_hash)

@@ -146,12 +146,19 @@ def write_central(runs, out_path, limits, workers, cores, input_hash):
     """The central library report: one section a flavour, from its summary, manifest and signoff run.
 
     runs holds, for each flavour, the paths of its characterise summary and manifest, its signoff report.json and
-    the printed output of its signoff run, and the wall seconds of that signoff run.
+    the printed output of its signoff run, and the wall seconds of that signoff run. Where the written set came
+    from a rerun on the cache of an earlier run, "first" names that run's summary: a cell-corner's ngspice
+    seconds and elapsed time are then those of the run that made its ngspice runs, and the totals add both runs.
     """
     sections, totals = [], {"runs": 0, "ngspice_runs": 0, "analyses": 0, "wall": 0.0, "ngspice": 0.0, "signoff": 0.0}
     commits = set()
     for flavour, run in runs.items():
         summary = _load(run["summary"], "characterisation summary")
+        first = _load(run["first"], "first run's summary") if run.get("first") else None
+        if first:
+            made = {**first["cells"], **first.get("omitted", {})}
+            summary = {**summary, "cells": {key: made.get(key, stats) if made.get(key, {}).get("grid") == stats["grid"]
+                                            else stats for key, stats in summary["cells"].items()}}
         manifest = _load(run["manifest"], "manifest")
         signoff = _load(run["report"], "signoff report")
         verdict = verdict_line(run["output"])
@@ -174,8 +181,9 @@ def write_central(runs, out_path, limits, workers, cores, input_hash):
         sections.append("")
         for name in ("runs", "ngspice_runs", "analyses"):
             totals[name] += summary[name]
-        totals["wall"] += summary["wall_seconds"]
-        totals["ngspice"] += summary["ngspice_seconds"]
+        for counted in ([first] if first else []) + [summary]:
+            totals["wall"] += counted["wall_seconds"]
+            totals["ngspice"] += counted["ngspice_seconds"]
         totals["signoff"] += run["signoff_seconds"]
     lines = [
         "# Central library",
@@ -185,8 +193,9 @@ def write_central(runs, out_path, limits, workers, cores, input_hash):
         "time. The Liberty files of this run are bulk results and are not committed; this report is written by "
         "`itwire central-report` from the run's summaries, manifests and signoff reports.",
         "",
-        f"Characterisation asked for {totals['runs']} runs ({totals['ngspice_runs']} from ngspice) and "
-        f"{totals['analyses']} analyses in {totals['wall']:.0f} s of wall time, with "
+        f"The written sets asked for {totals['runs']} runs ({totals['ngspice_runs']} from ngspice, the rest from the "
+        f"cache) and {totals['analyses']} analyses. Characterisation took {totals['wall']:.0f} s of wall time over "
+        f"every run of the flavours, with "
         f"{totals['ngspice'] / 3600:.2f} core-hours of ngspice time. The architecture's planning budget for the "
         "library was about 100,000 to 130,000 runs and 5 to 7 core-hours. The three signoff runs took "
         f"{totals['signoff']:.0f} s of wall time.",
