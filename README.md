@@ -32,6 +32,10 @@ Record a flavour of the central library after its sign-off (here R):
 
     build/venv/bin/itwire characterise --spec spec/central_R.toml --out build/central/R && signoff run signoff/central_R.toml | tee build/central-signoff-R.txt && build/venv/bin/itwire record --flavour R --manifest build/central/R/manifest.json --signoff-output build/central-signoff-R.txt --signoff-report build/signoff/central_R/report.json --spec spec/central_R.toml --config signoff/central_R.toml --out reports/central-library.toml
 
+Then write the report of all three flavours from their sets, signoff reports and printed outputs, with the signoff times as lines `signoff FLAVOUR rc=N SECONDS s` in `build/central-times.txt` (`--first` names the summary of an earlier run whose cache a rerun used):
+
+    build/venv/bin/itwire central-report --out reports/central-library.md
+
 Set up and run the tests:
 
     python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/python -m pytest -q
