@@ -233,7 +233,7 @@ The CI sample is fixed in `spec/ci.toml`. Its size is held by count: a test coun
 
 ## Budgets
 
-Planning figures, timed once on an 8-core machine before the project's own runs; they are starting points to be measured again on the decks as they run. The characterisation figures measured by the project are in `reports/first-cells.md`.
+The single-run times below are planning figures, timed once on an 8-core machine before the project's own runs. The characterisation figures measured by the project are in `reports/first-cells.md` (CI sample) and `reports/central-library.md` (central library).
 
 | run | time |
 |---|---|
@@ -244,7 +244,7 @@ Planning figures, timed once on an 8-core machine before the project's own runs;
 
 From these:
 
-- A table is about 85 runs (49 grid points and 36 midpoints) before refinement. Counting pin, side state and edge, the central cells have 122 tables a flavour and corner (14 for the inverters, 12 for the buffers, 48 for AO22, 24 each for XOR2 and MAJ), so the central library (180 cell-corners) is about 1,100 tables and 100,000 to 130,000 runs. With 0.06 s for an inverter point and 0.2 s assumed for the larger cells, that is roughly 5 to 7 core-hours, under an hour on 8 cores with the pool. It is never run whole in CI.
+- The central library (180 cell-corners), measured in the central run of `reports/central-library.md` (commit 84e7373, 7 ngspice workers on 8 cores): 18,055 ngspice runs holding 119,299 analyses (an analysis is one grid or midpoint load of one arc at one input slew, or one operating point), 8.35 core-hours of ngspice time and 4,540 s of wall time for the three flavours. The plan had counted 100,000 to 130,000 analyses and 5 to 7 core-hours. XOR2x2 is the slowest cell: its 5 ps rows at ss run for 4 to 5 minutes each. It is never run whole in CI.
 - A race deck holds both root edges and lasts long enough for the slowest branch at ss (3 ns or more). An exhaustive sweep is at most 64 distinct runs of about 2 to 3 s, so about 3 core-minutes for each race and PVT corner; the N+1 search is 8 runs. A study of 100 races at three PVT corners is about 15 core-hours exhaustive, about 2 hours on 8 cores.
 - The CI sample is set by count from these figures, measured again on two cores.
 
