@@ -62,7 +62,10 @@ under the key given.
      - high
      - One folder for each run, named by key and a unique suffix; cache entries written to a temporary file,
        moved into place and holding their own key, which is checked on read; failures never cached.
-     - Built in ``src/itwire/pool.py``. The dask comparison run is not built yet (``pool:dask``).
+     - ``.ci/run`` characterises INVx1 at tt (``spec/ci_dask.toml``) on a LocalCluster of one worker with two
+       threads and a cold cache of its own, and ``itwire same-cells`` fails CI unless its cell group is identical
+       to the thread pool's. ``tests/test_scheduler.py`` holds the same comparison on small decks with one run
+       folder a job, and the bad addresses.
    * - DR7
      - Pairing branches at opposite extremes did not bound the real worst die.
      - medium
