@@ -73,6 +73,7 @@ def main(argv=None):
     central.add_argument("--signoff", default="build/signoff/central_{flavour}/report.json")
     central.add_argument("--output", default="build/central-signoff-{flavour}.txt", help="printed signoff output")
     central.add_argument("--first", default=None, help="summary of an earlier run whose cache the sets reused")
+    central.add_argument("--first-commit", default=None, help="commit of that earlier run")
     central.add_argument("--times", default="build/central-times.txt", help="lines 'signoff FLAVOUR rc=N SECONDS s'")
     central.add_argument("--limits", default="signoff/itwire.limits.toml")
     central.add_argument("--out", default="reports/central-library.md")
@@ -158,9 +159,10 @@ def main(argv=None):
                                  "report": args.signoff.format(flavour=flavour),
                                  "output": args.output.format(flavour=flavour), "signoff_seconds": times[flavour],
                                  "first": args.first.format(flavour=flavour) if args.first else None}
-            workers = {json.loads(Path(run["summary"]).read_text())["workers"] for run in runs.values()}
-            report.write_central(runs, args.out, limits, ", ".join(map(str, sorted(workers))), os.cpu_count(),
-                                 record.signoff_hash)
+            workers = [f"{json.loads(Path(run[key]).read_text())['workers']} ({name})" for run in runs.values()
+                       for key, name in (("first", "first run"), ("summary", "written sets")) if run.get(key)]
+            report.write_central(runs, args.out, limits, ", ".join(dict.fromkeys(workers)), os.cpu_count(),
+                                 record.signoff_hash, args.first_commit)
         except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError, report.ReportError) as error:
             print(f"itwire central-report: {error}", file=sys.stderr)
             return 1

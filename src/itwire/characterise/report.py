@@ -142,7 +142,7 @@ def verdict_line(path):
     return lines[-1]
 
 
-def write_central(runs, out_path, limits, workers, cores, input_hash):
+def write_central(runs, out_path, limits, workers, cores, input_hash, first_commit=None):
     """The central library report: one section a flavour, from its summary, manifest and signoff run.
 
     runs holds, for each flavour, the paths of its characterise summary and manifest, its signoff report.json and
@@ -151,7 +151,7 @@ def write_central(runs, out_path, limits, workers, cores, input_hash):
     seconds and elapsed time are then those of the run that made its ngspice runs, and the totals add both runs.
     """
     sections, totals = [], {"runs": 0, "ngspice_runs": 0, "analyses": 0, "wall": 0.0, "ngspice": 0.0, "signoff": 0.0}
-    commits = set()
+    commits = []
     for flavour, run in runs.items():
         summary = _load(run["summary"], "characterisation summary")
         first = _load(run["first"], "first run's summary") if run.get("first") else None
@@ -164,7 +164,7 @@ def write_central(runs, out_path, limits, workers, cores, input_hash):
         verdict = verdict_line(run["output"])
         worst = worst_arcs(signoff, limits["arc_error_pct"], limits["arc_error_ps"])
         figures = signoff.get("figures", {})
-        commits.add(manifest["commit"])
+        commits.append(f"{manifest['commit'][:7]} ({flavour})")
         corners = sorted({key.split("/")[1] for key in summary["cells"]})
         medians = ", ".join(f"{corner} {kit_median(figures, corner):.2f} %" for corner in corners)
         sections += [
@@ -188,10 +188,13 @@ def write_central(runs, out_path, limits, workers, cores, input_hash):
     lines = [
         "# Central library",
         "",
-        f"The 20 central cells in {', '.join(runs)}, characterised at commit {', '.join(sorted(commits))} on "
-        f"{workers} ngspice workers of a {cores}-core machine, then signed off by `signoff run` one flavour at a "
-        "time. The Liberty files of this run are bulk results and are not committed; this report is written by "
-        "`itwire central-report` from the run's summaries, manifests and signoff reports.",
+        f"The 20 central cells in {', '.join(runs)}, characterised into the sets of commits "
+        f"{', '.join(commits)} with {workers} ngspice workers on a machine with {cores} cores, then signed off by "
+        "`signoff run` one flavour at a time. The Liberty files of this run are bulk results and are not committed; "
+        "this report is written by `itwire central-report` from the run's summaries, manifests and signoff "
+        "reports." + (f" The ngspice runs were made by a first run at commit {first_commit}; the cell-corners that "
+                      "it failed are left out by the specs' omit entries, and the written sets were then made again "
+                      "from its cache." if first_commit else ""),
         "",
         f"The written sets asked for {totals['runs']} runs ({totals['ngspice_runs']} from ngspice, the rest from the "
         f"cache) and {totals['analyses']} analyses. Characterisation took {totals['wall']:.0f} s of wall time over "
