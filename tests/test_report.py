@@ -114,7 +114,7 @@ def test_central_report_totals_against_hand_sums(tmp_path):
 def test_central_report_without_a_verdict_fails(tmp_path):
     runs = {"R": central_run(tmp_path, "R")}
     runs["R"]["output"].write_text("arcs ...\nthe run stopped\n")
-    with pytest.raises(report.ReportError, match="does not end in a signoff verdict"):
+    with pytest.raises(report.ReportError, match="does not end with a SIGNOFF verdict line"):
         report.write_central(runs, tmp_path / "central.md", {"arc_error_pct": 5, "arc_error_ps": 2}, "7", 8,
                              lambda manifest: "h")
 

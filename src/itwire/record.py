@@ -55,13 +55,17 @@ def staleness(run):
 
 
 # SIGNOFF RUN
-def read_manifest(path):
+def _json(path, what):
     try:
-        manifest = json.loads(Path(path).read_text())
+        return json.loads(Path(path).read_text())
     except OSError as error:
-        raise RecordError(f"cannot read manifest {path}: {error.strerror}") from None
+        raise RecordError(f"cannot read {what} {path}: {error.strerror}") from None
     except (ValueError, UnicodeDecodeError) as error:
-        raise RecordError(f"{path} is no manifest: {error}") from None
+        raise RecordError(f"{path} is no {what}: {error}") from None
+
+
+def read_manifest(path):
+    manifest = _json(path, "manifest")
     if not isinstance(manifest, dict) or manifest.get("stage") != "characterise":
         raise RecordError(f"{path} is no manifest of itwire characterise")
     inputs, files, spec = manifest.get("inputs"), manifest.get("files"), manifest.get("spec")
@@ -86,12 +90,7 @@ def verdict_line(path):
 
 
 def read_report(path):
-    try:
-        report = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise RecordError(f"cannot read signoff report {path}: {error.strerror}") from None
-    except (ValueError, UnicodeDecodeError) as error:
-        raise RecordError(f"{path} is no signoff report: {error}") from None
+    report = _json(path, "signoff report")
     checks = report.get("checks") if isinstance(report, dict) else None
     if not isinstance(checks, dict) or not checks:
         raise RecordError(f"{path} holds no checks")

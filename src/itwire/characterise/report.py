@@ -2,7 +2,7 @@ import json
 import re
 from pathlib import Path
 
-from .. import outputs
+from .. import outputs, record
 
 
 class ReportError(Exception):
@@ -136,10 +136,10 @@ def write(summary_path, signoff_path, out_path, command, limits):
 
 # CENTRAL LIBRARY
 def verdict_line(path):
-    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
-    if not lines or not lines[-1].startswith("SIGNOFF "):
-        raise ReportError(f"{path} does not end in a signoff verdict")
-    return lines[-1]
+    try:
+        return record.verdict_line(path)
+    except record.RecordError as error:
+        raise ReportError(str(error)) from None
 
 
 def write_central(runs, out_path, limits, workers, cores, input_hash, first_commit=None):
