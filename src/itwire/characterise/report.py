@@ -135,6 +135,11 @@ def write(summary_path, signoff_path, out_path, command, limits):
 
 
 # CENTRAL LIBRARY
+def _without_paths(text):
+    """A failure message without the run folders that it names, which lie on the machine of the run."""
+    return re.sub(r" in /\S+", "", re.sub(r" \(log in [^)]*\)", "", text))
+
+
 def verdict_line(path):
     try:
         return record.verdict_line(path)
@@ -167,14 +172,15 @@ def write_central(runs, out_path, limits, workers, cores, input_hash, first_comm
         commits.append(f"{manifest['commit'][:7]} ({flavour})")
         corners = sorted({key.split("/")[1] for key in summary["cells"]})
         medians = ", ".join(f"{corner} {kit_median(figures, corner):.2f} %" for corner in corners)
+        command = re.sub(r"--cache \S+", "--cache CACHE", summary["command"])
         sections += [
             f"## {flavour}",
             "",
-            f"`{summary['command']}`, then `signoff run signoff/central_{flavour}.toml`: {verdict}. "
+            f"`{command}`, then `signoff run signoff/central_{flavour}.toml`: {verdict}. "
             f"Kit median error: {medians}. Characterisation-input hash: `{input_hash(manifest)}`.",
             "",
         ] + ROW_HEAD + cell_rows(summary, worst)
-        left = {**{key: why for key, why in summary["failures"].items()},
+        left = {**{key: _without_paths(why) for key, why in summary["failures"].items()},
                 **{key: entry["reason"] for key, entry in summary["omitted"].items()}}
         if left:
             sections += ["", "Left out of the Liberty:", ""] + [f"- {key}: {why}" for key, why in left.items()]
@@ -203,7 +209,7 @@ def write_central(runs, out_path, limits, workers, cores, input_hash, first_comm
         "library was about 100,000 to 130,000 runs and 5 to 7 core-hours. The three signoff runs took "
         f"{totals['signoff']:.0f} s of wall time.",
         "",
-        ROW_NOTE,
+        ROW_NOTE + " CACHE in a command is the run cache that every run of the library shared.",
         "",
     ] + sections
     Path(out_path).write_text("\n".join(lines))

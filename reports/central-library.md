@@ -4,11 +4,11 @@ The 20 central cells in R, L, SL, characterised into the sets of commits fa8ea62
 
 The written sets asked for 18055 runs (23 from ngspice, the rest from the cache) and 119299 analyses. Characterisation took 6157 s of wall time over every run of the flavours, with 8.47 core-hours of ngspice time. The architecture's planning budget for the library was about 100,000 to 130,000 runs and 5 to 7 core-hours. The three signoff runs took 138 s of wall time.
 
-The worst arc is the `signoff` arcs item nearest its bound (5 % or 2 ps) for that cell-corner. Where a group covers several side states, signoff gives the range over them, and a delay is held against the slowest state and a slew against the nearest figure of the range. Runs are ngspice processes and analyses are the transient or operating-point analyses inside them. Seconds are the ngspice time of the cell-corner's own runs and the elapsed time from its first run to its last; cell-corners run side by side. The halving moves are the largest changes of a delay or slew, and of an internal energy, when the 5 ps row is rerun at half the maximum step (ff only); energy is not gated.
+The worst arc is the `signoff` arcs item nearest its bound (5 % or 2 ps) for that cell-corner. Where a group covers several side states, signoff gives the range over them, and a delay is held against the slowest state and a slew against the nearest figure of the range. Runs are ngspice processes and analyses are the transient or operating-point analyses inside them. Seconds are the ngspice time of the cell-corner's own runs and the elapsed time from its first run to its last; cell-corners run side by side. The halving moves are the largest changes of a delay or slew, and of an internal energy, when the 5 ps row is rerun at half the maximum step (ff only); energy is not gated. CACHE in a command is the run cache that every run of the library shared.
 
 ## R
 
-`itwire characterise --spec spec/central_R.toml --out build/central/R --jobs 3 --cache /work/cache-central`, then `signoff run signoff/central_R.toml`: SIGNOFF OPEN central_R (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults. Kit median error: ff 1.93 %, ss 4.29 %, tt 2.89 %. Characterisation-input hash: `5a72189f3ef8e9caaf18feee89da84a9c7c03c5a1951a3915e04730cf5fdb4a9`.
+`itwire characterise --spec spec/central_R.toml --out build/central/R --jobs 3 --cache CACHE`, then `signoff run signoff/central_R.toml`: SIGNOFF OPEN central_R (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults. Kit median error: ff 1.93 %, ss 4.29 %, tt 2.89 %. Characterisation-input hash: `5a72189f3ef8e9caaf18feee89da84a9c7c03c5a1951a3915e04730cf5fdb4a9`.
 
 | cell | corner | worst arc | table ps | ngspice ps | error | grid (slew x load) | rounds | runs | analyses | ngspice s | elapsed s | halving move ps | halving move fJ |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -70,15 +70,15 @@ The worst arc is the `signoff` arcs item nearest its bound (5 % or 2 ps) for tha
 
 Left out of the Liberty:
 
-- BUFx4_ASAP7_75t_R/tt: BUFx4_ASAP7_75t_R/tt leakage: ngspice output line 15: DC solution failed - (log in /work/central2/build/central/R/work/64d27532ed6d38db-783176ce)
-- XOR2x2_ASAP7_75t_R/tt: XOR2x2_ASAP7_75t_R/tt leakage: ngspice exit 1 in /work/central2/build/central/R/work/8381f2b7f6226cf7-ecf7b021 (ngspice output line 57: DC solution failed -)
-- BUFx4_ASAP7_75t_R/ff: BUFx4_ASAP7_75t_R/ff leakage: ngspice output line 64: Warning: Dynamic gmin stepping failed (log in /work/central2/build/central/R/work/d470b9c3d5fed6b5-e36e7cf5)
-- XOR2x2_ASAP7_75t_R/ff: XOR2x2_ASAP7_75t_R/ff B capacitance fall A1: ngspice exit 1 in /work/central2/build/central/R/work/026d2f1131ee1fdc-265b7844 (ngspice stopped at 7.54458e-13 s with a step too small, and no point of the run had reached its stop time there)
+- BUFx4_ASAP7_75t_R/tt: BUFx4_ASAP7_75t_R/tt leakage: ngspice output line 15: DC solution failed -
+- XOR2x2_ASAP7_75t_R/tt: XOR2x2_ASAP7_75t_R/tt leakage: ngspice exit 1 (ngspice output line 57: DC solution failed -)
+- BUFx4_ASAP7_75t_R/ff: BUFx4_ASAP7_75t_R/ff leakage: ngspice output line 64: Warning: Dynamic gmin stepping failed
+- XOR2x2_ASAP7_75t_R/ff: XOR2x2_ASAP7_75t_R/ff B capacitance fall A1: ngspice exit 1 (ngspice stopped at 7.54458e-13 s with a step too small, and no point of the run had reached its stop time there)
 - XOR2x1_ASAP7_75t_R/ss: XOR2x1_ASAP7_75t_R/ss: delay or slew does not rise with load in B->Y fall when !A fall_transition at input slew 5 ps: 41.2181 ps at 0.63 fF, then 16.1021 ps at 0.72 fF; B->Y fall when !A fall_transition at input slew 5.625 ps: 39.6656 ps at 0.36 fF, then 39.5898 ps at 0.45 fF; B->Y fall when !A fall_transition at input slew 5.625 ps: 39.5898 ps at 0.45 fF, then 14.8106 ps at 0.495 fF
 
 ## L
 
-`itwire characterise --spec spec/central_L.toml --out build/central/L --jobs 3 --cache /work/cache-central`, then `signoff run signoff/central_L.toml`: SIGNOFF OPEN central_L (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults. Kit median error: ff 1.43 %, ss 3.32 %, tt 2.17 %. Characterisation-input hash: `77a39d0e558bafcf2c8f270b33f9beefec278021ca3d3b3b98f9fa9259209668`.
+`itwire characterise --spec spec/central_L.toml --out build/central/L --jobs 3 --cache CACHE`, then `signoff run signoff/central_L.toml`: SIGNOFF OPEN central_L (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults. Kit median error: ff 1.43 %, ss 3.32 %, tt 2.17 %. Characterisation-input hash: `77a39d0e558bafcf2c8f270b33f9beefec278021ca3d3b3b98f9fa9259209668`.
 
 | cell | corner | worst arc | table ps | ngspice ps | error | grid (slew x load) | rounds | runs | analyses | ngspice s | elapsed s | halving move ps | halving move fJ |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -142,13 +142,13 @@ Left out of the Liberty:
 
 Left out of the Liberty:
 
-- BUFx4_ASAP7_75t_L/tt: BUFx4_ASAP7_75t_L/tt leakage: ngspice output line 64: Warning: Dynamic gmin stepping failed (log in /work/central2/build/central/L/work/b01e036fa97269fb-019a20ef)
-- XOR2x2_ASAP7_75t_L/tt: XOR2x2_ASAP7_75t_L/tt B->Y fall A1 5.0 ps: ngspice exit 1 in /work/central2/build/central/L/work/2c9c1cf543c17656-5bb9f84b (ngspice output line 1862: meas tran v_final find v(y) at=1.723250e-09 failed!)
-- XOR2x2_ASAP7_75t_L/ff: XOR2x2_ASAP7_75t_L/ff leakage: ngspice exit 1 in /work/central2/build/central/L/work/cdb0dbc500940c41-1a5afa9c (ngspice output line 57: DC solution failed -)
+- BUFx4_ASAP7_75t_L/tt: BUFx4_ASAP7_75t_L/tt leakage: ngspice output line 64: Warning: Dynamic gmin stepping failed
+- XOR2x2_ASAP7_75t_L/tt: XOR2x2_ASAP7_75t_L/tt B->Y fall A1 5.0 ps: ngspice exit 1 (ngspice output line 1862: meas tran v_final find v(y) at=1.723250e-09 failed!)
+- XOR2x2_ASAP7_75t_L/ff: XOR2x2_ASAP7_75t_L/ff leakage: ngspice exit 1 (ngspice output line 57: DC solution failed -)
 
 ## SL
 
-`itwire characterise --spec spec/central_SL.toml --out build/central/SL --jobs 3 --cache /work/cache-central`, then `signoff run signoff/central_SL.toml`: SIGNOFF OPEN central_SL (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults. Kit median error: ff 1.21 %, ss 2.77 %, tt 1.77 %. Characterisation-input hash: `0e98c78aa63b0c89a3609bcb9264274cbfffdccf7546bbc2674c74e979ae6bd3`.
+`itwire characterise --spec spec/central_SL.toml --out build/central/SL --jobs 3 --cache CACHE`, then `signoff run signoff/central_SL.toml`: SIGNOFF OPEN central_SL (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults. Kit median error: ff 1.21 %, ss 2.77 %, tt 1.77 %. Characterisation-input hash: `0e98c78aa63b0c89a3609bcb9264274cbfffdccf7546bbc2674c74e979ae6bd3`.
 
 | cell | corner | worst arc | table ps | ngspice ps | error | grid (slew x load) | rounds | runs | analyses | ngspice s | elapsed s | halving move ps | halving move fJ |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -213,5 +213,5 @@ Left out of the Liberty:
 
 - INVx5_ASAP7_75t_SL/ff: INVx5_ASAP7_75t_SL/ff: delay or slew does not rise with load in A->Y fall default group fall_transition at input slew 320 ps: 70.7925 ps at 0.36 fF, then 70.779 ps at 2.88 fF
 - INVx8_ASAP7_75t_SL/ff: INVx8_ASAP7_75t_SL/ff: delay or slew does not rise with load in A->Y fall default group fall_transition at input slew 320 ps: 77.055 ps at 0.36 fF, then 77.0136 ps at 5.76 fF
-- AO22x2_ASAP7_75t_SL/ff: AO22x2_ASAP7_75t_SL/ff leakage: ngspice output line 410: Warning: singular matrix:  check node n.xdut.nm6#t (log in /work/central3/build/central/SL/work/977025dba14e658a-e4972360)
+- AO22x2_ASAP7_75t_SL/ff: AO22x2_ASAP7_75t_SL/ff leakage: ngspice output line 410: Warning: singular matrix:  check node n.xdut.nm6#t
 - XOR2x1_ASAP7_75t_SL/ff: XOR2x1_ASAP7_75t_SL/ff: delay or slew does not rise with load in A->Y fall when B fall_transition at input slew 320 ps: 93.6749 ps at 0.36 fF, then 93.6345 ps at 0.72 fF
