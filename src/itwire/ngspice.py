@@ -12,19 +12,18 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
 FAILURE = re.compile(r"error|failed|fatal|abort|singular|timestep too small|no such vector|out of interval|doAnalyses|not a valid|ignored!", re.I)
 
-# An operating point whose first Newton solve met a singular matrix and which ngspice's own dynamic gmin stepping
-# then solved. The BSIM-CMG model compiled to OSDI has an internal node per device that carries no conductance
-# until gmin is added (seen as 'check node n.xdut.nm5#t'); the stepping ends at the normal gmin, so the solution
-# is the circuit's own. The three lines must follow each other, blank lines aside.
+# An operating point whose first Newton solve met a singular matrix at an internal node of a device's OSDI model
+# (seen as 'check node n.xdut.nm5#t') and which ngspice's own dynamic gmin stepping then solved. The stepping ends
+# at the normal gmin, so the solution is the circuit's own. The three lines must follow each other, blank lines
+# aside.
 SOLVED_BY_GMIN = (re.compile(r"^Warning: singular matrix:\s+check node \S+$"),
                   re.compile(r"^Note: Starting dynamic gmin stepping$"),
                   re.compile(r"^Note: Dynamic gmin stepping completed$"))
 
-# A transient that had reached its stop time and then failed a step of a few units in the last place past it:
-# ngspice's last accepted time point lies a rounding error short of the stop time and the step that closes the gap
-# cannot converge. The deck prints t_stop and t_reached (the last time point) for each point, and the line is
-# forgiven only where its time is a point's stop time and that point reached it. The lines after it are ngspice's
-# own account of the aborted analysis at the end of a batch run.
+# A transient that had reached its stop time and then reported a step too small at that time. The deck prints
+# t_stop and t_reached (the last time point) for each point, and the line is forgiven only where its time is a
+# point's stop time and that point reached it, so every measured value lies inside the run. The lines after it are
+# ngspice's own account of the aborted analysis at the end of a batch run.
 END_OF_RUN = re.compile(rf"^doAnalyses: TRAN:\s+Timestep too small; time = ({NUMBER}), timestep = ({NUMBER}): "
                         r"trouble with node \S+$")
 END_OF_RUN_TRAILER = (re.compile(r"^tran simulation\(s\) aborted$"),
