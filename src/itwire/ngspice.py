@@ -12,13 +12,13 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
 FAILURE = re.compile(r"error|failed|fatal|abort|singular|timestep too small|no such vector|out of interval|doAnalyses|not a valid|ignored!", re.I)
 
-# An operating point whose first Newton solve met a singular matrix at an internal node of a device's OSDI model
-# (seen as 'check node n.xdut.nm5#t') and which ngspice's own dynamic gmin stepping then solved. The stepping ends
-# at the normal gmin, so the solution is the circuit's own. The three lines must follow each other, blank lines
-# aside.
-SOLVED_BY_GMIN = (re.compile(r"^Warning: singular matrix:\s+check node \S+$"),
-                  re.compile(r"^Note: Starting dynamic gmin stepping$"),
-                  re.compile(r"^Note: Dynamic gmin stepping completed$"))
+# An operating point whose Newton solve met a singular matrix at an internal node (seen as 'check node
+# n.xdut.nm5#t' and 'xdrv.n_4_12') and which ngspice's own dynamic gmin stepping then solved. The warnings may come
+# just before the stepping starts or inside it; the stepping ends at the normal gmin, so the solution is the
+# circuit's own. Only singular-matrix warnings may stand between the start and the completion.
+SINGULAR = re.compile(r"^Warning: singular matrix:\s+check node \S+$")
+GMIN_START = re.compile(r"^Note: Starting dynamic gmin stepping$")
+GMIN_DONE = re.compile(r"^Note: Dynamic gmin stepping completed$")
 
 # A transient that had reached its stop time and then reported a step too small at that time. The deck prints
 # t_stop and t_reached (the last time point) for each point, and the line is forgiven only where its time is a
@@ -37,9 +37,17 @@ def _forgiven_gmin(lines):
     """Indexes of singular-matrix warnings that dynamic gmin stepping resolved, with their two notes."""
     forgiven = set()
     text = [(k, line.strip()) for k, line in enumerate(lines) if line.strip()]
-    for n in range(len(text) - 2):
-        if all(pattern.match(text[n + m][1]) for m, pattern in enumerate(SOLVED_BY_GMIN)):
-            forgiven.update(text[n + m][0] for m in range(3))
+    for n, (start, line) in enumerate(text):
+        if not GMIN_START.match(line):
+            continue
+        before = n
+        while before > 0 and SINGULAR.match(text[before - 1][1]):
+            before -= 1
+        after = n + 1
+        while after < len(text) and SINGULAR.match(text[after][1]):
+            after += 1
+        if after < len(text) and GMIN_DONE.match(text[after][1]) and (before < n or after > n + 1):
+            forgiven.update(k for k, _ in text[before:after + 1])
     return forgiven
 
 
@@ -116,5 +124,5 @@ def _reached(point, time):
 PARSER_VERSION = hashlib.sha256("\n".join(
     [inspect.getsource(parse_output), inspect.getsource(_forgiven_gmin), inspect.getsource(_end_of_run),
      inspect.getsource(_reached), NUMBER, VALUE_LINE.pattern, FAILURE.pattern, END_OF_RUN.pattern,
-     repr(STOP_MATCH)] + [p.pattern for p in SOLVED_BY_GMIN + END_OF_RUN_TRAILER]
+     repr(STOP_MATCH)] + [p.pattern for p in (SINGULAR, GMIN_START, GMIN_DONE) + END_OF_RUN_TRAILER]
 ).encode()).hexdigest()[:16]
