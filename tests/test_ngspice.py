@@ -72,8 +72,16 @@ def test_trailer_alone_fails():
         parse_output(text, POINTS, VALUES)
 
 
-def test_singular_matrix_resolved_by_gmin_stepping_is_forgiven():
-    found, ended = parse_output(GMIN + GOOD, POINTS, VALUES)
+# As ngspice 45 printed it for a playback run of clock3 (BUFx2_ASAP7_75t_R at ff) in the reduce stage
+GMIN_INSIDE = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xdrv.n_4_12
+Note: Dynamic gmin stepping completed
+"""
+
+
+@pytest.mark.parametrize("text", [GMIN, GMIN_INSIDE], ids=["before the stepping", "inside the stepping"])
+def test_singular_matrix_resolved_by_gmin_stepping_is_forgiven(text):
+    found, ended = parse_output(text + GOOD, POINTS, VALUES)
     assert ended == 0 and set(found) == set(POINTS)
 
 
@@ -82,30 +90,12 @@ def test_singular_matrix_resolved_by_gmin_stepping_is_forgiven():
     GMIN.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed"),
     GMIN.replace("Note: Starting dynamic gmin stepping\n", ""),
     "Warning: singular matrix:  check node n.xdut.nm5#t\n",
-], ids=["stepping not completed", "stepping failed", "no stepping", "warning alone"])
-def test_singular_matrix_not_resolved_fails(text):
-    with pytest.raises(RunError, match="singular|gmin"):
-        parse_output(text + GOOD, POINTS, VALUES)
-
-
-# As ngspice 45 printed it for a playback run of clock3 (BUFx2_ASAP7_75t_R at ff) in the reduce stage
-GMIN_INSIDE = """Note: Starting dynamic gmin stepping
-Warning: singular matrix:  check node xdrv.n_4_12
-Note: Dynamic gmin stepping completed
-"""
-
-
-def test_singular_matrix_inside_completed_gmin_stepping_is_forgiven():
-    found, ended = parse_output(GMIN_INSIDE + GOOD, POINTS, VALUES)
-    assert ended == 0 and set(found) == set(POINTS)
-
-
-@pytest.mark.parametrize("text", [
     GMIN_INSIDE.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed"),
     GMIN_INSIDE.replace("Note: Dynamic gmin stepping completed\n", ""),
     GMIN_INSIDE.replace("Warning: singular matrix:  check node xdrv.n_4_12\n",
                         "Warning: singular matrix:  check node xdrv.n_4_12\nWarning: source stepping failed\n"),
-], ids=["stepping failed", "stepping not completed", "another warning inside"])
-def test_singular_matrix_inside_gmin_stepping_not_resolved_fails(text):
+], ids=["stepping not completed", "stepping failed", "no stepping", "warning alone", "inside, stepping failed",
+        "inside, stepping not completed", "another warning inside"])
+def test_singular_matrix_not_resolved_fails(text):
     with pytest.raises(RunError, match="singular|gmin|failed"):
         parse_output(text + GOOD, POINTS, VALUES)
