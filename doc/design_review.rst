@@ -189,10 +189,11 @@ Each cause is repaired in the method and held by a test.
    * - SL-3
      - AO22x1 at tt: a singular matrix at an internal OSDI node in the first Newton solve of a pin-capacitance
        operating point, which ngspice's gmin stepping then solved, failed the run.
-     - Accepted only when the warning is followed at once by the start and the completion of dynamic gmin
-       stepping.
-     - ``tests/test_ngspice.py`` holds the lines as ngspice printed them, and the warning with the stepping
-       missing, failed or not completed.
+     - Accepted only where dynamic gmin stepping then completes, the warning coming just before the stepping
+       starts or inside it with nothing else between start and completion. The second form came up in the
+       reduce stage (clock3 at ff) and in the leakage of AO22x2 SL at ff.
+     - ``tests/test_ngspice.py`` holds both forms as ngspice printed them, and each with the stepping missing,
+       failed or not completed, and another warning inside.
    * - L-1
      - An INVx2 drove 0.52 fF, below its first load index of 1.44 fF, and OpenSTA extrapolated (stage error 17
        to 22 %).

@@ -68,7 +68,7 @@ Method:
 - Leakage is the power of VDD and the input sources at the operating point, with VDD's current taken as the current that returns through VSS and the inputs. The kit's pin networks hold resistors of a few milliohms, and the solved VDD branch current carries a residual across them, while the VSS and input currents agree between solvers. `tests/test_leakage_residual.py` runs BUFx2 at tt with A low: the sum of the source currents is over 10 pA with the kit's netlist and under 1 pA with those resistors raised to 1 ohm, and the VSS current moves by less than 0.1 %.
 - Every deck uses the KLU solver and sets each output's `.nodeset` to its logic level. With the default solver the operating point of BUFx2 with A low does not converge at tt and ss.
 - A run fails on any ngspice line that reports an error, a failed measurement, a singular matrix or a time step too small, with two exceptions, each matched line by line and tested in `tests/test_ngspice.py`:
-  - a singular matrix in the first Newton solve of an operating point, followed at once by ngspice's dynamic gmin stepping and its completion. The warning names an internal node of one device's OSDI model (AO22x1 SL at tt, node `nm5#t`), and the stepping ends at the normal gmin, so the solution is the circuit's own;
+  - a singular matrix in an operating point that ngspice's dynamic gmin stepping then completes, the warning coming just before the stepping starts or inside it with nothing else between start and completion. The warning names an internal node (AO22x1 SL at tt, `nm5#t` of one device's OSDI model; a playback run of clock3 at ff, `n_4_12` of its driver), and the stepping ends at the normal gmin, so the solution is the circuit's own;
   - a time step too small at a point's stop time, where that point's last time point is its stop time. The point's last time point is then its stop time, and ngspice reports the failure at that time with a step at its smallest (BUFx2 SL at tt, 92.16 fF). On that deck 4 of 80 stop times between 1.6 and 1.8 ns failed this way, and the failing ones changed with the print step, so no deck setting avoids it. Every measurement ends a maximum step before the stop time, and exit status 1 is accepted only for such a run.
 - Every `.tran` gives its maximum step (the fourth argument) explicitly. Without it ngspice takes the print step as the maximum step whenever the print step is below a fiftieth of the span, so a fine print step silently becomes a fine internal step. The maximum step is a rule of the fastest edge in the deck, fixed by a halving test: halving it moves no delay or slew by more than 0.1 ps or 0.5 %. The test runs at ff on the 5 ps slew row and on one race deck at ff and at ss. (Planning figures, timed once on an 8-core machine before the project's own runs and not repeated since: a 2 ns race deck took 232 s with a 0.2 ps print step and no maximum step, 1.45 s with a 0.25 ps print step and a 2 ps maximum step, and 7.0 s with a 1 ps maximum step, all within 0.02 ps of each other.)
 
