@@ -72,7 +72,8 @@ def main(argv=None):
     central.add_argument("--run", default="build/central/{flavour}", help="characterise set of each flavour")
     central.add_argument("--signoff", default="build/signoff/central_{flavour}/report.json")
     central.add_argument("--output", default="build/central-signoff-{flavour}.txt", help="printed signoff output")
-    central.add_argument("--first", default=None, help="summary of an earlier run whose cache the sets reused")
+    central.add_argument("--first", nargs="*", default=[], metavar="FLAVOUR=SUMMARY",
+                         help="summary of an earlier run whose cache a flavour's set reused")
     central.add_argument("--first-commit", default=None, help="commit of that earlier run")
     central.add_argument("--times", default="build/central-times.txt", help="lines 'signoff FLAVOUR rc=N SECONDS s'")
     central.add_argument("--limits", default="signoff/itwire.limits.toml")
@@ -150,6 +151,7 @@ def main(argv=None):
             with open(args.limits, "rb") as handle:
                 limits = tomllib.load(handle)["limits"]
             times = _signoff_seconds(args.times)
+            firsts = dict(entry.split("=", 1) for entry in args.first)
             runs = {}
             for flavour in args.flavours:
                 folder = Path(args.run.format(flavour=flavour))
@@ -158,9 +160,10 @@ def main(argv=None):
                 runs[flavour] = {"summary": folder / "summary.json", "manifest": folder / "manifest.json",
                                  "report": args.signoff.format(flavour=flavour),
                                  "output": args.output.format(flavour=flavour), "signoff_seconds": times[flavour],
-                                 "first": args.first.format(flavour=flavour) if args.first else None}
-            workers = [f"{json.loads(Path(run[key]).read_text())['workers']} ({name})" for run in runs.values()
-                       for key, name in (("first", "first run"), ("summary", "written sets")) if run.get(key)]
+                                 "first": firsts.get(flavour)}
+            workers = [f"{json.loads(Path(run[key]).read_text())['workers']} ({flavour}, {name})"
+                       for flavour, run in runs.items()
+                       for key, name in (("first", "first run"), ("summary", "written set")) if run.get(key)]
             report.write_central(runs, args.out, limits, ", ".join(dict.fromkeys(workers)), os.cpu_count(),
                                  record.signoff_hash, args.first_commit)
         except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError, report.ReportError) as error:

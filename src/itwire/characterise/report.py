@@ -170,6 +170,8 @@ def write_central(runs, out_path, limits, workers, cores, input_hash, first_comm
         worst = worst_arcs(signoff, limits["arc_error_pct"], limits["arc_error_ps"])
         figures = signoff.get("figures", {})
         commits.append(f"{manifest['commit'][:7]} ({flavour})")
+        stale = record.staleness({"inputs": record.signoff_inputs(manifest["inputs"]),
+                                  "inputs_sha256": input_hash(manifest)})
         corners = sorted({key.split("/")[1] for key in summary["cells"]})
         medians = ", ".join(f"{corner} {kit_median(figures, corner):.2f} %" for corner in corners)
         command = re.sub(r"--cache \S+", "--cache CACHE", summary["command"])
@@ -177,7 +179,10 @@ def write_central(runs, out_path, limits, workers, cores, input_hash, first_comm
             f"## {flavour}",
             "",
             f"`{command}`, then `signoff run signoff/central_{flavour}.toml`: {verdict}. "
-            f"Kit median error: {medians}. Characterisation-input hash: `{input_hash(manifest)}`.",
+            f"Kit median error: {medians}. Characterisation-input hash: `{input_hash(manifest)}`"
+            + (f", stale today because {stale}." if stale else ", the same as today's.")
+            + (f" The set was made from the cache of the run at commit {first_commit}, which made its ngspice runs."
+               if first else ""),
             "",
         ] + ROW_HEAD + cell_rows(summary, worst)
         left = {**{key: _without_paths(why) for key, why in summary["failures"].items()},
@@ -198,9 +203,7 @@ def write_central(runs, out_path, limits, workers, cores, input_hash, first_comm
         f"{', '.join(commits)} with {workers} ngspice workers on a machine with {cores} cores, then signed off by "
         "`signoff run` one flavour at a time. The Liberty files of this run are bulk results and are not committed; "
         "this report is written by `itwire central-report` from the run's summaries, manifests and signoff "
-        "reports." + (f" The ngspice runs were made by a first run at commit {first_commit}; the cell-corners that "
-                      "it failed are left out by the specs' omit entries, and the written sets were then made again "
-                      "from its cache." if first_commit else ""),
+        "reports.",
         "",
         f"The written sets asked for {totals['runs']} runs ({totals['ngspice_runs']} from ngspice, the rest from the "
         f"cache) and {totals['analyses']} analyses. Characterisation took {totals['wall']:.0f} s of wall time over "

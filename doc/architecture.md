@@ -244,7 +244,7 @@ The single-run times below are planning figures, timed once on an 8-core machine
 
 From these:
 
-- The central library (180 cell-corners), measured in the central run of `reports/central-library.md` (commit 84e7373, 7 ngspice workers on 8 cores): 18,055 ngspice runs holding 119,299 analyses (an analysis is one grid or midpoint load of one arc at one input slew, or one operating point), 8.35 core-hours of ngspice time and 4,540 s of wall time for the three flavours. The plan had counted 100,000 to 130,000 analyses and 5 to 7 core-hours. XOR2x2 is the slowest cell: its 5 ps rows at ss run for 4 to 5 minutes each. It is never run whole in CI.
+- The central library (180 cell-corners), measured in the first central run (commit 84e7373, 7 ngspice workers on 8 cores, summaries behind `reports/central-library.md`): 18,055 ngspice runs holding 119,299 analyses (an analysis is one grid or midpoint load of one arc at one input slew, or one operating point), 8.35 core-hours of ngspice time and 4,540 s of wall time for the three flavours. The plan had counted 100,000 to 130,000 analyses and 5 to 7 core-hours. XOR2x2 is the slowest cell: its 5 ps rows at ss run for 4 to 5 minutes each. It is never run whole in CI.
 - A race deck holds both root edges and lasts long enough for the slowest branch at ss (3 ns or more). An exhaustive sweep is at most 64 distinct runs of about 2 to 3 s, so about 3 core-minutes for each race and PVT corner; the N+1 search is 8 runs. A study of 100 races at three PVT corners is about 15 core-hours exhaustive, about 2 hours on 8 cores.
 - The CI sample is set by count from these figures, measured again on two cores.
 

@@ -1,72 +1,72 @@
 # Central library
 
-The 20 central cells in R, L, SL, characterised into the sets of commits fa8ea62 (R), fa8ea62 (L), f5234e5 (SL) with 7 (first run), 3 (written sets) ngspice workers on a machine with 8 cores, then signed off by `signoff run` one flavour at a time. The Liberty files of this run are bulk results and are not committed; this report is written by `itwire central-report` from the run's summaries, manifests and signoff reports. The ngspice runs were made by a first run at commit 84e7373; the cell-corners that it failed are left out by the specs' omit entries, and the written sets were then made again from its cache.
+The 20 central cells in R, L, SL, characterised into the sets of commits 543e318 (R), fa8ea62 (L), f5234e5 (SL) with 6 (R, written set), 7 (L, first run), 3 (L, written set), 7 (SL, first run), 3 (SL, written set) ngspice workers on a machine with 8 cores, then signed off by `signoff run` one flavour at a time. The Liberty files of this run are bulk results and are not committed; this report is written by `itwire central-report` from the run's summaries, manifests and signoff reports.
 
-The written sets asked for 18055 runs (23 from ngspice, the rest from the cache) and 119299 analyses. Characterisation took 6157 s of wall time over every run of the flavours, with 8.47 core-hours of ngspice time. The architecture's planning budget for the library was about 100,000 to 130,000 runs and 5 to 7 core-hours. The three signoff runs took 138 s of wall time.
+The written sets asked for 18055 runs (6312 from ngspice, the rest from the cache) and 119299 analyses. Characterisation took 6655 s of wall time over every run of the flavours, with 9.29 core-hours of ngspice time. The architecture's planning budget for the library was about 100,000 to 130,000 runs and 5 to 7 core-hours. The three signoff runs took 168 s of wall time.
 
 The worst arc is the `signoff` arcs item nearest its bound (5 % or 2 ps) for that cell-corner. Where a group covers several side states, signoff gives the range over them, and a delay is held against the slowest state and a slew against the nearest figure of the range. Runs are ngspice processes and analyses are the transient or operating-point analyses inside them. Seconds are the ngspice time of the cell-corner's own runs and the elapsed time from its first run to its last; cell-corners run side by side. The halving moves are the largest changes of a delay or slew, and of an internal energy, when the 5 ps row is rerun at half the maximum step (ff only); energy is not gated. CACHE in a command is the run cache that every run of the library shared.
 
 ## R
 
-`itwire characterise --spec spec/central_R.toml --out build/central/R --jobs 3 --cache CACHE`, then `signoff run signoff/central_R.toml`: SIGNOFF OPEN central_R (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults. Kit median error: ff 1.93 %, ss 4.29 %, tt 2.89 %. Characterisation-input hash: `5a72189f3ef8e9caaf18feee89da84a9c7c03c5a1951a3915e04730cf5fdb4a9`.
+`itwire characterise --spec spec/central_R.toml --out build/central/R --jobs 6 --cache CACHE`, then `signoff run signoff/central_R.toml`: SIGNOFF OPEN central_R (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults. Kit median error: ff 1.93 %, ss 4.29 %, tt 2.89 %. Characterisation-input hash: `afdd4e088e42a4cf444bc584fed3cb54b585e1f6aff3aea22b47bb06dba86258`, the same as today's.
 
 | cell | corner | worst arc | table ps | ngspice ps | error | grid (slew x load) | rounds | runs | analyses | ngspice s | elapsed s | halving move ps | halving move fJ |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | tt | slew/A-Y/rise | 59.09 | 59.57 | 0.48 ps (0.80 %) | rise 9x12, fall 9x11 | 1 | 63 | 421 | 23.4 | 1268.9 | - | - |
-| INVx2_ASAP7_75t_R | tt | slew/A-Y/rise/between | 24.04 | 24.29 | 0.25 ps (1.04 %) | rise 9x13, fall 9x12 | 1 | 63 | 459 | 35.9 | 1312.5 | - | - |
-| INVx3_ASAP7_75t_R | tt | slew/A-Y/fall/between | 37.22 | 37.84 | 0.62 ps (1.64 %) | rise 9x12, fall 9x12 | 1 | 63 | 440 | 50.7 | 1288.6 | - | - |
-| INVx4_ASAP7_75t_R | tt | slew/A-Y/rise/between | 41.47 | 42.04 | 0.58 ps (1.37 %) | rise 9x13, fall 9x12 | 1 | 63 | 459 | 57.9 | 1301.5 | - | - |
-| INVx5_ASAP7_75t_R | tt | slew/A-Y/fall | 7.55 | 7.04 | 0.52 ps (7.33 %) | rise 9x12, fall 9x13 | 1 | 63 | 459 | 78.1 | 1276.9 | - | - |
-| INVx6_ASAP7_75t_R | tt | slew/A-Y/rise | 73.83 | 74.31 | 0.48 ps (0.65 %) | rise 10x13, fall 10x13 | 1 | 67 | 522 | 99.3 | 1285.7 | - | - |
-| INVx8_ASAP7_75t_R | tt | slew/A-Y/rise | 56.47 | 56.74 | 0.28 ps (0.49 %) | rise 9x13, fall 9x12 | 1 | 63 | 459 | 115.3 | 1331.9 | - | - |
-| BUFx2_ASAP7_75t_R | tt | delay/A-Y/fall/between | 33.01 | 33.53 | 0.52 ps (1.55 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 84.2 | 208.8 | - | - |
-| BUFx3_ASAP7_75t_R | tt | slew/A-Y/fall | 34.28 | 34.48 | 0.20 ps (0.58 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 55.0 | 133.0 | - | - |
-| BUFx5_ASAP7_75t_R | tt | delay/A-Y/fall/between | 87.38 | 88.65 | 1.27 ps (1.43 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 35.7 | 231.7 | - | - |
-| BUFx6f_ASAP7_75t_R | tt | delay/A-Y/fall/between | 68.60 | 69.58 | 0.97 ps (1.40 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 55.9 | 77.1 | - | - |
-| BUFx8_ASAP7_75t_R | tt | delay/A-Y/rise/between | 24.04 | 24.41 | 0.37 ps (1.52 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 74.7 | 119.1 | - | - |
-| AO22x1_ASAP7_75t_R | tt | delay/B2-Y@!A1&!A2&B1/fall/between | 44.86 | 45.44 | 0.57 ps (1.26 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 337 | 2392 | 517.7 | 983.1 | - | - |
-| AO22x2_ASAP7_75t_R | tt | delay/B2-Y@!A1&!A2&B1/rise/between | 56.52 | 57.41 | 0.89 ps (1.56 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 337 | 2392 | 623.7 | 1073.7 | - | - |
-| XOR2xp5_ASAP7_75t_R | tt | delay/A-Y@B/rise/between | 29.06 | 29.49 | 0.43 ps (1.47 %) | rise 7x7, fall 7x7, rise 7x7, fall 8x8 | 1 | 143 | 768 | 172.0 | 1361.5 | - | - |
-| XOR2x1_ASAP7_75t_R | tt | delay/B-Y@!A/fall/between | 52.51 | 53.13 | 0.62 ps (1.16 %) | rise 7x8, fall 7x8, rise 7x8, fall 8x9 | 1 | 143 | 878 | 255.4 | 1389.8 | - | - |
-| MAJIxp5_ASAP7_75t_R | tt | slew/B-Y@C&!A/fall/between | 79.00 | 80.72 | 1.72 ps (2.13 %) | rise 7x7, fall 8x8, rise 7x7, fall 7x7, rise 8x9, fall 9x9 | 1 | 263 | 1382 | 276.7 | 1446.5 | - | - |
-| MAJx2_ASAP7_75t_R | tt | delay/C-Y@A&!B/fall/between | 48.56 | 49.23 | 0.67 ps (1.36 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 169 | 1196 | 395.8 | 504.2 | - | - |
-| INVx1_ASAP7_75t_R | ff | slew/A-Y/rise | 35.03 | 35.19 | 0.15 ps (0.43 %) | rise 9x11, fall 9x12 | 1 | 65 | 444 | 29.1 | 1499.7 | 0.024 | 0.0004 |
-| INVx2_ASAP7_75t_R | ff | slew/A-Y/rise/between | 95.14 | 96.62 | 1.48 ps (1.53 %) | rise 9x12, fall 9x12 | 1 | 65 | 464 | 46.6 | 1500.9 | 0.052 | 0.0011 |
-| INVx3_ASAP7_75t_R | ff | slew/A-Y/fall/between | 61.19 | 62.11 | 0.92 ps (1.48 %) | rise 9x11, fall 9x12 | 1 | 65 | 444 | 64.4 | 1503.5 | 0.050 | 0.0018 |
-| INVx4_ASAP7_75t_R | ff | slew/A-Y/fall/between | 43.81 | 44.38 | 0.56 ps (1.26 %) | rise 9x13, fall 9x12 | 1 | 65 | 484 | 79.1 | 1504.9 | 0.049 | 0.0027 |
-| INVx5_ASAP7_75t_R | ff | slew/A-Y/fall | 16.35 | 16.16 | 0.19 ps (1.16 %) | rise 9x11, fall 9x11 | 1 | 65 | 424 | 85.4 | 1506.0 | 0.054 | 0.0035 |
-| INVx6_ASAP7_75t_R | ff | slew/A-Y/fall | 78.96 | 79.50 | 0.54 ps (0.68 %) | rise 9x12, fall 9x12 | 1 | 65 | 464 | 99.1 | 1500.6 | 0.057 | 0.0043 |
-| INVx8_ASAP7_75t_R | ff | slew/A-Y/fall/between | 112.01 | 113.06 | 1.05 ps (0.93 %) | rise 9x12, fall 9x13 | 1 | 65 | 484 | 143.1 | 1511.3 | 0.057 | 0.0038 |
-| BUFx2_ASAP7_75t_R | ff | delay/A-Y/fall/between | 36.45 | 36.95 | 0.50 ps (1.36 %) | rise 7x8, fall 7x8 | 0 | 31 | 216 | 91.9 | 1482.1 | 0.044 | 0.0003 |
-| BUFx3_ASAP7_75t_R | ff | slew/A-Y/fall/between | 5.36 | 5.14 | 0.22 ps (4.32 %) | rise 7x8, fall 7x8 | 0 | 31 | 216 | 94.4 | 1469.5 | 0.030 | 0.0004 |
-| BUFx5_ASAP7_75t_R | ff | slew/A-Y/rise | 5.79 | 5.23 | 0.56 ps (10.74 %) | rise 7x8, fall 7x8 | 0 | 31 | 216 | 64.4 | 1462.5 | 0.042 | 0.0008 |
-| BUFx6f_ASAP7_75t_R | ff | delay/A-Y/rise/between | 44.81 | 45.46 | 0.65 ps (1.43 %) | rise 7x8, fall 7x8 | 0 | 31 | 216 | 73.7 | 1464.7 | 0.048 | 0.0010 |
-| BUFx8_ASAP7_75t_R | ff | delay/A-Y/rise/between | 55.31 | 55.73 | 0.42 ps (0.75 %) | rise 7x8, fall 7x8 | 0 | 31 | 216 | 97.2 | 1469.8 | 0.017 | 0.0009 |
-| AO22x1_ASAP7_75t_R | ff | delay/A2-Y@A1&B2&!B1/rise/between | 50.84 | 51.50 | 0.65 ps (1.27 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 361 | 2584 | 629.4 | 1582.2 | 0.032 | 0.0003 |
-| AO22x2_ASAP7_75t_R | ff | slew/B2-Y/fall | 6.09 | 5.44 | 0.64 ps (11.82 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 361 | 2584 | 735.8 | 1587.3 | 0.041 | 0.0006 |
-| XOR2xp5_ASAP7_75t_R | ff | slew/A-Y@B/fall/between | 37.16 | 37.83 | 0.67 ps (1.78 %) | rise 7x7, fall 7x7, rise 7x7, fall 9x9 | 1 | 155 | 904 | 208.0 | 1546.7 | 0.026 | 0.0005 |
-| XOR2x1_ASAP7_75t_R | ff | slew/B-Y@A/fall | 69.40 | 70.13 | 0.73 ps (1.04 %) | rise 7x8, fall 7x8, rise 7x8, fall 9x10 | 1 | 155 | 1028 | 387.2 | 1560.4 | 0.031 | 0.0008 |
-| MAJIxp5_ASAP7_75t_R | ff | slew/B-Y@!C&A/rise/between | 68.88 | 70.57 | 1.69 ps (2.39 %) | rise 7x7, fall 8x10, rise 7x7, fall 7x7, rise 8x9, fall 9x10 | 1 | 275 | 1596 | 438.0 | 1574.8 | 0.011 | 0.0003 |
-| MAJx2_ASAP7_75t_R | ff | delay/A-Y@B&!C/fall/between | 60.11 | 60.84 | 0.73 ps (1.20 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 181 | 1292 | 476.0 | 1569.8 | 0.037 | 0.0004 |
-| INVx1_ASAP7_75t_R | ss | slew/A-Y/rise/between | 100.09 | 101.52 | 1.43 ps (1.41 %) | rise 9x11, fall 9x11 | 1 | 63 | 402 | 21.2 | 1314.2 | - | - |
-| INVx2_ASAP7_75t_R | ss | delay/A-Y/fall/between | 88.96 | 88.57 | 0.39 ps (0.44 %) | rise 9x12, fall 9x13 | 1 | 63 | 459 | 33.1 | 1303.2 | - | - |
-| INVx3_ASAP7_75t_R | ss | slew/A-Y/rise/between | 74.28 | 75.34 | 1.06 ps (1.40 %) | rise 9x13, fall 9x12 | 1 | 63 | 459 | 46.8 | 1320.3 | - | - |
-| INVx4_ASAP7_75t_R | ss | delay/A-Y/fall/between | 10.89 | 11.24 | 0.35 ps (3.10 %) | rise 10x12, fall 9x13 | 1 | 65 | 481 | 58.2 | 1383.1 | - | - |
-| INVx5_ASAP7_75t_R | ss | delay/A-Y/rise/between | 105.55 | 106.15 | 0.59 ps (0.56 %) | rise 10x13, fall 9x12 | 1 | 65 | 481 | 80.8 | 1310.8 | - | - |
-| INVx6_ASAP7_75t_R | ss | delay/A-Y/rise/between | 166.20 | 167.11 | 0.91 ps (0.54 %) | rise 13x13, fall 13x13 | 2 | 121 | 726 | 126.8 | 1478.8 | - | - |
-| INVx8_ASAP7_75t_R | ss | slew/A-Y/fall/between | 153.23 | 154.98 | 1.75 ps (1.13 %) | rise 10x12, fall 10x13 | 1 | 67 | 503 | 133.5 | 1359.6 | - | - |
-| BUFx2_ASAP7_75t_R | ss | delay/A-Y/rise/between | 80.35 | 81.32 | 0.98 ps (1.20 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 23.1 | 202.1 | - | - |
-| BUFx3_ASAP7_75t_R | ss | delay/A-Y/fall/between | 71.69 | 72.62 | 0.93 ps (1.27 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 32.5 | 65.7 | - | - |
-| BUFx4_ASAP7_75t_R | ss | slew/A-Y/rise | 52.64 | 53.02 | 0.38 ps (0.72 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 36.0 | 208.9 | - | - |
-| BUFx5_ASAP7_75t_R | ss | slew/A-Y/fall | 24.40 | 24.65 | 0.25 ps (1.02 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 42.0 | 199.6 | - | - |
-| BUFx6f_ASAP7_75t_R | ss | delay/A-Y/fall/between | 67.47 | 68.64 | 1.17 ps (1.70 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 41.3 | 274.7 | - | - |
-| BUFx8_ASAP7_75t_R | ss | delay/A-Y/fall/between | 93.62 | 95.43 | 1.81 ps (1.90 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 63.6 | 183.0 | - | - |
-| AO22x1_ASAP7_75t_R | ss | delay/B2-Y@!A1&A2&B1/fall/between | 75.04 | 76.03 | 0.98 ps (1.29 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 337 | 2392 | 639.5 | 1167.6 | - | - |
-| AO22x2_ASAP7_75t_R | ss | delay/B2-Y@!A1&A2&B1/rise/between | 58.65 | 59.42 | 0.78 ps (1.31 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 337 | 2392 | 686.3 | 1268.7 | - | - |
-| XOR2xp5_ASAP7_75t_R | ss | delay/B-Y@A/rise/between | 46.71 | 47.50 | 0.79 ps (1.66 %) | rise 7x7, fall 7x7, rise 7x7, fall 7x7 | 0 | 113 | 692 | 170.7 | 573.1 | - | - |
-| XOR2x2_ASAP7_75t_R | ss | delay/B-Y@!A/rise/between | 57.08 | 57.79 | 0.71 ps (1.23 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 113 | 796 | 289.8 | 305.2 | - | - |
-| MAJIxp5_ASAP7_75t_R | ss | delay/C-Y@B&!A/rise/between | 86.35 | 88.10 | 1.74 ps (1.98 %) | rise 7x7, fall 7x7, rise 7x7, fall 7x7, rise 8x8, fall 8x8 | 1 | 229 | 1192 | 277.8 | 1455.0 | - | - |
-| MAJx2_ASAP7_75t_R | ss | delay/C-Y@A&!B/rise/between | 76.14 | 77.28 | 1.14 ps (1.48 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 169 | 1196 | 374.7 | 638.5 | - | - |
+| INVx1_ASAP7_75t_R | tt | slew/A-Y/rise | 59.09 | 59.57 | 0.48 ps (0.80 %) | rise 9x12, fall 9x11 | 1 | 63 | 421 | 31.6 | 1948.2 | - | - |
+| INVx2_ASAP7_75t_R | tt | slew/A-Y/rise/between | 24.04 | 24.29 | 0.25 ps (1.04 %) | rise 9x13, fall 9x12 | 1 | 63 | 459 | 41.1 | 2014.4 | - | - |
+| INVx3_ASAP7_75t_R | tt | slew/A-Y/fall/between | 37.22 | 37.84 | 0.62 ps (1.64 %) | rise 9x12, fall 9x12 | 1 | 63 | 440 | 63.5 | 1929.7 | - | - |
+| INVx4_ASAP7_75t_R | tt | slew/A-Y/rise/between | 41.47 | 42.04 | 0.58 ps (1.37 %) | rise 9x13, fall 9x12 | 1 | 63 | 459 | 86.8 | 1783.7 | - | - |
+| INVx5_ASAP7_75t_R | tt | slew/A-Y/fall | 7.55 | 7.04 | 0.52 ps (7.33 %) | rise 9x12, fall 9x13 | 1 | 63 | 459 | 106.3 | 1992.7 | - | - |
+| INVx6_ASAP7_75t_R | tt | slew/A-Y/rise | 73.83 | 74.31 | 0.48 ps (0.65 %) | rise 10x13, fall 10x13 | 1 | 67 | 522 | 123.7 | 2060.6 | - | - |
+| INVx8_ASAP7_75t_R | tt | slew/A-Y/rise | 56.47 | 56.74 | 0.28 ps (0.49 %) | rise 9x13, fall 9x12 | 1 | 63 | 459 | 152.6 | 1944.4 | - | - |
+| BUFx2_ASAP7_75t_R | tt | delay/A-Y/fall/between | 33.01 | 33.53 | 0.52 ps (1.55 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 140.6 | 82.5 | - | - |
+| BUFx3_ASAP7_75t_R | tt | slew/A-Y/fall | 34.28 | 34.48 | 0.20 ps (0.58 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 61.5 | 945.6 | - | - |
+| BUFx5_ASAP7_75t_R | tt | delay/A-Y/fall/between | 87.38 | 88.65 | 1.27 ps (1.43 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 65.0 | 38.9 | - | - |
+| BUFx6f_ASAP7_75t_R | tt | delay/A-Y/fall/between | 68.60 | 69.58 | 0.97 ps (1.40 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 69.0 | 953.7 | - | - |
+| BUFx8_ASAP7_75t_R | tt | delay/A-Y/rise/between | 24.04 | 24.41 | 0.37 ps (1.52 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 106.3 | 210.1 | - | - |
+| AO22x1_ASAP7_75t_R | tt | delay/B2-Y@!A1&!A2&B1/fall/between | 44.86 | 45.44 | 0.57 ps (1.26 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 337 | 2392 | 560.7 | 467.1 | - | - |
+| AO22x2_ASAP7_75t_R | tt | delay/B2-Y@!A1&!A2&B1/rise/between | 56.52 | 57.41 | 0.89 ps (1.56 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 337 | 2392 | 699.3 | 840.7 | - | - |
+| XOR2xp5_ASAP7_75t_R | tt | delay/A-Y@B/rise/between | 29.06 | 29.49 | 0.43 ps (1.47 %) | rise 7x7, fall 7x7, rise 7x7, fall 8x8 | 1 | 143 | 768 | 200.1 | 2079.2 | - | - |
+| XOR2x1_ASAP7_75t_R | tt | delay/B-Y@!A/fall/between | 52.51 | 53.13 | 0.62 ps (1.16 %) | rise 7x8, fall 7x8, rise 7x8, fall 8x9 | 1 | 143 | 878 | 315.2 | 2097.7 | - | - |
+| MAJIxp5_ASAP7_75t_R | tt | slew/B-Y@C&!A/fall/between | 79.00 | 80.72 | 1.72 ps (2.13 %) | rise 7x7, fall 8x8, rise 7x7, fall 7x7, rise 8x9, fall 9x9 | 1 | 263 | 1382 | 376.1 | 2179.9 | - | - |
+| MAJx2_ASAP7_75t_R | tt | delay/C-Y@A&!B/fall/between | 48.56 | 49.23 | 0.67 ps (1.36 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 169 | 1196 | 562.4 | 332.9 | - | - |
+| INVx1_ASAP7_75t_R | ff | slew/A-Y/rise | 35.03 | 35.19 | 0.15 ps (0.43 %) | rise 9x11, fall 9x12 | 1 | 65 | 444 | 35.2 | 2244.9 | 0.024 | 0.0004 |
+| INVx2_ASAP7_75t_R | ff | slew/A-Y/rise/between | 95.14 | 96.62 | 1.48 ps (1.53 %) | rise 9x12, fall 9x12 | 1 | 65 | 464 | 55.3 | 2254.5 | 0.052 | 0.0011 |
+| INVx3_ASAP7_75t_R | ff | slew/A-Y/fall/between | 61.19 | 62.11 | 0.92 ps (1.48 %) | rise 9x11, fall 9x12 | 1 | 65 | 444 | 77.6 | 2254.7 | 0.050 | 0.0018 |
+| INVx4_ASAP7_75t_R | ff | slew/A-Y/fall/between | 43.81 | 44.38 | 0.56 ps (1.26 %) | rise 9x13, fall 9x12 | 1 | 65 | 484 | 99.3 | 2263.2 | 0.049 | 0.0027 |
+| INVx5_ASAP7_75t_R | ff | slew/A-Y/fall | 16.35 | 16.16 | 0.19 ps (1.16 %) | rise 9x11, fall 9x11 | 1 | 65 | 424 | 111.6 | 2264.5 | 0.054 | 0.0035 |
+| INVx6_ASAP7_75t_R | ff | slew/A-Y/fall | 78.96 | 79.50 | 0.54 ps (0.68 %) | rise 9x12, fall 9x12 | 1 | 65 | 464 | 144.9 | 2260.6 | 0.057 | 0.0043 |
+| INVx8_ASAP7_75t_R | ff | slew/A-Y/fall/between | 112.01 | 113.06 | 1.05 ps (0.93 %) | rise 9x12, fall 9x13 | 1 | 65 | 484 | 168.1 | 2270.7 | 0.057 | 0.0038 |
+| BUFx2_ASAP7_75t_R | ff | delay/A-Y/fall/between | 36.45 | 36.95 | 0.50 ps (1.36 %) | rise 7x8, fall 7x8 | 0 | 31 | 216 | 114.0 | 2247.3 | 0.044 | 0.0003 |
+| BUFx3_ASAP7_75t_R | ff | slew/A-Y/fall/between | 5.36 | 5.14 | 0.22 ps (4.32 %) | rise 7x8, fall 7x8 | 0 | 31 | 216 | 182.4 | 2200.6 | 0.030 | 0.0004 |
+| BUFx5_ASAP7_75t_R | ff | slew/A-Y/rise | 5.79 | 5.23 | 0.56 ps (10.74 %) | rise 7x8, fall 7x8 | 0 | 31 | 216 | 105.9 | 2204.0 | 0.042 | 0.0008 |
+| BUFx6f_ASAP7_75t_R | ff | delay/A-Y/rise/between | 44.81 | 45.46 | 0.65 ps (1.43 %) | rise 7x8, fall 7x8 | 0 | 31 | 216 | 90.4 | 2223.6 | 0.048 | 0.0010 |
+| BUFx8_ASAP7_75t_R | ff | delay/A-Y/rise/between | 55.31 | 55.73 | 0.42 ps (0.75 %) | rise 7x8, fall 7x8 | 0 | 31 | 216 | 160.0 | 2211.9 | 0.017 | 0.0009 |
+| AO22x1_ASAP7_75t_R | ff | delay/A2-Y@A1&B2&!B1/rise/between | 50.84 | 51.50 | 0.65 ps (1.27 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 361 | 2584 | 819.4 | 2384.3 | 0.032 | 0.0003 |
+| AO22x2_ASAP7_75t_R | ff | slew/B2-Y/fall | 6.09 | 5.44 | 0.64 ps (11.82 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 361 | 2584 | 1098.1 | 2390.8 | 0.041 | 0.0006 |
+| XOR2xp5_ASAP7_75t_R | ff | slew/A-Y@B/fall/between | 37.16 | 37.83 | 0.67 ps (1.78 %) | rise 7x7, fall 7x7, rise 7x7, fall 9x9 | 1 | 155 | 904 | 273.4 | 2334.4 | 0.026 | 0.0005 |
+| XOR2x1_ASAP7_75t_R | ff | slew/B-Y@A/fall | 69.40 | 70.13 | 0.73 ps (1.04 %) | rise 7x8, fall 7x8, rise 7x8, fall 9x10 | 1 | 155 | 1028 | 528.1 | 2356.7 | 0.031 | 0.0008 |
+| MAJIxp5_ASAP7_75t_R | ff | slew/B-Y@!C&A/rise/between | 68.88 | 70.57 | 1.69 ps (2.39 %) | rise 7x7, fall 8x10, rise 7x7, fall 7x7, rise 8x9, fall 9x10 | 1 | 275 | 1596 | 545.6 | 2374.2 | 0.011 | 0.0003 |
+| MAJx2_ASAP7_75t_R | ff | delay/A-Y@B&!C/fall/between | 60.11 | 60.84 | 0.73 ps (1.20 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 181 | 1292 | 587.9 | 2360.5 | 0.037 | 0.0004 |
+| INVx1_ASAP7_75t_R | ss | slew/A-Y/rise/between | 100.09 | 101.52 | 1.43 ps (1.41 %) | rise 9x11, fall 9x11 | 1 | 63 | 402 | 27.3 | 1993.4 | - | - |
+| INVx2_ASAP7_75t_R | ss | delay/A-Y/fall/between | 88.96 | 88.57 | 0.39 ps (0.44 %) | rise 9x12, fall 9x13 | 1 | 63 | 459 | 42.4 | 1998.1 | - | - |
+| INVx3_ASAP7_75t_R | ss | slew/A-Y/rise/between | 74.28 | 75.34 | 1.06 ps (1.40 %) | rise 9x13, fall 9x12 | 1 | 63 | 459 | 52.6 | 2003.0 | - | - |
+| INVx4_ASAP7_75t_R | ss | delay/A-Y/fall/between | 10.89 | 11.24 | 0.35 ps (3.10 %) | rise 10x12, fall 9x13 | 1 | 65 | 481 | 89.4 | 1958.0 | - | - |
+| INVx5_ASAP7_75t_R | ss | delay/A-Y/rise/between | 105.55 | 106.15 | 0.59 ps (0.56 %) | rise 10x13, fall 9x12 | 1 | 65 | 481 | 88.6 | 2010.4 | - | - |
+| INVx6_ASAP7_75t_R | ss | delay/A-Y/rise/between | 166.20 | 167.11 | 0.91 ps (0.54 %) | rise 13x13, fall 13x13 | 2 | 121 | 726 | 187.8 | 2196.0 | - | - |
+| INVx8_ASAP7_75t_R | ss | slew/A-Y/fall/between | 153.23 | 154.98 | 1.75 ps (1.13 %) | rise 10x12, fall 10x13 | 1 | 67 | 503 | 133.5 | 2026.5 | - | - |
+| BUFx2_ASAP7_75t_R | ss | delay/A-Y/rise/between | 80.35 | 81.32 | 0.98 ps (1.20 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 34.4 | 652.9 | - | - |
+| BUFx3_ASAP7_75t_R | ss | delay/A-Y/fall/between | 71.69 | 72.62 | 0.93 ps (1.27 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 44.4 | 339.6 | - | - |
+| BUFx4_ASAP7_75t_R | ss | slew/A-Y/rise | 52.64 | 53.02 | 0.38 ps (0.72 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 46.5 | 970.8 | - | - |
+| BUFx5_ASAP7_75t_R | ss | slew/A-Y/fall | 24.40 | 24.65 | 0.25 ps (1.02 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 70.9 | 236.3 | - | - |
+| BUFx6f_ASAP7_75t_R | ss | delay/A-Y/fall/between | 67.47 | 68.64 | 1.17 ps (1.70 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 62.4 | 694.4 | - | - |
+| BUFx8_ASAP7_75t_R | ss | delay/A-Y/fall/between | 93.62 | 95.43 | 1.81 ps (1.90 %) | rise 7x8, fall 7x8 | 0 | 29 | 200 | 80.0 | 354.6 | - | - |
+| AO22x1_ASAP7_75t_R | ss | delay/B2-Y@!A1&A2&B1/fall/between | 75.04 | 76.03 | 0.98 ps (1.29 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 337 | 2392 | 704.7 | 1623.1 | - | - |
+| AO22x2_ASAP7_75t_R | ss | delay/B2-Y@!A1&A2&B1/rise/between | 58.65 | 59.42 | 0.78 ps (1.31 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 337 | 2392 | 812.9 | 1925.8 | - | - |
+| XOR2xp5_ASAP7_75t_R | ss | delay/B-Y@A/rise/between | 46.71 | 47.50 | 0.79 ps (1.66 %) | rise 7x7, fall 7x7, rise 7x7, fall 7x7 | 0 | 113 | 692 | 215.4 | 1147.1 | - | - |
+| XOR2x2_ASAP7_75t_R | ss | delay/B-Y@!A/rise/between | 57.08 | 57.79 | 0.71 ps (1.23 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 113 | 796 | 701.2 | 881.0 | - | - |
+| MAJIxp5_ASAP7_75t_R | ss | delay/C-Y@B&!A/rise/between | 86.35 | 88.10 | 1.74 ps (1.98 %) | rise 7x7, fall 7x7, rise 7x7, fall 7x7, rise 8x8, fall 8x8 | 1 | 229 | 1192 | 338.4 | 2149.4 | - | - |
+| MAJx2_ASAP7_75t_R | ss | delay/C-Y@A&!B/rise/between | 76.14 | 77.28 | 1.14 ps (1.48 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 169 | 1196 | 517.8 | 1501.7 | - | - |
 
 Left out of the Liberty:
 
@@ -78,7 +78,7 @@ Left out of the Liberty:
 
 ## L
 
-`itwire characterise --spec spec/central_L.toml --out build/central/L --jobs 3 --cache CACHE`, then `signoff run signoff/central_L.toml`: SIGNOFF OPEN central_L (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults. Kit median error: ff 1.43 %, ss 3.32 %, tt 2.17 %. Characterisation-input hash: `77a39d0e558bafcf2c8f270b33f9beefec278021ca3d3b3b98f9fa9259209668`.
+`itwire characterise --spec spec/central_L.toml --out build/central/L --jobs 3 --cache CACHE`, then `signoff run signoff/central_L.toml`: SIGNOFF OPEN central_L (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults. Kit median error: ff 1.43 %, ss 3.32 %, tt 2.17 %. Characterisation-input hash: `77a39d0e558bafcf2c8f270b33f9beefec278021ca3d3b3b98f9fa9259209668`, stale today because src/itwire/ngspice.py changed. The set was made from the cache of the run at commit 84e7373, which made its ngspice runs.
 
 | cell | corner | worst arc | table ps | ngspice ps | error | grid (slew x load) | rounds | runs | analyses | ngspice s | elapsed s | halving move ps | halving move fJ |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -148,7 +148,7 @@ Left out of the Liberty:
 
 ## SL
 
-`itwire characterise --spec spec/central_SL.toml --out build/central/SL --jobs 3 --cache CACHE`, then `signoff run signoff/central_SL.toml`: SIGNOFF OPEN central_SL (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults. Kit median error: ff 1.21 %, ss 2.77 %, tt 1.77 %. Characterisation-input hash: `0e98c78aa63b0c89a3609bcb9264274cbfffdccf7546bbc2674c74e979ae6bd3`.
+`itwire characterise --spec spec/central_SL.toml --out build/central/SL --jobs 3 --cache CACHE`, then `signoff run signoff/central_SL.toml`: SIGNOFF OPEN central_SL (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults. Kit median error: ff 1.21 %, ss 2.77 %, tt 1.77 %. Characterisation-input hash: `0e98c78aa63b0c89a3609bcb9264274cbfffdccf7546bbc2674c74e979ae6bd3`, stale today because src/itwire/ngspice.py changed. The set was made from the cache of the run at commit 84e7373, which made its ngspice runs.
 
 | cell | corner | worst arc | table ps | ngspice ps | error | grid (slew x load) | rounds | runs | analyses | ngspice s | elapsed s | halving move ps | halving move fJ |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
