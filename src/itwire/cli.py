@@ -6,12 +6,13 @@ from pathlib import Path
 
 import tomllib
 
-from . import playback, record, verdict
+from . import playback, racereport, racestage, record, sta, verdict
 from .characterise import libread, mapping, report, stage
 from .corners import CornerError
 from .kits import KitError
 from .nets import stage as nets_stage
 from .nets.description import NetError
+from .races import RaceError
 from .outputs import SetError
 from .pool import BudgetError, Interrupted, SchedulerError, local_workers
 from .reduce import ReduceError
@@ -54,6 +55,14 @@ def main(argv=None):
     reduction.add_argument("--cache", default=None)
     reduction.add_argument("--report", default=None, help="also write this Markdown report")
     reduction.add_argument("--scheduler", default=None, help=SCHEDULER_HELP)
+
+    race = commands.add_parser("race", help="time the sample's races in OpenSTA and ngspice and gate their slacks")
+    race.add_argument("--spec", default="spec/ci.toml")
+    race.add_argument("--out", default="build/races")
+    race.add_argument("--jobs", type=int, default=None)
+    race.add_argument("--cache", default=None)
+    race.add_argument("--report", default=None, help="also write this Markdown report")
+    race.add_argument("--scheduler", default=None, help=SCHEDULER_HELP)
 
     mapping_parser = commands.add_parser("map", help="map a small design onto each Liberty with Yosys")
     mapping_parser.add_argument("--design", default="spec/map_design.v")
@@ -258,9 +267,23 @@ def _reduce(args, command):
     return 0
 
 
-STAGES = {"characterise": _characterise, "route": _route, "extract": _extract, "reduce": _reduce}
+def _race(args, command):
+    try:
+        summary = racestage.run(args.spec, args.out, args.jobs, args.cache, scheduler=args.scheduler)
+    except racestage.GateFailure:
+        if args.report:
+            summary = json.loads((Path(args.out).parent / f"{Path(args.out).name}.failed" / "summary.json").read_text())
+            racereport.write(summary, args.report, command, report.commit())
+        raise
+    if args.report:
+        racereport.write(summary, args.report, command, report.commit())
+    return 0
+
+
+STAGES = {"characterise": _characterise, "route": _route, "extract": _extract, "reduce": _reduce, "race": _race}
 FAILURES = (stage.SpecError, BudgetError, *stage.FAILURES, SetError, libread.LibertyError, CornerError, KitError,
-            NetError, nets_stage.CheckError, playback.PlaybackError, ReduceError, report.ReportError)
+            NetError, nets_stage.CheckError, playback.PlaybackError, ReduceError, report.ReportError,
+            RaceError, sta.StaError, racestage.GateFailure, racereport.ReportError)
 
 
 if __name__ == "__main__":

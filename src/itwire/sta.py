@@ -1,0 +1,223 @@
+import json
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .races import EDGES, ENDPOINTS, ROOT
+
+TIE_METHODS = ("case", "logic", "netlist")
+CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima")
+WARNING = re.compile(r"warning|error", re.I)  # OpenSTA prefixes both with the word
+STA_SECONDS = 300  # a hung OpenSTA only; one race reads in well under a second
+
+
+class StaError(Exception):
+    pass
+
+
+def script_path():
+    path = Path(__file__).resolve().parents[2] / "tcl" / "race.tcl"
+    if not path.is_file():
+        raise StaError(f"missing {path}; install itwire from its checkout with pip install -e")
+    return path
+
+
+# VERILOG
+def tie_port(stage, pin):
+    return f"tie_{stage.instance}_{pin}"
+
+
+def verilog(race, pins, tie_method, note):
+    """Structural Verilog of a race; pins maps each cell to its input pins and output pin.
+
+    Side inputs go to ports of their own for case analysis or logic constants, or to 1'b0 and 1'b1.
+    """
+    if tie_method not in TIE_METHODS:
+        raise StaError(f"unknown tie method {tie_method!r} (one of {', '.join(TIE_METHODS)})")
+    ties = [tie_port(s, pin) for s in race.stages for pin, _ in s.ties] if tie_method != "netlist" else []
+    outputs = [f"{instance}_y" for instance in ENDPOINTS.values()]
+    out = [f"// {note}", f"module {race.name} ({', '.join([ROOT] + ties + outputs)});"]
+    out += [f"  input {name};" for name in [ROOT] + ties]
+    out += [f"  output {name};" for name in outputs]
+    out += [f"  wire {net.name};" for net in race.nets]
+    for branch, endpoint in ENDPOINTS.items():
+        previous = ROOT
+        for stage in race.branch(branch):
+            inputs, output = pins[stage.cell]
+            if stage.input not in inputs or stage.output != output:
+                raise StaError(f"{stage.instance}: {stage.cell} has no input {stage.input} or output {stage.output}")
+            ties = dict(stage.ties)
+            if sorted(ties) != sorted(p for p in inputs if p != stage.input):
+                raise StaError(f"{stage.instance}: the ties {ties} do not cover the side inputs of {stage.cell}")
+            connections = []
+            for pin in inputs:
+                if pin == stage.input:
+                    connections.append(f".{pin}({previous})")
+                elif tie_method == "netlist":
+                    connections.append(f".{pin}(1'b{ties[pin]})")
+                else:
+                    connections.append(f".{pin}({tie_port(stage, pin)})")
+            connections.append(f".{output}({stage.net})")
+            out.append(f"  {stage.cell} {stage.instance} ({', '.join(connections)});")
+            previous = stage.net
+        inputs, output = pins[race.load_cell]
+        if inputs != [race.load_pin]:
+            raise StaError(f"load {race.load_cell} must have the one input {race.load_pin}")
+        out.append(f"  {race.load_cell} {endpoint} (.{race.load_pin}({previous}), .{output}({endpoint}_y));")
+    out.append("endmodule")
+    return "\n".join(out) + "\n"
+
+
+def observed_pins(race):
+    """Every stage pin on the path and both endpoints, in path order."""
+    found = []
+    for branch, endpoint in ENDPOINTS.items():
+        for stage in race.branch(branch):
+            found += [f"{stage.instance}/{stage.input}", f"{stage.instance}/{stage.output}"]
+        found.append(f"{endpoint}/{race.load_pin}")
+    return found
+
+
+# RUN
+@dataclass(frozen=True)
+class Settings:
+    period_ps: float
+    input_slew_ps: float
+    hold_ps: float
+    setup_ps: float
+    calculator: str = "dmp_ceff_elmore"
+    tie_method: str = "case"
+
+
+def run(race, libraries, verilog_path, spef_path, settings, folder, name="sta", foreign=False):
+    """OpenSTA on one race at one layer corner; returns the pins' arrivals and slews and the checks, in ps.
+
+    Any OpenSTA warning or error, a race net left unannotated, a max slew or max capacitance violation, or a
+    report that is missing or cannot be read fails the run. With foreign libraries (the kit's own), a warning
+    that OpenSTA gives on reading one of them is kept in the result under 'library_warnings' instead.
+    """
+    if settings.calculator not in CALCULATORS:
+        raise StaError(f"unknown delay calculator {settings.calculator!r} (one of {', '.join(CALCULATORS)})")
+    for path in list(libraries) + [verilog_path, spef_path]:
+        if not Path(path).is_file():
+            raise StaError(f"{race.name}: missing {path}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    checks = " ".join(f"{race.endpoint_edge('clock', edge)} {race.endpoint_edge('data', edge)}" for edge in EDGES)
+    ties = [] if settings.tie_method == "netlist" else [
+        f"{f'tie_{s.instance}_{pin}'} {level}" for s in race.stages for pin, level in s.ties]
+    json_path = folder / f"{name}.json"
+    wrapper = folder / f"{name}.tcl"
+    wrapper.write_text(
+        f"set libraries [list {' '.join(str(Path(p).resolve()) for p in libraries)}]\n"
+        f"set verilog {Path(verilog_path).resolve()}\nset top {race.name}\n"
+        f"set spef {Path(spef_path).resolve()}\nset calculator {settings.calculator}\n"
+        f"set period {settings.period_ps}\nset input_slew {settings.input_slew_ps}\n"
+        f"set hold {settings.hold_ps}\nset setup {settings.setup_ps}\nset checks [list {checks}]\n"
+        f"set ties [list {' '.join(ties)}]\nset tie_method {settings.tie_method}\n"
+        f"set pins [list {' '.join(observed_pins(race))}]\nset json {json_path.name}\n"
+        f"source {script_path()}\n")
+    json_path.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", wrapper.name], cwd=folder,
+                                capture_output=True, text=True, timeout=STA_SECONDS)
+    except OSError:
+        raise StaError("sta (OpenSTA) is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise StaError(f"{race.name}: OpenSTA ran past {STA_SECONDS} s ({wrapper})") from None
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    kept = [str(Path(p).resolve()) for p in libraries] if foreign else []
+    return judge(race, text, result.returncode, json_path, folder / f"{name}.log", kept)
+
+
+def judge(race, text, returncode, json_path, log_path, kept=()):
+    warnings = [line.strip() for line in text.splitlines() if WARNING.search(line)]
+    library_warnings = [line for line in warnings
+                        if line.startswith("Warning") and any(f" {path} line " in line for path in kept)]
+    failures = [f"OpenSTA: {line}" for line in warnings if line not in library_warnings]
+    if returncode != 0:
+        failures.append(f"OpenSTA exit {returncode}")
+    for marker in ("itwire: spef read", "itwire: limit violations", "itwire: end of limit violations",
+                   "itwire: json written"):
+        if marker not in text:
+            failures.append(f"OpenSTA did not reach '{marker}'")
+    failures += unannotated(race, text)
+    failures += violations(text)
+    if failures:
+        raise StaError(f"{race.name}: {failures[0]} (and {len(failures) - 1} more; log {log_path})")
+    report = read_report(race, json_path)
+    report["library_warnings"] = library_warnings
+    return report
+
+
+def unannotated(race, text):
+    nets = {net.name for net in race.nets}
+    failures, listing = [], False
+    for line in text.splitlines():
+        if re.match(r"Found \d+ unannotated drivers", line):
+            listing = True
+        elif listing and line.startswith(" "):
+            pin = line.strip()
+            driven = [s.net for s in race.stages if f"{s.instance}/{s.output}" == pin]
+            if driven and driven[0] in nets:
+                failures.append(f"OpenSTA: race net {driven[0]} (driver {pin}) is unannotated")
+        else:
+            listing = False
+    return failures
+
+
+def violations(text):
+    inside, found = False, []
+    for line in text.splitlines():
+        if line.startswith("itwire: limit violations"):
+            inside = True
+        elif line.startswith("itwire: end of limit violations"):
+            inside = False
+        elif inside and line.strip():
+            found.append(f"OpenSTA limit check: {line.strip()}")
+    return found
+
+
+def read_report(race, json_path):
+    path = Path(json_path)
+    if not path.is_file():
+        raise StaError(f"{race.name}: OpenSTA wrote no report {path}")
+    try:
+        data = json.loads(path.read_text())
+        pins, checks = data["pins"], data["checks"]
+        for pin in observed_pins(race):
+            values = pins[pin]
+            for key in ("arrival", "slew"):
+                for min_max in ("max", "min"):
+                    for edge in EDGES:
+                        figure = values[f"{key}_{min_max}_{edge}"]
+                        if not isinstance(figure, (int, float)) or not math.isfinite(figure):
+                            raise ValueError(f"{pin} {key}_{min_max}_{edge} is {figure!r}")
+        found = {}
+        for check in checks:
+            role = {"hold": "hold", "setup": "setup"}[check["role"].split()[-1]]
+            root = next(e for e in EDGES if race.endpoint_edge("data", e) == check["data_edge"])
+            if check["root_edge"] != root:
+                raise ValueError(f"the {role} check of the data pin's {check['data_edge']} edge is clocked by the "
+                                 f"root's {check['root_edge']} edge, not its {root} edge")
+            if (role, root) in found:
+                raise ValueError(f"two {role} checks for the root's {root} edge")
+            found[(role, root)] = {k: float(check[k]) for k in ("slack", "data_arrival", "data_required",
+                                                                 "clock_delay", "margin")}
+    except (OSError, ValueError, KeyError, TypeError, StopIteration) as error:
+        raise StaError(f"{race.name}: cannot read the OpenSTA report {path}: {error}") from None
+    missing = [f"{role} {edge}" for role in ("hold", "setup") for edge in EDGES if (role, edge) not in found]
+    if missing:
+        raise StaError(f"{race.name}: the OpenSTA report {path} has no check for {', '.join(missing)}")
+    return {"pins": pins, "checks": found}
+
+
+def branch_arrival(race, report, branch, root_edge, min_max, period_ps):
+    """A branch's endpoint arrival after one root edge; the falling root edge comes half a period in."""
+    pin = f"{ENDPOINTS[branch]}/{race.load_pin}"
+    edge = race.endpoint_edge(branch, root_edge)
+    arrival = report["pins"][pin][f"arrival_{min_max}_{edge}"]
+    return arrival if root_edge == "rise" else arrival - period_ps / 2
