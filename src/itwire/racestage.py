@@ -1,4 +1,5 @@
 import concurrent.futures
+import dataclasses
 import functools
 import json
 import os
@@ -257,12 +258,12 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     chosen = f"ours {section['calculator']} {section['tie_method']}"
     figures = [figures_of(race_by(race_list, row["race"]), row, chosen, section) for row in rows]
     failures["definition"] += [f for row in figures for f in row.pop("definition")]
-    gate_failures = judge(race_list, figures, plan, layer_spec, section)
+    gate_failures, records = judge(race_list, figures, plan, layer_spec, section)
     failures.update(gate_failures)
     counts["settings"] = {str(k): settings_used.count(k) for k in sorted(set(settings_used))}
     summary = {"note": note, "races": [r.name for r in race_list], "chosen": chosen, "rows": figures,
                "halving": halving, "failures": failures,
-               "descriptions": {r.name: describe(r) for r in race_list}, **counts}
+               "descriptions": {r.name: describe(r) for r in race_list}, **records, **counts}
     return summary
 
 
@@ -405,5 +406,9 @@ def judge(race_list, figures, plan, layer_spec, section):
                             high["sta"][chosen][edge][check] - base["sta"][chosen][edge][check],
                             high["spice"][edge]["data"] - base["spice"][edge]["data"],
                             high["spice"][edge]["clock"] - base["spice"][edge]["clock"]))
-    return {"arrival": gates.arrivals(arrivals), "slack": gates.slacks(slacks), "change": gates.changes(changes),
-            "slack_change": gates.slack_changes(slack_changes), "sample": gates.sample(changes)}
+    failures = {"arrival": gates.arrivals(arrivals), "slack": gates.slacks(slacks), "change": gates.changes(changes),
+                "slack_change": gates.slack_changes(slack_changes), "sample": gates.sample(changes)}
+    records = {"changes": [dataclasses.asdict(c) for c in changes],
+               "slack_changes": [dataclasses.asdict(c) for c in slack_changes],
+               "judged": len(gates.judged(changes))}
+    return failures, records
