@@ -163,3 +163,15 @@ def test_log_fails_the_run(race, timed, change, message):
     sta.judge(race, text, 0, json_path, log)
     with pytest.raises(sta.StaError, match=message):
         sta.judge(race, change(text), 0, json_path, log)
+
+
+def test_partly_annotated_net_fails(race, timed, tmp_path):
+    lines = timed.spef.read_text().splitlines()
+    dropped = [k for k, line in enumerate(lines) if line.startswith("*I d2:A ")]
+    loads = [k for k, line in enumerate(lines) if line.split()[-2:-1] == ["d2:A"] and not line.startswith("*")]
+    assert dropped and loads
+    cut = tmp_path / "cut.spef"
+    cut.write_text("\n".join(line for k, line in enumerate(lines) if k not in dropped + loads) + "\n")
+    verilog = timed.folder / "hand_case.v"
+    with pytest.raises(sta.StaError, match="not fully annotated"):
+        sta.run(race, [LIBRARY], verilog, cut, SETTINGS, tmp_path, "cut")

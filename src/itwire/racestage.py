@@ -91,7 +91,12 @@ def run(spec_path, out_dir, workers=None, cache=None, log=print, scheduler=None)
                                                                           | set(section["halving"]))}
     sets = sorted({outputs.require(path, "characterise", "itwire characterise")
                    for path in list(library_paths.values()) + [section["bounds_liberty"]]})
-    inputs = [section["layers"]] + kit.layer_inputs()
+    cells = sorted({section["clock_root"], section["launch"], section["load"][0], *section["clock_cells"],
+                    *section["data_gates"]})
+    flavours = sorted({kit.flavour_of(cell) for cell in cells})
+    inputs = [section["layers"]] + kit.layer_inputs() + [
+        path for flavour in flavours for path in kit.characterise_inputs(
+            [c for c in cells if kit.flavour_of(c) == flavour], flavour, sorted(library_paths))]
     with outputs.OutputSet(out_dir, "race", spec_path, ("race",), inputs, sets) as output:
         summary = _race(spec_path, section, budget, kit, layer_spec, library_paths, output, workers, cache, log,
                         scheduler)
@@ -131,8 +136,6 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
 
     # PARASITICS, NETLISTS AND DECKS
     layer_rc, vias = kit.layer_rc()
-    work = out / "work"
-    work.mkdir()
     pins = {}
     libraries = {name: libread.read(path) for name, path in library_paths.items()}
     for race in race_list:

@@ -154,16 +154,18 @@ def judge(race, text, returncode, json_path, log_path, kept=()):
 
 
 def unannotated(race, text):
-    nets = {net.name for net in race.nets}
+    """Race nets that OpenSTA lists as unannotated or partly annotated, by their driver pins."""
+    drivers = {f"{s.instance}/{s.output}": s.net for s in race.stages}
     failures, listing = [], False
     for line in text.splitlines():
-        if re.match(r"Found \d+ unannotated drivers", line):
+        if re.match(r"Found \d+ (partially )?unannotated drivers", line):
             listing = True
+        elif listing and line.startswith("  "):
+            continue
         elif listing and line.startswith(" "):
             pin = line.strip()
-            driven = [s.net for s in race.stages if f"{s.instance}/{s.output}" == pin]
-            if driven and driven[0] in nets:
-                failures.append(f"OpenSTA: race net {driven[0]} (driver {pin}) is unannotated")
+            if pin in drivers:
+                failures.append(f"OpenSTA: race net {drivers[pin]} (driver {pin}) is not fully annotated")
         else:
             listing = False
     return failures

@@ -117,11 +117,15 @@ A race has a common root driven by an ideal ramp, a clock branch and a data bran
 | endpoints | the input pins of two INVx1 loads, so the endpoint loads are real pins in both STA and ngspice |
 | checks | hold: slack = data arrival minus clock arrival minus hold margin; setup: slack = clock arrival plus period minus data arrival minus setup margin; for each edge that the root launches |
 
-Races are generated from a seed like the nets and written as TOML. For each race we write a Verilog netlist and an OpenSTA Tcl script (`tcl/race.tcl`): read the Liberty of the PVT corner, read the SPEF of the layer corner, define the root as a clock with the same input transition as the deck, constrain the endpoint pair with `set_data_check`, and report the checks as JSON. The delay calculator is chosen by measurement against ngspice and recorded. The semantics of `set_data_check` (which edge and which cycle each check compares) are pinned by a hand-timed case in which the STA slack must equal our own definition above.
+Races are drawn from a seed and written as TOML, one file a race with a `[[stage]]` table for each cell on a branch (instance, cell, path pin, side ties, sense, the net it drives) and a `[[net]]` table for each net in the net description's own form. Stages are named `c0`, `c1` and so on from the root on the clock branch and `d0`, `d1` on the data branch, the loads `cap` and `dat`. Each stage's net has one sink, the next stage's path pin or the branch's load. A gate's path pin and side state are drawn from the states under which its output follows the pin (the cell's Liberty function), and its other inputs are tied to that state. Each net is kept by the route stage's bounds against the ss Liberty, with its driver's input slew taken from the bound of the net before it (the root's ramp for the first stage), so a race is drawn again when any net leaves its driver's tables.
 
-The same race is a ngspice deck built from the kit's cell netlists and the nets' RC from the description. It measures the crossing time of each endpoint for each root edge.
+For each race we write a Verilog netlist and an OpenSTA Tcl script (`tcl/race.tcl`). The script reads the Liberty of the PVT corner and the SPEF of the layer corner, defines the root as a clock with the deck's input transition, ties the side inputs, constrains the endpoint pair with `set_data_check` for the endpoint edges that each root edge launches, runs the maximum slew and capacitance checks, and writes every path pin's arrival and slew and every check as JSON. Any OpenSTA warning or error, an unannotated race net, a slew or capacitance violation, or a missing check fails the race.
 
-The nets of a race obey the driver bounds above, and the race script runs OpenSTA's maximum slew and capacitance checks and fails on any violation, so no STA number comes from an extrapolated table.
+OpenSTA 3.1.0 compares a data check's setup in the same cycle and its hold one cycle apart. The script moves both with `set_multicycle_path -setup 1` and `-hold -1` between the root and itself, so that hold compares the same root edge and setup the next one, as defined above. Every timed race also checks that OpenSTA's slack equals our definition computed from OpenSTA's own endpoint arrivals to 0.01 ps (data min and clock max for hold, data max and clock min for setup), and a hand-timed case on constant tables pins both checks.
+
+The same race is an ngspice deck built from the kit's cell netlists and the RC netlist of the same layer corner. Both root edges are in one transient: the supplies ramp up from 0 V, the root rises at 300 ps and falls half a deck later. The deck starts from that power-up (`uic`) instead of an operating point, because ngspice's Newton, gmin and source stepping failed to find the operating point of about a third of the race decks with the OSDI BSIM-CMG devices. Every path pin must sit at its rail before the rising edge, cross 50 % exactly once in its own sense after each root edge, and be back at its rail before the falling edge and at the end. On the two CI races whose operating point converged (with a 1 GOhm shunt at every node), the arrivals of the power-up start differ from those of an operating-point start by 0.03 ps at most. Each half of the deck lasts 500 ps at tt and ff and 1500 ps at ss. ngspice stops with a time step too small on about one race deck in ten when the quiet time after the falling edge lasts a nanosecond, and on two in a hundred at 500 ps. A failed run sends the runs of its race at that PVT corner to the next of three solver settings (trapezoidal, Gear of order 2, trapezoidal with a relative tolerance of 2e-3), so that the layer corners compared with each other share one setting. A race that fails under all three stops the stage. The report counts the runs made again.
+
+The maximum step of a race deck is 1 ps, and the halving test runs the first race of the sample at ff and ss with 1 and 0.5 ps: no arrival may move by more than 0.1 ps or 0.5 %.
 
 Accuracy gates (CI fails when one is missed), at every layer corner that CI runs:
 
@@ -131,12 +135,12 @@ Accuracy gates (CI fails when one is missed), at every layer corner that CI runs
 
 Two behaviours of OpenSTA 3.1.0 bear on these gates, both measured on paths built from our Liberty:
 
-- With side inputs under `set_case_analysis`, it takes each delay from the `when` group of the tied state but merges the output slew over every group of the pin, disabled ones included (XOR2xp5 output fall slew 41.2 ps in STA against 24.5 ps in ngspice, and the next stage 26 % slow). Upstream fixed part of this after 3.1.0. The race stage pins the behaviour with a small case and chooses how races tie side inputs by measurement.
-- Its default delay calculator (`dmp_ceff_elmore`) put wire delay 2 to 7.7 % under ngspice on one CI net, and `dmp_ceff_two_pole` came closer. The calculator is chosen by measurement on the race sample.
+- With side inputs tied, it takes each delay from the `when` group of the tied state but merges the output slew over every group of the pin, disabled ones included, into the maximum slew (XOR2xp5 output fall slew 41.2 ps in STA against 24.5 ps in ngspice in the review's case). Upstream fixed part of this after 3.1.0. A test pins it on a small Liberty of our own. The race stage times every race with the side inputs tied by `set_case_analysis`, by `set_logic_zero` and `set_logic_one`, and by constants in the netlist, and reports the slew at every tied gate's output.
+- The delay calculator is chosen by measurement. Every race is timed with `dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`, and the report gives each one's arrival and slack-change errors against ngspice. The spec names the one the gates judge.
 
-The STA and ngspice sensitivities of every layer, and their differences, are reported for every race.
+The same races are also timed with the kit's shipped NLDM Liberty, read where it lies and never copied, and its errors against ngspice are reported beside ours. OpenSTA warns on reading one of the kit's files (a timing group on an output port), and those warnings are listed in the run's summary instead of failing it. The gates apply to our own Liberty.
 
-The same races are also timed with the kit's shipped NLDM Liberty (read where it lies, never copied), and its errors against ngspice are reported beside ours. The gates apply to our own Liberty; the comparison shows whether our tables beat the shipped ones on the paths that matter.
+`reports/races.md` gives, for each race and corner, both tools' arrivals and slacks with their errors, each layer's sensitivity in both tools, the calculators and tie methods, the kit Liberty's errors beside ours, the halving test and the run counts.
 
 ## Search
 
