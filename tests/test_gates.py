@@ -67,14 +67,26 @@ def test_negative_change_of_same_sign_passes():
 
 
 # SLACK CHANGES
-@pytest.mark.parametrize("sta, passes", [(5.0, True), (3.0, True), (5.004, False), (2.996, False)])
+# data +6 and clock +2 give the hold slack +4 ps, held to 25 % of 8 ps
+@pytest.mark.parametrize("sta, passes", [(6.0, True), (2.0, True), (6.004, False), (1.996, False)])
 def test_slack_change_limit(sta, passes):
     assert (gates.slack_changes([SlackChange("race1", "hold", "rise", "M4", sta, 6.0, 2.0)]) == []) is passes
 
 
-@pytest.mark.parametrize("sta, passes", [(1.5, True), (0.5, True), (1.51, False), (0.49, False)])
+# data +0.8 and clock +0.4 give +0.4 ps, where 25 % of 1.2 ps is under the 0.5 ps floor
+@pytest.mark.parametrize("sta, passes", [(0.9, True), (-0.1, True), (0.91, False), (-0.11, False)])
 def test_slack_change_floor(sta, passes):
-    assert (gates.slack_changes([SlackChange("race1", "hold", "rise", "M4", sta, 3.0, 2.0)]) == []) is passes
+    assert (gates.slack_changes([SlackChange("race1", "hold", "rise", "M4", sta, 0.8, 0.4)]) == []) is passes
+
+
+@pytest.mark.parametrize("reverse", ORDERS)
+def test_slack_change_factor_of_two(reverse):
+    # data +6 and clock +2: +8 and +2 ps are a factor of 2 over and under the +4 ps of ngspice
+    for sta in (8.0, 2.0 - 0.01):
+        layers = [SlackChange("race1", "hold", "rise", "M4", 4.0, 6.0, 2.0),
+                  SlackChange("race1", "hold", "rise", "M5", sta, 6.0, 2.0)]
+        failure, = gates.slack_changes(ordered(layers, reverse))
+        assert "M5" in failure and "+4.000" in failure
 
 
 def test_setup_slack_change_sign():
@@ -90,6 +102,9 @@ def test_unknown_check_raises():
 
 
 # SHARED LAYER OF DESIGN REVIEW R3-1
+# On M4 the data branch moves +12.1 ps and the clock branch +9.7 ps in ngspice, so the hold slack moves +2.4 ps and
+# its limit is 25 % of 21.8 ps. A clock change 7.7 % low passes both gates; one 30 % low fails the branch gate,
+# while its slack change still lies inside the slack limit.
 @pytest.mark.parametrize("reverse", ORDERS)
 def test_shared_layer_small_clock_error(reverse):
     branches = [change(12.1, 12.1), change(8.953, 9.7, branch="clock")]
@@ -97,8 +112,7 @@ def test_shared_layer_small_clock_error(reverse):
 
     layers = [SlackChange("race1", "hold", "rise", "M4", 12.1 - 8.953, 12.1, 9.7),
               SlackChange("race1", "hold", "rise", "M5", -3.0, 0.0, 3.0)]
-    failure, = gates.slack_changes(ordered(layers, reverse))
-    assert "M4" in failure and "+3.147" in failure and "+2.400" in failure
+    assert gates.slack_changes(ordered(layers, reverse)) == []
 
 
 @pytest.mark.parametrize("reverse", ORDERS)
@@ -106,6 +120,7 @@ def test_shared_layer_large_clock_error(reverse):
     branches = [change(12.1, 12.1), change(6.79, 9.7, branch="clock")]
     failure, = gates.changes(ordered(branches, reverse))
     assert "clock" in failure and "+6.790" in failure and "+9.700" in failure
+    assert gates.slack_changes([SlackChange("race1", "hold", "rise", "M4", 12.1 - 6.79, 12.1, 9.7)]) == []
 
 
 # SAMPLE RULE

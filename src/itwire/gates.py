@@ -126,13 +126,21 @@ def changes(records):
 
 
 def slack_changes(records):
+    """The STA slack change of each layer against ngspice's, within a share of both branches' changes.
+
+    A slack change is the difference of two branch changes, so its error scales with the branches and not with
+    their difference: the limit is 25 % of the sum of both branches' ngspice changes, or 0.5 ps.
+    """
     failures = []
     for r in _checked(records, empty_ok=True):
         spice = _slack_sign(r.check, "data") * r.spice_data_ps + _slack_sign(r.check, "clock") * r.spice_clock_ps
-        if not _within(r.sta_ps, spice, CHANGE_PCT, CHANGE_PS):
+        branches = abs(r.spice_data_ps) + abs(r.spice_clock_ps)
+        limit = max(CHANGE_PCT * branches / 100, CHANGE_PS)
+        if abs(r.sta_ps - spice) > limit:
             failures.append(f"{r.race} {r.layer}, {r.check} {r.edge}: STA slack change {r.sta_ps:+.3f} ps "
                             f"against ngspice {spice:+.3f} ps (data {r.spice_data_ps:+.3f} ps, clock "
-                            f"{r.spice_clock_ps:+.3f} ps), over {CHANGE_PCT:g} % or {CHANGE_PS:g} ps")
+                            f"{r.spice_clock_ps:+.3f} ps), over {limit:.3f} ps ({CHANGE_PCT:g} % of "
+                            f"{branches:.3f} ps or {CHANGE_PS:g} ps)")
     return failures
 
 

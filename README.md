@@ -4,7 +4,7 @@ itwire times clock and data races on ASAP7 against metal variation that differs 
 
 The timing models are our own. Cells are characterised in ngspice from the kit's extracted netlists into NLDM Liberty at the PVT corners tt, ff and ss, and every number in a written table comes from those runs. A failed run is never given a default value.
 
-What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (20 cells in each of R, L and SL at tt, ff and ss) has been characterised and signed off outside CI: `signoff run` passed its arcs, logic and kit-median checks on 168 of its 180 cell-corners, and the other 12 were left out of the Liberty with their causes (`reports/central-library.md`, recorded in `reports/central-library.toml`). A later change of the output parser in `src/itwire/ngspice.py` made that record stale. R was then characterised and signed off again with the changed parser, with the same 55 of its 60 cell-corners signed off. L and SL stand stale in `signoff/pending`, each cell with its row, until they are run again. The race and search stages of the design note `doc/architecture.md` are not built yet, and `signoff/pending` lists them with every cell-corner and format still to come.
+What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (20 cells in each of R, L and SL at tt, ff and ss) has been characterised and signed off outside CI: `signoff run` passed its arcs, logic and kit-median checks on 168 of its 180 cell-corners, and the other 12 were left out of the Liberty with their causes (`reports/central-library.md`, recorded in `reports/central-library.toml`). A later change of the output parser in `src/itwire/ngspice.py` made that record stale. R was then characterised and signed off again with the changed parser, with the same 55 of its 60 cell-corners signed off. L and SL stand stale in `signoff/pending`, each cell with its row, until they are run again. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage of the design note `doc/architecture.md` is not built yet, and `signoff/pending` lists it with every cell-corner and format still to come.
 
 ## Tools
 
@@ -12,7 +12,7 @@ What is built today is the characterisation stage, the route stage (layer-tagged
 |---|---|
 | Python 3.11 with NumPy | the package (`pyproject.toml`) |
 | ngspice with OSDI | every simulation, with the kit's BSIM-CMG model compiled to OSDI |
-| OpenSTA | reads our Liberty (through `signoff`) and every SPEF written; later it times the races |
+| OpenSTA | reads our Liberty (through `signoff`) and every SPEF written, and times the races |
 | Yosys | reads our Liberty (through `signoff`) and maps a small design onto it with ABC |
 | `signoff` | the project's sign-off of the Liberty against fresh ngspice runs and the kit's tables |
 
@@ -35,6 +35,10 @@ Record a flavour of the central library after its sign-off (here R):
 Then write the report of all three flavours from their sets, signoff reports and printed outputs, with the signoff times as lines `signoff FLAVOUR rc=N SECONDS s` in `build/central-times.txt` (`--first` names the summary of an earlier run whose cache a rerun used):
 
     build/venv/bin/itwire central-report --out reports/central-library.md
+
+Time the CI sample's races after characterisation, writing the report (the set goes to `build/races`, or to `build/races.failed` when a gate fails):
+
+    build/venv/bin/itwire race --spec spec/ci.toml --out build/races --jobs 2 --report reports/races.md
 
 Set up and run the tests:
 
@@ -76,6 +80,19 @@ While `itwire characterise` and `itwire reduce` run, a progress bar on standard 
 With `--scheduler ADDRESS`, `itwire characterise` and `itwire reduce` send the runs that miss the cache to a dask.distributed cluster at that address (dask-jobqueue starts such a cluster on Slurm, LSF or PBS and gives its address). `--scheduler local:N` starts a LocalCluster of N worker processes on this machine, each with `--jobs` threads, or one thread when `--jobs` is not given. With an address, `--jobs` is the number of runs kept on the cluster at once, by default the cluster's threads when the client connects. The counting, the budget, the cache reads and the interrupt stay in the client, and a worker runs the same code as the thread pool: it makes the run folder, runs ngspice, parses its output, writes the cache entry and removes the folder. The cache, the output folder and the kit must therefore be on storage that every worker sees, and a worker whose ngspice is another version fails its runs. A malformed `local:N`, or a scheduler that does not answer within 5 s, fails the command with one line and exit status 2. An interrupt cancels the runs that have not started and closes the cluster. A run that a worker has already started is left to finish there and its result is dropped. A Ctrl-C during the second or two in which a LocalCluster starts is lost.
 
 CI characterises INVx1 at tt (`spec/ci_dask.toml`) on a LocalCluster of one worker with two threads and a cold cache of its own, and `itwire same-cells` fails the run unless that cell group is identical, character for character, to the one in the thread pool's tt Liberty of the CI sample. Only LocalCluster has been run. No dask-jobqueue cluster has been tried.
+
+## Races
+
+A race is a root ramp into a clock branch (a root buffer and one or two inverters or buffers, nets on M4 to M7) and a data branch (a launch buffer and one to three of AO22x1, XOR2xp5 and MAJIxp5 with their side inputs tied, nets on M2 to M5), each ending at an INVx1 pin. `itwire race` draws them from the seed of `[race]` in the spec, writes one TOML description, Verilog netlist, SPEF and RC netlist a layer corner for each, and times them at nominal, all-L, all-H and each used layer alone at H.
+
+| item | rule |
+|---|---|
+| checks | hold slack = data arrival - clock arrival - `hold_ps`; setup slack = clock arrival + `period_ps` - data arrival - `setup_ps`; for each root edge |
+| OpenSTA | `tcl/race.tcl`: `set_data_check` on the endpoints with `set_multicycle_path -setup 1` and `-hold -1`; any warning, unannotated race net or limit violation fails the race |
+| ngspice | both root edges in one deck that powers up from 0 V; 1 ps maximum step; a failed run sends its race and PVT corner to the next of three solver settings |
+| gates | arrival 10 %; slack 10 % of the longer branch; branch change per layer same sign and 25 % or 0.5 ps where ngspice moves 2 ps or more; slack change 25 % of the ngspice sum or 0.5 ps; at least three judged branch-layer pairs with both signs |
+| comparisons | four delay calculators, three ways of tying side inputs, and the kit's own Liberty, all reported beside the gated timing |
+| budget | `budget_runs` in `[race]` counts every ngspice run, reruns included |
 
 ## Nets and layer corners
 

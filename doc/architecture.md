@@ -135,7 +135,7 @@ Accuracy gates (CI fails when one is missed), at every layer corner that CI runs
 
 Two behaviours of OpenSTA 3.1.0 bear on these gates, both measured on paths built from our Liberty:
 
-- With side inputs tied, it takes each delay from the `when` group of the tied state but merges the output slew over every group of the pin, disabled ones included, into the maximum slew (XOR2xp5 output fall slew 41.2 ps in STA against 24.5 ps in ngspice in the review's case). Upstream fixed part of this after 3.1.0. A test pins it on a small Liberty of our own. The race stage times every race with the side inputs tied by `set_case_analysis`, by `set_logic_zero` and `set_logic_one`, and by constants in the netlist, and reports the slew at every tied gate's output.
+- With side inputs tied, it takes each delay from the `when` group of the tied state but merges the output slew over every group of the pin, disabled ones included, into both its minimum and its maximum slew (XOR2xp5 output fall slew 41.2 ps in STA against 24.5 ps in ngspice in the review's case). Upstream fixed part of this after 3.1.0. A test pins it on a small Liberty of our own. The race stage times every race with the side inputs tied by `set_case_analysis`, by `set_logic_zero` and `set_logic_one`, and by constants in the netlist, and reports the slew at every tied gate's output.
 - The delay calculator is chosen by measurement. Every race is timed with `dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`, and the report gives each one's arrival and slack-change errors against ngspice. The spec names the one the gates judge.
 
 The same races are also timed with the kit's shipped NLDM Liberty, read where it lies and never copied, and its errors against ngspice are reported beside ours. OpenSTA warns on reading one of the kit's files (a timing group on an output port), and those warnings are listed in the run's summary instead of failing it. The gates apply to our own Liberty.
