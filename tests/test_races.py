@@ -1,0 +1,313 @@
+import dataclasses
+import re
+import tomllib
+import types
+from pathlib import Path
+
+import pytest
+
+from itwire import corners, races, racestage
+from itwire import pool as jobpool
+from itwire.characterise import libread
+from itwire.characterise.stage import SpecError
+from itwire.kits import asap7
+from itwire.nets import generate
+from itwire.nets.description import Pin, Via
+from itwire.races import Race, RaceError, Stage
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases"
+CI = ROOT / "spec" / "ci.toml"
+LAYERS = ROOT / "spec" / "asap7_layers.toml"
+LIB_SS = ROOT / "lib" / "itwire_asap7_R_ss.lib"
+CASE = CASES / "race_ci.toml"
+SETTING_KEYS = ("clock_root", "clock_cells", "clock_stages", "launch", "data_gates", "data_stages", "load", "draws",
+                "race_draws", "input_slew_ps", "clock", "data")
+
+
+def race_settings(section):
+    return {key: section[key] for key in SETTING_KEYS}
+
+
+def ci_spec(tmp_path, edits=()):
+    """The [characterise] and [race] tables of the CI spec, reading the committed Liberty samples."""
+    text = CI.read_text()
+    text = text[text.index("[characterise]"):text.index("[budget]")] + text[text.index("[race]"):]
+    text = text.replace('"build/lib/', f'"{ROOT}/lib/').replace('"spec/asap7_layers.toml"', f'"{LAYERS}"')
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / "ci.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def section():
+    return tomllib.loads(CI.read_text())["race"]
+
+
+@pytest.fixture(scope="module")
+def layer_spec():
+    return corners.read_spec(LAYERS)
+
+
+@pytest.fixture(scope="module")
+def library():
+    return libread.read(LIB_SS)
+
+
+@pytest.fixture(scope="module")
+def ci_races(section, layer_spec, library):
+    found = []
+    for index in range(section["count"]):
+        race, _ = races.generate_race(asap7, layer_spec, library, f"race{index}", section["seed"],
+                                      race_settings(section))
+        assert race is not None
+        found.append(race)
+    return found
+
+
+# DESCRIPTION FILES
+def test_generated_races_round_trip(tmp_path, ci_races):
+    for race in ci_races:
+        path = tmp_path / f"{race.name}.toml"
+        races.write(race, path, "round trip")
+        again = races.read(path)
+        assert again.stages == race.stages and again.nets == race.nets
+        assert races.dumps(again, "round trip") == path.read_text()
+
+
+def test_missing_race_fails(tmp_path):
+    with pytest.raises(RaceError, match="missing race description"):
+        races.read(tmp_path / "absent.toml")
+
+
+def test_garbled_race_fails(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text(CASE.read_text().replace("[[stage]]", "[[stage]", 1))
+    with pytest.raises(RaceError, match="garbled.toml"):
+        races.read(path)
+
+
+def driven_by_another(race):
+    net = race.net("clk1")
+    net.pins = [dataclasses.replace(pin, instance="c0") if pin.direction == "output" else pin for pin in net.pins]
+    return race
+
+
+def with_two_sinks(race):
+    net = race.net("dat1")
+    sink = net.sinks[0]
+    via = next(v for v in net.vias if v.start == sink.node)
+    net.pins.append(Pin("extra", sink.cell, sink.pin, "input", "p2", sink.x, sink.y))
+    net.vias.append(Via("p2", via.end, via.cuts))
+    return race
+
+
+@pytest.mark.parametrize("fault, message", [(driven_by_another, "clk1 is not driven by c1/Y"),
+                                            (with_two_sinks, "dat1 has 2 sinks, not one")])
+def test_faulty_race_fails(tmp_path, fault, message):
+    path = tmp_path / "faulty.toml"
+    races.write(fault(races.read(CASE)), path, "faulty")
+    with pytest.raises(RaceError, match=message):
+        races.read(path)
+
+
+@pytest.mark.xfail(strict=True, reason="races.read calls .items() on ties without a check, so ties that are not a "
+                                       "table raise AttributeError instead of RaceError")
+def test_ties_that_are_not_a_table_fail(tmp_path):
+    path = tmp_path / "ties.toml"
+    path.write_text(CASE.read_text().replace("ties = {A2 = 1, B1 = 0, B2 = 1}", 'ties = "A2"'))
+    with pytest.raises(RaceError, match="not a race description"):
+        races.read(path)
+
+
+# ENDPOINT EDGES
+def chain(inverting):
+    stages = [Stage("clock", f"c{k}", "BUFx2_ASAP7_75t_R", "A", "Y", f"clk{k}",
+                    "negative_unate" if k < inverting else "positive_unate") for k in range(3)]
+    return Race("edges", "0:edges", "INVx1_ASAP7_75t_R", "A", "Y", stages=stages)
+
+
+@pytest.mark.parametrize("inverting, root_edge, edge", [(1, "rise", "fall"), (1, "fall", "rise"),
+                                                        (2, "rise", "rise"), (2, "fall", "fall")])
+def test_endpoint_edge(inverting, root_edge, edge):
+    assert chain(inverting).endpoint_edge("clock", root_edge) == edge
+
+
+def test_unknown_root_edge_fails():
+    with pytest.raises(RaceError, match="no root edge 'high'"):
+        chain(1).endpoint_edge("clock", "high")
+
+
+# GENERATOR
+def test_same_seed_gives_the_same_race(section, layer_spec, library):
+    first = races.generate_race(asap7, layer_spec, library, "race0", section["seed"], race_settings(section))
+    second = races.generate_race(asap7, layer_spec, library, "race0", section["seed"], race_settings(section))
+    assert first == second
+    assert races.dumps(first[0], "same") == races.dumps(second[0], "same")
+
+
+def test_other_name_gives_another_race(ci_races):
+    first, second = ci_races[:2]
+    assert second.seed != first.seed
+    assert [net.pins for net in first.nets] != [net.pins for net in second.nets]
+
+
+def test_kept_nets_stay_inside_the_tables(section, layer_spec, library, ci_races):
+    # each stage's input slew is the bound of the net before it, the root's ramp for the first stage
+    layer_rc, vias = asap7.layer_rc()
+    for race in ci_races:
+        for branch in races.BRANCHES:
+            slew = section["input_slew_ps"]
+            for stage in race.branch(branch):
+                net = race.net(stage.net)
+                sink, = net.sinks
+                found = generate.bounds(net, layer_spec, layer_rc, vias,
+                                        races.path_driver(library, stage.cell, stage.input),
+                                        {sink.node: generate.pin_capacitance(library, sink.cell, sink.pin)},
+                                        {sink.node: generate.sink_limit(library, sink.cell, sink.pin)}, slew)
+                assert found.kept, (race.name, net.name, found)
+                slew = found.slew
+
+
+# TABLE LIMITS
+REASON = re.compile(r"to (?P<load>[\d.]+) fF against [\d.]+ to (?P<limit>[\d.]+) fF")
+
+
+def test_boxes_past_every_driver_are_refused(section, layer_spec, library):
+    settings = race_settings(section) | {"draws": 3, "race_draws": 2,
+                                         "clock": section["clock"] | {"boxes_um": [2000.0]},
+                                         "data": section["data"] | {"boxes_um": [2000.0]}}
+    race, refused = races.generate_race(asap7, layer_spec, library, "race0", section["seed"], settings)
+    assert race is None
+    assert len(refused) == 6
+    root = races.path_driver(library, section["clock_root"], "A")
+    for attempt, net, draw, box, why in refused:
+        found = REASON.search(why)
+        assert (net, box) == ("clk0", 2000.0) and found, why
+        assert float(found["limit"]) == root.max_capacitance
+        assert float(found["load"]) > root.max_capacitance, why
+
+
+@pytest.mark.parametrize("limit, share, kept", [("capacitance", 1.01, False), ("capacitance", 0.99, True),
+                                                ("slew", 1.01, False), ("slew", 0.99, True)])
+def test_one_percent_past_a_table_limit(layer_spec, library, limit, share, kept):
+    # clk0 of the case, its driver's limit moved to 1 % either side of the net's bound
+    race = races.read(CASE)
+    net = race.net("clk0")
+    sink, = net.sinks
+    driver = races.path_driver(library, "BUFx2_ASAP7_75t_R", "A")
+    caps = {sink.node: generate.pin_capacitance(library, sink.cell, sink.pin)}
+    layer_rc, vias = asap7.layer_rc()
+
+    def bound(driver, slew_limit):
+        return generate.bounds(net, layer_spec, layer_rc, vias, driver, caps, {sink.node: slew_limit}, 20.0)
+
+    found = bound(driver, generate.sink_limit(library, sink.cell, sink.pin))
+    assert found.kept and found.capacitance_limit == driver.max_capacitance
+    if limit == "capacitance":
+        again = bound(dataclasses.replace(driver, max_capacitance=found.capacitance / share), found.slew_limit)
+    else:
+        again = bound(driver, found.slew / share)
+    assert again.kept is kept
+
+
+# LAYER CORNERS
+USED = ["M4", "M5", "M6", "M7"]
+
+
+def test_layer_corners_of_the_upper_layers(layer_spec):
+    assert racestage.layer_corners(USED, layer_spec) == ["nominal", "--LLLL", "--HHHH", "--HLLL", "--LHLL",
+                                                         "--LLHL", "--LLLH"]
+    assert racestage.all_low(USED, layer_spec) == "--LLLL"
+    assert [racestage.alone(layer, USED, layer_spec) for layer in USED] == ["--HLLL", "--LHLL", "--LLHL", "--LLLH"]
+    for name in racestage.layer_corners(USED, layer_spec):
+        corners.factors(name, layer_spec)
+
+
+def test_one_used_layer_has_no_duplicate_corner(layer_spec):
+    assert racestage.layer_corners(["M4"], layer_spec) == ["nominal", "--L---", "--H---"]
+
+
+# RACE SPEC
+def test_ci_race_spec_reads(tmp_path):
+    section, budget = racestage.read_spec(ci_spec(tmp_path), asap7)
+    assert budget == 60 and section["corners"] == ["tt"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("budget_runs = 60\n", 'budget_runs = 60\ncolour = "red"\n', "unknown colour"),
+    ("budget_runs = 60\n", "", "no budget_runs"),
+    ('pairs = [["M4", "M5"], ["M6", "M7"]]', 'pairs = [["M2", "M3"], ["M6", "M7"]]',
+     r"clock layer pair \['M2', 'M3'\] is outside M4, M5, M6, M7"),
+    (f'\nss = "{ROOT}/lib/itwire_asap7_R_ss.lib"', "", "no Liberty for ss"),
+    ("\nss = 1500.0", "", "no length for ss"),
+], ids=["unknown key", "missing key", "clock pair", "no Liberty", "no half_ps"])
+def test_faulty_race_spec_fails(tmp_path, old, new, message):
+    with pytest.raises(SpecError, match=message):
+        racestage.read_spec(ci_spec(tmp_path, [(old, new)]), asap7)
+
+
+# RUN BUDGET
+class Planned(Exception):
+    pass
+
+
+@pytest.fixture(scope="module")
+def planned(tmp_path_factory):
+    """The CI race stage up to its runs: the pool's limit and the groups of the runs that it would make."""
+    folder = tmp_path_factory.mktemp("race")
+    spec_path = ci_spec(folder)
+    section, budget = racestage.read_spec(spec_path, asap7)
+    found = {}
+
+    class HeldPool:
+        def __init__(self, **options):
+            found["limit"] = options["limit"]
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *error):
+            return False
+
+    def held(pool, builders, groups, log):
+        found["groups"] = groups
+        raise Planned
+
+    output = types.SimpleNamespace(path=folder / "out", work=folder / "work")
+    output.path.mkdir()
+    libraries = {name: section["libraries"][name] for name in set(section["corners"]) | set(section["halving"])}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(racestage, "Pool", HeldPool)
+        patch.setattr(racestage, "run_settings", held)
+        with pytest.raises(Planned):
+            racestage._race(spec_path, section, budget, asap7, corners.read_spec(section["layers"], asap7),
+                            libraries, output, 1, folder / "cache", lambda text: None, None)
+    return found, budget
+
+
+def test_first_run_past_the_budget_stops_the_pool(tmp_path, planned):
+    # every run is a cache hit, which counts against the budget as an ngspice run does
+    found, budget = planned
+    pool = jobpool.Pool(workers=1, cache=tmp_path / "cache", workdir=tmp_path / "runs", limit=found["limit"])
+    job = jobpool.Job("held race", "itwire held race\n.end\n", "set num_threads=1\n", (), ("race",), ("t_stop",))
+    jobpool.write_cache(pool.cache, pool.key(job), {"race": {"t_stop": 1e-9}}, "")
+    for _ in range(budget):
+        assert pool.run(job) == {"race": {"t_stop": 1e-9}}
+    with pytest.raises(jobpool.BudgetError, match=f"race runs {budget + 1} over the budget of {budget}"):
+        pool.run(job)
+    assert pool.stopped and pool.counts.hits == budget and pool.counts.runs == 0
+    with pytest.raises(jobpool.Stopped):
+        pool.run(job)
+    pool.close()
+
+
+def test_ci_races_fit_the_budget(section, layer_spec, ci_races, planned):
+    found, budget = planned
+    runs = sum(len(racestage.layer_corners(race.used_layers(), layer_spec)) for race in ci_races)
+    runs = runs * len(section["corners"]) + 2 * len(section["halving"])
+    assert len(found["groups"]) == runs
+    assert runs <= budget, f"the CI races make {runs} ngspice runs, over the budget of {budget}"
