@@ -114,8 +114,6 @@ def test_faulty_race_fails(tmp_path, fault, message):
         races.read(path)
 
 
-@pytest.mark.xfail(strict=True, reason="races.read calls .items() on ties without a check, so ties that are not a "
-                                       "table raise AttributeError instead of RaceError")
 def test_ties_that_are_not_a_table_fail(tmp_path):
     path = tmp_path / "ties.toml"
     path.write_text(CASE.read_text().replace("ties = {A2 = 1, B1 = 0, B2 = 1}", 'ties = "A2"'))

@@ -270,11 +270,11 @@ def _reduce(args, command):
 def _race(args, command):
     try:
         summary = racestage.run(args.spec, args.out, args.jobs, args.cache, scheduler=args.scheduler)
-    except racestage.GateFailure:
-        if args.report:
-            summary = json.loads((Path(args.out).parent / f"{Path(args.out).name}.failed" / "summary.json").read_text())
+    except racestage.GateFailure as error:
+        summary = json.loads((Path(args.out).parent / f"{Path(args.out).name}.failed" / "summary.json").read_text())
+        if args.report and summary.get("rows"):
             racereport.write(summary, args.report, command, report.commit())
-        raise
+        raise error
     if args.report:
         racereport.write(summary, args.report, command, report.commit())
     return 0

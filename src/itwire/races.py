@@ -106,6 +106,8 @@ def read(path):
     try:
         race = Race(data["name"], data["seed"], data["load_cell"], data["load_pin"], data["load_output"])
         for entry in data["stage"]:
+            if not isinstance(entry["ties"], dict):
+                raise TypeError(f"the ties of stage {entry.get('instance')} are not a table")
             ties = tuple(sorted(entry["ties"].items()))
             if any(level not in (0, 1) or isinstance(level, bool) for _, level in ties):
                 raise TypeError("a tie is not 0 or 1")

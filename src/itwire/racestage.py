@@ -204,17 +204,18 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     for pvt in section["halving"]:
         coarse = spice_arrivals[("halving", halving_race.name, pvt, corners.NOMINAL, section["tmax_ps"])]
         fine = spice_arrivals[("halving", halving_race.name, pvt, corners.NOMINAL, section["tmax_ps"] / 2)]
-        worst = 0.0
+        worst = (0.0, None, None, None)
         for pin in coarse:
             for edge in EDGES:
                 first, second = coarse[pin][edge]["arrival_ps"], fine[pin][edge]["arrival_ps"]
                 moved = abs(first - second)
-                worst = max(worst, moved)
+                if moved > worst[0]:
+                    worst = (moved, pin, edge, second)
                 if moved > HALVING_PS and moved > HALVING_PCT / 100 * abs(second):
                     failures["halving"].append(f"{halving_race.name} {pvt} {pin} {edge}: {first:.3f} ps at "
                                                f"{section['tmax_ps']} ps maximum step, {second:.3f} ps at half")
         halving.append({"race": halving_race.name, "corner": pvt, "tmax_ps": section["tmax_ps"],
-                        "worst_move_ps": worst})
+                        "worst_move_ps": worst[0], "pin": worst[1], "edge": worst[2], "arrival_ps": worst[3]})
 
     # STA
     sta_jobs = []
@@ -265,6 +266,10 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     failures.update(gate_failures)
     counts["settings"] = {str(k): settings_used.count(k) for k in sorted(set(settings_used))}
     summary = {"note": note, "races": [r.name for r in race_list], "chosen": chosen, "rows": figures,
+               "period_ps": section["period_ps"], "hold_ps": section["hold_ps"], "setup_ps": section["setup_ps"],
+               "layers": list(layer_spec.layers),
+               "library_warnings": sorted({line for report in reports.values()
+                                           for line in report.get("library_warnings", [])}),
                "halving": halving, "failures": failures,
                "descriptions": {r.name: describe(r) for r in race_list}, **records, **counts}
     return summary
@@ -301,7 +306,8 @@ def run_settings(pool, builders, groups, log):
             except Stopped:
                 raise
             except RunError as error:
-                failed.append(f"{jobs[index].name}: {error}")
+                text = str(error)
+                failed.append(text if text.startswith(jobs[index].name) else f"{jobs[index].name}: {text}")
                 broken.add(groups[index])
         waiting = [group for group in waiting if group in broken]
     for line in failed:
