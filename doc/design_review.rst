@@ -23,7 +23,8 @@ under the key given.
        line lacks it is refused when rendered. At ff every arc's 5 ps row is rerun at half the step.
      - The halving test runs in ``itwire characterise`` at ff and fails the cell-corner when a delay or slew moves
        by more than 0.1 ps and 0.5 % (largest moves in ``reports/first-cells.md``); ``tests/test_decks.py`` holds
-       the refused deck. The race deck at ff and ss is not built yet (``halving:race``).
+       the refused deck. ``itwire race`` runs the first CI race at ff and ss with a 1 ps and a 0.5 ps maximum step and
+       fails when an arrival moves by more than 0.1 ps and 0.5 % (largest moves in ``reports/races.md``).
    * - DR2
      - Race nets drove cells past their last load and slew index, and OpenSTA extrapolated in silence.
      - high
@@ -34,7 +35,9 @@ under the key given.
        load index starts at 0.36 fF, below one INVx1 pin.
      - ``tests/test_nets.py`` holds a net 1 % past and 1 % inside each bound, the first load index among them,
        and the load and wire slew against hand figures. ``signoff run`` reads both attributes in the
-       Liberty check. OpenSTA's slew and capacitance checks on the races wait for the race stage.
+       Liberty check. Every OpenSTA run of ``itwire race`` runs the slew and capacitance checks and fails on a
+       violation; ``tests/test_races.py`` holds a race whose every draw passes the driver's last load index
+       (refused) and a race net 1 % inside and 1 % past each limit, and ``tests/test_sta.py`` a violation line.
    * - DR3
      - Unused layers gave exact ties, and the miss list depended on loop order.
      - high
@@ -47,16 +50,21 @@ under the key given.
        layer sensitivities.
      - ``itwire extract`` runs both checks on every SPEF and RC netlist of the CI sample in CI, and
        ``tests/test_spef.py`` holds each failing direction. The ``[[fault]]`` entries ``spef_rc_same``,
-       ``rc_netlist_rc_same`` and ``corner_letters_reversed`` are caught by ``signoff run``. The sign gate waits
-       for the race stage (``stage:race``).
+       ``rc_netlist_rc_same`` and ``corner_letters_reversed`` are caught by ``signoff run``. The branch change gate
+       of ``itwire race`` (same sign, 25 % or 0.5 ps) judges every branch and layer of the CI races that moves
+       2 ps or more in ngspice; ``tests/test_gates.py`` holds a swapped sign in both orders, and the
+       ``[[fault]]`` entry ``change_sign_ignored`` compares magnitudes only.
    * - DR5
      - AO22 side states differed between the Liberty's slowest table and the tied side inputs of a race.
      - medium
      - A ``when`` group for each side state beside the slowest group; XOR2 gets ``when`` groups only.
      - AO22x1, XOR2xp5 and MAJIxp5 are characterised in CI with a group for each side state and signed off by
        ``signoff run``. ``tests/test_cell_kinds.py`` checks every ``when`` string against its cell's function
-       over every input vector and the slowest pick of every cell kind in both orders of the states. The
-       hand-timed race case waits for the race stage (``race:hand-timed``).
+       over every input vector and the slowest pick of every cell kind in both orders of the states.
+       ``tests/test_sta.py`` times a hand-timed race on constant tables: the tied AO22 takes its ``when`` group's
+       delay and not the default group's, and both slacks equal our definition from OpenSTA's own arrivals to
+       0.01 ps at both root edges (the ``[[fault]]`` entry ``data_check_same_cycle`` drops the cycle shift). The
+       same test pins OpenSTA 3.1.0's slew merge over disabled groups.
    * - DR6
      - Dask threads shared one run folder and could cache a sibling's result under their own key.
      - high
@@ -82,8 +90,9 @@ under the key given.
      - The study and library budgets left out both root edges, long enough race decks and the midpoints.
      - medium
      - Budgets count both edges, decks of 3 ns or more, midpoints and per-cell run times.
-     - Characterisation counts and times are in ``reports/first-cells.md``. The race budget waits for the race
-       decks (``budget:readme``).
+     - Characterisation counts and times are in ``reports/first-cells.md``. Race decks hold both root edges and
+       their counts and ngspice time are in ``reports/races.md``; the study budget waits for the race population
+       (``budget:readme``).
    * - DR10
      - The median against the kit's tables was held to the plain-netlist bound of 25 %.
      - low
@@ -97,7 +106,8 @@ under the key given.
      - For every layer whose ngspice sensitivity is at least 2 ps, the STA sensitivity must also lie within 25 %
        of it or 0.5 ps, whichever is larger, so a factor of 2 either way fails. The rule is in the Races section
        of ``doc/architecture.md``.
-     - Not built yet (``gate:layer-size``).
+     - ``itwire race`` judges every branch change of 2 ps or more on the CI races; ``tests/test_gates.py`` holds
+       each limit just inside and just past, and a factor of 2 over and under in both orders of the records.
    * - R2-2
      - A stale cache after a correction: the run key held the deck, ``.spiceinit`` and included files but not the
        OSDI file's contents nor the code that parses ngspice's output, so a corrected parser or a rebuilt model
@@ -122,7 +132,9 @@ under the key given.
      - high
      - The gate is taken on each branch's arrival change per layer, and the slack sensitivity is held to the sum
        of both branches' changes.
-     - Not built yet (``gate:layer-size``).
+     - ``tests/test_gates.py`` holds the worked case in both orders: the clock change 7.7 % low passes both gates,
+       and 30 % low fails the branch gate while its slack change stays inside the slack limit. ``itwire race``
+       applies both gates to the CI races, where data and clock share M4 and M5 in ``race0``.
    * - R3-2
      - CI accepted any SIGNOFF OPEN, so an accuracy row on the pending list would also pass.
      - medium
@@ -154,7 +166,9 @@ under the key given.
        with its layers high.
      - medium
      - The driver's slew at the all-H load plus the wire's slew with R and C both at their high factors.
-     - ``tests/test_nets.py`` holds a net 1 % past and 1 % inside each bound and the slew bounded at both extremes.
+     - ``tests/test_nets.py`` holds a net 1 % past and 1 % inside each bound and the slew bounded at both extremes,
+       and ``tests/test_races.py`` the same rule on race nets with the input slew taken from the net before.
+       OpenSTA's slew check found no violation on the CI races at any layer corner.
 
 Findings of the L and SL review run
 -----------------------------------

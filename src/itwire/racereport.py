@@ -21,7 +21,8 @@ RULES = {
     "slack": f"slack within {gates.SLACK_PCT:g} % of the longer branch's ngspice arrival",
     "change": f"branch change of the same sign as ngspice and within {gates.CHANGE_PCT:g} % or "
               f"{gates.CHANGE_PS:g} ps, where ngspice moves {gates.JUDGED_PS:g} ps or more",
-    "slack_change": f"slack change within {gates.CHANGE_PCT:g} % of the ngspice sum or {gates.CHANGE_PS:g} ps",
+    "slack_change": f"slack change within {gates.CHANGE_PCT:g} % of both branches' ngspice changes, or "
+                    f"{gates.CHANGE_PS:g} ps",
     "sample": f"at least {gates.SAMPLE_PAIRS} judged race-branch-layer pairs, with slack effects of both signs",
 }
 
@@ -243,7 +244,7 @@ def _slews(summary):
                               f"{_error_pct(found['sta_slew_min'], spice):+.2f}"])
     lines = ["## Slew at tied gates", "",
              "OpenSTA 3.1.0 merges the output slew of a pin over every when group of the arc, disabled ones "
-             "included, into the max slew. The table gives ngspice's slew at the output of each data gate with "
+             "included, into its min and max slews. The table gives ngspice's slew at the output of each data gate with "
              f"tied side inputs against the max and min slew of `{chosen}`, at the nominal layer corner, in ps. The "
              "edge is the root edge.", ""]
     if not table:

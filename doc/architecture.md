@@ -138,6 +138,18 @@ Two behaviours of OpenSTA 3.1.0 bear on these gates, both measured on paths buil
 - With side inputs tied, it takes each delay from the `when` group of the tied state but merges the output slew over every group of the pin, disabled ones included, into both its minimum and its maximum slew (XOR2xp5 output fall slew 41.2 ps in STA against 24.5 ps in ngspice in the review's case). Upstream fixed part of this after 3.1.0. A test pins it on a small Liberty of our own. The race stage times every race with the side inputs tied by `set_case_analysis`, by `set_logic_zero` and `set_logic_one`, and by constants in the netlist, and reports the slew at every tied gate's output.
 - The delay calculator is chosen by measurement. Every race is timed with `dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`, and the report gives each one's arrival and slack-change errors against ngspice. The spec names the one the gates judge.
 
+On the CI sample (3 races, 25 layer corners at tt, `reports/races.md`), the gates judge `dmp_ceff_elmore` with side inputs under `set_case_analysis`:
+
+| variant | mean arrival error | largest arrival error | largest slack-change error |
+|---|---|---|---|
+| `dmp_ceff_elmore` | 0.98 % | 3.54 % | 0.563 ps |
+| `dmp_ceff_two_pole` | 0.64 % | 2.34 % | 1.317 ps |
+| `arnoldi` | 1.86 % | 14.58 % | 1.378 ps |
+| `prima` | 0.98 % | 3.54 % | 0.563 ps |
+| kit Liberty, `dmp_ceff_elmore` | 1.62 % | 5.28 % | 0.328 ps |
+
+`dmp_ceff_two_pole` is closer on arrivals, but its layer effects are more than twice as far off, and the layer effect is what the gates and the search stand on. `prima` gave the same figures as `dmp_ceff_elmore` to the last digit in every run. The three ways of tying side inputs gave the same slacks to 0.01 ps, so the choice among them changes nothing on these races, and `set_case_analysis` is kept. The slew merge shows at the XOR2xp5 output of `race1`, whose maximum fall slew is 77 % over ngspice's while its minimum is 1.4 % over. That pin drives only the endpoint, so no arrival moves. The largest slack-change error, 0.563 ps, is on `race0`, where the clock net `clk0` (116 um of M4 and M5 behind a BUFx2) overstates M5's clock change by 13 % in OpenSTA (+5.12 ps against +4.52 ps); the kit's Liberty overstates it by 6 %.
+
 The same races are also timed with the kit's shipped NLDM Liberty, read where it lies and never copied, and its errors against ngspice are reported beside ours. OpenSTA warns on reading one of the kit's files (a timing group on an output port), and those warnings are listed in the run's summary instead of failing it. The gates apply to our own Liberty.
 
 `reports/races.md` gives, for each race and corner, both tools' arrivals and slacks with their errors, each layer's sensitivity in both tools, the calculators and tie methods, the kit Liberty's errors beside ours, the halving test and the run counts.
@@ -249,7 +261,7 @@ The single-run times below are planning figures, timed once on an 8-core machine
 From these:
 
 - The central library (180 cell-corners), measured in the first central run (commit 84e7373, 7 ngspice workers on 8 cores, summaries behind `reports/central-library.md`): 18,055 ngspice runs holding 119,299 analyses (an analysis is one grid or midpoint load of one arc at one input slew, or one operating point), 8.35 core-hours of ngspice time and 4,540 s of wall time for the three flavours. The plan had counted 100,000 to 130,000 analyses and 5 to 7 core-hours. XOR2x2 is the slowest cell: its 5 ps rows at ss run for 4 to 5 minutes each. It is never run whole in CI.
-- A race deck holds both root edges and lasts long enough for the slowest branch at ss (3 ns or more). An exhaustive sweep is at most 64 distinct runs of about 2 to 3 s, so about 3 core-minutes for each race and PVT corner; the N+1 search is 8 runs. A study of 100 races at three PVT corners is about 15 core-hours exhaustive, about 2 hours on 8 cores.
+- A race deck holds both root edges. Its two halves last 500 ps each at tt and ff and 1500 ps each at ss, after a 300 ps power-up. Measured on the CI sample (`reports/races.md`), a tt deck of 7 to 12 cells runs for 1 to 4 s of ngspice time at a 1 ps maximum step; the runs of `race2` failed under the first two solver settings (5 of its 9 runs, then 1) and passed under the third, while the other two races passed under the first. An exhaustive sweep is at most 64 distinct runs, so a few core-minutes for each race and PVT corner; the N+1 search is 8 runs. The study budget is to be measured on the race population of the search stage.
 - The CI sample is set by count from these figures, measured again on two cores.
 
 ## Later
