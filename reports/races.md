@@ -1,6 +1,6 @@
 # Race timing
 
-Made by `itwire race --spec spec/ci.toml --out build/races --jobs 7 --cache /work/cache-ci --report reports/races.md` at commit ff76e21 with uncommitted changes. The summary was written by itwire race from spec/ci.toml. We timed 3 races of a clock branch against a data branch at the PVT corner tt, in 25 combinations of race, PVT corner and layer corner, each in ngspice and in OpenSTA. ngspice is the reference, and every error is STA minus ngspice. The gates judge the STA variant `ours dmp_ceff_elmore case` (Liberty, delay calculator, tie method). Every gate passed.
+Made by `itwire race --spec spec/ci.toml --out build/races --jobs 2 --cache build/race-cold --report reports/races.md` at commit 658fd56. The summary was written by itwire race from spec/ci.toml. We timed 3 races of a clock branch against a data branch at the PVT corner tt, in 25 combinations of race, PVT corner and layer corner, each in ngspice and in OpenSTA. ngspice is the reference, and every error is STA minus ngspice. The gates judge the STA variant `ours dmp_ceff_elmore case` (Liberty, delay calculator, tie method). Every gate passed.
 
 ## Races
 
@@ -25,7 +25,7 @@ The path gates judge every endpoint of the chosen variant at every layer corner.
 | arrival | endpoint arrival within 10 % of ngspice | 200 arrivals | passed |
 | slack | slack within 10 % of the longer branch's ngspice arrival | 100 slacks | passed |
 | change | branch change of the same sign as ngspice and within 25 % or 0.5 ps, where ngspice moves 2 ps or more | 46 of 128 changes | passed |
-| slack_change | slack change within 25 % of the ngspice sum or 0.5 ps | 64 slack changes | passed |
+| slack_change | slack change within 25 % of both branches' ngspice changes, or 0.5 ps | 64 slack changes | passed |
 | sample | at least 3 judged race-branch-layer pairs, with slack effects of both signs | 12 pairs | passed |
 
 No gate failed.
@@ -148,7 +148,7 @@ The kit's shipped Liberty beside ours, with the same figures:
 
 ## Slew at tied gates
 
-OpenSTA 3.1.0 merges the output slew of a pin over every when group of the arc, disabled ones included, into the max slew. The table gives ngspice's slew at the output of each data gate with tied side inputs against the max and min slew of `ours dmp_ceff_elmore case`, at the nominal layer corner, in ps. The edge is the root edge.
+OpenSTA 3.1.0 merges the output slew of a pin over every when group of the arc, disabled ones included, into its min and max slews. The table gives ngspice's slew at the output of each data gate with tied side inputs against the max and min slew of `ours dmp_ceff_elmore case`, at the nominal layer corner, in ps. The edge is the root edge.
 
 | race | PVT | pin | cell | edge | ngspice | STA max | STA min | max error % | min error % |
 |---|---|---|---|---|---|---|---|---|---|
@@ -172,7 +172,7 @@ Each halving run repeats a race at its nominal layer corner with the maximum tim
 | race0 | ff | 1.000 | 0.015 | passed |
 | race0 | ss | 1.000 | 0.007 | passed |
 
-The stage made 47 ngspice jobs, of which 41 were cache hits and 6 ran ngspice for 29.2 s in all. The results above come from 29 of them. The other 18 were set aside, because a run of their group (one race at one PVT corner) failed and the whole group was run again under the next solver setting. A group keeps one setting, so its layer corners compare like with like.
+The stage made 47 ngspice jobs, of which 0 were cache hits and 47 ran ngspice for 140.7 s in all. The results above come from 29 of them. The other 18 were set aside, because a run of their group (one race at one PVT corner) failed and the whole group was run again under the next solver setting. A group keeps one setting, so its layer corners compare like with like.
 
 | solver setting | options | runs kept |
 |---|---|---|
@@ -181,10 +181,10 @@ The stage made 47 ngspice jobs, of which 41 were cache hits and 6 ran ngspice fo
 
 The 6 failed runs that sent their group on:
 
-- race2 tt nominal tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/d84a7cca557eb98f-6371fa14 (ngspice output line 29: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
-- race2 tt LLLLLL tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/8292aab3d32993af-cd251e74 (ngspice output line 30: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
-- race2 tt HLLLLL tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/0646a64b30821440-0818d893 (ngspice output line 35: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
-- race2 tt LHLLLL tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/4214e46681c11a68-eea29c49 (ngspice output line 38: meas tran t_root_rise when v(root)=0.35 rise=1 td=3.000000e-10 failed!)
-- race2 tt LLLLHL tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/0a8efebb6bda0c81-c56b9899 (ngspice output line 46: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
-- race2 tt LLLLLL tmax 1 ps solver setting 1: ngspice exit 1 in /work/main/build/races/work/a36d0a2626e57f56-eaff13fd (ngspice output line 34: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
+- race2 tt nominal tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/d84a7cca557eb98f-91dd49c9 (ngspice output line 28: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
+- race2 tt LLLLLL tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/8292aab3d32993af-66121e12 (ngspice output line 30: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
+- race2 tt HLLLLL tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/0646a64b30821440-0e13a563 (ngspice output line 38: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
+- race2 tt LHLLLL tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/4214e46681c11a68-14af6bdb (ngspice output line 37: meas tran t_root_rise when v(root)=0.35 rise=1 td=3.000000e-10 failed!)
+- race2 tt LLLLHL tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/0a8efebb6bda0c81-16bf82a9 (ngspice output line 49: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
+- race2 tt LLLLLL tmax 1 ps solver setting 1: ngspice exit 1 in /work/main/build/races/work/a36d0a2626e57f56-d0fdacd1 (ngspice output line 34: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
 
