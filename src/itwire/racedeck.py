@@ -37,6 +37,19 @@ def nodes(race):
     return found
 
 
+def _connect(kit, cell, where, nodes):
+    """A cell's ports in its netlist's order, each from nodes or a supply, or an error naming the instance."""
+    found = []
+    for port in kit.cell_ports(cell):
+        if port in kit.SUPPLY_PINS:
+            found.append(port)
+        elif port in nodes:
+            found.append(nodes[port])
+        else:
+            raise RaceError(f"{where}: port {port} of {cell} is neither on the path nor tied")
+    return " ".join(found)
+
+
 def instances(race, kit):
     """Cell and RC instances of the race; side inputs go to the rails of their ties."""
     lines = []
@@ -44,33 +57,13 @@ def instances(race, kit):
         previous = ROOT
         for stage in race.branch(branch):
             net = race.net(stage.net)
-            ties = dict(stage.ties)
-            connections = []
-            for port in kit.cell_ports(stage.cell):
-                if port in kit.SUPPLY_PINS:
-                    connections.append(port)
-                elif port == stage.input:
-                    connections.append(previous)
-                elif port == stage.output:
-                    connections.append(spice._node(net, "p0"))
-                elif port in ties:
-                    connections.append("VDD" if ties[port] else "VSS")
-                else:
-                    raise RaceError(f"{stage.instance}: port {port} of {stage.cell} has no tie")
-            lines.append(f"X{stage.instance} {' '.join(connections)} {stage.cell}")
+            ports = {pin: "VDD" if level else "VSS" for pin, level in stage.ties}
+            ports.update({stage.input: previous, stage.output: spice._node(net, "p0")})
+            lines.append(f"X{stage.instance} {_connect(kit, stage.cell, stage.instance, ports)} {stage.cell}")
             lines.append(f"XRC_{net.name} {spice._node(net, 'p0')} {spice._node(net, 'p1')} rc_{net.name}")
             previous = spice._node(net, "p1")
-        connections = []
-        for port in kit.cell_ports(race.load_cell):
-            if port in kit.SUPPLY_PINS:
-                connections.append(port)
-            elif port == race.load_pin:
-                connections.append(previous)
-            elif port == race.load_output:
-                connections.append(f"{endpoint}_y")
-            else:
-                raise RaceError(f"load {race.load_cell} has a port {port} that is neither its input nor its output")
-        lines.append(f"X{endpoint} {' '.join(connections)} {race.load_cell}")
+        ports = {race.load_pin: previous, race.load_output: f"{endpoint}_y"}
+        lines.append(f"X{endpoint} {_connect(kit, race.load_cell, endpoint, ports)} {race.load_cell}")
     return lines
 
 

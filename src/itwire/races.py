@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .characterise import function, libread
 from .nets import description, generate
-from .nets.description import Net, NetError, Node, Pin, Segment, Via
+from .nets.description import NetError, Pin
 
 BRANCHES = ("clock", "data")
 EDGES = ("rise", "fall")
@@ -78,16 +78,7 @@ def dumps(race, note):
             out.append(f"{key} = {_value(getattr(stage, key))}")
         out.append("ties = {" + ", ".join(f"{pin} = {level}" for pin, level in stage.ties) + "}")
     for net in race.nets:
-        out += ["", "[[net]]", f"name = {_value(net.name)}", f"class = {_value(net.net_class)}",
-                f"seed = {_value(net.seed)}", f"box_um = {_value(float(net.box_um))}",
-                f"layers = {_value(net.layers)}"]
-        for title, items, keys in (
-                ("pin", net.pins, ("instance", "cell", "pin", "direction", "node", "x", "y")),
-                ("node", net.nodes, ("name", "layer", "x", "y")),
-                ("segment", net.segments, ("layer", "start", "end", "length")),
-                ("via", net.vias, ("start", "end", "cuts"))):
-            for item in items:
-                out += ["", f"[[net.{title}]]"] + [f"{key} = {_value(getattr(item, key))}" for key in keys]
+        out += ["", "[[net]]"] + description.lines(net, "net.")
     return "\n".join(out) + "\n"
 
 
@@ -113,13 +104,7 @@ def read(path):
                 raise TypeError("a tie is not 0 or 1")
             race.stages.append(Stage(entry["branch"], entry["instance"], entry["cell"], entry["input"],
                                      entry["output"], entry["net"], entry["sense"], ties))
-        for entry in data["net"]:
-            net = Net(entry["name"], entry["class"], entry["seed"], entry["box_um"], tuple(entry["layers"]))
-            net.pins = [Pin(**item) for item in entry.get("pin", [])]
-            net.nodes = [Node(**item) for item in entry.get("node", [])]
-            net.segments = [Segment(**item) for item in entry.get("segment", [])]
-            net.vias = [Via(item["start"], item["end"], tuple(item["cuts"])) for item in entry.get("via", [])]
-            race.nets.append(net)
+        race.nets = [description.from_table(entry) for entry in data["net"]]
     except (KeyError, TypeError) as error:
         raise RaceError(f"{path}: not a race description ({error})") from None
     try:

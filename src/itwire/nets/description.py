@@ -81,17 +81,34 @@ def _value(value):
     return str(value)
 
 
+ITEMS = (("pin", "pins", ("instance", "cell", "pin", "direction", "node", "x", "y")),
+         ("node", "nodes", ("name", "layer", "x", "y")),
+         ("segment", "segments", ("layer", "start", "end", "length")),
+         ("via", "vias", ("start", "end", "cuts")))
+
+
+def lines(net, prefix=""):
+    """The TOML lines of a net; with a prefix ('net.') its items are tables of an array of nets."""
+    out = [f"name = {_value(net.name)}", f"class = {_value(net.net_class)}", f"seed = {_value(net.seed)}",
+           f"box_um = {_value(float(net.box_um))}", f"layers = {_value(net.layers)}"]
+    for title, attribute, keys in ITEMS:
+        for item in getattr(net, attribute):
+            out += ["", f"[[{prefix}{title}]]"] + [f"{key} = {_value(getattr(item, key))}" for key in keys]
+    return out
+
+
+def from_table(data):
+    """A net from its parsed TOML table; a missing or wrong key raises KeyError or TypeError."""
+    net = Net(data["name"], data["class"], data["seed"], data["box_um"], tuple(data["layers"]))
+    net.pins = [Pin(**entry) for entry in data.get("pin", [])]
+    net.nodes = [Node(**entry) for entry in data.get("node", [])]
+    net.segments = [Segment(**entry) for entry in data.get("segment", [])]
+    net.vias = [Via(entry["start"], entry["end"], tuple(entry["cuts"])) for entry in data.get("via", [])]
+    return net
+
+
 def dumps(net, note):
-    out = [f"# {note}", f"name = {_value(net.name)}", f"class = {_value(net.net_class)}",
-           f"seed = {_value(net.seed)}", f"box_um = {_value(float(net.box_um))}", f"layers = {_value(net.layers)}"]
-    for title, items, keys in (
-            ("pin", net.pins, ("instance", "cell", "pin", "direction", "node", "x", "y")),
-            ("node", net.nodes, ("name", "layer", "x", "y")),
-            ("segment", net.segments, ("layer", "start", "end", "length")),
-            ("via", net.vias, ("start", "end", "cuts"))):
-        for item in items:
-            out += ["", f"[[{title}]]"] + [f"{key} = {_value(getattr(item, key))}" for key in keys]
-    return "\n".join(out) + "\n"
+    return "\n".join([f"# {note}"] + lines(net)) + "\n"
 
 
 def write(net, path, note):
@@ -107,11 +124,7 @@ def read(path):
     except tomllib.TOMLDecodeError as error:
         raise NetError(f"{path}: {error}") from None
     try:
-        net = Net(data["name"], data["class"], data["seed"], data["box_um"], tuple(data["layers"]))
-        net.pins = [Pin(**entry) for entry in data.get("pin", [])]
-        net.nodes = [Node(**entry) for entry in data.get("node", [])]
-        net.segments = [Segment(**entry) for entry in data.get("segment", [])]
-        net.vias = [Via(entry["start"], entry["end"], tuple(entry["cuts"])) for entry in data.get("via", [])]
+        net = from_table(data)
     except (KeyError, TypeError) as error:
         raise NetError(f"{path}: not a net description ({error})") from None
     check(net, path)
