@@ -1,3 +1,4 @@
+import re
 import statistics
 from pathlib import Path
 
@@ -284,7 +285,9 @@ def _runs(summary):
     lines += [""]
     lines += _table(["solver setting", "options", "runs kept"], settings)
     if reruns:
-        lines += [f"The {len(reruns)} failed runs that sent their group on:", ""] + [f"- {r}" for r in reruns] + [""]
+        # Run folders are named by their key alone, so the machine's path is left out.
+        shown = [re.sub(r" in \S*/(\w+-\w+) \(", r" in run folder \1 (", r) for r in reruns]
+        lines += [f"The {len(reruns)} failed runs that sent their group on:", ""] + [f"- {r}" for r in shown] + [""]
     else:
         lines += ["No run failed.", ""]
     return lines

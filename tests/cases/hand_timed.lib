@@ -1,4 +1,4 @@
-/* Written by hand for tests/test_sta.py. Every table holds one constant, so each arc's delay and slew are fixed. */
+/* Written for tests/test_sta.py. Every table holds one constant, so each arc's delay and slew are fixed. */
 library (hand_timed) {
   delay_model : table_lookup;
   technology (cmos);

@@ -181,10 +181,10 @@ The stage made 47 ngspice jobs, of which 0 were cache hits and 47 ran ngspice fo
 
 The 6 failed runs that sent their group on:
 
-- race2 tt nominal tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/d84a7cca557eb98f-91dd49c9 (ngspice output line 28: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
-- race2 tt LLLLLL tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/8292aab3d32993af-66121e12 (ngspice output line 30: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
-- race2 tt HLLLLL tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/0646a64b30821440-0e13a563 (ngspice output line 38: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
-- race2 tt LHLLLL tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/4214e46681c11a68-14af6bdb (ngspice output line 37: meas tran t_root_rise when v(root)=0.35 rise=1 td=3.000000e-10 failed!)
-- race2 tt LLLLHL tmax 1 ps: ngspice exit 1 in /work/main/build/races/work/0a8efebb6bda0c81-16bf82a9 (ngspice output line 49: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
-- race2 tt LLLLLL tmax 1 ps solver setting 1: ngspice exit 1 in /work/main/build/races/work/a36d0a2626e57f56-d0fdacd1 (ngspice output line 34: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
+- race2 tt nominal tmax 1 ps: ngspice exit 1 in run folder d84a7cca557eb98f-91dd49c9 (ngspice output line 28: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
+- race2 tt LLLLLL tmax 1 ps: ngspice exit 1 in run folder 8292aab3d32993af-66121e12 (ngspice output line 30: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
+- race2 tt HLLLLL tmax 1 ps: ngspice exit 1 in run folder 0646a64b30821440-0e13a563 (ngspice output line 38: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
+- race2 tt LHLLLL tmax 1 ps: ngspice exit 1 in run folder 4214e46681c11a68-14af6bdb (ngspice output line 37: meas tran t_root_rise when v(root)=0.35 rise=1 td=3.000000e-10 failed!)
+- race2 tt LLLLHL tmax 1 ps: ngspice exit 1 in run folder 0a8efebb6bda0c81-16bf82a9 (ngspice output line 49: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
+- race2 tt LLLLLL tmax 1 ps solver setting 1: ngspice exit 1 in run folder a36d0a2626e57f56-d0fdacd1 (ngspice output line 34: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
 
