@@ -4,7 +4,7 @@ from pathlib import Path
 from .characterise import decks, measure
 from .nets import spice
 from .pool import Job
-from .races import EDGES, ENDPOINTS, ROOT, RaceError
+from .races import ENDPOINTS, ROOT, RaceError
 
 POWER_PS = 10.0  # supply ramp from 0 V
 T_RISE_PS = 300.0  # start of the root's rising ramp, after the race has settled from power-up
@@ -160,6 +160,3 @@ def write_inputs(race, kit, folder):
     path.write_text(cells_netlist(race, kit))
     return path.resolve()
 
-
-def edges_checked():
-    return EDGES

@@ -137,7 +137,6 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     # PARASITICS, NETLISTS AND DECKS
     layer_rc, vias = kit.layer_rc()
     pins = {}
-    libraries = {name: libread.read(path) for name, path in library_paths.items()}
     for race in race_list:
         for cell in race.cells():
             inputs, output_pin, _ = races.cell_pins(bounds_library, cell)
@@ -232,10 +231,10 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
                     files = [library_paths[pvt]] if library == "ours" else kit_files
                     settings_sta = sta.Settings(section["period_ps"], section["input_slew_ps"], section["hold_ps"],
                                                 section["setup_ps"], calculator, method)
-                    label = f"{pvt}_{corner}_{library}_{calculator}_{method}"
                     sta_jobs.append(((race.name, pvt, corner, library, calculator, method), race, files,
                                      entry["folder"] / f"{race.name}_{method}.v", entry["folder"] / f"{corner}.spef",
-                                     settings_sta, entry["folder"] / "sta", label, library == "kit"))
+                                     settings_sta, entry["folder"] / "sta",
+                                     f"{pvt}_{corner}_{library}_{calculator}_{method}", library == "kit"))
     reports = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as executor:
         futures = {executor.submit(sta.run, *job[1:]): job[0] for job in sta_jobs}

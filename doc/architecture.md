@@ -221,7 +221,7 @@ A cell-corner whose model misses is left out of the written library by an explic
 
 | path | contents |
 |---|---|
-| `src/itwire/` | the package: `kits/`, `characterise/`, `nets/`, `corners.py`, `spef.py`, `reduce.py`, `races.py`, `search.py`, `sta.py`, `pool.py`, `outputs.py` (output sets and manifests), `verdict.py` (CI's verdict on a signoff run), `record.py` (recorded central sign-offs), `cli.py` |
+| `src/itwire/` | the package: `kits/`, `characterise/`, `nets/`, `corners.py`, `spef.py`, `reduce.py`, `races.py` (race descriptions and their generator), `racedeck.py` (race decks), `sta.py` (Verilog, OpenSTA runs and their reports), `gates.py` (accuracy gates), `racestage.py` and `racereport.py`, `search.py`, `pool.py`, `outputs.py` (output sets and manifests), `verdict.py` (CI's verdict on a signoff run), `record.py` (recorded central sign-offs), `cli.py` |
 | `decks/` | ngspice deck templates |
 | `tcl/` | OpenSTA and Yosys scripts |
 | `spec/` | layer spec, cell list, race population, CI sample |
@@ -241,7 +241,7 @@ The command is `itwire` with one subcommand per stage (`characterise`, `route`, 
 
 1. characterises the fixed CI sample afresh and writes its Liberty, then characterises INVx1 at tt again on a dask LocalCluster, whose cell group must match;
 2. runs `signoff run signoff/itwire.toml`, whole, and passes only on SIGNOFF PASS, or on SIGNOFF OPEN where every open row under a check of `signoff` is a `tool:` row or a cell-corner left out by an `omit` entry (`itwire verdict`, rule under Releases);
-3. routes, extracts and races the fixed CI race sample at one PVT corner, with its gates;
+3. routes, extracts and reduces the CI nets, then draws the CI races and times them at tt with their gates; a failed gate fails CI after the sign-off and the tests have run;
 4. runs the test suite (the README's test command);
 5. prints `signoff/pending`.
 
