@@ -1,15 +1,22 @@
-# Times one race at one layer corner. The caller sets libraries, verilog, top, spef, calculator, period,
+# Times one race at one layer corner. The caller sets libraries, verilog, top, spef, sdf, sdf_out, calculator, period,
 # input_slew, hold, setup, checks ({clock_edge data_edge} at the endpoints for each root edge), ties ({port level} pairs),
-# tie_method (case, logic or netlist), pins and json.
+# tie_method (case, logic or netlist), pins and json. A non-empty sdf is read in place of the SPEF, and a non-empty
+# sdf_out is written after timing.
 foreach library $libraries {
   read_liberty $library
 }
 read_verilog $verilog
 link_design $top
 set_delay_calculator $calculator
-read_spef $spef
-puts "itwire: spef read"
-report_parasitic_annotation -report_unannotated
+if {$sdf ne ""} {
+  read_sdf $sdf
+  puts "itwire: sdf read"
+  report_annotated_delay -cell -net -report_unannotated
+} else {
+  read_spef $spef
+  puts "itwire: spef read"
+  report_parasitic_annotation -report_unannotated
+}
 
 # CLOCK AND TIES
 create_clock -name root -period $period [get_ports root]
@@ -79,3 +86,11 @@ foreach end [find_timing_paths -path_delay min_max -group_path_count 16 -endpoin
 puts $out "\n\]\}"
 close $out
 puts "itwire: json written"
+
+# SDF
+# Six digits of the ps timescale round a delay by at most 5e-7 ps, below the float precision OpenSTA keeps it in.
+# The default of three digits rounds every arc by up to 0.0005 ps, which adds up along a long race.
+if {$sdf_out ne ""} {
+  write_sdf -digits 6 -no_timestamp $sdf_out
+  puts "itwire: sdf written"
+}

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from itwire import gates
-from itwire.gates import Arrival, Change, GateError, Slack, SlackChange
+from itwire.races import gates
+from itwire.races.gates import Arrival, Change, GateError, Slack, SlackChange
 
 ORDERS = [False, True]
 

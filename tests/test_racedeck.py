@@ -5,11 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from itwire import racedeck, races, racestage
+from itwire.races import deck as racedeck, description as races, stage as racestage
 from itwire.kits import asap7
 from itwire.ngspice import RunError, parse_output
 from itwire.pool import Stopped
-from itwire.races import RaceError
+from itwire.races.description import RaceError
 
 CASES = Path(__file__).parent / "cases"
 RACE = races.read(CASES / "race_ci.toml")
@@ -41,7 +41,7 @@ def clean_values():
         start, end = (0.0, VDD) if node.rises_first else (VDD, 0.0)
         sign = 1 if node.rises_first else -1
         figures[f"n{index}"] = {
-            "first": c1, "c1": c1, "c2": c2, "last": c2, "v0": start, "vm": end, "ve": start,
+            "first": c1, "c1": c1, "c2": c2, "last": c2, "vh": start, "v0": start, "vm": end, "ve": start,
             "lo1": c1 - sign * rise_slew * 0.5e-12, "hi1": c1 + sign * rise_slew * 0.5e-12,
             "lo2": c2 + sign * fall_slew * 0.5e-12, "hi2": c2 - sign * fall_slew * 0.5e-12}
     values = {"t_stop": 1.31e-9, "t_reached": 1.31e-9, "t_root_rise": T_ROOT_RISE, "t_root_fall": T_ROOT_FALL}
@@ -70,8 +70,11 @@ def test_clean_run_gives_the_arrivals():
     ("last", lambda values: values["n3_c2"] + 40e-12, "c1/Y: crossed 50 % more than twice"),
     ("first", lambda values: values["n3_c2"], "c1/Y: crossed 50 % against its sense first"),
     ("v0", lambda values: VDD / 2, "c1/Y: at 0.35 V before the rising root edge"),
+    ("vh", lambda values: VDD * 0.98, "c1/Y: at 0.686 V at half the settle time"),
+    ("vh", lambda values: VDD * 0.9899, "c1/Y: at 0.6929 V at half the settle time"),
     ("ve", lambda values: VDD / 2, "c1/Y: at 0.35 V at the end of the run"),
-], ids=["three crossings", "against its sense", "off its rail at the start", "off its rail at the end"])
+], ids=["three crossings", "against its sense", "off its rail at the start", "unsettled at half the settle time",
+        "just past 1 % at half the settle time", "off its rail at the end"])
 def test_faulty_run_fails(key, value, message):
     values = clean_values()
     values[f"n3_{key}"] = value(values)
@@ -120,11 +123,11 @@ class ScriptedPool:
         return {"race": {"setting": job.setting}}
 
 
-def settled(pool):
+def settled(pool, keep_going=False):
     lines = []
     builders = [functools.partial(pool.build, run) for run in RUNS]
     try:
-        return racestage.run_settings(pool, builders, GROUPS, lines.append), lines
+        return racestage.run_settings(pool, builders, GROUPS, lines.append, keep_going), lines
     finally:
         pool.executor.shutdown()
 
@@ -141,8 +144,15 @@ def test_failed_run_sends_its_group_to_the_next_setting():
 
 
 def test_group_failing_every_setting_fails():
-    with pytest.raises(RunError, match=r"race A tt failed under every solver setting \(3\)"):
+    with pytest.raises(RunError, match=r"race A tt failed under every solver setting \(4\)"):
         settled(ScriptedPool({("A1", None)}))
+
+
+def test_group_failing_every_setting_kept_going():
+    (results, used, failed), _ = settled(ScriptedPool({("A1", None)}), keep_going=True)
+    assert results[:3] == [None] * 3 and used[:3] == [None] * 3
+    assert [result["race"]["setting"] for result in results[3:]] == used[3:] == [0, 0]
+    assert len(failed) == len(racedeck.SETTINGS)
 
 
 def test_stopped_pool_stops_at_once():

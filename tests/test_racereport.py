@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from itwire import racereport
+from itwire.races import report as racereport
 
 CHOSEN = "ours dmp_ceff_elmore case"
 KIT = "kit dmp_ceff_elmore case"

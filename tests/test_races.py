@@ -6,14 +6,15 @@ from pathlib import Path
 
 import pytest
 
-from itwire import corners, races, racestage
+from itwire import corners
+from itwire.races import description as races, stage as racestage
 from itwire import pool as jobpool
 from itwire.characterise import libread
-from itwire.characterise.stage import SpecError
+from itwire.spec import SpecError
 from itwire.kits import asap7
 from itwire.nets import generate
 from itwire.nets.description import Pin, Via
-from itwire.races import Race, RaceError, Stage
+from itwire.races.description import Race, RaceError, Stage
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -240,9 +241,30 @@ def test_ci_race_spec_reads(tmp_path):
     ("budget_runs = 60\n", "", "no budget_runs"),
     ('pairs = [["M4", "M5"], ["M6", "M7"]]', 'pairs = [["M2", "M3"], ["M6", "M7"]]',
      r"clock layer pair \['M2', 'M3'\] is outside M4, M5, M6, M7"),
-    (f'\nss = "{ROOT}/lib/itwire_asap7_R_ss.lib"', "", "no Liberty for ss"),
-    ("\nss = 1500.0", "", "no length for ss"),
-], ids=["unknown key", "missing key", "clock pair", "no Liberty", "no half_ps"])
+    (f'\nss = "{ROOT}/lib/itwire_asap7_R_ss.lib"', "", r"\[race.libraries\] has no entry for ss"),
+    ("ss = 1500.0\n\n# Time", "\n# Time", r"\[race.half_ps\] has no entry for ss"),
+    ("ss = 1500.0\n\n[race.clock]", "\n[race.clock]", r"\[race.settle_ps\] has no entry for ss"),
+    ("count = 3", "count = 0", "count must be a whole number of at least 1, not 0"),
+    ("count = 3", "count = -2", "count must be a whole number of at least 1, not -2"),
+    ("count = 3", 'count = "3"', "count must be a whole number of at least 1, not '3'"),
+    ("seed = 3", 'seed = "x"', "seed must be a whole number"),
+    ("clock_stages = [1, 2]", "clock_stages = [1]", r"clock_stages must be \[least, most\]"),
+    ("clock_stages = [1, 2]", "clock_stages = [0, 2]", r"clock_stages must be \[least, most\]"),
+    ("tmax_ps = 1.0", "tmax_ps = 0.0", "tmax_ps must be a number above 0, not 0.0"),
+    ("tmax_ps = 1.0", "tmax_ps = -1.0", "tmax_ps must be a number above 0"),
+    ("input_slew_ps = 20.0", "input_slew_ps = 0.0", "input_slew_ps must be a number above 0"),
+    ("period_ps = 1000.0", "period_ps = -100.0", "period_ps must be a number above 0"),
+    ("hold_ps = 5.0", "hold_ps = -0.1", "hold_ps must be a number at least 0"),
+    ("tt = 500.0", "tt = 0.0", r"\[race.half_ps\] tt must be a number above 0"),
+    ("tt = 1000.0", "tt = 20.0", r"\[race.settle_ps\] tt must be longer than the root's ramp"),
+    ("boxes_um = [50.0, 100.0, 200.0]", "boxes_um = [-20.0]", r"\[race.clock\] boxes_um must be a number above 0"),
+    ("budget_runs = 60", "budget_runs = 0", "budget_runs must be a whole number of at least 1"),
+    ('tie_method = "case"', 'tie_method = "glue"', "tie_method must be one of"),
+    ('tt = "', 'nokit = "', "nokit"),
+], ids=["unknown key", "missing key", "clock pair", "no Liberty", "no half_ps", "no settle_ps", "count 0",
+        "count negative", "count text", "seed text", "one stage bound", "zero stages", "tmax 0", "tmax negative",
+        "input slew 0", "period negative", "hold negative", "half 0", "settle inside the ramp", "box negative",
+        "budget 0", "tie method", "unknown PVT corner"])
 def test_faulty_race_spec_fails(tmp_path, old, new, message):
     with pytest.raises(SpecError, match=message):
         racestage.read_spec(ci_spec(tmp_path, [(old, new)]), asap7)

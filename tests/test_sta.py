@@ -1,11 +1,13 @@
 import dataclasses
 import json
+import re
 import types
 from pathlib import Path
 
 import pytest
 
-from itwire import corners, kits, races, spef, sta
+from itwire import corners, kits, spef
+from itwire.races import description as races, sta
 from itwire.characterise import libread
 
 ROOT = Path(__file__).parents[1]
@@ -175,3 +177,50 @@ def test_partly_annotated_net_fails(race, timed, tmp_path):
     verilog = timed.folder / "hand_case.v"
     with pytest.raises(sta.StaError, match="not fully annotated"):
         sta.run(race, [LIBRARY], verilog, cut, SETTINGS, tmp_path, "cut")
+
+
+# SDF
+@pytest.fixture(scope="module")
+def sdf(race, timed, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sdf")
+    result = sta.retimed(race, [LIBRARY], timed.folder / "hand_case.v", timed.spef, SETTINGS, folder, "hand")
+    return types.SimpleNamespace(folder=folder, path=folder / "hand.sdf", result=result)
+
+
+def test_sdf_reproduces_the_spef_timing(timed, sdf):
+    log = (sdf.folder / "hand_sdf.log").read_text()
+    assert "itwire: sdf read" in log and not sta.WARNING.search(log)
+    assert sdf.result["slack_difference_ps"] < 0.01
+    for key, check in timed.reports["case"]["checks"].items():
+        assert sdf.result["sdf"]["checks"][key]["slack"] == pytest.approx(check["slack"], abs=0.01), key
+
+    text = sdf.path.read_text()
+    assert "(IOPATH A1 Y " in text and "(INTERCONNECT d1/Y d2/A " in text
+
+
+def test_missing_sdf(race, timed, tmp_path):
+    with pytest.raises(sta.StaError, match="missing .*none.sdf"):
+        sta.run(race, [LIBRARY], timed.folder / "hand_case.v", None, SETTINGS, tmp_path, sdf_in=tmp_path / "none.sdf")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:-1], "syntax error"),
+    (lambda lines: [line.replace("IOPATH", "IOPAHT") for line in lines], "syntax error"),
+    (lambda lines: [line for line in lines if "(INTERCONNECT d1/Y d2/A " not in line], "d1/Y -> d2/A is not annotated"),
+], ids=["cut", "token", "arc"])
+def test_garbled_sdf_fails(race, timed, sdf, tmp_path, change, message):
+    garbled = tmp_path / "garbled.sdf"
+    garbled.write_text("\n".join(change(sdf.path.read_text().splitlines())) + "\n")
+    with pytest.raises(sta.StaError, match=message):
+        sta.run(race, [LIBRARY], timed.folder / "hand_case.v", None, SETTINGS, tmp_path, sdf_in=garbled)
+
+
+def test_slower_sdf_fails_the_comparison(race, timed, sdf, tmp_path):
+    # first cell arc 1 ps slower on both edges
+    text = sdf.path.read_text()
+    line = next(line for line in text.splitlines() if "(IOPATH " in line)
+    slower = tmp_path / "slower.sdf"
+    slower.write_text(text.replace(line, re.sub(r"\d+\.\d+", lambda m: f"{float(m[0]) + 1:.6f}", line), 1))
+    read_back = sta.run(race, [LIBRARY], timed.folder / "hand_case.v", None, SETTINGS, tmp_path, sdf_in=slower)
+    with pytest.raises(sta.StaError, match=r"slack of the root's \w+ edge is .* ps from the SPEF and .* ps from"):
+        sta.compare(race, timed.reports["case"], read_back)

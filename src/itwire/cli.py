@@ -6,13 +6,17 @@ from pathlib import Path
 
 import tomllib
 
-from . import playback, racereport, racestage, record, sta, verdict
+from . import playback, record, verdict
 from .characterise import libread, mapping, report, stage
+from .spec import SpecError
 from .corners import CornerError
 from .kits import KitError
 from .nets import stage as nets_stage
 from .nets.description import NetError
-from .races import RaceError
+from .races import report as racereport, stage as racestage, sta
+from .races.description import RaceError
+from .search import report as searchreport, stage as searchstage
+from .search.method import SearchError
 from .outputs import SetError
 from .pool import BudgetError, Interrupted, SchedulerError, local_workers
 from .reduce import ReduceError
@@ -63,6 +67,16 @@ def main(argv=None):
     race.add_argument("--cache", default=None)
     race.add_argument("--report", default=None, help="also write this Markdown report")
     race.add_argument("--scheduler", default=None, help=SCHEDULER_HELP)
+
+    search_parser = commands.add_parser("search", help="each race's bounding layer corner by N+1 runs in OpenSTA "
+                                                       "and ngspice, against every corner in ngspice")
+    search_parser.add_argument("--spec", default="spec/ci.toml")
+    search_parser.add_argument("--out", default="build/search")
+    search_parser.add_argument("--jobs", type=int, default=None)
+    search_parser.add_argument("--cache", default=None)
+    search_parser.add_argument("--report", default=None, help="also write this Markdown report, with the "
+                                                              "histograms of the paper's Figure 7 beside it")
+    search_parser.add_argument("--scheduler", default=None, help=SCHEDULER_HELP)
 
     mapping_parser = commands.add_parser("map", help="map a small design onto each Liberty with Yosys")
     mapping_parser.add_argument("--design", default="spec/map_design.v")
@@ -186,7 +200,7 @@ def main(argv=None):
                 centrals = [verdict.central_cells(path) for path in args.central]
                 passed, central = verdict.judge_recorded(record.read(args.recorded), centrals, rows)
                 why = f"{why}; {central}" if passed else central
-        except (OSError, UnicodeDecodeError, stage.SpecError, KitError, verdict.VerdictError,
+        except (OSError, UnicodeDecodeError, SpecError, KitError, verdict.VerdictError,
                 record.RecordError) as error:
             passed, why = False, str(error)
         print(f"itwire verdict: {'pass' if passed else 'fail'}, {why}")
@@ -280,10 +294,25 @@ def _race(args, command):
     return 0
 
 
-STAGES = {"characterise": _characterise, "route": _route, "extract": _extract, "reduce": _reduce, "race": _race}
-FAILURES = (stage.SpecError, BudgetError, *stage.FAILURES, SetError, libread.LibertyError, CornerError, KitError,
+def _search(args, command):
+    try:
+        summary = searchstage.run(args.spec, args.out, args.jobs, args.cache, scheduler=args.scheduler)
+    except searchstage.SearchFailure as error:
+        summary = json.loads((Path(args.out).parent / f"{Path(args.out).name}.failed" / "summary.json").read_text())
+        if args.report and summary.get("records"):
+            searchreport.write(summary, args.report, command, report.commit())
+        raise error
+    if args.report:
+        searchreport.write(summary, args.report, command, report.commit())
+    return 0
+
+
+STAGES = {"characterise": _characterise, "route": _route, "extract": _extract, "reduce": _reduce, "race": _race,
+          "search": _search}
+FAILURES = (SpecError, BudgetError, *stage.FAILURES, SetError, libread.LibertyError, CornerError, KitError,
             NetError, nets_stage.CheckError, playback.PlaybackError, ReduceError, report.ReportError,
-            RaceError, sta.StaError, racestage.GateFailure, racereport.ReportError)
+            RaceError, sta.StaError, racestage.GateFailure, racereport.ReportError, SearchError,
+            searchstage.SearchFailure, searchreport.ReportError)
 
 
 if __name__ == "__main__":

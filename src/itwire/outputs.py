@@ -33,14 +33,16 @@ CODE = {
                "src/itwire/characterise/libread.py", "src/itwire/characterise/measure.py",
                "src/itwire/nets/rc.py", "src/itwire/nets/description.py", "src/itwire/corners.py",
                "src/itwire/kits/__init__.py", "src/itwire/kits/asap7.py"],
-    "race": ["src/itwire/races.py", "src/itwire/racedeck.py", "src/itwire/racestage.py", "src/itwire/sta.py",
-             "src/itwire/gates.py", "src/itwire/pool.py", "src/itwire/ngspice.py", "src/itwire/spef.py",
-             "src/itwire/readback.py", "decks/race.sp", "tcl/race.tcl", "src/itwire/nets/generate.py",
-             "src/itwire/nets/spice.py", "src/itwire/nets/rc.py", "src/itwire/nets/description.py",
-             "src/itwire/corners.py", "src/itwire/reduce.py", "src/itwire/characterise/decks.py",
+    "race": ["src/itwire/races/description.py", "src/itwire/races/deck.py", "src/itwire/races/stage.py",
+             "src/itwire/races/sta.py", "src/itwire/races/gates.py", "src/itwire/spec.py", "src/itwire/pool.py",
+             "src/itwire/ngspice.py", "src/itwire/spef.py", "src/itwire/readback.py", "decks/race.sp", "tcl/race.tcl",
+             "src/itwire/nets/generate.py", "src/itwire/nets/spice.py", "src/itwire/nets/rc.py",
+             "src/itwire/nets/description.py", "src/itwire/corners.py", "src/itwire/reduce.py",
+             "src/itwire/characterise/decks.py",
              "src/itwire/characterise/function.py", "src/itwire/characterise/libread.py",
              "src/itwire/characterise/measure.py", "src/itwire/kits/__init__.py", "src/itwire/kits/asap7.py"],
 }
+CODE["search"] = CODE["race"] + ["src/itwire/search/method.py", "src/itwire/search/stage.py"]
 
 
 class SetError(Exception):

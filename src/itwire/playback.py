@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import corners, kits, outputs, reduce
 from .characterise import decks, function, libread, measure
-from .characterise.stage import SpecError, read_toml
+from .spec import SpecError, read_toml
 from .nets import description, rc
 from .pool import Job, Pool
 from .progress import Progress

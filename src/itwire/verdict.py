@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from . import kits, outputs, record
-from .characterise.stage import read_toml
+from .spec import read_toml
 
 CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
 ACCURACY = ("arcs", "reference")

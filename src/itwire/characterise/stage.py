@@ -1,13 +1,13 @@
 import concurrent.futures
 import json
 import time
-import tomllib
 from pathlib import Path
 
 from .. import kits
 from ..outputs import OutputSet
 from ..pool import BudgetError, Pool, RunError
 from ..progress import Progress
+from ..spec import SpecError, read_toml
 from . import liberty
 from .cell import Cell, CellError, characterise
 from .decks import DeckError
@@ -15,20 +15,6 @@ from .function import FunctionError
 from .measure import MeasureError
 
 FAILURES = (CellError, RunError, MeasureError, DeckError, FunctionError, kits.KitError)
-
-
-class SpecError(Exception):
-    pass
-
-
-def read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"missing spec {path}")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: {error}") from None
 
 
 def cell_functions(path):

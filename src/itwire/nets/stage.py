@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import corners, kits, outputs, readback, spef
 from ..characterise import libread
-from ..characterise.stage import SpecError, read_toml
+from ..spec import SpecError, read_toml
 from . import description, generate, spice, verilog
 from .description import NetError
 

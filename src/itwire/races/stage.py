@@ -5,20 +5,16 @@ import json
 import os
 from pathlib import Path
 
-from . import corners, gates, kits, outputs, racedeck, races, readback, spef, sta
-from .characterise import libread
-from .characterise.stage import SpecError, read_toml
-from .nets import spice
-from .ngspice import RunError
-from .pool import BudgetError, Pool, Stopped
-from .progress import Progress
-from .races import BRANCHES, EDGES, RaceError
+from .. import corners, kits, outputs, readback, spef
+from . import deck, description, gates, sta
+from ..characterise import libread
+from ..spec import SpecError, race_table, read_toml
+from ..nets import spice
+from ..ngspice import RunError
+from ..pool import BudgetError, Pool, Stopped
+from ..progress import Progress
+from .description import BRANCHES, EDGES, RaceError
 
-KEYS = {"seed", "count", "layers", "bounds_liberty", "libraries", "corners", "draws", "race_draws", "input_slew_ps",
-        "period_ps", "hold_ps", "setup_ps", "half_ps", "tmax_ps", "calculator", "tie_method", "clock_root",
-        "clock_cells", "clock_stages", "launch", "data_gates", "data_stages", "load", "clock", "data", "halving",
-        "budget_runs"}
-CLASS_KEYS = {"pairs", "boxes_um"}
 HALVING_PS = 0.1
 HALVING_PCT = 0.5
 DEFINITION_PS = 0.01  # STA's slack against our definition from STA's own arrivals
@@ -31,36 +27,7 @@ class GateFailure(Exception):
 
 # SPEC
 def read_spec(spec_path, kit):
-    spec = read_toml(spec_path)
-    section = spec.get("race")
-    if not isinstance(section, dict):
-        raise SpecError(f"{spec_path}: no [race] table")
-    unknown, missing = set(section) - KEYS, KEYS - set(section)
-    if unknown or missing:
-        raise SpecError(f"{spec_path}: [race] " + "; ".join(
-            part for part in (f"unknown {', '.join(sorted(unknown))}" if unknown else "",
-                              f"no {', '.join(sorted(missing))}" if missing else "") if part))
-    for branch, allowed in (("clock", kit.clock_layers()), ("data", ["M2", "M3", "M4", "M5"])):
-        settings = section[branch]
-        if not isinstance(settings, dict) or set(settings) != CLASS_KEYS:
-            raise SpecError(f"{spec_path}: [race.{branch}] needs exactly {', '.join(sorted(CLASS_KEYS))}")
-        for pair in settings["pairs"]:
-            if len(pair) != 2 or set(pair) - set(allowed):
-                raise SpecError(f"{spec_path}: {branch} layer pair {pair} is outside {', '.join(allowed)}")
-    for name in section["corners"] + list(section["halving"]):
-        kit.corner(name)
-        if not isinstance(section["half_ps"], dict) or name not in section["half_ps"]:
-            raise SpecError(f"{spec_path}: [race.half_ps] has no length for {name}")
-        if name not in section["libraries"]:
-            raise SpecError(f"{spec_path}: [race.libraries] has no Liberty for {name}")
-    if section["calculator"] not in sta.CALCULATORS:
-        raise SpecError(f"{spec_path}: [race] calculator must be one of {', '.join(sta.CALCULATORS)}")
-    if section["tie_method"] not in sta.TIE_METHODS:
-        raise SpecError(f"{spec_path}: [race] tie_method must be one of {', '.join(sta.TIE_METHODS)}")
-    for key in ("clock_stages", "data_stages"):
-        low, high = section[key]
-        if not 1 <= low <= high:
-            raise SpecError(f"{spec_path}: [race] {key} must be [least, most] with 1 <= least <= most")
+    section = race_table(spec_path, kit, sta.CALCULATORS, sta.TIE_METHODS)
     return section, section["budget_runs"]
 
 
@@ -79,6 +46,53 @@ def alone(layer, used, layer_spec):
 
 def all_low(used, layer_spec):
     return "".join("L" if l in used else "-" for l in layer_spec.layers)
+
+
+# DESCRIPTIONS AND PARASITICS
+def draw(section, kit, layer_spec, bounds_library, out, note):
+    """The races of the [race] table as descriptions under out/races, read back; refused draws in refused.txt."""
+    settings = {key: section[key] for key in ("clock_root", "clock_cells", "clock_stages", "launch", "data_gates",
+                                              "data_stages", "load", "draws", "race_draws", "input_slew_ps")}
+    settings["clock"], settings["data"] = section["clock"], section["data"]
+    race_list, refused_lines = [], []
+    (out / "races").mkdir()
+    for index in range(section["count"]):
+        name = f"race{index}"
+        race, refused = description.generate_race(kit, layer_spec, bounds_library, name, section["seed"], settings)
+        refused_lines += [f"{name} attempt {a} net {n} draw {d} box {b} um: {why}" for a, n, d, b, why in refused]
+        if race is None:
+            (out / "refused.txt").write_text("".join(line + "\n" for line in refused_lines))
+            raise RaceError(f"no draw of {name} kept every net inside its driver's tables")
+        description.write(race, out / "races" / f"{name}.toml", f"race description {note}, seed {race.seed}")
+        race_list.append(description.read(out / "races" / f"{name}.toml"))
+    (out / "refused.txt").write_text("".join(line + "\n" for line in refused_lines))
+    return race_list
+
+
+def path_pins(race_list, library):
+    pins = {}
+    for race in race_list:
+        for cell in race.cells():
+            inputs, output_pin, _ = description.cell_pins(library, cell)
+            pins[cell] = (inputs, output_pin)
+    return pins
+
+
+def write_parasitics(race, folder, names, layer_spec, layer_rc, vias, note):
+    """SPEF and RC netlist of each layer corner, nominal first, read back and held against each other and nominal."""
+    if names[0] != corners.NOMINAL:
+        raise RaceError(f"{race.name}: the parasitics need nominal first, to hold the other corners against it")
+    read, failures = {}, []
+    for corner in names:
+        spef.write(folder / f"{corner}.spef", race.name, race.nets, corner, layer_spec, layer_rc, vias, note)
+        spice.write(folder / f"{corner}.sp", race.nets, corner, layer_spec, layer_rc, vias, rc_note(race))
+        read[corner] = (spef.read(folder / f"{corner}.spef"), spice.read(folder / f"{corner}.sp"))
+        failures += readback.agreement(*read[corner], f"{race.name} {corner}: SPEF and RC netlist")
+    for corner in names[1:]:
+        for index, what in ((0, "SPEF"), (1, "RC netlist")):
+            failures += readback.directions(read[corners.NOMINAL][index], read[corner][index], corner, layer_spec,
+                                            f"{race.name} {corner} {what}")
+    return failures
 
 
 # STAGE
@@ -115,32 +129,12 @@ def run(spec_path, out_dir, workers=None, cache=None, log=print, scheduler=None)
 def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, workers, cache, log, scheduler):
     out = output.path
     bounds_library = libread.read(section["bounds_liberty"])
-    settings = {key: section[key] for key in ("clock_root", "clock_cells", "clock_stages", "launch", "data_gates",
-                                              "data_stages", "load", "draws", "race_draws", "input_slew_ps")}
-    settings["clock"], settings["data"] = section["clock"], section["data"]
     note = f"written by itwire race from {spec_path}"
-
-    # DESCRIPTIONS
-    race_list, refused_lines = [], []
-    (out / "races").mkdir()
-    for index in range(section["count"]):
-        name = f"race{index}"
-        race, refused = races.generate_race(kit, layer_spec, bounds_library, name, section["seed"], settings)
-        refused_lines += [f"{name} attempt {a} net {n} draw {d} box {b} um: {why}" for a, n, d, b, why in refused]
-        if race is None:
-            (out / "refused.txt").write_text("".join(line + "\n" for line in refused_lines))
-            raise RaceError(f"no draw of {name} kept every net inside its driver's tables")
-        races.write(race, out / "races" / f"{name}.toml", f"race description {note}, seed {race.seed}")
-        race_list.append(races.read(out / "races" / f"{name}.toml"))
-    (out / "refused.txt").write_text("".join(line + "\n" for line in refused_lines))
+    race_list = draw(section, kit, layer_spec, bounds_library, out, note)
 
     # PARASITICS, NETLISTS AND DECKS
     layer_rc, vias = kit.layer_rc()
-    pins = {}
-    for race in race_list:
-        for cell in race.cells():
-            inputs, output_pin, _ = races.cell_pins(bounds_library, cell)
-            pins[cell] = (inputs, output_pin)
+    pins = path_pins(race_list, bounds_library)
     failures = {"readback": [], "sta": [], "definition": [], "halving": []}
     plan = {}
     for race in race_list:
@@ -149,18 +143,9 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
         folder.mkdir()
         for method in sta.TIE_METHODS:
             (folder / f"{race.name}_{method}.v").write_text(sta.verilog(race, pins, method, f"{race.name} {note}"))
-        cells_path = racedeck.write_inputs(race, kit, folder)
+        cells_path = deck.write_inputs(race, kit, folder)
         names = layer_corners(used, layer_spec)
-        read = {}
-        for corner in names:
-            spef.write(folder / f"{corner}.spef", race.name, race.nets, corner, layer_spec, layer_rc, vias, note)
-            spice.write(folder / f"{corner}.sp", race.nets, corner, layer_spec, layer_rc, vias, note)
-            read[corner] = (spef.read(folder / f"{corner}.spef"), spice.read(folder / f"{corner}.sp"))
-            failures["readback"] += readback.agreement(*read[corner], f"{race.name} {corner}: SPEF and RC netlist")
-        for corner in names[1:]:
-            for index, what in ((0, "SPEF"), (1, "RC netlist")):
-                failures["readback"] += readback.directions(read[corners.NOMINAL][index], read[corner][index], corner,
-                                                            layer_spec, f"{race.name} {corner} {what}")
+        failures["readback"] += write_parasitics(race, folder, names, layer_spec, layer_rc, vias, note)
         plan[race.name] = {"used": used, "corners": names, "cells": cells_path, "folder": folder}
 
     builders, keys = [], []
@@ -169,17 +154,18 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
         for pvt in section["corners"]:
             for corner in entry["corners"]:
                 builders.append(functools.partial(
-                    racedeck.job, race, kit, kit.corner(pvt), corner, (entry["folder"] / f"{corner}.sp").resolve(),
-                    entry["cells"], section["input_slew_ps"], section["half_ps"][pvt], section["tmax_ps"]))
+                    deck.job, race, kit, kit.corner(pvt), corner, (entry["folder"] / f"{corner}.sp").resolve(),
+                    entry["cells"], section["input_slew_ps"], section["half_ps"][pvt], section["tmax_ps"],
+                    section["settle_ps"][pvt]))
                 keys.append(("race", race.name, pvt, corner, section["tmax_ps"]))
     halving_race = race_list[0]
     for pvt in section["halving"]:
         for tmax in (section["tmax_ps"], section["tmax_ps"] / 2):
             entry = plan[halving_race.name]
             builders.append(functools.partial(
-                racedeck.job, halving_race, kit, kit.corner(pvt), corners.NOMINAL,
+                deck.job, halving_race, kit, kit.corner(pvt), corners.NOMINAL,
                 (entry["folder"] / f"{corners.NOMINAL}.sp").resolve(), entry["cells"], section["input_slew_ps"],
-                section["half_ps"][pvt], tmax))
+                section["half_ps"][pvt], tmax, section["settle_ps"][pvt]))
             keys.append(("halving", halving_race.name, pvt, corners.NOMINAL, tmax))
 
     def limit(counts):
@@ -196,7 +182,7 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     for key, points in zip(keys, results):
         kind, name, pvt, corner, tmax = key
         race = next(r for r in race_list if r.name == name)
-        spice_arrivals[key] = racedeck.arrivals(race, points["race"], kit.corner(pvt).vdd)
+        spice_arrivals[key] = deck.arrivals(race, points["race"], kit.corner(pvt).vdd)
 
     # HALVING
     halving = []
@@ -274,13 +260,14 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     return summary
 
 
-def run_settings(pool, builders, groups, log):
+def run_settings(pool, builders, groups, log, keep_going=False):
     """Each group of race runs made under the first solver setting with which ngspice runs all of them clean.
 
     A group is the runs of one race at one PVT corner, whose layer corners are compared with each other, so they
     share one setting. A run that fails (an ngspice error, a step too small, a measure that did not trigger) sends
     its group to the next setting, and a group that fails under every setting stops the stage. Returns the
-    results, the setting of each run, and the failed runs with their errors.
+    results, the setting of each run, and the failed runs with their errors. With keep_going, a group that failed
+    under every setting keeps None for its results instead of stopping the stage.
     """
     results = [None] * len(builders)
     used = [None] * len(builders)
@@ -289,7 +276,7 @@ def run_settings(pool, builders, groups, log):
     for index, group in enumerate(groups):
         members.setdefault(group, []).append(index)
     waiting = list(members)
-    for setting in range(len(racedeck.SETTINGS)):
+    for setting in range(len(deck.SETTINGS)):
         if not waiting:
             break
         indexes = [index for group in waiting for index in members[group]]
@@ -311,10 +298,18 @@ def run_settings(pool, builders, groups, log):
         waiting = [group for group in waiting if group in broken]
     for line in failed:
         log(f"itwire race: the group of this run goes to the next solver setting: {line}")
-    if waiting:
+    for group in waiting:
+        for index in members[group]:
+            results[index] = used[index] = None
+    if waiting and not keep_going:
         raise RunError(f"the race runs of {', '.join(' '.join(g) for g in waiting)} failed under every solver "
-                       f"setting ({len(racedeck.SETTINGS)})")
+                       f"setting ({len(deck.SETTINGS)})")
     return results, used, failed
+
+
+def rc_note(race):
+    """The RC netlist's comment; it names nothing but the race, so the cache key of its runs follows the nets only."""
+    return f"RC netlist of race {race.name}, seed {race.seed}"
 
 
 def race_by(race_list, name):
@@ -330,7 +325,7 @@ def describe(race):
 
 
 def spice_branch(race, spice_run, branch, edge):
-    pin = f"{races.ENDPOINTS[branch]}/{race.load_pin}"
+    pin = f"{description.ENDPOINTS[branch]}/{race.load_pin}"
     return spice_run[pin][edge]["arrival_ps"]
 
 

@@ -3,10 +3,10 @@ import statistics
 from pathlib import Path
 
 from . import gates
-from .corners import NOMINAL
-from .racedeck import SETTINGS
-from .races import EDGES
-from .racestage import DEFINITION_PS, HALVING_PCT, HALVING_PS
+from ..corners import NOMINAL
+from .deck import SETTINGS
+from .description import EDGES
+from .stage import DEFINITION_PS, HALVING_PCT, HALVING_PS
 
 NEEDED = ("note", "chosen", "rows", "changes", "slack_changes", "judged", "failures", "halving", "descriptions",
           "runs", "ngspice_runs", "cache_hits", "ngspice_seconds", "settings", "reruns")

@@ -3,9 +3,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterise import function, libread
-from .nets import description, generate
-from .nets.description import NetError, Pin
+from ..characterise import function, libread
+from ..nets import description, generate
+from ..nets.description import NetError, Pin
 
 BRANCHES = ("clock", "data")
 EDGES = ("rise", "fall")

@@ -1,16 +1,17 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .characterise import decks, measure
-from .nets import spice
-from .pool import Job
-from .races import ENDPOINTS, ROOT, RaceError
+from ..characterise import decks, measure
+from ..nets import spice
+from ..pool import Job
+from .description import ENDPOINTS, ROOT, RaceError
 
 POWER_PS = 10.0  # supply ramp from 0 V
-T_RISE_PS = 300.0  # start of the root's rising ramp, after the race has settled from power-up
 
-# Solver settings, tried in this order on the same race until one runs clean.
-SETTINGS = ("", "method=gear maxord=2", "reltol=2e-3")
+# Solver settings, tried in this order on the same race until one runs clean. Under ngspice's default current
+# tolerance (1 pA), 19 of 25 runs that had stopped with a time step too small in the quiet time after the falling
+# edge stopped again; at 1e-10 A all 25 ran, and no arrival of 16 clean decks moved by more than 0.008 ps.
+SETTINGS = ("abstol=1e-10", "method=gear maxord=2 reltol=2e-3", "method=gear maxord=2", "reltol=2e-3")
 SAME_TIME_S = measure.SAME_TIME_S
 
 
@@ -74,20 +75,26 @@ def cells_netlist(race, kit):
 def values(race):
     names = []
     for index, _ in enumerate(nodes(race)):
-        names += [f"n{index}_first", f"n{index}_c1", f"n{index}_c2", f"n{index}_last", f"n{index}_v0",
-                  f"n{index}_vm", f"n{index}_ve", f"n{index}_lo1", f"n{index}_hi1", f"n{index}_lo2",
+        names += [f"n{index}_first", f"n{index}_c1", f"n{index}_c2", f"n{index}_last", f"n{index}_vh",
+                  f"n{index}_v0", f"n{index}_vm", f"n{index}_ve", f"n{index}_lo1", f"n{index}_hi1", f"n{index}_lo2",
                   f"n{index}_hi2"]
     return names
 
 
-def job(race, kit, corner, layer_corner, rc_netlist, cells_path, input_slew_ps, half_ps, tmax_ps, setting=0):
-    """The ngspice run of a race at one PVT and layer corner, both root edges in one transient."""
+def job(race, kit, corner, layer_corner, rc_netlist, cells_path, input_slew_ps, half_ps, tmax_ps, settle_ps,
+        setting=0):
+    """The ngspice run of a race at one PVT and layer corner, both root edges in one transient.
+
+    The root rises settle_ps after power-up. Every path node is read at half that time and just before the edge,
+    and both must be at its rail, so the settle time of the PVT corner holds a margin of two.
+    """
     vdd = corner.vdd
     ramp = input_slew_ps / ((kit.SLEW_HIGH_PCT - kit.SLEW_LOW_PCT) / 100)
-    t_fall = T_RISE_PS + half_ps
+    t_rise = settle_ps
+    t_fall = t_rise + half_ps
     tstop = t_fall + half_ps
     v_mid, v_low, v_high = (vdd * pct / 100 for pct in (kit.DELAY_PCT, kit.SLEW_LOW_PCT, kit.SLEW_HIGH_PCT))
-    td = f"td={T_RISE_PS * 1e-12:.6g}"  # after power-up, where a node that settles high crossed 50 % too
+    td = f"td={t_rise * 1e-12:.6g}"  # after power-up, where a node that settles high crossed 50 % too
     lines = []
     for index, node in enumerate(nodes(race)):
         first = "rise" if node.rises_first else "fall"
@@ -97,7 +104,8 @@ def job(race, kit, corner, layer_corner, rc_netlist, cells_path, input_slew_ps, 
                   f"meas tran {name}_c1 when v({node.node})={v_mid:.6g} cross=1 {td}",
                   f"meas tran {name}_c2 when v({node.node})={v_mid:.6g} cross=2 {td}",
                   f"meas tran {name}_last when v({node.node})={v_mid:.6g} cross=LAST",
-                  f"meas tran {name}_v0 find v({node.node}) at={(T_RISE_PS - tmax_ps) * 1e-12:.6g}",
+                  f"meas tran {name}_vh find v({node.node}) at={t_rise / 2 * 1e-12:.6g}",
+                  f"meas tran {name}_v0 find v({node.node}) at={(t_rise - tmax_ps) * 1e-12:.6g}",
                   f"meas tran {name}_vm find v({node.node}) at={(t_fall - tmax_ps) * 1e-12:.6g}",
                   f"meas tran {name}_ve find v({node.node}) at={(tstop - 2 * tmax_ps) * 1e-12:.6g}",
                   f"meas tran {name}_lo1 when v({node.node})={v_low:.6g} {first}=1 {td}",
@@ -107,7 +115,7 @@ def job(race, kit, corner, layer_corner, rc_netlist, cells_path, input_slew_ps, 
     fields = {
         "race": race.name, "corner": corner.name, "layer_corner": layer_corner, "models": kit.model_path(corner),
         "cells": cells_path, "rc": rc_netlist, "temp": corner.temp, "vdd": vdd,
-        "options": SETTINGS[setting], "t_power": f"{POWER_PS:.6g}p", "t_rise_start": f"{T_RISE_PS:.6g}p", "t_rise_end": f"{T_RISE_PS + ramp:.6g}p",
+        "options": SETTINGS[setting], "t_power": f"{POWER_PS:.6g}p", "t_rise_start": f"{t_rise:.6g}p", "t_rise_end": f"{t_rise + ramp:.6g}p",
         "t_fall_start": f"{t_fall:.6g}p", "t_fall_end": f"{t_fall + ramp:.6g}p",
         "instances": "\n".join(instances(race, kit)), "tstep": f"{tmax_ps:.6g}p", "tstop": f"{tstop:.6g}p",
         "tstop_s": f"{tstop * 1e-12:.6g}", "tmax": f"{tmax_ps:.6g}p", "v_mid": f"{v_mid:.6g}", "td": td,
@@ -116,7 +124,8 @@ def job(race, kit, corner, layer_corner, rc_netlist, cells_path, input_slew_ps, 
     label = f" solver setting {setting}" if setting else ""
     return Job(f"{race.name} {corner.name} {layer_corner} tmax {tmax_ps:g} ps{label}", decks.render("race.sp", fields),
                kit.spiceinit(), (kit.model_path(corner), cells_path, rc_netlist), ("race",),
-               ("t_stop", "t_reached", "t_root_rise", "t_root_fall") + tuple(values(race)), owner=race.name)
+               ("t_stop", "t_reached", "t_root_rise", "t_root_fall") + tuple(values(race)),
+               owner=f"{race.name} {corner.name}")
 
 
 def arrivals(race, values, vdd):
@@ -131,6 +140,9 @@ def arrivals(race, values, vdd):
         get = {key.removeprefix(f"n{index}_"): values[key] for key in values if key.startswith(f"n{index}_")}
         where = f"{race.name} {node.pin}"
         start_high = not node.rises_first
+        if not measure.settled(get["vh"], vdd, start_high):
+            raise RaceError(f"{where}: at {get['vh']:.4g} V at half the settle time, not at its rail; the PVT "
+                            f"corner's settle time has no margin")
         if not measure.settled(get["v0"], vdd, start_high):
             raise RaceError(f"{where}: at {get['v0']:.4g} V before the rising root edge, not at its rail")
         if not measure.settled(get["vm"], vdd, not start_high):

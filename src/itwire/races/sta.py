@@ -5,7 +5,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .races import EDGES, ENDPOINTS, ROOT
+from .description import EDGES, ENDPOINTS, ROOT
 
 TIE_METHODS = ("case", "logic", "netlist")
 CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima")
@@ -18,7 +18,7 @@ class StaError(Exception):
 
 
 def script_path():
-    path = Path(__file__).resolve().parents[2] / "tcl" / "race.tcl"
+    path = Path(__file__).resolve().parents[3] / "tcl" / "race.tcl"
     if not path.is_file():
         raise StaError(f"missing {path}; install itwire from its checkout with pip install -e")
     return path
@@ -70,14 +70,16 @@ def verilog(race, pins, tie_method, note):
     return "\n".join(out) + "\n"
 
 
+def branch_pins(race, branch):
+    pins = []
+    for stage in race.branch(branch):
+        pins += [f"{stage.instance}/{stage.input}", f"{stage.instance}/{stage.output}"]
+    return pins + [f"{ENDPOINTS[branch]}/{race.load_pin}"]
+
+
 def observed_pins(race):
     """Every stage pin on the path and both endpoints, in path order."""
-    found = []
-    for branch, endpoint in ENDPOINTS.items():
-        for stage in race.branch(branch):
-            found += [f"{stage.instance}/{stage.input}", f"{stage.instance}/{stage.output}"]
-        found.append(f"{endpoint}/{race.load_pin}")
-    return found
+    return [pin for branch in ENDPOINTS for pin in branch_pins(race, branch)]
 
 
 # RUN
@@ -91,17 +93,21 @@ class Settings:
     tie_method: str = "case"
 
 
-def run(race, libraries, verilog_path, spef_path, settings, folder, name="sta", foreign=False):
+def run(race, libraries, verilog_path, spef_path, settings, folder, name="sta", foreign=False, sdf_out=None,
+        sdf_in=None):
     """OpenSTA on one race at one layer corner; returns the pins' arrivals and slews and the checks, in ps.
 
     Any OpenSTA warning or error, a race net left unannotated, a max slew or max capacitance violation, or a
     report that is missing or cannot be read fails the run. With foreign libraries (the kit's own), a warning
     that OpenSTA gives on reading one of them is kept in the result under 'library_warnings' instead.
+    With sdf_in the race is timed from that SDF instead of the SPEF, and a race arc that the SDF does not
+    annotate fails the run. With sdf_out the run also writes its delays as SDF.
     """
     if settings.calculator not in CALCULATORS:
         raise StaError(f"unknown delay calculator {settings.calculator!r} (one of {', '.join(CALCULATORS)})")
-    for path in list(libraries) + [verilog_path, spef_path]:
-        if not Path(path).is_file():
+    annotation = spef_path if sdf_in is None else sdf_in
+    for path in list(libraries) + [verilog_path, annotation]:
+        if path is None or not Path(path).is_file():
             raise StaError(f"{race.name}: missing {path}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -110,16 +116,21 @@ def run(race, libraries, verilog_path, spef_path, settings, folder, name="sta", 
         f"{f'tie_{s.instance}_{pin}'} {level}" for s in race.stages for pin, level in s.ties]
     json_path = folder / f"{name}.json"
     wrapper = folder / f"{name}.tcl"
+    sdf_out = Path(sdf_out).resolve() if sdf_out is not None else None
     wrapper.write_text(
         f"set libraries [list {' '.join(str(Path(p).resolve()) for p in libraries)}]\n"
         f"set verilog {Path(verilog_path).resolve()}\nset top {race.name}\n"
-        f"set spef {Path(spef_path).resolve()}\nset calculator {settings.calculator}\n"
+        f"set spef {{{Path(spef_path).resolve() if sdf_in is None else ''}}}\n"
+        f"set sdf {{{Path(sdf_in).resolve() if sdf_in is not None else ''}}}\n"
+        f"set sdf_out {{{sdf_out or ''}}}\nset calculator {settings.calculator}\n"
         f"set period {settings.period_ps}\nset input_slew {settings.input_slew_ps}\n"
         f"set hold {settings.hold_ps}\nset setup {settings.setup_ps}\nset checks [list {checks}]\n"
         f"set ties [list {' '.join(ties)}]\nset tie_method {settings.tie_method}\n"
         f"set pins [list {' '.join(observed_pins(race))}]\nset json {json_path.name}\n"
         f"source {script_path()}\n")
     json_path.unlink(missing_ok=True)
+    if sdf_out is not None:
+        sdf_out.unlink(missing_ok=True)
     try:
         result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", wrapper.name], cwd=folder,
                                 capture_output=True, text=True, timeout=STA_SECONDS)
@@ -130,21 +141,24 @@ def run(race, libraries, verilog_path, spef_path, settings, folder, name="sta", 
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
     kept = [str(Path(p).resolve()) for p in libraries] if foreign else []
-    return judge(race, text, result.returncode, json_path, folder / f"{name}.log", kept)
+    return judge(race, text, result.returncode, json_path, folder / f"{name}.log", kept,
+                 "sdf" if sdf_in is not None else "spef", sdf_out is not None)
 
 
-def judge(race, text, returncode, json_path, log_path, kept=()):
+def judge(race, text, returncode, json_path, log_path, kept=(), source="spef", sdf_written=False):
     warnings = [line.strip() for line in text.splitlines() if WARNING.search(line)]
     library_warnings = [line for line in warnings
                         if line.startswith("Warning") and any(f" {path} line " in line for path in kept)]
     failures = [f"OpenSTA: {line}" for line in warnings if line not in library_warnings]
     if returncode != 0:
         failures.append(f"OpenSTA exit {returncode}")
-    for marker in ("itwire: spef read", "itwire: limit violations", "itwire: end of limit violations",
-                   "itwire: json written"):
+    markers = [f"itwire: {source} read", "itwire: limit violations", "itwire: end of limit violations",
+               "itwire: json written"] + (["itwire: sdf written"] if sdf_written else [])
+    for marker in markers:
         if marker not in text:
             failures.append(f"OpenSTA did not reach '{marker}'")
     failures += unannotated(race, text)
+    failures += unannotated_arcs(race, text)
     failures += violations(text)
     if failures:
         raise StaError(f"{race.name}: {failures[0]} (and {len(failures) - 1} more; log {log_path})")
@@ -166,6 +180,25 @@ def unannotated(race, text):
             pin = line.strip()
             if pin in drivers:
                 failures.append(f"OpenSTA: race net {drivers[pin]} (driver {pin}) is not fully annotated")
+        else:
+            listing = False
+    return failures
+
+
+def unannotated_arcs(race, text):
+    """Race arcs, cell or net, that OpenSTA lists as not annotated from the SDF."""
+    arcs = set()
+    for branch in ENDPOINTS:
+        path = [ROOT] + branch_pins(race, branch)
+        arcs.update(zip(path, path[1:]))
+    failures, listing = [], False
+    for line in text.splitlines():
+        if line.startswith("Unannotated Arcs"):
+            listing = True
+        elif listing and line.startswith(" ") and "->" in line:
+            start, end = line.split("->")
+            if (start.split()[-1], end.split()[0]) in arcs:
+                failures.append(f"OpenSTA: race arc {' '.join(line.split())} is not annotated from the SDF")
         else:
             listing = False
     return failures
@@ -223,3 +256,26 @@ def branch_arrival(race, report, branch, root_edge, min_max, period_ps):
     edge = race.endpoint_edge(branch, root_edge)
     arrival = report["pins"][pin][f"arrival_{min_max}_{edge}"]
     return arrival if root_edge == "rise" else arrival - period_ps / 2
+
+
+# SDF READ-BACK
+def retimed(race, libraries, verilog_path, spef_path, settings, folder, name="sta", limit_ps=0.01, foreign=False):
+    """Times the race from the SPEF, then again from the SDF that the first run writes, and compares the slacks."""
+    sdf_path = Path(folder) / f"{name}.sdf"
+    timed = run(race, libraries, verilog_path, spef_path, settings, folder, name, foreign, sdf_out=sdf_path)
+    read_back = run(race, libraries, verilog_path, None, settings, folder, f"{name}_sdf", foreign, sdf_in=sdf_path)
+    return compare(race, timed, read_back, limit_ps)
+
+
+def compare(race, timed, read_back, limit_ps=0.01):
+    """Both reports and the largest slack difference over the checks; beyond limit_ps on any check fails."""
+    differences = {key: abs(read_back["checks"][key]["slack"] - check["slack"])
+                   for key, check in timed["checks"].items()}
+    worst = max(differences, key=differences.get)
+    if differences[worst] > limit_ps:
+        role, edge = worst
+        raise StaError(f"{race.name}: the {role} slack of the root's {edge} edge is "
+                       f"{timed['checks'][worst]['slack']:.4f} ps from the SPEF and "
+                       f"{read_back['checks'][worst]['slack']:.4f} ps from its SDF, "
+                       f"{differences[worst]:.4f} ps apart (limit {limit_ps} ps)")
+    return {"spef": timed, "sdf": read_back, "slack_difference_ps": differences[worst]}
