@@ -42,7 +42,12 @@ under the key given.
      - Unused layers gave exact ties, and the miss list depended on loop order.
      - high
      - Unused layers are written ``-`` and take no part in comparing corners; exactly equal slacks are all worst.
-     - Not built yet (``stage:search``).
+     - ``tests/test_search.py::test_exact_tie_of_two_worst_corners_in_both_orders`` holds two corners tied for
+       worst in both orders of the sweep, with a search corner outside the tie listed as a miss and one inside it
+       not; the ``[[fault]]`` entry ``ties_first_only`` keeps only the first corner of a tie.
+       ``test_every_corner_of_the_used_layers_only`` holds 2^U names with ``-`` in every unused layer. ``itwire
+       search`` sweeps every corner of the used layers of the CI races at tt in CI (144 runs) and of the
+       population at tt, ff and ss (``reports/search.md``).
    * - DR4
      - A writer that read corner letters in reverse order stayed inside the 10 % path gate.
      - high
@@ -78,7 +83,12 @@ under the key given.
      - Pairing branches at opposite extremes did not bound the real worst die.
      - medium
      - Each branch timed alone over its own layers; the guard band must never exceed the exhaustive worst slack.
-     - Not built yet (``stage:search``).
+     - ``tests/test_search.py::test_guard_band_with_a_clock_net_slower_at_low`` holds the worked case (a clock
+       net slower at all-L, 186.5 against 177.2 ps): the guard band equals the hand figure and lies under the
+       exhaustive worst, while the naive all-L data against all-H clock lies over it; the ``[[fault]]`` entry
+       ``guard_band_naive`` plants that pairing. ``test_guard_band_just_over_the_worst_fails`` holds the race
+       check at the worst and 1e-9 ps over it. ``itwire search`` fails a race whose guard band is over its
+       exhaustive ngspice worst, in CI and on the population.
    * - DR8
      - The CI sample did not fit in 45 minutes on two cores.
      - high
@@ -160,7 +170,9 @@ under the key given.
      - Folding both root edges into one slack made misses that searching each edge does not make.
      - medium
      - Search, sweep, misses and guard band are per race, check, root edge and PVT corner.
-     - Not built yet (``stage:search``).
+     - ``tests/test_search.py::test_each_root_edge_searched_alone`` holds the worked case: searching each edge
+       finds the exhaustive worst ``LH`` on the rising edge at 7 ps and lists no miss, while the folded slack
+       picks ``HH``. The ``[[fault]]`` entry ``edges_folded`` folds the edges.
    * - R3-5
      - The keep rule checked the sink slew only at all-L, so a net could pass OpenSTA's slew limit at no corner
        with its layers high.

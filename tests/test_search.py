@@ -239,3 +239,87 @@ def test_a_garbled_slack_file_fails(tmp_path, change, message):
 def test_a_missing_slack_file_fails(tmp_path):
     with pytest.raises(SearchError, match="missing slack file"):
         method.read_slacks(tmp_path / "slacks.csv")
+
+
+# SLACK ROWS
+def test_slack_rows_from_arrivals_by_hand():
+    race = types.SimpleNamespace(name="race0", load_pin="A")
+    arrivals = {"dat/A": {"rise": {"arrival_ps": 80.0}, "fall": {"arrival_ps": 83.0}},
+                "cap/A": {"rise": {"arrival_ps": 100.0}, "fall": {"arrival_ps": 96.5}}}
+    rows = searchstage.spice_rows(race, "tt", "--LL--", arrivals, {**MARGINS})
+    rise, fall = rows
+    assert (rise["edge"], rise["hold_ps"], rise["setup_ps"]) == ("rise", 80.0 - 100.0 - 5.0, 100.0 + 1000.0 - 80.0 - 10.0)
+    assert (fall["edge"], fall["hold_ps"], fall["setup_ps"]) == ("fall", 83.0 - 96.5 - 5.0, 96.5 + 1000.0 - 83.0 - 10.0)
+    assert rise["hold_data_ps"] == 80.0 and rise["hold_clock_ps"] == 100.0
+
+
+# CI SAMPLE BY COUNT
+class Planned(Exception):
+    pass
+
+
+@pytest.fixture(scope="module")
+def planned(tmp_path_factory):
+    """The CI search up to its ngspice runs, on the committed Liberty samples: the pool's limit and its groups."""
+    from itwire import corners
+    from itwire.kits import asap7
+    from itwire.races import sta
+    from itwire.races import stage as racestage
+    from itwire.spec import race_table, search_table
+    from test_races import ci_spec
+
+    folder = tmp_path_factory.mktemp("search")
+    spec_path = ci_spec(folder)
+    section = race_table(spec_path, asap7, sta.CALCULATORS, sta.TIE_METHODS)
+    search = search_table(spec_path, section)
+    found = {}
+
+    class HeldPool:
+        def __init__(self, **options):
+            found["limit"] = options["limit"]
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *error):
+            return False
+
+    def held(pool, builders, groups, log, keep_going=False):
+        found["groups"] = groups
+        raise Planned
+
+    output = types.SimpleNamespace(path=folder / "out", work=folder / "work")
+    output.path.mkdir()
+    libraries = {name: section["libraries"][name] for name in search["corners"]}
+    layer_spec = corners.read_spec(section["layers"], asap7)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(searchstage, "Pool", HeldPool)
+        patch.setattr(racestage, "run_settings", held)
+        with pytest.raises(Planned):
+            searchstage._search(spec_path, section, search, asap7, layer_spec, libraries, output, 1, None,
+                                lambda text: None, None)
+    found["search"] = search
+
+    def sta_budget(budget):
+        held = types.SimpleNamespace(path=folder / f"out{budget}", work=folder / f"work{budget}")
+        held.path.mkdir()
+        searchstage._search(spec_path, section, {**search, "budget_sta_runs": budget}, asap7, layer_spec,
+                            libraries, held, 1, None, lambda text: None, None)
+
+    found["sta_budget"] = sta_budget
+    return found
+
+
+def test_ci_search_fits_its_budgets(planned):
+    search = planned["search"]
+    runs = len(planned["groups"])
+    assert runs == 144  # 16 + 64 + 64 corners of the three CI races at tt
+    assert runs <= search["budget_runs"] and runs <= search["budget_sta_runs"]
+    planned["limit"]({"runs": search["budget_runs"]})
+    with pytest.raises(searchstage.BudgetError, match="search runs 301 over the budget of 300"):
+        planned["limit"]({"runs": search["budget_runs"] + 1})
+
+
+def test_one_sta_run_past_the_budget_stops_before_the_runs(planned):
+    with pytest.raises(searchstage.BudgetError, match="search OpenSTA runs 144 over the budget of 143"):
+        planned["sta_budget"](143)

@@ -281,30 +281,26 @@ def _reduce(args, command):
     return 0
 
 
-def _race(args, command):
+def _reported(stage_run, failure, writer, filled, args, command):
+    """Run a stage and write its report, also from the summary of a failed run where that holds figures."""
     try:
-        summary = racestage.run(args.spec, args.out, args.jobs, args.cache, scheduler=args.scheduler)
-    except racestage.GateFailure as error:
+        summary = stage_run(args.spec, args.out, args.jobs, args.cache, scheduler=args.scheduler)
+    except failure as error:
         summary = json.loads((Path(args.out).parent / f"{Path(args.out).name}.failed" / "summary.json").read_text())
-        if args.report and summary.get("rows"):
-            racereport.write(summary, args.report, command, report.commit())
+        if args.report and summary.get(filled):
+            writer(summary, args.report, command, report.commit())
         raise error
     if args.report:
-        racereport.write(summary, args.report, command, report.commit())
+        writer(summary, args.report, command, report.commit())
     return 0
+
+
+def _race(args, command):
+    return _reported(racestage.run, racestage.GateFailure, racereport.write, "rows", args, command)
 
 
 def _search(args, command):
-    try:
-        summary = searchstage.run(args.spec, args.out, args.jobs, args.cache, scheduler=args.scheduler)
-    except searchstage.SearchFailure as error:
-        summary = json.loads((Path(args.out).parent / f"{Path(args.out).name}.failed" / "summary.json").read_text())
-        if args.report and summary.get("records"):
-            searchreport.write(summary, args.report, command, report.commit())
-        raise error
-    if args.report:
-        searchreport.write(summary, args.report, command, report.commit())
-    return 0
+    return _reported(searchstage.run, searchstage.SearchFailure, searchreport.write, "records", args, command)
 
 
 STAGES = {"characterise": _characterise, "route": _route, "extract": _extract, "reduce": _reduce, "race": _race,

@@ -95,6 +95,17 @@ def write_parasitics(race, folder, names, layer_spec, layer_rc, vias, note):
     return failures
 
 
+def stage_inputs(section, kit, library_paths):
+    """The files a race set is made from besides the code: the layer spec, the platform's layer files and the
+    kit's netlists and models of the race cells."""
+    cells = sorted({section["clock_root"], section["launch"], section["load"][0], *section["clock_cells"],
+                    *section["data_gates"]})
+    flavours = sorted({kit.flavour_of(cell) for cell in cells})
+    return [section["layers"]] + kit.layer_inputs() + [
+        path for flavour in flavours for path in kit.characterise_inputs(
+            [c for c in cells if kit.flavour_of(c) == flavour], flavour, sorted(library_paths))]
+
+
 # STAGE
 def run(spec_path, out_dir, workers=None, cache=None, log=print, scheduler=None):
     spec = read_toml(spec_path)
@@ -105,12 +116,7 @@ def run(spec_path, out_dir, workers=None, cache=None, log=print, scheduler=None)
                                                                           | set(section["halving"]))}
     sets = sorted({outputs.require(path, "characterise", "itwire characterise")
                    for path in list(library_paths.values()) + [section["bounds_liberty"]]})
-    cells = sorted({section["clock_root"], section["launch"], section["load"][0], *section["clock_cells"],
-                    *section["data_gates"]})
-    flavours = sorted({kit.flavour_of(cell) for cell in cells})
-    inputs = [section["layers"]] + kit.layer_inputs() + [
-        path for flavour in flavours for path in kit.characterise_inputs(
-            [c for c in cells if kit.flavour_of(c) == flavour], flavour, sorted(library_paths))]
+    inputs = stage_inputs(section, kit, library_paths)
     with outputs.OutputSet(out_dir, "race", spec_path, ("race",), inputs, sets) as output:
         summary = _race(spec_path, section, budget, kit, layer_spec, library_paths, output, workers, cache, log,
                         scheduler)

@@ -37,12 +37,7 @@ def run(spec_path, out_dir, workers=None, cache=None, log=print, scheduler=None)
     library_paths = {pvt: section["libraries"][pvt] for pvt in search["corners"]}
     sets = sorted({outputs.require(path, "characterise", "itwire characterise")
                    for path in list(library_paths.values()) + [section["bounds_liberty"]]})
-    cells = sorted({section["clock_root"], section["launch"], section["load"][0], *section["clock_cells"],
-                    *section["data_gates"]})
-    flavours = sorted({kit.flavour_of(cell) for cell in cells})
-    inputs = [section["layers"]] + kit.layer_inputs() + [
-        path for flavour in flavours for path in kit.characterise_inputs(
-            [c for c in cells if kit.flavour_of(c) == flavour], flavour, sorted(library_paths))]
+    inputs = racestage.stage_inputs(section, kit, library_paths)
     with outputs.OutputSet(out_dir, "search", spec_path, ("characterise", "race", "search"), inputs,
                            sets) as output:
         summary = _search(spec_path, section, search, kit, layer_spec, library_paths, output, workers, cache, log,

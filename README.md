@@ -4,7 +4,7 @@ itwire times clock and data races on ASAP7 against metal variation that differs 
 
 The timing models are our own. Cells are characterised in ngspice from the kit's extracted netlists into NLDM Liberty at the PVT corners tt, ff and ss, and every number in a written table comes from those runs. A failed run is never given a default value.
 
-What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (20 cells in each of R, L and SL at tt, ff and ss) has been characterised and signed off outside CI: `signoff run` passed its arcs, logic and kit-median checks on 168 of its 180 cell-corners, and the other 12 were left out of the Liberty with their causes (`reports/central-library.md`, recorded in `reports/central-library.toml`). A later change of the output parser in `src/itwire/ngspice.py` made that record stale. R was then characterised and signed off again with the changed parser, with the same 55 of its 60 cell-corners signed off. L and SL stand stale in `signoff/pending`, each cell with its row, until they are run again. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage of the design note `doc/architecture.md` is not built yet, and `signoff/pending` lists it with every cell-corner and format still to come.
+What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (20 cells in each of R, L and SL at tt, ff and ss) has been characterised and signed off outside CI: `signoff run` passed its arcs, logic and kit-median checks on 168 of its 180 cell-corners, and the other 12 were left out of the Liberty with their causes (`reports/central-library.md`, recorded in `reports/central-library.toml`). A later change of the output parser in `src/itwire/ngspice.py` made that record stale. R was then characterised and signed off again with the changed parser, with the same 55 of its 60 cell-corners signed off. L and SL stand stale in `signoff/pending`, each cell with its row, until they are run again. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every cell-corner, stage and format still to come.
 
 ## Tools
 
@@ -39,6 +39,11 @@ Then write the report of all three flavours from their sets, signoff reports and
 Time the CI sample's races after characterisation, writing the report (the set goes to `build/races`, or to `build/races.failed` when a gate fails):
 
     build/venv/bin/itwire race --spec spec/ci.toml --out build/races --jobs 2 --report reports/races.md
+
+Search the layer corners of the same races, or of the population of `spec/population.toml` (outside CI), writing the report with the slacks of the paper's Figure 7 beside it as CSV and PNG:
+
+    build/venv/bin/itwire search --spec spec/ci.toml --out build/search --jobs 2 --report build/search.md
+    build/venv/bin/itwire search --spec spec/population.toml --out build/population --jobs 6 --report reports/search.md
 
 Set up and run the tests:
 
@@ -89,10 +94,29 @@ A race is a root ramp into a clock branch (a root buffer and one or two inverter
 |---|---|
 | checks | hold slack = data arrival - clock arrival - `hold_ps`; setup slack = clock arrival + `period_ps` - data arrival - `setup_ps`; for each root edge |
 | OpenSTA | `tcl/race.tcl`: `set_data_check` on the endpoints with `set_multicycle_path -setup 1` and `-hold -1`; any warning, unannotated race net or limit violation fails the race |
-| ngspice | both root edges in one deck that powers up from 0 V; 1 ps maximum step; a failed run sends its race and PVT corner to the next of three solver settings |
+| ngspice | both root edges in one deck that powers up from 0 V; 1 ps maximum step; a failed run sends its race and PVT corner to the next of four solver settings |
+| settle time | `settle_ps` of each PVT corner in `[race]`, from power-up to the rising root edge; every path node must be within 1 % of VDD of its rail at half that time and again just before the edge |
 | gates | arrival 10 %; slack 10 % of the longer branch; branch change per layer same sign and 25 % or 0.5 ps where ngspice moves 2 ps or more; slack change 25 % of the ngspice sum or 0.5 ps; at least three judged branch-layer pairs with both signs |
 | comparisons | four delay calculators, three ways of tying side inputs, and the kit's own Liberty, all reported beside the gated timing |
 | budget | `budget_runs` in `[race]` counts every ngspice run, reruns included |
+
+## Search
+
+`itwire search` draws the races of `[race]` with the race stage's generator, so the same seed gives the same races, and searches them at the PVT corners of `[search]`. A corner names every used layer (`HL--HL`), so names that differ only in unused layers are one deck.
+
+| item | rule |
+|---|---|
+| unit | each race, check (hold, setup), root edge and PVT corner; the race's worst is the least over its root edges, with that edge's corner |
+| N+1 | all-L and each used layer alone at H; a layer goes to H where its slack change is negative and to L otherwise; the bounding corner's slack from one more corner; on OpenSTA slacks and on ngspice slacks |
+| exhaustive | every corner of the used layers (2^U) in ngspice and in OpenSTA; the least slack is worst, and exactly equal slacks are all worst |
+| miss | a search whose bounding corner and edge is not among the exhaustive ngspice worst, listed with both corners, both slacks and the gap; a miss fails nothing |
+| guard band | each branch over its own corners, the latest clock against the earliest data for hold (the reverse for setup); a race whose ngspice guard band is over its exhaustive ngspice worst fails |
+| traditional | the least slack at all-L and all-H |
+| SDF | OpenSTA's `write_sdf -digits 6` at the OpenSTA bounding corner of each race's hold and setup, read back by `read_sdf` with no warning and every arc annotated, and the race timed again to within 0.01 ps of every slack |
+| failures | a race and PVT corner whose runs fail under every solver setting, or whose nodes do not settle, is listed and the rest go on; the stage then fails after writing its summary |
+| budget | `budget_runs` (ngspice runs, reruns included) and `budget_sta_runs` (OpenSTA runs at layer corners) in `[search]` |
+
+The set holds the race descriptions, `slacks.csv` (both tools' arrivals and slacks at every corner), `figure7.csv`, the SDF files and `summary.json`; the SPEF and RC netlists of every corner stay in `work/`. The report gives the misses, the runs of N+1 against the exhaustive sweep, the ngspice time at each PVT corner and the three slack histograms of the paper's Figure 7.
 
 ## Nets and layer corners
 

@@ -123,7 +123,11 @@ For each race we write a Verilog netlist and an OpenSTA Tcl script (`tcl/race.tc
 
 OpenSTA 3.1.0 compares a data check's setup in the same cycle and its hold one cycle apart. The script moves both with `set_multicycle_path -setup 1` and `-hold -1` between the root and itself, so that hold compares the same root edge and setup the next one, as defined above. Every timed race also checks that OpenSTA's slack equals our definition computed from OpenSTA's own endpoint arrivals to 0.01 ps (data min and clock max for hold, data max and clock min for setup), and a hand-timed case on constant tables pins both checks.
 
-The same race is an ngspice deck built from the kit's cell netlists and the RC netlist of the same layer corner. Both root edges are in one transient: the supplies ramp up from 0 V, the root rises at 300 ps and falls half a deck later. The deck starts from that power-up (`uic`) instead of an operating point, because ngspice's Newton, gmin and source stepping failed to find the operating point of about a third of the race decks with the OSDI BSIM-CMG devices. Every path pin must sit at its rail before the rising edge, cross 50 % exactly once in its own sense after each root edge, and be back at its rail before the falling edge and at the end. On the two CI races whose operating point converged (with a 1 GOhm shunt at every node), the arrivals of the power-up start differ from those of an operating-point start by 0.03 ps at most. Each half of the deck lasts 500 ps at tt and ff and 1500 ps at ss. ngspice stops with a time step too small on about one race deck in ten when the quiet time after the falling edge lasts a nanosecond, and on two in a hundred at 500 ps. A failed run sends the runs of its race at that PVT corner to the next of three solver settings (trapezoidal, Gear of order 2, trapezoidal with a relative tolerance of 2e-3), so that the layer corners compared with each other share one setting. A race that fails under all three stops the stage. The report counts the runs made again.
+The same race is an ngspice deck built from the kit's cell netlists and the RC netlist of the same layer corner. Both root edges are in one transient: the supplies ramp up from 0 V, the root rises after the PVT corner's settle time and falls half a deck later. The deck starts from that power-up (`uic`) instead of an operating point, because ngspice's Newton, gmin and source stepping failed to find the operating point of about a third of the race decks with the OSDI BSIM-CMG devices. Every path pin must sit within 1 % of VDD of its rail at half the settle time and again before the rising edge, cross 50 % exactly once in its own sense after each root edge, and be back at its rail before the falling edge and at the end. On the two CI races whose operating point converged (with a 1 GOhm shunt at every node), the arrivals of the power-up start differ from those of an operating-point start by 0.03 ps at most. Each half of the deck lasts 500 ps at tt and ff and 1500 ps at ss.
+
+The settle time is measured. Nodes behind off transistors settle slowly after power-up: at tt with the root rising at 300 ps, 76 of 100 races of the population still had a path node more than 1 % of VDD off its rail at 150 ps, and some at 300 ps. A probe of the population's 100 races read every path node every 50 ps after power-up and found the last node within 1 % of its rail by 450 ps at tt (all-`H`), 300 ps at ff (all-`L`) and 700 ps at ss (all-`H`). The settle time is twice that plus 100 ps: 1000, 700 and 1500 ps. Every run checks every node at half the settle time, so a race that settles more slowly than the probe's fails by name instead of passing on a node that is still moving.
+
+ngspice stopped with a time step too small on about one race deck in ten when the quiet time after the falling edge lasted a nanosecond, and on two in a hundred at 500 ps, at an internal node of a cell's OSDI model. A failed run sends the runs of its race at that PVT corner to the next of four solver settings (a current tolerance of 1e-10 A, Gear of order 2 with a relative tolerance of 2e-3, Gear of order 2, and a relative tolerance of 2e-3), so that the layer corners compared with each other share one setting. The first setting loosens ngspice's default current tolerance of 1 pA, under which 19 of 25 runs of one CI race that had stopped in the quiet time stopped again. At 1e-10 A all 25 ran, the 144 runs of the CI search ran clean, and no arrival of 16 clean decks moved by more than 0.008 ps. The race stage stops on a race that fails under all four, while the search stage lists it and goes on. The report counts the runs made again.
 
 The maximum step of a race deck is 1 ps, and the halving test runs the first race of the sample at ff and ss with 1 and 0.5 ps: no arrival may move by more than 0.1 ps or 0.5 %.
 
@@ -156,13 +160,16 @@ The same races are also timed with the kit's shipped NLDM Liberty, read where it
 
 ## Search
 
-For each race, check (hold, setup), root edge and PVT corner, because the two root edges can have opposite layer sensitivities and folding them into one slack makes misses that the method does not make. The race's worst is the least over its edges, with that edge's corner:
+For each race, check (hold, setup), root edge and PVT corner, because the two root edges can have opposite layer sensitivities and folding them into one slack makes misses that the method does not make. The race's worst is the least over its edges, with that edge's corner. The search stage draws its races with the race stage's generator from the same `[race]` table, so a seed gives the same races in both stages, and it searches them at the PVT corners of its own `[search]` table.
 
-- N+1 search: one run at `LLLLLL`, then one run for each layer with that layer alone at `H`. The sensitivity of layer i is its slack change. The bounding corner puts layer i at `H` where that change is negative and at `L` otherwise. One more run at the bounding corner gives its slack. That is N+2 = 8 runs, against 64.
+- N+1 search: one run at all-L (`LLLLLL` over the used layers), then one run for each used layer with that layer alone at `H`. The sensitivity of layer i is its slack change. The bounding corner puts layer i at `H` where that change is negative and at `L` otherwise, so a zero change stays at `L`. One more run at the bounding corner gives its slack. That is U+2 runs (U used layers), against 2^U.
 - The search runs twice: on OpenSTA slacks (the paper's place for it) and on ngspice slacks.
-- Exhaustive sweep: all 64 corner names in ngspice. Names that differ only in unused layers give the same deck, so the cache runs each distinct deck once; the report gives the used layers U and the 2^U runs. The worst corner has the least slack.
-- A miss is a race whose bounding corner, over its used layers, is not the exhaustive worst corner. Corners whose slacks are exactly equal are all worst. Misses are listed by race with both slacks and the gap between them. They are results of the method and do not fail CI. A miss is not excused by a near tie: the list gives the gap and the reader judges it. Tests hold an exact tie in both enumeration orders.
-- Reported beside them: the slack at the two traditional corners, and the guard-banded slack. The guard band times each branch alone over its own used layers and pairs the latest clock arrival with the earliest data arrival for hold (the reverse for setup), which no die can show. It is checked never to exceed the exhaustive worst slack; a net that is slower at `L` than at `H` (a wire-dominated net behind a strong driver) is the case that a naive all-`H` against all-`L` pairing gets wrong, and it is a test. Over a race population this gives the three slack histograms of the paper's Figure 7 (traditional, layer-aware, guard-banded) as PNG and CSV.
+- Exhaustive sweep: every corner of the used layers in ngspice, and in OpenSTA too, which costs a fraction of a second a corner. Names that differ only in unused layers are one name (`HL--HL`), so each distinct deck runs once. The worst corner has the least slack over both root edges.
+- A miss is a search whose bounding corner and edge is not among the exhaustive ngspice worst. Corners whose slacks are exactly equal are all worst. Misses are listed by race, check and PVT corner with the search's corner, its slack, ngspice's slack there, the exhaustive worst corners and slack, and the gap. They are results of the method and do not fail CI. A miss is not excused by a near tie: the list gives the gap and the reader judges it. The OpenSTA search is also held against OpenSTA's own sweep, which tells a miss of the method from a miss of the models.
+- Reported beside them: the slack at all-L and all-H (the two traditional corners, whose least is the traditional slack), and the guard-banded slack. The guard band times each branch alone over its own used layers and pairs the latest clock arrival with the earliest data arrival for hold (the reverse for setup), which no die can show. A branch's arrival does not depend on the other branch's layers, so the sweep holds every corner of each branch alone. A race whose ngspice guard band exceeds its exhaustive ngspice worst fails. A net that is slower at `L` than at `H` (a wire-dominated net behind a strong driver) is the case that a naive all-`H` against all-`L` pairing gets wrong, and it is a test. Over a race population this gives the three slack histograms of the paper's Figure 7 (traditional, layer-aware, guard-banded) as PNG and CSV.
+- The stage writes both tools' arrivals and slacks at every corner into `slacks.csv` and judges the races from that file, so a missing corner or a garbled line fails the stage instead of shrinking the sweep.
+- OpenSTA writes each race's SDF at its OpenSTA bounding corner of hold and of setup (`write_sdf -digits 6`), reads it back with `read_sdf` and times the race again from it. Any warning, an arc left unannotated, or a slack that moves by more than 0.01 ps fails the race. OpenSTA 3.1.0 cannot read back the SDF that it writes from the kit's own Liberty, because its SDF reader drops the last name of a `COND` expression that ends in a plain pin name (`(A2 & ~B1 & B2)`), so SDF is written only from our Liberty, whose `when` strings it reads back.
+- A race and PVT corner whose runs fail under every solver setting, or whose nodes do not settle, is listed and the search of the others goes on. The stage writes its summary and report and then fails.
 
 ## Job pool and cache
 
@@ -212,7 +219,7 @@ A cell-corner whose model misses is left out of the written library by an explic
 |---|---|---|---|
 | Liberty (NLDM, power, leakage) | characterise | OpenSTA, Yosys, `signoff` | `signoff run`, and Yosys maps a small design with each Liberty (`abc -liberty`, every cell mapped) |
 | SPEF (detailed, per layer corner) | extract | OpenSTA | read with no error or warning; layer direction check on read-back |
-| SDF (per race, bounding corner) | OpenSTA `write_sdf` | OpenSTA `read_sdf` | read back with no error or warning |
+| SDF (per race, bounding corner) | OpenSTA `write_sdf` | OpenSTA `read_sdf` | read back with no error or warning and every race arc annotated; the race timed again from it to within 0.01 ps of every slack |
 | Verilog netlist (per race) | race | OpenSTA | linked with no warning |
 | pi and Elmore tables (CSV) | extract | ngspice playback | 5 % or 2 ps on the driver pin |
 | reports (Markdown, CSV, PNG) | search | people | each names the command and commit that made it |
@@ -221,7 +228,9 @@ A cell-corner whose model misses is left out of the written library by an explic
 
 | path | contents |
 |---|---|
-| `src/itwire/` | the package: `kits/`, `characterise/`, `nets/`, `corners.py`, `spef.py`, `reduce.py`, `races.py` (race descriptions and their generator), `racedeck.py` (race decks), `sta.py` (Verilog, OpenSTA runs and their reports), `gates.py` (accuracy gates), `racestage.py` and `racereport.py`, `search.py`, `pool.py`, `outputs.py` (output sets and manifests), `verdict.py` (CI's verdict on a signoff run), `record.py` (recorded central sign-offs), `cli.py` |
+| `src/itwire/` | the package: one subpackage a stage of more than two modules (`characterise/`, `nets/`, `races/`, `search/`), `kits/`, and the shared modules (`spec.py` reads the spec files and checks the race and search tables, `corners.py`, `spef.py`, `reduce.py`, `pool.py`, `ngspice.py`, `outputs.py`, `verdict.py`, `record.py`, `cli.py`) |
+| `src/itwire/races/` | `description.py` (race descriptions and their generator), `deck.py` (race decks), `sta.py` (Verilog, OpenSTA runs, SDF), `gates.py` (accuracy gates), `stage.py`, `report.py` |
+| `src/itwire/search/` | `method.py` (N+1, exhaustive worst, misses, guard band, the slack file), `stage.py`, `report.py` |
 | `decks/` | ngspice deck templates |
 | `tcl/` | OpenSTA and Yosys scripts |
 | `spec/` | layer spec, cell list, race population, CI sample |
@@ -233,7 +242,7 @@ A cell-corner whose model misses is left out of the written library by an explic
 | `tests/fixtures/` | files taken from elsewhere |
 | `tests/faults/` | planted faults as patches, each headed as a deliberate test bug |
 
-The command is `itwire` with one subcommand per stage (`characterise`, `route`, `extract`, `race`, `search`) and `flow`, which runs them all on a spec. The embedded default is the CI sample on one machine with a local cache.
+The command is `itwire` with one subcommand per stage (`characterise`, `map`, `route`, `extract`, `reduce`, `race`, `search`) and `flow`, which runs them all on a spec and then `signoff run` (not built yet). The embedded default is the CI sample on one machine with a local cache.
 
 ## CI
 
@@ -241,7 +250,7 @@ The command is `itwire` with one subcommand per stage (`characterise`, `route`, 
 
 1. characterises the fixed CI sample afresh and writes its Liberty, then characterises INVx1 at tt again on a dask LocalCluster, whose cell group must match;
 2. runs `signoff run signoff/itwire.toml`, whole, and passes only on SIGNOFF PASS, or on SIGNOFF OPEN where every open row under a check of `signoff` is a `tool:` row or a cell-corner left out by an `omit` entry (`itwire verdict`, rule under Releases);
-3. routes, extracts and reduces the CI nets, then draws the CI races and times them at tt with their gates; a failed gate fails CI after the sign-off and the tests have run;
+3. routes, extracts and reduces the CI nets, then draws the CI races, times them at tt with their gates and searches their layer corners at tt (N+1 in both tools and every corner in ngspice); a failed gate or search fails CI after the sign-off and the tests have run;
 4. runs the test suite (the README's test command);
 5. prints `signoff/pending`.
 
