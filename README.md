@@ -94,7 +94,7 @@ A race is a root ramp into a clock branch (a root buffer and one or two inverter
 |---|---|
 | checks | hold slack = data arrival - clock arrival - `hold_ps`; setup slack = clock arrival + `period_ps` - data arrival - `setup_ps`; for each root edge |
 | OpenSTA | `tcl/race.tcl`: `set_data_check` on the endpoints with `set_multicycle_path -setup 1` and `-hold -1`; any warning, unannotated race net or limit violation fails the race |
-| ngspice | both root edges in one deck that powers up from 0 V; 1 ps maximum step; a failed run sends its race and PVT corner to the next of four solver settings |
+| ngspice | both root edges in one deck that powers up from 0 V; 2 ps maximum step, halved at ff and ss on the first race; a failed run sends its race and PVT corner to the next of four solver settings |
 | settle time | `settle_ps` of each PVT corner in `[race]`, from power-up to the rising root edge; every path node must be within 1 % of VDD of its rail at half that time and again just before the edge |
 | gates | arrival 10 %; slack 10 % of the longer branch; branch change per layer same sign and 25 % or 0.5 ps where ngspice moves 2 ps or more; slack change 25 % of the ngspice sum or 0.5 ps; at least three judged branch-layer pairs with both signs |
 | comparisons | four delay calculators, three ways of tying side inputs, and the kit's own Liberty, all reported beside the gated timing |

@@ -129,7 +129,7 @@ The settle time is measured. Nodes behind off transistors settle slowly after po
 
 ngspice stopped with a time step too small on about one race deck in ten when the quiet time after the falling edge lasted a nanosecond, and on two in a hundred at 500 ps, at an internal node of a cell's OSDI model. A failed run sends the runs of its race at that PVT corner to the next of four solver settings (a current tolerance of 1e-10 A, Gear of order 2 with a relative tolerance of 2e-3, Gear of order 2, and a relative tolerance of 2e-3), so that the layer corners compared with each other share one setting. The first setting loosens ngspice's default current tolerance of 1 pA, under which 19 of 25 runs of one CI race that had stopped in the quiet time stopped again. At 1e-10 A all 25 ran, the 144 runs of the CI search ran clean, and no arrival of 16 clean decks moved by more than 0.008 ps. The race stage stops on a race that fails under all four, while the search stage lists it and goes on. The report counts the runs made again.
 
-The maximum step of a race deck is 1 ps, and the halving test runs the first race of the sample at ff and ss with 1 and 0.5 ps: no arrival may move by more than 0.1 ps or 0.5 %.
+The maximum step of a race deck is 2 ps, and the halving test runs the first race of the sample at ff and ss with 2 and 1 ps: no arrival may move by more than 0.1 ps or 0.5 %. It was 1 ps until the search population, whose 14,736 runs would have taken about 5 hours on 6 workers. On 30 races of the population at ss (all-`H`), 2 ps moved no arrival by more than 0.047 ps (0.10 %) from 1 ps and ran 1.8 times faster.
 
 Accuracy gates (CI fails when one is missed), at every layer corner that CI runs:
 
