@@ -23,8 +23,9 @@ under the key given.
        line lacks it is refused when rendered. At ff every arc's 5 ps row is rerun at half the step.
      - The halving test runs in ``itwire characterise`` at ff and fails the cell-corner when a delay or slew moves
        by more than 0.1 ps and 0.5 % (largest moves in ``reports/first-cells.md``); ``tests/test_decks.py`` holds
-       the refused deck. ``itwire race`` runs the first CI race at ff and ss with a 1 ps and a 0.5 ps maximum step and
-       fails when an arrival moves by more than 0.1 ps and 0.5 % (largest moves in ``reports/races.md``).
+       the refused deck. ``itwire race`` runs the first CI race at ff and ss with a 2 ps and a 1 ps maximum step and
+       fails when an arrival moves by more than 0.1 ps and 0.5 % (largest moves in ``reports/races.md``); the
+       search population was timed at 2 ps after 30 of its races at ss moved by 0.047 ps at most from 1 ps.
    * - DR2
      - Race nets drove cells past their last load and slew index, and OpenSTA extrapolated in silence.
      - high

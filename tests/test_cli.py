@@ -112,6 +112,25 @@ def test_truncated_liberty_is_one_line(capsys, tmp_path, ci_spec, library_set, n
     one_line(capsys, copy, ".lib changed after its set was made")
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ('corners = ["tt"]\nbudget_runs = 300', 'corners = ["nokit"]\nbudget_runs = 300',
+     "corner nokit needs its Liberty, half_ps and settle_ps in [race]"),
+    ("budget_sta_runs = 160", "budget_sta_runs = 143", "search OpenSTA runs 144 over the budget of 143"),
+    ("budget_sta_runs = 160", "budget_sta_runs = 0", "budget_sta_runs must be a whole number of at least 1"),
+])
+def test_bad_search_spec_is_one_line(capsys, tmp_path, ci_spec, old, new, message):
+    spec = ci_spec(**{old: new})
+    assert cli.main(["search", "--spec", str(spec), "--out", str(tmp_path / "search")]) == 1
+    one_line(capsys, message)
+    assert not (tmp_path / "search").exists()
+
+
+def test_search_with_a_missing_liberty_is_one_line(capsys, tmp_path, ci_spec, library_set):
+    spec = ci_spec(**{f'"{library_set}/': f'"{tmp_path}/missing/'})
+    assert cli.main(["search", "--spec", str(spec), "--out", str(tmp_path / "search")]) == 1
+    one_line(capsys, f"missing {tmp_path}/missing", "run itwire characterise first")
+
+
 # A FAILED OR INTERRUPTED RERUN KEEPS THE LAST GOOD SET
 def test_route_rerun_with_a_bad_spec_keeps_the_nets(capsys, nets):
     spec, folder = nets

@@ -60,11 +60,13 @@ class Counts:
     hits: int = 0
     seconds: float = 0.0
     by_owner: dict = field(default_factory=dict)
+    runs_by_owner: dict = field(default_factory=dict)
     lock: threading.Lock = field(default_factory=threading.Lock, repr=False)
 
     def add(self, runs=0, analyses=0, hits=0, seconds=0.0, owner=""):
         with self.lock:
             self.by_owner[owner] = self.by_owner.get(owner, 0.0) + seconds
+            self.runs_by_owner[owner] = self.runs_by_owner.get(owner, 0) + runs
             self.runs += runs
             self.analyses += analyses
             self.hits += hits

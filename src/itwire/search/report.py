@@ -1,9 +1,8 @@
-import csv
 import statistics
 from pathlib import Path
 
 from .method import CHECKS, TOOLS
-from .stage import FIGURE_COLUMNS, miss_line
+from .stage import figure_rows, write_figure
 
 HISTOGRAMS = (("traditional_ps", "traditional (all-L and all-H)"), ("layer_aware_ps", "layer-aware (N+1 bound)"),
               ("guard_band_ps", "guard-banded"))
@@ -22,25 +21,10 @@ def write(summary, out, command, commit):
         raise ReportError("the search summary holds no race records")
     figure_csv = out.with_name(f"{out.stem}-figure7.csv")
     figure_png = out.with_name(f"{out.stem}-figure7.png")
+    write_figure(figure_csv, records)
     rows = figure_rows(records)
-    with open(figure_csv, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(FIGURE_COLUMNS)
-        writer.writerows([[row[key] if isinstance(row[key], str) else f"{row[key]:.3f}" for key in FIGURE_COLUMNS]
-                          for row in rows])
     draw(rows, summary["pvts"], figure_png)
     out.write_text("\n".join(lines(summary, command, commit, figure_csv.name, figure_png.name)) + "\n")
-
-
-def figure_rows(records):
-    found = []
-    for record in records:
-        for tool in TOOLS:
-            figures = record[tool]
-            found.append({"race": record["race"], "pvt": record["pvt"], "check": record["check"], "tool": tool,
-                          "traditional_ps": figures["traditional_ps"], "layer_aware_ps": figures["bound"]["slack_ps"],
-                          "guard_band_ps": figures["guard_band_ps"], "exhaustive_ps": figures["exhaustive_ps"]})
-    return found
 
 
 def draw(rows, pvts, path):
@@ -108,11 +92,12 @@ def lines(summary, command, commit, figure_csv, figure_png):
         f"| ngspice time | {summary['ngspice_seconds']:.0f} s ({hours:.2f} core-hours) |",
         f"| OpenSTA runs | {summary['sta_runs']} |", "",
     ]
-    out += ["Per PVT corner, from the ngspice seconds of runs that missed the cache:", "",
-            "| PVT | corners timed | ngspice s | s per run |", "|---|---|---|---|"]
+    out += ["Per PVT corner, from the runs that missed the cache (reruns under later solver settings included):",
+            "", "| PVT | corners timed | ngspice runs | ngspice s | s per run |", "|---|---|---|---|---|"]
     for pvt in summary["pvts"]:
-        runs, seconds = summary["runs_by_pvt"][pvt], summary["seconds_by_pvt"][pvt]
-        out.append(f"| {pvt} | {runs} | {seconds:.0f} | {seconds / runs:.2f} |")
+        runs, seconds = summary["ngspice_runs_by_pvt"][pvt], summary["seconds_by_pvt"][pvt]
+        each = f"{seconds / runs:.2f}" if runs else "no run missed the cache"
+        out.append(f"| {pvt} | {summary['runs_by_pvt'][pvt]} | {runs} | {seconds:.0f} | {each} |")
     out.append("")
 
     # MISSES
@@ -143,9 +128,10 @@ def lines(summary, command, commit, figure_csv, figure_png):
 
     # SLACKS
     out += ["## Slacks of the three methods", "",
-            f"`{figure_csv}` holds, for every race, PVT corner, check and tool, the traditional slack (the least at "
-            "all-L and all-H), the layer-aware slack (the N+1 bound), the guard-banded slack (each branch alone over "
-            f"its own used layers, latest clock against earliest data for hold) and the exhaustive worst. "
+            f"`{figure_csv}` holds, for every race, PVT corner, check and tool, the slack at all-L and at all-H "
+            "and the traditional slack (the least of both), the layer-aware slack (the N+1 bound) with its corner "
+            "and edge, the exhaustive ngspice worst with its corners, and the guard-banded slack (each branch alone "
+            "over its own used layers, latest clock against earliest data for hold). "
             f"`{figure_png}` draws the OpenSTA hold slacks of the first three as the paper's Figure 7.", "",
             f"![hold slack histograms]({figure_png})", "",
             "Medians over the races, in ps, each against the exhaustive ngspice worst of the same race (positive is "
@@ -188,7 +174,3 @@ def lines(summary, command, commit, figure_csv, figure_png):
         out.append("Nothing failed: every run, read-back, OpenSTA run, guard band and SDF read-back passed.")
     out.append("")
     return out
-
-
-def miss_lines(summary):
-    return [miss_line(miss) for miss in summary["misses"]]

@@ -1,4 +1,5 @@
 import concurrent.futures
+import csv
 import functools
 import json
 import os
@@ -15,8 +16,8 @@ from ..spec import SpecError, race_table, read_toml, search_table, table
 from . import method
 from .method import CHECKS, TOOLS
 
-FIGURE_COLUMNS = ("race", "pvt", "check", "tool", "traditional_ps", "layer_aware_ps", "guard_band_ps",
-                  "exhaustive_ps")
+FIGURE_COLUMNS = ("race", "pvt", "check", "tool", "used_layers", "all_low_ps", "all_high_ps", "traditional_ps",
+                  "bound_corner", "layer_aware_ps", "worst_corners", "exhaustive_ps", "guard_band_ps")
 
 
 class SearchFailure(Exception):
@@ -61,14 +62,19 @@ def run(spec_path, out_dir, workers=None, cache=None, log=print, scheduler=None)
 
 
 def _search(spec_path, section, search, kit, layer_spec, library_paths, output, workers, cache, log, scheduler):
-    out, work = output.path, output.work
+    out = output.path
     layers = list(layer_spec.layers)
     bounds_library = libread.read(section["bounds_liberty"])
     note = f"written by itwire search from {spec_path}"
     race_list = racestage.draw(section, kit, layer_spec, bounds_library, out, note)
     failures = {"readback": [], "runs": [], "sta": [], "guard_band": [], "sdf": []}
+    pvts = list(library_paths)
+    sta_planned = sum(2 ** len(race.used_layers()) for race in race_list) * len(pvts)
+    if sta_planned > search["budget_sta_runs"]:
+        raise BudgetError(f"search OpenSTA runs {sta_planned} over the budget of {search['budget_sta_runs']}")
 
     # PARASITICS AND NETLISTS
+    work = output.work
     layer_rc, vias = kit.layer_rc()
     pins = racestage.path_pins(race_list, bounds_library)
     plan = {}
@@ -84,10 +90,6 @@ def _search(spec_path, section, search, kit, layer_spec, library_paths, output, 
         plan[race.name] = {"race": race, "used": used, "corners": names, "folder": folder, "verilog": verilog,
                            "cells": deck.write_inputs(race, kit, folder),
                            "clock_used": race.used_layers("clock"), "data_used": race.used_layers("data")}
-    pvts = list(library_paths)
-    sta_planned = sum(len(entry["corners"]) for entry in plan.values()) * len(pvts)
-    if sta_planned > search["budget_sta_runs"]:
-        raise BudgetError(f"search OpenSTA runs {sta_planned} over the budget of {search['budget_sta_runs']}")
 
     # NGSPICE, EVERY CORNER
     builders, keys = [], []
@@ -113,6 +115,8 @@ def _search(spec_path, section, search, kit, layer_spec, library_paths, output, 
                   "ngspice_seconds": round(pool.counts.seconds, 1), "reruns": reruns,
                   "seconds_by_pvt": {pvt: round(sum(seconds for owner, seconds in pool.counts.by_owner.items()
                                                     if owner.endswith(f" {pvt}")), 1) for pvt in pvts},
+                  "ngspice_runs_by_pvt": {pvt: sum(runs for owner, runs in pool.counts.runs_by_owner.items()
+                                                   if owner.endswith(f" {pvt}")) for pvt in pvts},
                   "runs_by_pvt": {pvt: sum(1 for key in keys if key[1] == pvt) for pvt in pvts}}
     counts["settings"] = {str(k): settings_used.count(k) for k in sorted(set(settings_used) - {None})}
     broken = {}
@@ -282,14 +286,27 @@ def miss_line(miss):
             f"exhaustive worst {worst} at {miss['worst_ps']:.3f} ps, gap {miss['gap_ps']:.3f} ps")
 
 
-def write_figure(path, records):
-    """The slacks of the paper's Figure 7 for each race, PVT corner, check and tool."""
-    lines = [",".join(FIGURE_COLUMNS)]
+def figure_rows(records):
+    """The slacks of the paper's Figure 7 for each race, PVT corner, check and tool, with the corners they come
+    from; the exhaustive worst is ngspice's in both tools' rows."""
+    found = []
     for record in records:
         for tool in TOOLS:
             figures = record[tool]
-            values = (figures["traditional_ps"], figures["bound"]["slack_ps"], figures["guard_band_ps"],
-                      figures["exhaustive_ps"])
-            lines.append(",".join([record["race"], record["pvt"], record["check"], tool]
-                                  + [f"{value:.3f}" for value in values]))
-    path.write_text("\n".join(lines) + "\n")
+            found.append({
+                "race": record["race"], "pvt": record["pvt"], "check": record["check"], "tool": tool,
+                "used_layers": " ".join(record["used"]), "all_low_ps": figures["all_low_ps"],
+                "all_high_ps": figures["all_high_ps"], "traditional_ps": figures["traditional_ps"],
+                "bound_corner": f"{figures['bound']['corner']} {figures['bound']['edge']}",
+                "layer_aware_ps": figures["bound"]["slack_ps"],
+                "worst_corners": " ".join(f"{corner} {edge}" for edge, corner in record["ngspice"]["worst"]),
+                "exhaustive_ps": record["ngspice"]["exhaustive_ps"], "guard_band_ps": figures["guard_band_ps"]})
+    return found
+
+
+def write_figure(path, records):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(FIGURE_COLUMNS)
+        for row in figure_rows(records):
+            writer.writerow([row[key] if isinstance(row[key], str) else f"{row[key]:.3f}" for key in FIGURE_COLUMNS])
