@@ -275,14 +275,8 @@ class Planned(Exception):
     pass
 
 
-@pytest.fixture(scope="module")
-def planned(tmp_path_factory):
-    """The CI race stage up to its runs: the pool's limit and the groups of the runs that it would make."""
-    folder = tmp_path_factory.mktemp("race")
-    spec_path = ci_spec(folder)
-    section, budget = racestage.read_spec(spec_path, asap7)
-    found = {}
-
+def held_pool(found):
+    """A stand-in for the pool that keeps the limit it is given in found and runs nothing."""
     class HeldPool:
         def __init__(self, **options):
             found["limit"] = options["limit"]
@@ -293,6 +287,17 @@ def planned(tmp_path_factory):
         def __exit__(self, *error):
             return False
 
+    return HeldPool
+
+
+@pytest.fixture(scope="module")
+def planned(tmp_path_factory):
+    """The CI race stage up to its runs: the pool's limit and the groups of the runs that it would make."""
+    folder = tmp_path_factory.mktemp("race")
+    spec_path = ci_spec(folder)
+    section, budget = racestage.read_spec(spec_path, asap7)
+    found = {}
+
     def held(pool, builders, groups, log):
         found["groups"] = groups
         raise Planned
@@ -301,7 +306,7 @@ def planned(tmp_path_factory):
     output.path.mkdir()
     libraries = {name: section["libraries"][name] for name in set(section["corners"]) | set(section["halving"])}
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(racestage, "Pool", HeldPool)
+        patch.setattr(racestage, "Pool", held_pool(found))
         patch.setattr(racestage, "run_settings", held)
         with pytest.raises(Planned):
             racestage._race(spec_path, section, budget, asap7, corners.read_spec(section["layers"], asap7),

@@ -254,10 +254,6 @@ def test_slack_rows_from_arrivals_by_hand():
 
 
 # CI SAMPLE BY COUNT
-class Planned(Exception):
-    pass
-
-
 @pytest.fixture(scope="module")
 def planned(tmp_path_factory):
     """The CI search up to its ngspice runs, on the committed Liberty samples: the pool's limit and its groups."""
@@ -266,23 +262,13 @@ def planned(tmp_path_factory):
     from itwire.races import sta
     from itwire.races import stage as racestage
     from itwire.spec import race_table, search_table
-    from test_races import ci_spec
+    from test_races import Planned, ci_spec, held_pool
 
     folder = tmp_path_factory.mktemp("search")
     spec_path = ci_spec(folder)
     section = race_table(spec_path, asap7, sta.CALCULATORS, sta.TIE_METHODS)
     search = search_table(spec_path, section)
     found = {}
-
-    class HeldPool:
-        def __init__(self, **options):
-            found["limit"] = options["limit"]
-
-        def __enter__(self):
-            return self
-
-        def __exit__(self, *error):
-            return False
 
     def held(pool, builders, groups, log, keep_going=False):
         found["groups"] = groups
@@ -293,7 +279,7 @@ def planned(tmp_path_factory):
     libraries = {name: section["libraries"][name] for name in search["corners"]}
     layer_spec = corners.read_spec(section["layers"], asap7)
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(searchstage, "Pool", HeldPool)
+        patch.setattr(searchstage, "Pool", held_pool(found))
         patch.setattr(racestage, "run_settings", held)
         with pytest.raises(Planned):
             searchstage._search(spec_path, section, search, asap7, layer_spec, libraries, output, 1, None,
@@ -323,3 +309,13 @@ def test_ci_search_fits_its_budgets(planned):
 def test_one_sta_run_past_the_budget_stops_before_the_runs(planned):
     with pytest.raises(searchstage.BudgetError, match="search OpenSTA runs 144 over the budget of 143"):
         planned["sta_budget"](143)
+
+
+@pytest.mark.parametrize("off,fails", [(0.0099, False), (0.0101, True), (-0.0101, True)])
+def test_opensta_slack_held_to_the_definition(off, fails):
+    row = {"race": "race0", "pvt": "tt", "corner": "--LL--", "edge": "fall", "hold_data_ps": 80.0,
+           "hold_clock_ps": 100.0, "hold_ps": 80.0 - 100.0 - 5.0 + off, "setup_data_ps": 82.0,
+           "setup_clock_ps": 98.0, "setup_ps": 98.0 + 1000.0 - 82.0 - 10.0}
+    found = searchstage.definition_failures([row], MARGINS)
+    assert len(found) == fails
+    assert not fails or "race0 tt --LL-- hold fall" in found[0]

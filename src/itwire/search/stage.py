@@ -67,7 +67,7 @@ def _search(spec_path, section, search, kit, layer_spec, library_paths, output, 
     bounds_library = libread.read(section["bounds_liberty"])
     note = f"written by itwire search from {spec_path}"
     race_list = racestage.draw(section, kit, layer_spec, bounds_library, out, note)
-    failures = {"readback": [], "runs": [], "sta": [], "guard_band": [], "sdf": []}
+    failures = {"readback": [], "runs": [], "sta": [], "definition": [], "guard_band": [], "sdf": []}
     pvts = list(library_paths)
     sta_planned = sum(2 ** len(race.used_layers()) for race in race_list) * len(pvts)
     if sta_planned > search["budget_sta_runs"]:
@@ -147,7 +147,9 @@ def _search(spec_path, section, search, kit, layer_spec, library_paths, output, 
                     settings, entry["folder"] / "sta", f"{pvt}_{corner}")
     reports = _sta(jobs, sta.run, workers, failures["sta"])
     for (name, pvt, corner), report in reports.items():
-        rows += sta_rows(plan[name]["race"], pvt, corner, report, section)
+        found = sta_rows(plan[name]["race"], pvt, corner, report, section)
+        failures["definition"] += definition_failures(found, section)
+        rows += found
     sta_broken = {key[:2] for key in jobs if key not in reports}
 
     # METHOD
@@ -230,6 +232,19 @@ def sta_rows(race, pvt, corner, report, section):
                      "setup_data_ps": arrival("data", "max"), "setup_clock_ps": arrival("clock", "min"),
                      "setup_ps": report["checks"][("setup", edge)]["slack"]})
     return rows
+
+
+def definition_failures(rows, section):
+    """OpenSTA rows whose slack is more than 0.01 ps off our definition from OpenSTA's own arrivals."""
+    found = []
+    for row in rows:
+        ours = {"hold": row["hold_data_ps"] - row["hold_clock_ps"] - section["hold_ps"],
+                "setup": row["setup_clock_ps"] + section["period_ps"] - row["setup_data_ps"] - section["setup_ps"]}
+        for check in CHECKS:
+            if abs(ours[check] - row[f"{check}_ps"]) > racestage.DEFINITION_PS:
+                found.append(f"{row['race']} {row['pvt']} {row['corner']} {check} {row['edge']}: OpenSTA slack "
+                             f"{row[f'{check}_ps']:.3f} ps against {ours[check]:.3f} ps from its own arrivals")
+    return found
 
 
 # JUDGING ONE RACE
