@@ -336,3 +336,18 @@ def test_ci_races_fit_the_budget(section, layer_spec, ci_races, planned):
     runs = runs * len(section["corners"]) + 2 * len(section["halving"])
     assert len(found["groups"]) == runs
     assert runs <= budget, f"the CI races make {runs} ngspice runs, over the budget of {budget}"
+
+
+def test_rc_netlists_do_not_name_the_spec(tmp_path, ci_races, layer_spec):
+    # the RC netlists are hashed into every run's cache key, so a renamed spec must write the same files
+    race = ci_races[0]
+    layer_rc, vias = asap7.layer_rc()
+    names = [corners.NOMINAL, racestage.all_low(race.used_layers(), layer_spec)]
+    written = {}
+    for spec_name in ("ci.toml", "renamed.toml"):
+        folder = tmp_path / spec_name
+        folder.mkdir()
+        assert racestage.write_parasitics(race, folder, names, layer_spec, layer_rc, vias,
+                                          f"written by itwire race from spec/{spec_name}") == []
+        written[spec_name] = {name: (folder / f"{name}.sp").read_text() for name in names}
+    assert written["ci.toml"] == written["renamed.toml"]
