@@ -8,7 +8,8 @@ from itwire.races import report as racereport
 CHOSEN = "ours dmp_ceff_elmore case"
 KIT = "kit dmp_ceff_elmore case"
 HOLD, SETUP, PERIOD = 5.0, 10.0, 1000.0
-CI_SUMMARY = Path("/tmp/race-summary.json")
+ROOT = Path(__file__).parents[1]
+CI_SUMMARY = ROOT / "build" / "races" / "summary.json"  # written by itwire race in .ci/run before the tests
 
 
 def spice(data, clock):
@@ -99,8 +100,8 @@ def test_summary_without_rows_fails(summary, tmp_path, rows):
         written(summary, tmp_path)
 
 
-@pytest.mark.skipif(not CI_SUMMARY.exists(), reason=f"no CI race summary at {CI_SUMMARY}")
 def test_ci_summary(tmp_path):
+    assert CI_SUMMARY.is_file(), f"no race summary at {CI_SUMMARY}; run itwire race on spec/ci.toml first"
     summary = json.loads(CI_SUMMARY.read_text())
     text = written(summary, tmp_path)
     for heading in ("## Races", "## Gates", "## Arrivals and slacks", "## Layer sensitivities",

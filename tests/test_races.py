@@ -351,3 +351,10 @@ def test_rc_netlists_do_not_name_the_spec(tmp_path, ci_races, layer_spec):
                                           f"written by itwire race from spec/{spec_name}") == []
         written[spec_name] = {name: (folder / f"{name}.sp").read_text() for name in names}
     assert written["ci.toml"] == written["renamed.toml"]
+
+
+def test_failed_summary_names_logs_where_they_go(tmp_path):
+    output = types.SimpleNamespace(path=tmp_path / ".races.new-1234abcd", failed=tmp_path / "races.failed")
+    summary = {"failures": {"sta": [f"race0 tt: log {output.path}/race0/sta/tt.log"]}, "rows": []}
+    found = racestage.failed_paths(summary, output)
+    assert found["failures"]["sta"] == [f"race0 tt: log {output.failed}/race0/sta/tt.log"]

@@ -1,8 +1,11 @@
+import json
 import types
+from pathlib import Path
 
 import pytest
 
 from itwire.search import method
+from itwire.search import report as searchreport
 from itwire.search import stage as searchstage
 from itwire.search.method import SearchError
 
@@ -319,3 +322,24 @@ def test_opensta_slack_held_to_the_definition(off, fails):
     found = searchstage.definition_failures([row], MARGINS)
     assert len(found) == fails
     assert not fails or "race0 tt --LL-- hold fall" in found[0]
+
+
+# THE CI RUN
+CI_SUMMARY = Path(__file__).parents[1] / "build" / "search" / "summary.json"  # written by itwire search in .ci/run
+
+
+def test_ci_search_summary(tmp_path):
+    assert CI_SUMMARY.is_file(), f"no search summary at {CI_SUMMARY}; run itwire search on spec/ci.toml first"
+    summary = json.loads(CI_SUMMARY.read_text())
+    searchreport.write(summary, tmp_path / "search.md", "itwire search --spec spec/ci.toml", "0000000")
+    text = (tmp_path / "search.md").read_text()
+    for heading in ("## Runs", "## Misses", "## Slacks of the three methods", "## SDF", "## Failures"):
+        assert heading in text
+    rows = (tmp_path / "search-figure7.csv").read_text().splitlines()
+    assert len(rows) == 1 + 2 * len(summary["records"]) and (tmp_path / "search-figure7.png").stat().st_size
+    for record in summary["records"]:
+        spice = record["ngspice"]
+        assert spice["bound"]["slack_ps"] >= spice["exhaustive_ps"]
+        assert spice["guard_band_ps"] <= spice["exhaustive_ps"] <= spice["traditional_ps"]
+        assert spice["miss"] == (spice["bound"]["slack_ps"] > spice["exhaustive_ps"])
+    assert all(miss["gap_ps"] > 0 for miss in summary["misses"])

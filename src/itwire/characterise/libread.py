@@ -110,7 +110,10 @@ def read(path):
 
 def cell_text(path, name):
     """A cell group as the file spells it, from 'cell' to its closing brace, and the line that it starts on."""
-    cell(read(path), name)
+    try:
+        cell(read(path), name)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
     text = Path(path).read_text()
     tokens = _tokens(text, path)
     depth = 0

@@ -120,6 +120,8 @@ def run(spec_path, out_dir, workers=None, cache=None, log=print, scheduler=None)
     with outputs.OutputSet(out_dir, "race", spec_path, ("race",), inputs, sets) as output:
         summary = _race(spec_path, section, budget, kit, layer_spec, library_paths, output, workers, cache, log,
                         scheduler)
+        if any(summary["failures"].values()):
+            summary = failed_paths(summary, output)
         (output.path / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
         failures = summary["failures"]
         for name, lines in failures.items():
@@ -188,7 +190,10 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     for key, points in zip(keys, results):
         kind, name, pvt, corner, tmax = key
         race = next(r for r in race_list if r.name == name)
-        spice_arrivals[key] = deck.arrivals(race, points["race"], kit.corner(pvt).vdd)
+        try:
+            spice_arrivals[key] = deck.arrivals(race, points["race"], kit.corner(pvt).vdd)
+        except RaceError as error:
+            raise RaceError(f"{pvt} {corner} tmax {tmax:g} ps: {error}") from None
 
     # HALVING
     halving = []
@@ -311,6 +316,11 @@ def run_settings(pool, builders, groups, log, keep_going=False):
         raise RunError(f"the race runs of {', '.join(' '.join(g) for g in waiting)} failed under every solver "
                        f"setting ({len(deck.SETTINGS)})")
     return results, used, failed
+
+
+def failed_paths(summary, output):
+    """The summary of a failed set with the paths of its logs where they will be: the set moves to OUT.failed."""
+    return json.loads(json.dumps(summary).replace(str(output.path), str(output.failed)))
 
 
 def rc_note(race):

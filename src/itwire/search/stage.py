@@ -46,6 +46,8 @@ def run(spec_path, out_dir, workers=None, cache=None, log=print, scheduler=None)
         summary["wall_seconds"] = round(time.monotonic() - started, 1)
         summary["workers"] = workers or os.cpu_count()
         summary["cores"] = os.cpu_count()
+        if any(summary["failures"].values()):
+            summary = racestage.failed_paths(summary, output)
         (output.path / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
         failures = summary["failures"]
         for name, lines in failures.items():
