@@ -210,9 +210,9 @@ def main(argv=None):
             run = record.make_run(args.flavour, args.manifest, args.signoff_output, args.signoff_report, args.spec,
                                   args.config, command)
             record.write(args.out, run)
-        except (OSError, record.RecordError) as error:
+        except (OSError, UnicodeDecodeError, SpecError, KitError, record.RecordError) as error:
             print(f"itwire record: {error}", file=sys.stderr)
-            return 1
+            return 2
         print(f"itwire record: flavour {args.flavour} in {args.out}, {len(run['signed_off'])} cell-corners signed "
               f"off, inputs {run['inputs_sha256'][:12]}")
     elif args.command == "same-cells":

@@ -3,12 +3,12 @@ import re
 from pathlib import Path
 
 from . import kits, outputs, record
+from .record import LEFT_OUT, left_out
 from .spec import read_toml
 
 CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
 ACCURACY = ("arcs", "reference")
 KEY = re.compile(r"[^\s:]+:[^\s:]+(:\S+)?")
-LEFT_OUT = re.compile(r"([^/]+)/([^/]+)/present")
 
 
 class VerdictError(Exception):
@@ -26,20 +26,6 @@ def read_pending(path):
             raise VerdictError(f"{path}:{number}: a row is a key, then its reason: {line.strip()!r}")
         rows.append((fields[0], fields[1].strip()))
     return rows
-
-
-def left_out(spec_path):
-    """Cell-corners that the spec's omit entries leave out of the Liberty, by kit name."""
-    section = read_toml(spec_path).get("characterise", {})
-    if not isinstance(section, dict) or "kit" not in section or "flavour" not in section:
-        raise VerdictError(f"{spec_path}: [characterise] needs its kit and flavour")
-    kit = kits.load(section["kit"])
-    found = set()
-    for entry in section.get("omit", []):
-        if not isinstance(entry, dict) or set(entry) != {"cell", "corner", "reason"} or not entry["reason"]:
-            raise VerdictError(f"{spec_path}: an omit entry needs a cell, a corner and a reason: {entry}")
-        found.add((kit.cell_name(entry["cell"], section["flavour"]), entry["corner"]))
-    return found
 
 
 def judge(output, rows, omitted, name):
@@ -72,7 +58,7 @@ STALE = "stale:central_"
 
 
 def central_cells(spec_path):
-    """The spec as a record names it, its flavour, its cells by kit name and its corners."""
+    """The spec as a record names it, its flavour, its cells by kit name, its corners and its left-out cell-corners."""
     section = read_toml(spec_path).get("characterise", {})
     if not isinstance(section, dict) or not all(key in section for key in ("kit", "flavour", "cells", "corners")):
         raise VerdictError(f"{spec_path}: [characterise] needs its kit, flavour, cells and corners")
@@ -81,12 +67,18 @@ def central_cells(spec_path):
             raise VerdictError(f"{spec_path}: [characterise] {key} must be a list of names")
     kit = kits.load(section["kit"])
     names = [kit.cell_name(short, section["flavour"]) for short in section["cells"]]
-    return outputs.recorded(spec_path), section["flavour"], names, list(section["corners"])
+    return outputs.recorded(spec_path), section["flavour"], names, list(section["corners"]), left_out(spec_path)
 
 
 def judge_recorded(runs, centrals, rows):
     """CI's verdict on the recorded sign-offs of the central library and their pending rows, as (passed, why)."""
     keys = {key for key, _ in rows}
+    for run in runs:
+        words, opened = run["verdict"].split()[:2], record.open_checks(run["verdict"])
+        if not (words == ["SIGNOFF", "PASS"] and not opened or words == ["SIGNOFF", "OPEN"] and opened == ["liberty"]):
+            return False, (f"the recorded sign-off of flavour {run['flavour']} ended {run['verdict']!r}, and only "
+                           f"SIGNOFF PASS, or OPEN on liberty alone, counts; sign the flavour off and record it again")
+
     stale_keys = {STALE + run["flavour"] for run in runs}
     current = {}
     for run in runs:
@@ -102,11 +94,20 @@ def judge_recorded(runs, centrals, rows):
             return False, f"{key} is pending, but the record holds no such sign-off"
 
     signed = total = 0
-    for spec, flavour, names, corners in centrals:
+    for spec, flavour, names, corners, omitted in centrals:
         made_from = {run["spec"] for run in runs if run["flavour"] == flavour}
         if made_from - {spec}:
             return False, f"the recorded sign-off of flavour {flavour} is of {made_from.pop()}, not of {spec}"
         done = set(current[flavour]["signed_off"]) if flavour in current else set()
+
+        # Only a current run is held to today's omit entries. A stale run signs off nothing, and the spec is no input
+        # of its hash, so an entry may have gone since the run was judged.
+        unsigned = [f"{name}/{corner}" for name in names for corner in corners
+                    if flavour in current and f"{name}/{corner}" not in done and (name, corner) not in omitted]
+        if unsigned:
+            return False, (f"the recorded sign-off of flavour {flavour} leaves {unsigned[0]} out, and no omit entry of "
+                           f"{spec} names it, so the run counts for no cell")
+
         for name in names:
             missing = [corner for corner in corners if f"{name}/{corner}" not in done]
             row = f"cell:{name}"

@@ -20,7 +20,7 @@ What is built today is the characterisation stage, the route stage (layer-tagged
 
 `signoff` is the project's sign-off, and only the last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`; CI accepts it only when every open row under a check of `signoff` is a `tool:` row or a cell-corner that an `omit` entry of the spec leaves out with its measured error (`itwire verdict`), and never for an arcs or reference row. Anything else fails.
 
-The central library is signed off outside CI, and `itwire record` keeps each flavour's run in `reports/central-library.toml` with its verdict line, the cell-corners it signed off and the sign-off hash of its characterisation inputs. The hash covers the manifest's inputs (deck templates, measurement code, cell functions, kit netlists and models) but not the job control in `src/itwire/pool.py` and `src/itwire/characterise/stage.py`, which changes no number. With `--recorded`, `itwire verdict` hashes those inputs again and requires the pending row `stale:central_FLAVOUR` while they differ, and a `cell:` row for every central cell that no current run signs off at all its corners. A `stale:` or `cell:` row under which nothing is wrong fails too. The rules are under Releases in `doc/architecture.md`.
+The central library is signed off outside CI, and `itwire record` keeps each flavour's run in `reports/central-library.toml` with its verdict line, the cell-corners it signed off and the sign-off hash of its characterisation inputs. The hash covers the manifest's inputs (deck templates, measurement code, cell functions, kit netlists and models) but not the job control in `src/itwire/pool.py` and `src/itwire/characterise/stage.py`, which changes no number. `itwire record` takes only SIGNOFF PASS, or SIGNOFF OPEN whose open items are cell-corners left out by `omit` entries of the spec, and refuses anything else with exit status 2 and the record untouched. With `--recorded`, `itwire verdict` fails on a recorded run of any other verdict, hashes the inputs again and requires the pending row `stale:central_FLAVOUR` while they differ, and a `cell:` row for every central cell that no current run signs off at all its corners. A `stale:` or `cell:` row under which nothing is wrong fails too. The rules are under Releases in `doc/architecture.md`.
 
 ## Commands
 

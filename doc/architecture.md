@@ -187,7 +187,7 @@ For each race, check (hold, setup), root edge and PVT corner, because the two ro
 
 The central library (180 cell-corners) and the race population are never run whole in CI. A central cell leaves `signoff/pending` only when a recorded `signoff run` has signed it off at every corner of its spec, and the record of that run carries the characterisation-input hash of its manifest. When the deck templates or the measurement code change, that hash no longer matches and the recorded sign-off is stale. CI then requires a pending row that says so until the library is run and signed off again. No release is cut while the pending list holds a row (second review, case 3).
 
-We keep the record in `reports/central-library.toml`, one `[[run]]` table a flavour. `itwire record` writes a flavour's run, or replaces it, from the characterise manifest, the printed output of `signoff run` and its `report.json`. It refuses a report that read a Liberty file other than the one the manifest lists, and a report whose verdict is not the printed one.
+We keep the record in `reports/central-library.toml`, one `[[run]]` table a flavour. `itwire record` writes a flavour's run, or replaces it, from the characterise manifest, the printed output of `signoff run` and its `report.json`. It refuses a report that read a Liberty file other than the one the manifest lists, and a report that disagrees with the printed output (its verdict, its open checks or checks not run). Only SIGNOFF PASS is recorded, and SIGNOFF OPEN when every open item is the liberty check's `CELL/CORNER/present` for a cell-corner that an `omit` entry of the spec leaves out. Every refusal is one line with exit status 2, and the record file is not touched.
 
 | key | contents |
 |---|---|
@@ -202,10 +202,12 @@ We keep the record in `reports/central-library.toml`, one `[[run]]` table a flav
 
 The sign-off hash is the SHA-256 of the lines `PATH SHA256` of `inputs`, sorted by path. The inputs are those of the manifest: deck templates, the measurement code with `src/itwire/ngspice.py`, the cell functions, and the kit's netlists and models. The job control (`src/itwire/pool.py` and `src/itwire/characterise/stage.py`) is left out, because scheduling and the run cache change no number in a table, and an edit there must not send the whole library back to ngspice. The cache key itself is guarded by the tests of the pool.
 
-With SIGNOFF PASS every cell of the configuration is signed off at every corner. With SIGNOFF OPEN or FAIL a cell-corner is signed off when no failed item of `report.json` belongs to it. An item belongs to the cell-corner that its name begins with (`INVx1_ASAP7_75t_R/ss/present`), to every cell of a corner when its name begins with that corner (`ss/opensta`), and to every cell-corner otherwise. Any other verdict, or a run with checks left out, signs off nothing.
+With SIGNOFF PASS every cell of the configuration is signed off at every corner. With SIGNOFF OPEN every cell-corner is signed off except the left-out ones. Those are absent from the Liberty, so every cell-corner that the Liberty holds has passed every check.
 
 `itwire verdict --recorded` applies these rules to the record and `signoff/pending`:
 
+- A run counts only with the verdict SIGNOFF PASS, or SIGNOFF OPEN with liberty as its only open check. Any other run fails CI, stale or not, until its flavour is signed off and recorded again.
+- A current run may leave unsigned only cell-corners that an `omit` entry of its spec names. A stale run is not held to today's `omit` entries, because the spec is not among the hashed inputs and an entry may have been removed since the run.
 - Each run's inputs are hashed again. While the hash differs from `inputs_sha256`, the row `stale:central_FLAVOUR` must be pending, and the verdict names the first changed or unreadable path. A stale run signs off nothing.
 - A `stale:` row under a current run, or with no run of its flavour, fails, because a row under which nothing is wrong must be removed.
 - Every cell of the three central specs, by its kit name (`INVx3_ASAP7_75t_SL`), needs a `cell:` row unless a current run signs it off at every corner of its spec. A signed-off cell must not have one.
