@@ -1,5 +1,7 @@
+import errno
 import json
 import os
+import resource
 import shutil
 import signal
 import subprocess
@@ -10,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from itwire import cli, spef
+from itwire.outputs import abandoned
 from itwire.pool import Pool, RunError
 
 ROOT = Path(__file__).parents[1]
@@ -243,3 +246,166 @@ def test_printed_summary_gives_ngspice_runs_and_cache_hits_apart(capsys, monkeyp
     monkeypatch.setattr(cli.stage, "run", lambda *args, **keywords: summary)
     assert cli.main(["characterise"]) == 0
     assert json.loads(capsys.readouterr().out) == summary
+
+
+# SIGTERM, KILLED RUNS AND WRITE ERRORS
+FAILING_NGSPICE = """#!/bin/sh
+if [ "$1" = "-v" ]; then echo "** ngspice-45 : Circuit level simulation program"; exit 0; fi
+grep -q "itwire calibration" "$2" && exit 0
+exit 1
+"""
+
+
+def fake_ngspice(folder, text, pids=None):
+    folder.mkdir()
+    (folder / "ngspice").write_text(text.format(pids=pids))
+    (folder / "ngspice").chmod(0o755)
+    return {**os.environ, "PATH": f"{folder}:{os.environ['PATH']}"}
+
+
+def start_characterise(tmp_path, environment):
+    spec = tmp_path / "sample.toml"
+    spec.write_text(SAMPLE.format(cells='["INVx1"]'))
+    return subprocess.Popen([sys.executable, "-m", "itwire.cli", "characterise", "--spec", str(spec), "--out",
+                             str(tmp_path / "lib"), "--cache", str(tmp_path / "cache"), "--jobs", "2"],
+                            env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def two_running(pids):
+    for _ in range(1200):
+        if pids.exists() and len(pids.read_text().split()) == 2:
+            return [int(pid) for pid in pids.read_text().split()]
+        time.sleep(0.05)
+    raise AssertionError(f"no two ngspice runs started in 60 s ({pids})")
+
+
+def good_set(tmp_path, library_set):
+    shutil.copytree(library_set, tmp_path / "lib")
+    return snapshot(tmp_path / "lib")
+
+
+def test_sigterm_stops_characterise_as_one_interrupt(tmp_path, library_set):
+    before = good_set(tmp_path, library_set)
+    pids = tmp_path / "pids"
+    process = start_characterise(tmp_path, fake_ngspice(tmp_path / "bin", FAKE_NGSPICE, pids))
+    running = two_running(pids)
+    process.send_signal(signal.SIGTERM)
+    stdout, stderr = process.communicate(timeout=60)
+    assert process.returncode == 128 + signal.SIGTERM
+    assert len(stderr.strip().splitlines()) == 1 and "Traceback" not in stderr, stderr
+    assert "interrupted by SIGTERM" in stderr and "2 running ngspice runs ended" in stderr, stderr
+    for pid in running:
+        with pytest.raises(ProcessLookupError):
+            os.kill(pid, 0)
+    assert snapshot(tmp_path / "lib") == before
+    assert not list(tmp_path.glob(".lib.new-*"))
+    assert not (tmp_path / "lib.failed" / "manifest.json").exists()
+    assert not list((tmp_path / "cache").rglob("*.json"))
+
+
+def test_second_sigterm_during_the_clean_up_is_ignored(capsys, tmp_path, monkeypatch):
+    def stage(args, command):
+        try:
+            os.kill(os.getpid(), signal.SIGTERM)
+            time.sleep(5)
+        except KeyboardInterrupt:
+            os.kill(os.getpid(), signal.SIGTERM)
+            time.sleep(0.2)
+            raise
+        raise AssertionError("SIGTERM raised no KeyboardInterrupt")
+    monkeypatch.setitem(cli.STAGES, "route", stage)
+    before = signal.getsignal(signal.SIGTERM)
+    assert cli.main(["route", "--out", str(tmp_path / "nets")]) == 128 + signal.SIGTERM
+    one_line(capsys, f"interrupted by SIGTERM; {tmp_path / 'nets'} is kept as it was")
+    assert signal.getsignal(signal.SIGTERM) == before
+
+
+def rerun_failing(tmp_path, environment):
+    stdout, stderr = start_characterise(tmp_path, environment).communicate(timeout=120)
+    assert len(stderr.strip().splitlines()) == 1 and "cell-corners failed" in stderr, stderr
+
+
+def test_next_characterise_clears_what_a_killed_one_left(tmp_path, library_set):
+    before = good_set(tmp_path, library_set)
+    pids = tmp_path / "pids"
+    process = start_characterise(tmp_path, fake_ngspice(tmp_path / "bin", FAKE_NGSPICE, pids))
+    orphans = two_running(pids)
+    process.kill()
+    process.communicate(timeout=60)
+    [left] = tmp_path.glob(".lib.new-*")
+    killed = [path for path in (tmp_path / "lib" / "work").iterdir() if (path / "deck.sp").is_file()
+              and path.name != "calibration"]
+    assert len(killed) == 2 and all((path / ".lock").is_file() for path in killed)
+
+    # The orphaned ngspice runs hold their run folders until they end.
+    failing = fake_ngspice(tmp_path / "failing", FAILING_NGSPICE)
+    rerun_failing(tmp_path, failing)
+    assert not left.exists() and not list(tmp_path.glob(".lib.new-*"))
+    assert all(path.is_dir() for path in killed)
+    assert snapshot(tmp_path / "lib") == before
+
+    for pid in orphans:
+        os.kill(pid, signal.SIGKILL)
+    for _ in range(200):
+        if all(abandoned(path) is not None for path in killed):
+            break
+        time.sleep(0.05)
+    rerun_failing(tmp_path, failing)
+    assert not any(path.exists() for path in killed)
+    assert not [path for path in (tmp_path / "lib" / "work").rglob(".lock")]
+    assert snapshot(tmp_path / "lib") == before
+
+
+def read_only(monkeypatch, folder):
+    """Folders made under the given one fail as on a read-only file system, because permissions do not stop root."""
+    real = os.mkdir
+
+    def refuse(path, *args, **keywords):
+        if Path(path).is_relative_to(folder) and Path(path) != folder:
+            raise OSError(errno.EROFS, os.strerror(errno.EROFS), str(path))
+        return real(path, *args, **keywords)
+    monkeypatch.setattr(os, "mkdir", refuse)
+
+
+def test_read_only_out_parent_is_one_line(capsys, tmp_path, nets, monkeypatch):
+    spec, folder = nets
+    before = snapshot(folder)
+    read_only(monkeypatch, tmp_path)
+    capsys.readouterr()
+    assert cli.main(["route", "--spec", str(spec), "--out", str(folder)]) == 1
+    one_line(capsys, f"cannot make a new set in {tmp_path}: Read-only file system")
+    assert snapshot(folder) == before
+
+
+def test_out_under_a_file_is_one_line(capsys, tmp_path, ci_spec):
+    (tmp_path / "plain").write_text("")
+    assert cli.main(["route", "--spec", str(ci_spec()), "--out", str(tmp_path / "plain" / "nets")]) == 1
+    one_line(capsys, f"{tmp_path / 'plain'} is a file, not a folder")
+
+
+def test_read_only_cache_is_one_line(capsys, tmp_path, library_set, monkeypatch):
+    before = good_set(tmp_path, library_set)
+    (tmp_path / "cache").mkdir()
+    read_only(monkeypatch, tmp_path / "cache")
+    assert characterise(tmp_path, '["INVx1"]', "--cache", str(tmp_path / "cache"), "--jobs", "1") == 1
+    one_line(capsys, f"cannot store a run in the cache {tmp_path / 'cache'}: Read-only file system")
+    assert snapshot(tmp_path / "lib") == before
+
+
+def small_files(limit):
+    def preexec():
+        resource.setrlimit(resource.RLIMIT_FSIZE, (limit, limit))
+    return preexec
+
+
+def test_full_disk_is_one_line(tmp_path, nets):
+    spec, folder = nets
+    before = snapshot(folder)
+    smallest = min(len(text) for name, text in before.items() if name.endswith(".toml"))
+    result = subprocess.run([sys.executable, "-m", "itwire.cli", "route", "--spec", str(spec), "--out", str(folder)],
+                            capture_output=True, text=True, timeout=120, preexec_fn=small_files(smallest // 2))
+    assert result.returncode == 1
+    assert result.stderr.strip() == f"itwire route: cannot write the new set of {folder}: File too large; {folder} " \
+                                    "is kept as it was", result.stderr
+    assert snapshot(folder) == before
+    assert not list(tmp_path.glob(".nets.new-*"))

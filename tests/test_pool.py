@@ -1,3 +1,4 @@
+import errno
 import json
 import os
 import subprocess
@@ -9,6 +10,7 @@ import pytest
 
 from itwire import pool as jobpool
 
+from itwire.outputs import LOCK, claim
 from itwire.pool import RunError, parse_output
 
 POINTS = ("0.72e-15", "1.44e-15")
@@ -261,3 +263,65 @@ def test_key_of_equal_length_paths_is_the_same_in_every_process(tmp_path):
                            check=True, env={**os.environ, "PYTHONHASHSEED": seed, "PYTHONPATH": source}).stdout
             for seed in ("0", "1")}
     assert len(keys) == 1 and len(keys.pop().strip()) == 64
+
+
+# RUN FOLDERS OF KILLED RUNS
+def test_pool_removes_only_the_run_folders_of_killed_runs(tmp_path):
+    runs = tmp_path / "runs"
+    for name in ("killed", "running", "failed", "netlists"):
+        (runs / name).mkdir(parents=True)
+        (runs / name / "deck.sp").write_text("")
+    os.close(claim(runs / "killed", "killed run\n"))
+    held = claim(runs / "running", "live run\n")
+    try:
+        jobpool.Pool(workers=1, cache=tmp_path / "cache", workdir=runs).close()
+        assert sorted(path.name for path in runs.iterdir()) == ["failed", "netlists", "running"]
+    finally:
+        os.close(held)
+
+
+def test_failed_run_keeps_its_folder_without_a_lock(tmp_path):
+    pool = jobpool.Pool(workers=1, cache=tmp_path / "cache", workdir=tmp_path / "runs")
+    with pytest.raises(RunError):
+        pool.run(divider_job(r2="3k\nR3 out"))
+    pool.run(divider_job())
+    pool.close()
+    [kept] = [path for path in (tmp_path / "runs").iterdir() if path.name != "calibration"]
+    assert (kept / "ngspice.log").is_file() and not (kept / LOCK).exists()
+    jobpool.Pool(workers=1, cache=tmp_path / "cache", workdir=tmp_path / "runs").close()
+    assert kept.is_dir()
+
+
+# WRITE ERRORS
+def failing_writes(monkeypatch, folder, code):
+    """Every folder made under the given one fails with the error code, as on a read-only file system."""
+    real = os.mkdir
+
+    def refuse(path, *args, **keywords):
+        if Path(path).is_relative_to(folder) and Path(path) != folder:
+            raise OSError(code, os.strerror(code), str(path))
+        return real(path, *args, **keywords)
+    monkeypatch.setattr(os, "mkdir", refuse)
+
+
+def test_cache_that_cannot_store_a_run_fails(runner, tmp_path, monkeypatch):
+    failing_writes(monkeypatch, tmp_path / "cache", errno.EROFS)
+    with pytest.raises(jobpool.WriteError, match=f"cannot store a run in the cache {tmp_path / 'cache'}: "
+                                                  "Read-only file system"):
+        runner.run(divider_job())
+    assert [path.name for path in (tmp_path / "runs").iterdir()] == ["calibration"]
+
+
+def test_full_disk_under_the_cache_leaves_no_part_entry(runner, tmp_path, monkeypatch):
+    def full(*args, **keywords):
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+    monkeypatch.setattr(jobpool.json, "dump", full)
+    with pytest.raises(jobpool.WriteError, match="No space left on device"):
+        runner.run(divider_job())
+    assert not [path for path in (tmp_path / "cache").rglob("*") if path.is_file()]
+
+
+def test_run_folder_that_cannot_be_made_fails(runner, tmp_path, monkeypatch):
+    failing_writes(monkeypatch, tmp_path / "runs", errno.EROFS)
+    with pytest.raises(jobpool.WriteError, match=f"cannot write the run folder {tmp_path / 'runs'}/"):
+        runner.run(divider_job())

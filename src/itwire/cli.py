@@ -1,7 +1,9 @@
 import argparse
 import json
 import os
+import signal
 import sys
+import threading
 from pathlib import Path
 
 import tomllib
@@ -18,7 +20,7 @@ from .races.description import RaceError
 from .search import report as searchreport, stage as searchstage
 from .search.method import SearchError
 from .outputs import SetError
-from .pool import BudgetError, Interrupted, SchedulerError, local_workers
+from .pool import BudgetError, Interrupted, SchedulerError, WriteError, local_workers
 from .reduce import ReduceError
 
 CENTRAL = ["spec/central_R.toml", "spec/central_L.toml", "spec/central_SL.toml"]
@@ -137,6 +139,8 @@ def main(argv=None):
             return 2
     command = "itwire " + " ".join(sys.argv[1:] if argv is None else argv)
     if args.command in STAGES:
+        terminated = []
+        previous = _terminate_as_interrupt(terminated)
         try:
             return STAGES[args.command](args, command)
         except SchedulerError as error:
@@ -145,12 +149,20 @@ def main(argv=None):
         except FAILURES as error:
             print(f"itwire {args.command}: {error}", file=sys.stderr)
             return 1
+        except OSError as error:
+            cause = f"{error.filename}: {error.strerror}" if error.filename else error.strerror or str(error)
+            print(f"itwire {args.command}: {cause}", file=sys.stderr)
+            return 1
         except Interrupted as error:
-            print(f"itwire {args.command}: {error}", file=sys.stderr)
-            return 130
+            print(f"itwire {args.command}: {_interrupted(str(error), terminated)}", file=sys.stderr)
+            return 128 + (terminated[0] if terminated else signal.SIGINT)
         except KeyboardInterrupt:
-            print(f"itwire {args.command}: interrupted; {args.out} is kept as it was", file=sys.stderr)
-            return 130
+            print(f"itwire {args.command}: {_interrupted('interrupted', terminated)}; {args.out} is kept as it was",
+                  file=sys.stderr)
+            return 128 + (terminated[0] if terminated else signal.SIGINT)
+        finally:
+            if previous is not None:
+                signal.signal(signal.SIGTERM, previous)
     if args.command == "map":
         try:
             for path in args.liberty:
@@ -229,6 +241,26 @@ def main(argv=None):
     return 0
 
 
+# SIGNALS
+def _terminate_as_interrupt(received):
+    """Make SIGTERM stop a stage as one Ctrl-C does; returns the handler to put back, None off the main thread."""
+    if threading.current_thread() is not threading.main_thread():
+        return None
+    previous = signal.getsignal(signal.SIGTERM)
+
+    def interrupt(number, frame):
+        # Further SIGTERMs are ignored, because one arriving during the clean-up would cut it short.
+        signal.signal(signal.SIGTERM, signal.SIG_IGN)
+        received.append(number)
+        raise KeyboardInterrupt
+    signal.signal(signal.SIGTERM, interrupt)
+    return signal.SIG_DFL if previous is None else previous
+
+
+def _interrupted(message, received):
+    return message.replace("interrupted", "interrupted by SIGTERM", 1) if received else message
+
+
 def _signoff_seconds(path):
     found = {}
     for line in Path(path).read_text().splitlines():
@@ -305,8 +337,8 @@ def _search(args, command):
 
 STAGES = {"characterise": _characterise, "route": _route, "extract": _extract, "reduce": _reduce, "race": _race,
           "search": _search}
-FAILURES = (SpecError, BudgetError, *stage.FAILURES, SetError, libread.LibertyError, CornerError, KitError,
-            NetError, nets_stage.CheckError, playback.PlaybackError, ReduceError, report.ReportError,
+FAILURES = (SpecError, BudgetError, WriteError, *stage.FAILURES, SetError, libread.LibertyError, CornerError,
+            KitError, NetError, nets_stage.CheckError, playback.PlaybackError, ReduceError, report.ReportError,
             RaceError, sta.StaError, racestage.GateFailure, racereport.ReportError, SearchError,
             searchstage.SearchFailure, searchreport.ReportError)
 

@@ -1,9 +1,14 @@
+import contextlib
 import ctypes
+import errno
+import fcntl
 import hashlib
 import json
 import os
 import shutil
+import socket
 import subprocess
+import time
 import tomllib
 import uuid
 from pathlib import Path
@@ -11,6 +16,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 MANIFEST = "manifest.json"
 WORK = "work"  # scratch of the live set: run folders and netlists, never part of the set
+LOCK = ".lock"  # held by the process that writes a new set or a run folder
+EMPTY_SECONDS = 60  # age at which an empty new folder without a lock counts as left behind
+WRITE_ERRORS = {errno.EROFS, errno.EACCES, errno.EPERM, errno.ENOSPC, errno.EFBIG, errno.EDQUOT}
 
 # Inputs of each stage in the checkout, besides the spec and the files it names
 CODE = {
@@ -115,6 +123,45 @@ def head_commit(short=False):
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
+# OWNERSHIP
+def claim(folder, note):
+    """Create and lock the folder's lock file, writing the note into it; the open descriptor is returned.
+
+    An flock is dropped by the kernel when its last descriptor closes, also when the holder is killed with
+    SIGKILL, so a lock that can be taken marks a folder whose writer has gone. A pid file cannot tell this,
+    because pids are reused and a child that outlives its parent would not be named.
+    """
+    handle = os.open(Path(folder) / LOCK, os.O_RDWR | os.O_CREAT | os.O_TRUNC, 0o644)
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        os.write(handle, note.encode())
+    except BaseException:
+        os.close(handle)
+        raise
+    return handle
+
+
+def release(folder, handle):
+    with contextlib.suppress(OSError):
+        (Path(folder) / LOCK).unlink()
+    os.close(handle)
+
+
+def abandoned(folder):
+    """The note in a folder's lock file when no live process holds it; None when one does or there is none."""
+    try:
+        handle = os.open(Path(folder) / LOCK, os.O_RDWR)
+    except OSError:
+        return None
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        return os.read(handle, 512).decode(errors="replace")
+    except OSError:
+        return None
+    finally:
+        os.close(handle)
+
+
 # WRITING A SET
 _RENAME_EXCHANGE = 2
 
@@ -138,13 +185,24 @@ class OutputSet:
 
     Files go into a new folder beside the final one. commit() writes the manifest last and swaps the new folder
     for the old in one rename, so readers see the old set or the new one and never a mix. Any failure leaves
-    the old set as it was and moves the new files to NAME.failed for their logs.
+    the old set as it was and moves the new files to NAME.failed for their logs. The new folder holds a lock
+    for as long as this process writes it, and what a killed run of the same stage left beside the final
+    folder is removed before the new folder is made.
     """
+
+    lock = None
+    old = None  # the old set while a swap without renameat2 is under way
+    committed = False
 
     def __init__(self, out_dir, stage, spec_path, sections, inputs=(), upstream=()):
         self.final = Path(out_dir).resolve()
         self.stage = stage
-        self.final.parent.mkdir(parents=True, exist_ok=True)
+        try:
+            self.final.parent.mkdir(parents=True, exist_ok=True)
+        except FileExistsError as error:
+            raise SetError(f"{error.filename} is a file, not a folder, so {out_dir} cannot be made in it") from None
+        except OSError as error:
+            raise SetError(f"cannot make {error.filename or self.final.parent}: {error.strerror}") from None
         if self.final.exists() and not self.final.is_dir():
             raise SetError(f"{out_dir} is a file, not a folder")
         if self.final.is_dir() and set(os.listdir(self.final)) - {WORK}:
@@ -152,7 +210,8 @@ class OutputSet:
             if made_by != stage:
                 held = "no itwire output set" if made_by is None else f"the set of itwire {made_by}"
                 raise SetError(f"{out_dir} holds {held}, so itwire {stage} will not replace it; choose another folder")
-        self.path = self.final.parent / f".{self.final.name}.new-{uuid.uuid4().hex[:8]}"
+        self.token = uuid.uuid4().hex[:8]
+        self.path = self.final.parent / f".{self.final.name}.new-{self.token}"
         self.failed = self.final.parent / f"{self.final.name}.failed"
         hashes = input_hashes(stage, inputs)
         before = {recorded(m): sha256_file(m) for m in upstream}
@@ -165,7 +224,15 @@ class OutputSet:
             "upstream": before,
             "inputs_sha256": hashlib.sha256(everything.encode()).hexdigest(),
         }
-        self.path.mkdir()
+        self._clear_leftovers()
+        try:
+            self.path.mkdir()
+            self.lock = claim(self.path, f"itwire {stage} pid {os.getpid()} on {socket.gethostname()}\n")
+        except BaseException as error:
+            shutil.rmtree(self.path, ignore_errors=True)
+            if isinstance(error, OSError):
+                raise SetError(f"cannot make a new set in {self.final.parent}: {error.strerror}") from None
+            raise
 
     @property
     def work(self):
@@ -177,31 +244,132 @@ class OutputSet:
         return self
 
     def __exit__(self, kind, error, trace):
-        if kind is not None and self.path.exists():
-            shutil.rmtree(self.failed, ignore_errors=True)
-            os.rename(self.path, self.failed)
+        try:
+            if kind is not None and not self.committed:
+                self._set_aside()
+        finally:
+            if self.lock is not None:
+                os.close(self.lock)
+                self.lock = None
+        if kind is not None and issubclass(kind, OSError):
+            raise SetError(self._cannot(error)) from None
         return False
 
+    def _set_aside(self):
+        # A commit cut short puts the old set back first, and then the live set's scratch.
+        with contextlib.suppress(OSError):
+            if self.old is not None and self.old.is_dir() and not self.final.exists():
+                os.rename(self.old, self.final)
+            if (self.path / WORK).is_dir() and self.final.is_dir() and not (self.final / WORK).exists():
+                os.rename(self.path / WORK, self.final / WORK)
+        if not self.path.is_dir():
+            return
+        shutil.rmtree(self.failed, ignore_errors=True)
+        try:
+            os.rename(self.path, self.failed)
+        except OSError:
+            return  # the next run of the stage removes it
+        with contextlib.suppress(OSError):
+            (self.failed / LOCK).unlink()
+
+    def _cannot(self, error):
+        """One line for a file error inside the set: the file or folder, the cause, and the set that is kept."""
+        name = str(error.filename) if error.filename else f"the new set of {self.final}"
+        if name.startswith(str(self.path)):
+            name = str(self.failed) + name[len(str(self.path)):]
+        kept = f"{self.final} is kept as it was" if not self.committed else f"{self.final} was written"
+        if error.errno in WRITE_ERRORS:
+            return f"cannot write {name}: {error.strerror}; {kept}"
+        return f"{name}: {error.strerror}; {kept}"
+
+    def _clear_leftovers(self):
+        """Remove what killed runs of this stage left beside the final folder, never a folder a live run holds."""
+        parent, name = self.final.parent, self.final.name
+        try:
+            entries = os.listdir(parent)
+        except OSError:
+            return
+
+        # New folders
+        for entry in entries:
+            folder = parent / entry
+            if not entry.startswith(f".{name}.new-") or folder.is_symlink() or not folder.is_dir():
+                continue
+            if not self._left_behind(folder):
+                continue
+            old = parent / f".{name}.old-{entry.removeprefix(f'.{name}.new-')}"
+            with contextlib.suppress(OSError):
+                if old.is_dir() and not self.final.exists():
+                    os.rename(old, self.final)
+                if (folder / WORK).is_dir() and self.final.is_dir() and not (self.final / WORK).exists():
+                    os.rename(folder / WORK, self.final / WORK)
+            shutil.rmtree(folder, ignore_errors=True)
+
+        # Old sets of a swap without renameat2; while the new folder of the same run is there, that run owns them
+        for entry in entries:
+            folder = parent / entry
+            token = entry.removeprefix(f".{name}.old-")
+            if token == entry or folder.is_symlink() or not folder.is_dir():
+                continue
+            if (parent / f".{name}.new-{token}").exists():
+                continue
+            made_by = _stage_of(folder / MANIFEST)
+            with contextlib.suppress(OSError):
+                if made_by == self.stage and not self.final.exists():
+                    os.rename(folder, self.final)
+                elif made_by in (self.stage, None):
+                    shutil.rmtree(folder)
+
+        # A lock left in the final folder by a run killed just after its swap
+        if abandoned(self.final) is not None:
+            with contextlib.suppress(OSError):
+                (self.final / LOCK).unlink()
+
+    def _left_behind(self, folder):
+        note = abandoned(folder)
+        if note is not None:
+            fields = note.split()
+            return len(fields) < 2 or fields[:2] == ["itwire", self.stage]
+        if (folder / LOCK).exists():
+            return False
+
+        # No lock: an old set swapped out, a folder cut short while it was removed, or one from an older itwire
+        made_by = _stage_of(folder / MANIFEST)
+        if made_by is not None:
+            return made_by == self.stage
+        try:
+            if any(folder.iterdir()):
+                return True
+            # A live run makes its folder a moment before it locks it, so an empty folder is given time.
+            return time.time() - folder.stat().st_mtime > EMPTY_SECONDS
+        except OSError:
+            return False
+
     def commit(self, **record):
-        files = sorted(p for p in self.path.rglob("*") if p.is_file())
+        files = sorted(p for p in self.path.rglob("*") if p.is_file() and p != self.path / LOCK)
         manifest = {**self.manifest, "commit": head_commit() or "unknown: not a git checkout", **record,
                     "files": {str(p.relative_to(self.path)): sha256_file(p) for p in files}}
         temporary = self.path / f"{MANIFEST}.tmp"
         temporary.write_text(json.dumps(manifest, indent=1) + "\n")
         os.replace(temporary, self.path / MANIFEST)
 
-        # The live set keeps its scratch folder across the swap.
+        # The live set's scratch moves into the new folder before the swap, so that the old set holds nothing
+        # still needed once it is swapped out and another run may remove it.
+        if (self.final / WORK).is_dir() and not (self.path / WORK).exists():
+            os.rename(self.final / WORK, self.path / WORK)
+        old = None
         if not self.final.exists():
             os.rename(self.path, self.final)
+        elif _exchange(self.path, self.final):
+            old = self.path
         else:
-            if _exchange(self.path, self.final):
-                old = self.path
-            else:
-                old = self.final.parent / f".{self.final.name}.old-{uuid.uuid4().hex[:8]}"
-                os.rename(self.final, old)
-                os.rename(self.path, self.final)
-            if (old / WORK).is_dir() and not (self.final / WORK).exists():
-                os.rename(old / WORK, self.final / WORK)
+            self.old = old = self.final.parent / f".{self.final.name}.old-{self.token}"
+            os.rename(self.final, old)
+            os.rename(self.path, self.final)
+        self.committed = True
+        with contextlib.suppress(OSError):
+            (self.final / LOCK).unlink()
+        if old is not None:
             shutil.rmtree(old, ignore_errors=True)
         shutil.rmtree(self.failed, ignore_errors=True)
         return manifest

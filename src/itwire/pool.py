@@ -7,6 +7,7 @@ import logging
 import os
 import shutil
 import signal
+import socket
 import subprocess
 import sys
 import tempfile
@@ -17,6 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .ngspice import PARSER_VERSION, RunError, parse_output
+from .outputs import abandoned, claim, release
 
 
 class Stopped(RunError):
@@ -29,6 +31,10 @@ class Interrupted(Exception):
 
 class BudgetError(Exception):
     pass
+
+
+class WriteError(Exception):
+    """A run folder or cache entry that cannot be written, as in a read-only folder or on a full disk."""
 
 
 class SchedulerError(Exception):
@@ -87,6 +93,81 @@ def local_workers(scheduler):
     return int(count)
 
 
+def scheduler_fault(address):
+    """Why no dask scheduler answers at address within CONNECT_SECONDS, or None when one does."""
+    from distributed.comm import CommClosedError
+    from distributed.comm.addressing import get_address_host_port
+
+    try:
+        get_address_host_port(address)
+    except ValueError as error:
+        return f"the address is malformed ({_one_line(error)})"
+
+    outcome = {}
+
+    def ask():
+        import asyncio
+
+        # distributed logs a garbled frame with a traceback, so records made on this thread are dropped and the
+        # fault is reported in one line instead.
+        ident = threading.get_ident()
+        loggers = [logging.getLogger(f"distributed.{name}") for name in ("protocol.core", "comm.utils", "comm.tcp")]
+
+        def quiet(record):
+            return record.thread != ident
+
+        for logger in loggers:
+            logger.addFilter(quiet)
+        try:
+            outcome["reply"] = asyncio.run(asyncio.wait_for(_identity(address), CONNECT_SECONDS))
+        except Exception as error:
+            outcome["error"] = error
+        finally:
+            for logger in loggers:
+                logger.removeFilter(quiet)
+
+    # distributed bounds the TCP connect but waits for the handshake without limit, and it sizes its read buffer
+    # from the peer's first 8 bytes, so the exchange runs under a deadline of our own. It runs on its own thread,
+    # joined with a second of slack, because a slow DNS lookup holds up the end of asyncio.run past the deadline.
+    thread = threading.Thread(target=ask, name="itwire-scheduler-probe", daemon=True)
+    thread.start()
+    thread.join(CONNECT_SECONDS + 1)
+    error = outcome.get("error")
+    if thread.is_alive() or isinstance(error, TimeoutError):
+        return f"no dask scheduler answers within {CONNECT_SECONDS} s"
+    if isinstance(error, CommClosedError):
+        return "the connection was closed before a dask answer"
+    if isinstance(error, OSError):
+        return _one_line(error)
+    if error is not None:
+        return f"the answer is not dask's protocol ({_one_line(error)})"
+
+    reply = outcome["reply"]
+    kind = reply.get("type") if isinstance(reply, dict) else None
+    if not isinstance(kind, str):
+        return "the answer is not dask's protocol (no identity in the reply)"
+    if kind != "Scheduler":
+        return f"a dask {_one_line(kind)} answers there, not a scheduler"
+    return None
+
+
+async def _identity(address):
+    from distributed.comm import connect
+
+    # Nothing that the peer sends is unpickled until it has shown that it is a scheduler.
+    comm = await connect(address, timeout=CONNECT_SECONDS, deserialize=False)
+    try:
+        await comm.write({"op": "identity", "reply": True})
+        return await comm.read()
+    finally:
+        comm.abort()
+
+
+def _one_line(error):
+    text = " ".join(str(error).split()) or type(error).__name__
+    return text if len(text) <= 160 else text[:157] + "..."
+
+
 def ngspice_version():
     try:
         result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
@@ -125,6 +206,7 @@ class Pool:
         except OSError as error:
             raise RunError(f"cannot make the cache {self.cache}: {error.strerror}") from None
         self.workdir = Path(workdir) if workdir else Path(tempfile.mkdtemp(prefix="itwire-runs-"))
+        clear_abandoned(self.workdir)
         self.keep = keep
         self.limit = limit  # called with the job and analysis counts so far; raises BudgetError past them
         self.log = log or (lambda text: print(text, file=sys.stderr))
@@ -167,6 +249,9 @@ class Pool:
         import distributed
 
         count = local_workers(scheduler)
+        fault = None if count else scheduler_fault(scheduler)
+        if fault:
+            raise SchedulerError(f"cannot reach the scheduler {scheduler}: {fault}")
         try:
             if count:
                 with _interrupts_ignored():
@@ -287,12 +372,12 @@ class Pool:
             raise RunError(outcome.error)
         return outcome.points
 
-    def launch(self, job, folder):
+    def launch(self, job, folder, lock=None):
         # ngspice gets a session of its own, so a terminal's interrupt reaches only us and we end it.
         with self.lock:
             if self.stopped:
                 raise Stopped(f"{job.name}: the pool was {self.stopped}")
-            process = _ngspice(folder)
+            process = _ngspice(folder, lock)
             self.running.add(process)
         return process
 
@@ -374,11 +459,34 @@ def cache_file(cache, key):
 
 def write_cache(cache, key, points, tail):
     path = cache_file(cache, key)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    with os.fdopen(handle, "w") as out:
-        json.dump({"key": key, "points": points, "log_tail": tail}, out)
-    os.replace(temporary, path)
+    temporary = None
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+        with os.fdopen(handle, "w") as out:
+            json.dump({"key": key, "points": points, "log_tail": tail}, out)
+        os.replace(temporary, path)
+    except OSError as error:
+        if temporary is not None:
+            with contextlib.suppress(OSError):
+                os.unlink(temporary)
+        raise WriteError(f"cannot store a run in the cache {cache}: {error.strerror}") from None
+
+
+def clear_abandoned(workdir):
+    """Remove the run folders of runs that were killed with their pool.
+
+    A run folder holds a lock file while its run lasts, and ngspice inherits the lock, so the folder of an
+    ngspice that outlived its killed pool stays until that ngspice ends. Kept folders of failed runs have no
+    lock file and stay for their logs.
+    """
+    try:
+        folders = [path for path in Path(workdir).iterdir() if path.is_dir() and not path.is_symlink()]
+    except OSError:
+        return
+    for folder in folders:
+        if abandoned(folder) is not None:
+            shutil.rmtree(folder, ignore_errors=True)
 
 
 @functools.cache
@@ -395,44 +503,67 @@ def execute(job, key, workdir, cache, guard, keep, watch=None, version=None):
     if version and _worker_version() != version:
         raise RunError(f"{job.name}: the worker runs {_worker_version()}, not {version}")
     folder = Path(workdir) / f"{key[:16]}-{uuid.uuid4().hex[:8]}"
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(job.deck)
-    (folder / ".spiceinit").write_text(job.spiceinit)
-    start = time.monotonic()
-
-    process = watch.launch(job, folder) if watch else _ngspice(folder)
+    lock = None
     try:
-        stdout, stderr = process.communicate(timeout=guard)
-    except subprocess.TimeoutExpired:
-        _end(process)
-        raise RunError(f"{job.name}: ngspice hung past {guard:.0f} s in {folder}") from None
+        try:
+            folder.mkdir(parents=True)
+            lock = claim(folder, f"{job.name}, pid {os.getpid()} on {socket.gethostname()}\n")
+            (folder / "deck.sp").write_text(job.deck)
+            (folder / ".spiceinit").write_text(job.spiceinit)
+        except OSError as error:
+            shutil.rmtree(folder, ignore_errors=True)
+            raise WriteError(f"{job.name}: cannot write the run folder {folder}: {error.strerror}") from None
+        start = time.monotonic()
+
+        try:
+            process = watch.launch(job, folder, lock) if watch else _ngspice(folder, lock)
+        except BaseException:
+            shutil.rmtree(folder, ignore_errors=True)
+            raise
+        try:
+            stdout, stderr = process.communicate(timeout=guard)
+        except subprocess.TimeoutExpired:
+            _end(process)
+            raise RunError(f"{job.name}: ngspice hung past {guard:.0f} s in {folder}") from None
+        finally:
+            if watch:
+                watch.landed(process)
+        if watch and watch.stopped:
+            shutil.rmtree(folder, ignore_errors=True)
+            raise Stopped(f"{job.name}: the pool was {watch.stopped}")
+        seconds = time.monotonic() - start
+        try:
+            (folder / "ngspice.log").write_text(stdout + stderr)
+        except OSError as error:
+            raise WriteError(f"{job.name}: cannot write the run folder {folder}: {error.strerror}") from None
+
+        try:
+            points, ended = parse_output(stdout + "\n" + stderr, job.points, job.values)
+        except RunError as error:
+            if process.returncode != 0:
+                return Outcome(None, seconds, f"{job.name}: ngspice exit {process.returncode} in {folder} ({error})")
+            return Outcome(None, seconds, f"{job.name}: {error} (log in {folder})")
+        # Exit status 1 stands only for transients that failed a rounding step past their reached stop time.
+        if process.returncode != 0 and not (process.returncode == 1 and ended):
+            return Outcome(None, seconds, f"{job.name}: ngspice exit {process.returncode} in {folder}")
+        try:
+            write_cache(cache, key, points, (stdout + stderr)[-2000:])
+        finally:
+            if not keep:
+                shutil.rmtree(folder, ignore_errors=True)
+        return Outcome(points, seconds)
     finally:
-        if watch:
-            watch.landed(process)
-    if watch and watch.stopped:
-        shutil.rmtree(folder, ignore_errors=True)
-        raise Stopped(f"{job.name}: the pool was {watch.stopped}")
-    seconds = time.monotonic() - start
-    (folder / "ngspice.log").write_text(stdout + stderr)
-
-    try:
-        points, ended = parse_output(stdout + "\n" + stderr, job.points, job.values)
-    except RunError as error:
-        if process.returncode != 0:
-            return Outcome(None, seconds, f"{job.name}: ngspice exit {process.returncode} in {folder} ({error})")
-        return Outcome(None, seconds, f"{job.name}: {error} (log in {folder})")
-    # Exit status 1 stands only for transients that failed a rounding step past their reached stop time.
-    if process.returncode != 0 and not (process.returncode == 1 and ended):
-        return Outcome(None, seconds, f"{job.name}: ngspice exit {process.returncode} in {folder}")
-    write_cache(cache, key, points, (stdout + stderr)[-2000:])
-    if not keep:
-        shutil.rmtree(folder, ignore_errors=True)
-    return Outcome(points, seconds)
+        # A folder kept for its log loses its lock file, so that it is not taken for one of a killed run.
+        if lock is not None:
+            release(folder, lock)
 
 
-def _ngspice(folder):
+def _ngspice(folder, lock=None):
+    # ngspice inherits the run folder's lock, so the folder stays owned while ngspice runs, also after a kill -9
+    # of its pool.
     return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True, env=_environment(), start_new_session=True)
+                            stderr=subprocess.PIPE, text=True, env=_environment(), start_new_session=True,
+                            pass_fds=() if lock is None else (lock,))
 
 
 def _end(process):

@@ -63,6 +63,8 @@ Each stage writes its whole output into a new folder beside `--out` and moves it
 
 A stage reads an earlier set only when that set's manifest matches what it reads: the files, the spec tables, the inputs and the manifests that it was made from. So a Liberty made before a change of a deck template is refused until `itwire characterise` has run again. A stage checks its whole spec (names, corners, flavour, paths and budget) before its first run. One Ctrl-C stops submitting runs, ends the running ngspice processes, keeps the cache and the last good set, and prints one line; a rerun continues from the cache.
 
+SIGTERM is handled as a Ctrl-C, and the exit status is 130 after a Ctrl-C and 143 after SIGTERM. A stage killed with SIGKILL leaves its new folder beside `--out` and its run folders in `work/`, so each of them holds a `.lock` file that the writing process keeps locked with flock, and ngspice inherits the lock of its run folder. The kernel drops a lock when its holder dies, which a pid file cannot show, because pids are reused. The next run of the same stage on the same `--out` removes every new folder of that stage and every run folder whose lock is free, and never one whose lock a live process holds. A failed run's folder loses its lock file and stays for its log. A read-only folder, a cache that cannot store a run and a full disk each stop the stage with exit status 1 and one line that names the folder and the cause, and `--out` keeps its last good set.
+
 ## Characterisation
 
 | item | rule |
