@@ -160,3 +160,13 @@ def test_stopped_pool_stops_at_once():
     with pytest.raises(Stopped, match="scripted failure"):
         settled(pool)
     assert all(setting == 0 for _, setting in pool.built)
+
+
+def test_failed_group_is_named_and_the_others_kept():
+    keys = [("race", "race0", "tt", "--LL--", 2.0), ("race", "race0", "ss", "--LL--", 2.0),
+            ("race", "race1", "ss", "--LL--", 2.0)]
+    reruns = ["race0 ss --LL-- tmax 2 ps solver setting 3: ngspice stopped at 2.1e-09 s with a step too small"]
+    broken = racestage.failed_groups(keys, [{"race": {}}, None, {"race": {}}], reruns)
+    assert list(broken) == [("race", "race0", "ss")]
+    assert broken[("race", "race0", "ss")] == (f"race0 ss: failed under every solver setting "
+                                               f"({len(racedeck.SETTINGS)}); the last: {reruns[0]}")

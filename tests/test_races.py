@@ -298,7 +298,7 @@ def planned(tmp_path_factory):
     section, budget = racestage.read_spec(spec_path, asap7)
     found = {}
 
-    def held(pool, builders, groups, log):
+    def held(pool, builders, groups, log, keep_going=False):
         found["groups"] = groups
         raise Planned
 

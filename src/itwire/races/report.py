@@ -14,6 +14,8 @@ ENDPOINT_KEYS = (("hold_data", "data"), ("setup_data", "data"), ("hold_clock", "
 RULES = {
     "readback": "SPEF and RC netlist agree at every layer corner, and each corner moves R and C from nominal by the "
                 "layer spec's factors",
+    "runs": "every ngspice run of a race and PVT corner runs clean under one solver setting, and every path node "
+            "settles, crosses once after each root edge and is back at its rail",
     "sta": "every OpenSTA run finishes without a warning or error",
     "definition": f"OpenSTA's hold and setup slack within {DEFINITION_PS:g} ps of the slack from its own arrivals",
     "halving": f"no pin arrival moves more than {HALVING_PS:g} ps and {HALVING_PCT:g} % when the maximum time step "
@@ -109,6 +111,7 @@ def _gates(summary):
     edges_checks = len(EDGES) * 2
     pairs = {(c["race"], c["branch"], c["layer"]) for c in summary["changes"] if abs(c["spice_ps"]) >= gates.JUDGED_PS}
     counts = {"readback": f"{len({(row['race'], row['layer_corner']) for row in rows})} layer corners",
+              "runs": f"{summary['runs']} runs",
               "sta": f"{sum(len(row['sta']) for row in rows)} runs",
               "definition": f"{len(rows) * edges_checks} slacks",
               "halving": f"{len(summary['halving'])} corners",

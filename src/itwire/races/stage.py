@@ -143,7 +143,7 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     # PARASITICS, NETLISTS AND DECKS
     layer_rc, vias = kit.layer_rc()
     pins = path_pins(race_list, bounds_library)
-    failures = {"readback": [], "sta": [], "definition": [], "halving": []}
+    failures = {"readback": [], "runs": [], "sta": [], "definition": [], "halving": []}
     plan = {}
     for race in race_list:
         used = race.used_layers()
@@ -183,21 +183,29 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     with (Progress("race") as progress,
           Pool(workers=workers, cache=cache, workdir=output.work, progress=progress, scheduler=scheduler,
                limit=limit) as pool):
-        results, settings_used, reruns = run_settings(pool, builders, [k[:3] for k in keys], log)
+        results, settings_used, reruns = run_settings(pool, builders, [k[:3] for k in keys], log, keep_going=True)
         counts = {"runs": pool.jobs, "ngspice_runs": pool.counts.runs, "cache_hits": pool.counts.hits,
                   "ngspice_seconds": round(pool.counts.seconds, 1), "reruns": reruns}
+
+    # A group that failed is listed, and the figures of the others are kept.
+    broken = failed_groups(keys, results, reruns)
     spice_arrivals = {}
     for key, points in zip(keys, results):
         kind, name, pvt, corner, tmax = key
+        if key[:3] in broken:
+            continue
         race = next(r for r in race_list if r.name == name)
         try:
             spice_arrivals[key] = deck.arrivals(race, points["race"], kit.corner(pvt).vdd)
         except RaceError as error:
-            raise RaceError(f"{pvt} {corner} tmax {tmax:g} ps: {error}") from None
+            broken.setdefault(key[:3], f"{pvt} {corner} tmax {tmax:g} ps: {error}")
+    failures["runs"] = [why for _, why in sorted(broken.items())]
 
     # HALVING
     halving = []
     for pvt in section["halving"]:
+        if ("halving", halving_race.name, pvt) in broken:
+            continue
         coarse = spice_arrivals[("halving", halving_race.name, pvt, corners.NOMINAL, section["tmax_ps"])]
         fine = spice_arrivals[("halving", halving_race.name, pvt, corners.NOMINAL, section["tmax_ps"] / 2)]
         worst = (0.0, None, None, None)
@@ -218,6 +226,8 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     for race in race_list:
         entry = plan[race.name]
         for pvt in section["corners"]:
+            if ("race", race.name, pvt) in broken:
+                continue
             kit_files = sorted({str(kit.kit_liberty(cell, pvt)) for cell in race.cells()})
             for corner in entry["corners"]:
                 variants = [("ours", section["calculator"], section["tie_method"])]
@@ -240,14 +250,15 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
                 reports[key] = future.result()
             except sta.StaError as error:
                 failures["sta"].append(f"{' '.join(key)}: {error}")
-    if failures["sta"]:
-        return {"note": note, "races": [r.name for r in race_list], "failures": failures, **counts}
+                broken.setdefault(("race",) + key[:2], f"{key[0]} {key[1]}: OpenSTA failed")
 
     # RESULTS
     rows = []
     for race in race_list:
         entry = plan[race.name]
         for pvt in section["corners"]:
+            if ("race", race.name, pvt) in broken:
+                continue
             for corner in entry["corners"]:
                 spice_run = spice_arrivals[("race", race.name, pvt, corner, section["tmax_ps"])]
                 row = {"race": race.name, "corner": pvt, "layer_corner": corner, "spice": spice_run, "sta": {}}
@@ -258,9 +269,10 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     chosen = f"ours {section['calculator']} {section['tie_method']}"
     figures = [figures_of(race_by(race_list, row["race"]), row, chosen, section) for row in rows]
     failures["definition"] += [f for row in figures for f in row.pop("definition")]
-    gate_failures, records = judge(race_list, figures, plan, layer_spec, section)
+    timed = [(race, pvt) for race in race_list for pvt in section["corners"] if ("race", race.name, pvt) not in broken]
+    gate_failures, records = judge(timed, figures, plan, layer_spec, section)
     failures.update(gate_failures)
-    counts["settings"] = {str(k): settings_used.count(k) for k in sorted(set(settings_used))}
+    counts["settings"] = {str(k): settings_used.count(k) for k in sorted(set(settings_used) - {None})}
     summary = {"note": note, "races": [r.name for r in race_list], "chosen": chosen, "rows": figures,
                "period_ps": section["period_ps"], "hold_ps": section["hold_ps"], "setup_ps": section["setup_ps"],
                "layers": list(layer_spec.layers),
@@ -269,6 +281,17 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
                "halving": halving, "failures": failures,
                "descriptions": {r.name: describe(r) for r in race_list}, **records, **counts}
     return summary
+
+
+def failed_groups(keys, results, reruns):
+    """{(kind, race, PVT corner): why} for every group of runs that failed under every solver setting."""
+    broken = {}
+    for key, points in zip(keys, results):
+        if points is None:
+            last = [line for line in reruns if line.startswith(f"{key[1]} {key[2]} ")]
+            broken.setdefault(key[:3], f"{key[1]} {key[2]}: failed under every solver setting "
+                                       f"({len(deck.SETTINGS)})" + (f"; the last: {last[-1]}" if last else ""))
+    return broken
 
 
 def run_settings(pool, builders, groups, log, keep_going=False):
@@ -390,8 +413,9 @@ def figures_of(race, row, chosen, section):
     return found
 
 
-def judge(race_list, figures, plan, layer_spec, section):
-    """The accuracy gates on the chosen STA variant of our Liberty at every layer corner run."""
+def judge(timed, figures, plan, layer_spec, section):
+    """The accuracy gates on the chosen STA variant of our Liberty at every layer corner run; timed holds the
+    (race, PVT corner) pairs whose runs all ran."""
     chosen = f"ours {section['calculator']} {section['tie_method']}"
     arrivals, slacks, changes, slack_changes = [], [], [], []
     by_key = {(f["race"], f["corner"], f["layer_corner"]): f for f in figures}
@@ -406,25 +430,24 @@ def judge(race_list, figures, plan, layer_spec, section):
                                                   ours[edge][f"{check}_{branch}"], spice_edge[branch]))
                 slacks.append(gates.Slack(f["race"], f"{f['corner']} {f['layer_corner']}", check, edge,
                                           ours[edge][check], spice_edge[check], longer))
-    for race in race_list:
+    for race, pvt in timed:
         used = plan[race.name]["used"]
-        for pvt in section["corners"]:
-            base = by_key[(race.name, pvt, all_low(used, layer_spec))]
-            for layer in used:
-                high = by_key[(race.name, pvt, alone(layer, used, layer_spec))]
-                for edge in EDGES:
-                    for check in CHECKS:
-                        for branch in BRANCHES:
-                            key = f"{check}_{branch}"
-                            changes.append(gates.Change(
-                                f"{race.name} {pvt}", check, branch, layer, edge,
-                                high["sta"][chosen][edge][key] - base["sta"][chosen][edge][key],
-                                high["spice"][edge][branch] - base["spice"][edge][branch]))
-                        slack_changes.append(gates.SlackChange(
-                            f"{race.name} {pvt}", check, edge, layer,
-                            high["sta"][chosen][edge][check] - base["sta"][chosen][edge][check],
-                            high["spice"][edge]["data"] - base["spice"][edge]["data"],
-                            high["spice"][edge]["clock"] - base["spice"][edge]["clock"]))
+        base = by_key[(race.name, pvt, all_low(used, layer_spec))]
+        for layer in used:
+            high = by_key[(race.name, pvt, alone(layer, used, layer_spec))]
+            for edge in EDGES:
+                for check in CHECKS:
+                    for branch in BRANCHES:
+                        key = f"{check}_{branch}"
+                        changes.append(gates.Change(
+                            f"{race.name} {pvt}", check, branch, layer, edge,
+                            high["sta"][chosen][edge][key] - base["sta"][chosen][edge][key],
+                            high["spice"][edge][branch] - base["spice"][edge][branch]))
+                    slack_changes.append(gates.SlackChange(
+                        f"{race.name} {pvt}", check, edge, layer,
+                        high["sta"][chosen][edge][check] - base["sta"][chosen][edge][check],
+                        high["spice"][edge]["data"] - base["spice"][edge]["data"],
+                        high["spice"][edge]["clock"] - base["spice"][edge]["clock"]))
     failures = {"arrival": gates.arrivals(arrivals), "slack": gates.slacks(slacks), "change": gates.changes(changes),
                 "slack_change": gates.slack_changes(slack_changes), "sample": gates.sample(changes)}
     records = {"changes": [dataclasses.asdict(c) for c in changes],
