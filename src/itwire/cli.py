@@ -8,7 +8,7 @@ from pathlib import Path
 
 import tomllib
 
-from . import playback, record, verdict
+from . import flow, playback, record, verdict
 from .characterise import libread, mapping, report, stage
 from .spec import SpecError
 from .corners import CornerError
@@ -79,6 +79,15 @@ def main(argv=None):
     search_parser.add_argument("--report", default=None, help="also write this Markdown report, with the "
                                                               "histograms of the paper's Figure 7 beside it")
     search_parser.add_argument("--scheduler", default=None, help=SCHEDULER_HELP)
+
+    flow_parser = commands.add_parser("flow", help="every stage on a spec, each into its set under --out, then "
+                                                   "signoff run and CI's verdict on it")
+    flow_parser.add_argument("--spec", default="spec/ci.toml")
+    flow_parser.add_argument("--out", default="build", help="folder of the sets; the spec's Liberty paths lie in it")
+    flow_parser.add_argument("--jobs", type=int, default=None)
+    flow_parser.add_argument("--cache", default=None)
+    flow_parser.add_argument("--config", default="signoff/itwire.toml", help="the signoff configuration")
+    flow_parser.add_argument("--pending", default="signoff/pending")
 
     mapping_parser = commands.add_parser("map", help="map a small design onto each Liberty with Yosys")
     mapping_parser.add_argument("--design", default="spec/map_design.v")
@@ -335,7 +344,11 @@ def _search(args, command):
     return _reported(searchstage.run, searchstage.SearchFailure, searchreport.write, "records", args, command)
 
 
-STAGES = {"characterise": _characterise, "route": _route, "extract": _extract, "reduce": _reduce, "race": _race,
+def _flow(args, command):
+    return flow.run(args.spec, args.out, args.jobs, args.cache, args.config, args.pending, main)
+
+
+STAGES = {"flow": _flow, "characterise": _characterise, "route": _route, "extract": _extract, "reduce": _reduce, "race": _race,
           "search": _search}
 FAILURES = (SpecError, BudgetError, WriteError, *stage.FAILURES, SetError, libread.LibertyError, CornerError,
             KitError, NetError, nets_stage.CheckError, playback.PlaybackError, ReduceError, report.ReportError,

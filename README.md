@@ -24,9 +24,11 @@ The central library is signed off outside CI, and `itwire record` keeps each fla
 
 ## Commands
 
-Set up and run the main job on the CI sample (`spec/ci.toml`), then sign it off:
+Set up and run the main job on the CI sample (`spec/ci.toml`): every stage into its set under `build` (characterise, map, route, extract, reduce, race, search), then `signoff run signoff/itwire.toml` and CI's verdict on it. The first step that fails ends the flow with its own line and exit status, and a rerun goes on from the cache. The spec and the signoff configuration name the Liberty files in `build/lib`, so `--out` must be the folder that they name:
 
-    python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/itwire characterise --spec spec/ci.toml --out build/lib --jobs 2 && build/venv/bin/itwire route --spec spec/ci.toml --out build/nets && build/venv/bin/itwire extract --spec spec/ci.toml --nets build/nets --out build/extract && build/venv/bin/itwire reduce --spec spec/ci.toml --jobs 2 && signoff run signoff/itwire.toml
+    python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/itwire flow --spec spec/ci.toml --out build --jobs 2
+
+Each stage can also be run alone, as below.
 
 Record a flavour of the central library after its sign-off (here R):
 

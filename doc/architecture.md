@@ -244,17 +244,16 @@ A cell-corner whose model misses is left out of the written library by an explic
 | `tests/fixtures/` | files taken from elsewhere |
 | `tests/faults/` | planted faults as patches, each headed as a deliberate test bug |
 
-The command is `itwire` with one subcommand per stage (`characterise`, `map`, `route`, `extract`, `reduce`, `race`, `search`) and `flow`, which runs them all on a spec and then `signoff run` (not built yet). The embedded default is the CI sample on one machine with a local cache.
+The command is `itwire` with one subcommand per stage (`characterise`, `map`, `route`, `extract`, `reduce`, `race`, `search`) and `flow`, which runs them all on a spec, each into its set under `--out`, then `signoff run` and CI's verdict on it, and stops at the first step that fails. The embedded default is the CI sample on one machine with a local cache.
 
 ## CI
 
 `.ci/run` installs what it uses (pip packages from `pyproject.toml`, Debian packages where needed), passes with an empty HOME, and then:
 
-1. characterises the fixed CI sample afresh and writes its Liberty, then characterises INVx1 at tt again on a dask LocalCluster, whose cell group must match;
-2. runs `signoff run signoff/itwire.toml`, whole, and passes only on SIGNOFF PASS, or on SIGNOFF OPEN where every open row under a check of `signoff` is a `tool:` row or a cell-corner left out by an `omit` entry (`itwire verdict`, rule under Releases);
-3. routes, extracts and reduces the CI nets, then draws the CI races, times them at tt with their gates and searches their layer corners at tt (N+1 in both tools and every corner in ngspice); a failed gate or search fails CI after the sign-off and the tests have run;
-4. runs the test suite (the README's test command);
-5. prints `signoff/pending`.
+1. runs `itwire flow` on the CI sample: characterises it afresh, maps a small design onto each Liberty, routes, extracts and reduces the CI nets, draws the CI races and times them at tt with their gates, searches their layer corners at tt (N+1 in both tools and every corner in ngspice), then runs `signoff run signoff/itwire.toml`, whole, and passes only on SIGNOFF PASS, or on SIGNOFF OPEN where every open row under a check of `signoff` is a `tool:` row or a cell-corner left out by an `omit` entry (`itwire verdict`, rule under Releases); the first step that fails ends the flow, and CI fails after the next two steps have run;
+2. characterises INVx1 at tt again on a dask LocalCluster, whose cell group must match the flow's;
+3. runs the test suite (the README's test command);
+4. prints `signoff/pending`.
 
 The CI sample is fixed in `spec/ci.toml`. Its size is held by count: a test counts the ngspice runs that each stage of the sample makes and fails above fixed numbers, which are set from per-run times measured on the decks as they run, so that the whole run ends within 45 minutes on two cores.
 
