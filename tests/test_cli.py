@@ -409,3 +409,100 @@ def test_full_disk_is_one_line(tmp_path, nets):
                                     "is kept as it was", result.stderr
     assert snapshot(folder) == before
     assert not list(tmp_path.glob(".nets.new-*"))
+
+
+# MISSING EARLIER SETS
+@pytest.mark.parametrize("command", ["extract", "reduce"])
+def test_missing_nets_folder_is_named(capsys, tmp_path, ci_spec, command):
+    spec = ci_spec()
+    assert cli.main(stage_arguments(command, spec, tmp_path)) == 1
+    error = one_line(capsys, f"missing {tmp_path / 'nets'}; run itwire route first")
+    assert "manifest" not in error
+    assert not (tmp_path / command).exists()
+
+
+def test_missing_extract_folder_is_named(capsys, tmp_path, nets):
+    spec, folder = nets
+    capsys.readouterr()
+    assert cli.main(["reduce", "--spec", str(spec), "--nets", str(folder), "--extract", str(tmp_path / "extract"),
+                     "--out", str(tmp_path / "reduce")]) == 1
+    error = one_line(capsys, f"missing {tmp_path / 'extract'}; run itwire extract first")
+    assert "manifest" not in error
+    assert not (tmp_path / "reduce").exists()
+
+
+# AWKWARD FOLDER NAMES
+# Every stage writes into a folder whose name holds a space, a non-ASCII letter, braces, $ and [, and reads its
+# Liberty from one. The CI spec is cut to one net of each class, one race and the tt corner, and each stage runs
+# with a cold cache of its own, so every ngspice run is made there.
+AWKWARD = "out dir ü {x} $y [z]"
+CUTS = {
+    'count = 4\npairs = [["M2"': 'count = 1\npairs = [["M2"',
+    'count = 4\npairs = [["M4", "M5"], ["M6"': 'count = 1\npairs = [["M4", "M5"], ["M6"',
+    'corners = ["tt", "ff", "ss"]\ninput_slew_ps': 'corners = ["tt"]\ninput_slew_ps',
+    "count = 3\n": "count = 1\n",
+    'halving = ["ff", "ss"]': "halving = []",
+    "budget_runs = 60": "budget_runs = 20",
+    "budget_runs = 300": "budget_runs = 40",
+    "budget_sta_runs = 160": "budget_sta_runs = 40",
+}
+STEPS = {"route": ["route"], "extract": ["route", "extract"], "reduce": ["route", "extract", "reduce"],
+         "race": ["race"], "search": ["search"]}
+
+
+@pytest.fixture
+def awkward(tmp_path, ci_spec, library_set):
+    folder = tmp_path / AWKWARD
+    shutil.copytree(library_set, folder / "lib ü")
+    spec = ci_spec(**{f'"{library_set}/': f'"{folder / "lib ü"}/', **CUTS})
+    return folder, spec
+
+
+def awkward_arguments(command, spec, folder):
+    arguments = [command, "--spec", str(spec), "--out", str(folder / f"{command} ü")]
+    if command in ("extract", "reduce"):
+        arguments += ["--nets", str(folder / "route ü")]
+    if command == "reduce":
+        arguments += ["--extract", str(folder / "extract ü")]
+    if command in ("reduce", "race", "search"):
+        arguments += ["--cache", str(folder / "cache ü"), "--jobs", "1"]
+    return arguments
+
+
+def test_characterise_into_an_awkward_folder(capsys, tmp_path):
+    folder = tmp_path / AWKWARD
+    folder.mkdir()
+    spec = folder / "sample ü.toml"
+    spec.write_text(SAMPLE.format(cells='["INVx1"]'))
+    assert cli.main(["characterise", "--spec", str(spec), "--out", str(folder / "lib ü"), "--cache",
+                     str(folder / "cache ü"), "--jobs", "1"]) == 0, capsys.readouterr().err
+    summary = json.loads(capsys.readouterr().out)
+    assert summary["ngspice_runs"] > 0 and summary["cache_hits"] == 0
+    assert (folder / "lib ü" / "itwire_asap7_R_tt.lib").is_file()
+    assert (folder / "lib ü" / "manifest.json").is_file()
+
+
+@pytest.mark.parametrize("command", list(STEPS))
+def test_stage_into_an_awkward_folder(capsys, awkward, command):
+    folder, spec = awkward
+    for step in STEPS[command]:
+        assert cli.main(awkward_arguments(step, spec, folder)) == 0, capsys.readouterr().err
+    out = folder / f"{command} ü"
+    assert (out / "manifest.json").is_file()
+    if command == "extract":
+        assert f"itwire: read {len(list((out / 'spef').glob('*.spef')))} files" in (out / "opensta.log").read_text()
+    if command in ("reduce", "race", "search"):
+        assert json.loads((out / "summary.json").read_text())["ngspice_runs"] > 0
+
+
+def test_map_into_an_awkward_folder(capsys, tmp_path):
+    folder = tmp_path / AWKWARD
+    folder.mkdir()
+    libraries = [Path(shutil.copy(path, folder)) for path in sorted((ROOT / "lib").glob("*.lib"))]
+    design = folder / "design ü.v"
+    design.write_text((ROOT / "spec" / "map_design.v").read_text())
+    assert cli.main(["map", "--design", str(design), "--out", str(folder / "map ü"),
+                     *map(str, libraries)]) == 0, capsys.readouterr().err
+    assert len(capsys.readouterr().out.splitlines()) == len(libraries)
+    for library in libraries:
+        assert (folder / "map ü" / f"{library.stem}.v").is_file()

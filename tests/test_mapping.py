@@ -1,8 +1,11 @@
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from itwire.characterise import mapping
+from itwire import tcl
+from itwire.characterise import function, libread, mapping
 
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "spec" / "map_design.v"
@@ -49,19 +52,131 @@ def test_design_maps_onto_each_committed_liberty(tmp_path, liberty):
     assert all(cell.endswith("_ASAP7_75t_R") for cell in counts)
 
 
-def test_library_without_two_input_gate_fails(tmp_path):
-    text = LIBS[0].read_text()
-    start = text.index("  cell (NAND2xp5_ASAP7_75t_R)")
+def cell_span(text, name):
+    """Start and end of a cell group in a Liberty text, with its closing line."""
+    start = text.index(f"  cell ({name})")
     depth, position = 0, text.index("{", start)
     while True:
         depth += {"{": 1, "}": -1}.get(text[position], 0)
         if depth == 0:
             break
         position += 1
+    return start, position + 2
+
+
+def without_nand(tmp_path):
+    text = LIBS[0].read_text()
+    start, end = cell_span(text, "NAND2xp5_ASAP7_75t_R")
     reduced = tmp_path / "no_nand.lib"
-    reduced.write_text(text[:start] + text[position + 2:])
-    with pytest.raises(mapping.MappingError, match="yosys failed"):
-        mapping.map_design(reduced, DESIGN, "map_design", tmp_path)
+    reduced.write_text(text[:start] + text[end:])
+    return reduced
+
+
+def test_library_without_two_input_gate_fails(tmp_path):
+    reduced = without_nand(tmp_path)
+    with pytest.raises(mapping.MappingError) as caught:
+        mapping.map_design(reduced, DESIGN, "map_design", tmp_path / "map")
+    message = str(caught.value)
+    assert len(message.splitlines()) == 1
+    assert str(reduced) in message and "has no two-input AND-like gate" in message and "ABC" in message
+    assert not (tmp_path / "map").exists()
+
+
+def test_nor_counts_as_the_gate(tmp_path):
+    text = LIBS[0].read_text().replace('function : "!(A & B)"', 'function : "!(A + B)"')
+    assert '"!(A + B)"' in text
+    library = libread.parse(text, "nor.lib")
+    assert mapping.two_input_gates(library, "nor.lib") == ["NAND2xp5_ASAP7_75t_R"]
+
+
+def test_nand_marked_dont_use_is_no_gate():
+    text = LIBS[0].read_text().replace("  cell (NAND2xp5_ASAP7_75t_R) {",
+                                       "  cell (NAND2xp5_ASAP7_75t_R) {\n    dont_use : true;")
+    assert "dont_use : true;" in text
+    assert mapping.two_input_gates(libread.parse(text, "dont_use.lib"), "dont_use.lib") == []
+
+
+def test_missing_yosys_is_named(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(mapping.MappingError, match="yosys is not on PATH"):
+        mapping.map_design(LIBS[0], DESIGN, "map_design", tmp_path)
+
+
+def test_garbled_function_of_a_two_input_cell_fails(tmp_path):
+    text = LIBS[0].read_text()
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace('function : "!(A & B)"', 'function : "!(A & )"', 1))
+    message = re.escape(f"{garbled}: cell NAND2xp5_ASAP7_75t_R: cannot read function")
+    with pytest.raises(mapping.MappingError, match=message):
+        mapping.map_design(garbled, DESIGN, "map_design", tmp_path / "map")
+
+
+def test_other_yosys_failures_are_still_named(tmp_path):
+    message = re.escape(f"yosys failed on {LIBS[0]} (log {tmp_path}/") + ".*no_such_top"
+    with pytest.raises(mapping.MappingError, match=message):
+        mapping.map_design(LIBS[0], DESIGN, "no_such_top", tmp_path)
+
+
+# TWO-INPUT AND-LIKE GATES
+@pytest.mark.parametrize("text, wanted", [
+    ("A & B", True), ("!(A & B)", True), ("A + B", True), ("!(A | B)", True), ("(!A) & B", True),
+    ("A + !B", True), ("A ^ B", False), ("!(A ^ B)", False), ("A", False), ("!B", False), ("A & !A", False),
+    ("A + !A", False),
+], ids=lambda value: str(value))
+def test_and_like_functions(text, wanted):
+    assert mapping.and_like(function.parse(text, ("A", "B"))) is wanted
+
+
+def test_three_input_and_is_not_a_two_input_gate():
+    assert not mapping.and_like(function.parse("A & B & C", ("A", "B", "C")))
+    assert not mapping.and_like(function.parse("!A", ("A",)))
+
+
+def test_committed_liberty_has_its_nand_as_the_gate():
+    assert mapping.two_input_gates(libread.read(LIBS[0]), LIBS[0]) == ["NAND2xp5_ASAP7_75t_R"]
+
+
+# TCL WORDS
+WORDS = ["out dir ü {x} $y [z]", 'quote"semi;colon', "back\\slash\\", "{", "}", "", "tab\tnew\nline", "日本",
+         "#hash", "\\u00fc"]
+TOOLS = {"sta": ["sta", "-no_init", "-no_splash", "-exit", "word.tcl"], "yosys": ["yosys", "-q", "-c", "word.tcl"]}
+
+
+@pytest.mark.parametrize("tool", TOOLS)
+def test_tcl_word_reads_back_as_the_text(tmp_path, tool):
+    for text in WORDS:
+        word = tcl.tcl_word(text)
+        assert word.isascii() and "\n" not in word
+        (tmp_path / "word.tcl").write_text(f"set value {word}\nset out [open result.txt w]\n"
+                                           "fconfigure $out -encoding utf-8\nputs -nonewline $out $value\nclose $out\n")
+        (tmp_path / "result.txt").unlink(missing_ok=True)
+        result = subprocess.run(TOOLS[tool], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, result.stdout + result.stderr
+        assert (tmp_path / "result.txt").read_text(encoding="utf-8") == text, word
+
+
+def test_tcl_list_keeps_each_text_one_element(tmp_path):
+    texts = ["a b", "{", "$x", "ü"]
+    (tmp_path / "word.tcl").write_text(f"set out [open result.txt w]\nfconfigure $out -encoding utf-8\n"
+                                       f"foreach item [list {tcl.tcl_list(texts)}] {{ puts $out $item }}\n"
+                                       "close $out\n")
+    result = subprocess.run(TOOLS["sta"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert (tmp_path / "result.txt").read_text(encoding="utf-8").splitlines() == texts
+
+
+# AWKWARD PATHS
+@pytest.mark.parametrize("name", ["out dir ü", "out {x} $y [z]", 'out "q";w', "out *x ?y `z`"])
+def test_design_maps_in_an_awkward_folder(tmp_path, name):
+    folder = tmp_path / name
+    folder.mkdir()
+    liberty = folder / "líb ü.lib"
+    liberty.write_text(LIBS[0].read_text())
+    design = folder / "design ü.v"
+    design.write_text(DESIGN.read_text())
+    counts = mapping.map_design(liberty, design, "map_design", folder / "map ü")
+    assert all(cell.endswith("_ASAP7_75t_R") for cell in counts)
+    assert (folder / "map ü" / "líb ü.v").is_file() and (folder / "map ü" / "líb ü.log").is_file()
 
 
 def test_missing_liberty_fails(tmp_path):

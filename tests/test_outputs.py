@@ -92,6 +92,26 @@ def test_remade_upstream_is_refused(checkout, tmp_path):
         outputs.require(tmp_path / "next", "characterise", "x")
 
 
+@pytest.mark.parametrize("missing", ["nets", "nets/n0.toml", "lib/more/a.lib"])
+def test_missing_folder_or_file_is_named(checkout, tmp_path, missing):
+    make_set(checkout, tmp_path / "lib")
+    with pytest.raises(SetError) as caught:
+        outputs.require(tmp_path / missing, "route", "itwire route")
+    assert str(caught.value) == f"missing {tmp_path / missing}; run itwire route first"
+
+
+def test_file_the_set_does_not_list_keeps_its_message(checkout, tmp_path):
+    make_set(checkout, tmp_path / "lib")
+    with pytest.raises(SetError, match="manifest.json does not list b.lib; run itwire characterise"):
+        outputs.require(tmp_path / "lib" / "b.lib", "characterise", "itwire characterise")
+
+
+def test_folder_without_a_manifest_keeps_its_message(tmp_path):
+    (tmp_path / "nets").mkdir()
+    with pytest.raises(SetError, match="nets has no manifest.json, so it is no complete output of itwire route"):
+        outputs.require(tmp_path / "nets", "route", "itwire route")
+
+
 # REPLACING A SET
 def snapshot(folder):
     return {str(p.relative_to(folder)): p.read_bytes() for p in sorted(folder.rglob("*")) if p.is_file()}

@@ -224,3 +224,23 @@ def test_slower_sdf_fails_the_comparison(race, timed, sdf, tmp_path):
     read_back = sta.run(race, [LIBRARY], timed.folder / "hand_case.v", None, SETTINGS, tmp_path, sdf_in=slower)
     with pytest.raises(sta.StaError, match=r"slack of the root's \w+ edge is .* ps from the SPEF and .* ps from"):
         sta.compare(race, timed.reports["case"], read_back)
+
+
+# AWKWARD PATHS
+@pytest.mark.parametrize("name", ["out dir ü", "out {x} $y [z] \"q\";w"])
+def test_awkward_folder_times_as_a_plain_one(race, timed, tmp_path, name):
+    folder = tmp_path / name
+    folder.mkdir()
+    library = folder / "hand ü.lib"
+    library.write_text(LIBRARY.read_text())
+    verilog = folder / "hand ü.v"
+    verilog.write_text((timed.folder / "hand_case.v").read_text())
+    spef_path = folder / "nominal ü.spef"
+    spef_path.write_text(timed.spef.read_text())
+    report = sta.run(race, [library], verilog, spef_path, SETTINGS, folder / "sta ü", "case")
+    assert report["checks"] == timed.reports["case"]["checks"]
+
+    # SDF written and read back there
+    result = sta.retimed(race, [library], verilog, spef_path, SETTINGS, folder / "sdf ü", "hand")
+    assert result["slack_difference_ps"] < 0.01
+    assert (folder / "sdf ü" / "hand.sdf").is_file()

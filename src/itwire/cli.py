@@ -15,7 +15,7 @@ from .corners import CornerError
 from .kits import KitError
 from .nets import stage as nets_stage
 from .nets.description import NetError
-from .races import report as racereport, stage as racestage, sta
+from .races import gates, report as racereport, stage as racestage, sta
 from .races.description import RaceError
 from .search import report as searchreport, stage as searchstage
 from .search.method import SearchError
@@ -352,7 +352,7 @@ STAGES = {"flow": _flow, "characterise": _characterise, "route": _route, "extrac
           "search": _search}
 FAILURES = (SpecError, BudgetError, WriteError, *stage.FAILURES, SetError, libread.LibertyError, CornerError,
             KitError, NetError, nets_stage.CheckError, playback.PlaybackError, ReduceError, report.ReportError,
-            RaceError, sta.StaError, racestage.GateFailure, racereport.ReportError, SearchError,
+            RaceError, sta.StaError, gates.GateError, racestage.GateFailure, racereport.ReportError, SearchError,
             searchstage.SearchFailure, searchreport.ReportError)
 
 

@@ -35,7 +35,7 @@ CODE = {
     "extract": ["src/itwire/spef.py", "src/itwire/readback.py", "src/itwire/nets/spice.py",
                 "src/itwire/nets/verilog.py", "src/itwire/nets/rc.py", "src/itwire/nets/description.py",
                 "src/itwire/nets/stage.py", "src/itwire/corners.py", "src/itwire/characterise/libread.py",
-                "src/itwire/kits/__init__.py", "src/itwire/kits/asap7.py", "tcl/read_spef.tcl"],
+                "src/itwire/kits/__init__.py", "src/itwire/kits/asap7.py", "src/itwire/tcl.py", "tcl/read_spef.tcl"],
     "reduce": ["src/itwire/playback.py", "src/itwire/reduce.py", "src/itwire/pool.py", "src/itwire/ngspice.py",
                "decks/playback.sp", "decks/step.sp", "src/itwire/characterise/decks.py", "src/itwire/characterise/function.py",
                "src/itwire/characterise/libread.py", "src/itwire/characterise/measure.py",
@@ -43,7 +43,8 @@ CODE = {
                "src/itwire/kits/__init__.py", "src/itwire/kits/asap7.py"],
     "race": ["src/itwire/races/description.py", "src/itwire/races/deck.py", "src/itwire/races/stage.py",
              "src/itwire/races/sta.py", "src/itwire/races/gates.py", "src/itwire/spec.py", "src/itwire/pool.py",
-             "src/itwire/ngspice.py", "src/itwire/spef.py", "src/itwire/readback.py", "decks/race.sp", "tcl/race.tcl",
+             "src/itwire/ngspice.py", "src/itwire/spef.py", "src/itwire/readback.py", "src/itwire/tcl.py",
+             "decks/race.sp", "tcl/race.tcl",
              "src/itwire/nets/generate.py", "src/itwire/nets/spice.py", "src/itwire/nets/rc.py",
              "src/itwire/nets/description.py", "src/itwire/corners.py", "src/itwire/reduce.py",
              "src/itwire/characterise/decks.py",
@@ -393,8 +394,8 @@ def require(path, stage, rerun, made_from=()):
     path = Path(path).resolve()
     folder = path if path.is_dir() else path.parent
     manifest_path = folder / MANIFEST
-    if not folder.is_dir():
-        raise SetError(f"missing {folder}; run {rerun} first")
+    if not path.exists() and not manifest_path.is_file():
+        raise SetError(f"missing {path}; run {rerun} first")
     if not manifest_path.is_file():
         raise SetError(f"{folder} has no {MANIFEST}, so it is no complete output of itwire {stage}; run {rerun}")
     try:

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .. import corners, kits, outputs, readback, spef
 from ..characterise import libread
+from ..tcl import tcl_list, tcl_word
 from ..spec import SpecError, read_toml
 from . import description, generate, spice, verilog
 from .description import NetError
@@ -169,10 +170,11 @@ def read_in_opensta(liberty, verilog_path, design, spefs, log_path, boundary):
     # The script names the set's own files relative to it, so it still runs after the set is moved into place.
     wrapper = Path(log_path).with_suffix(".tcl")
     folder = wrapper.parent.resolve()
-    files = " ".join(os.path.relpath(Path(s).resolve(), folder) for s in spefs)
-    wrapper.write_text(f"set liberty {Path(liberty).resolve()}\n"
-                       f"set verilog {os.path.relpath(Path(verilog_path).resolve(), folder)}\n"
-                       f"set top {design}\nset spefs [list {files}]\nsource {script}\n")
+    files = [os.path.relpath(Path(s).resolve(), folder) for s in spefs]
+    wrapper.write_text(f"set liberty {tcl_word(Path(liberty).resolve())}\n"
+                       f"set verilog {tcl_word(os.path.relpath(Path(verilog_path).resolve(), folder))}\n"
+                       f"set top {tcl_word(design)}\nset spefs [list {tcl_list(files)}]\n"
+                       f"source {tcl_word(script)}\n")
     try:
         result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", wrapper.name], cwd=folder,
                                 capture_output=True, text=True)

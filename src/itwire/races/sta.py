@@ -5,6 +5,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..tcl import tcl_list, tcl_word
 from .description import EDGES, ENDPOINTS, ROOT
 
 TIE_METHODS = ("case", "logic", "netlist")
@@ -111,23 +112,25 @@ def run(race, libraries, verilog_path, spef_path, settings, folder, name="sta", 
             raise StaError(f"{race.name}: missing {path}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    checks = " ".join(f"{race.endpoint_edge('clock', edge)} {race.endpoint_edge('data', edge)}" for edge in EDGES)
+    checks = [race.endpoint_edge(branch, edge) for edge in EDGES for branch in ("clock", "data")]
     ties = [] if settings.tie_method == "netlist" else [
-        f"{f'tie_{s.instance}_{pin}'} {level}" for s in race.stages for pin, level in s.ties]
+        word for s in race.stages for pin, level in s.ties for word in (f"tie_{s.instance}_{pin}", level)]
     json_path = folder / f"{name}.json"
     wrapper = folder / f"{name}.tcl"
     sdf_out = Path(sdf_out).resolve() if sdf_out is not None else None
-    wrapper.write_text(
-        f"set libraries [list {' '.join(str(Path(p).resolve()) for p in libraries)}]\n"
-        f"set verilog {Path(verilog_path).resolve()}\nset top {race.name}\n"
-        f"set spef {{{Path(spef_path).resolve() if sdf_in is None else ''}}}\n"
-        f"set sdf {{{Path(sdf_in).resolve() if sdf_in is not None else ''}}}\n"
-        f"set sdf_out {{{sdf_out or ''}}}\nset calculator {settings.calculator}\n"
-        f"set period {settings.period_ps}\nset input_slew {settings.input_slew_ps}\n"
-        f"set hold {settings.hold_ps}\nset setup {settings.setup_ps}\nset checks [list {checks}]\n"
-        f"set ties [list {' '.join(ties)}]\nset tie_method {settings.tie_method}\n"
-        f"set pins [list {' '.join(observed_pins(race))}]\nset json {json_path.name}\n"
-        f"source {script_path()}\n")
+
+    # Each value is one escaped Tcl word, because a path may hold spaces, braces, $, [ and non-ASCII letters.
+    values = {
+        "libraries": [Path(p).resolve() for p in libraries], "verilog": Path(verilog_path).resolve(),
+        "top": race.name, "spef": Path(spef_path).resolve() if sdf_in is None else "",
+        "sdf": Path(sdf_in).resolve() if sdf_in is not None else "", "sdf_out": sdf_out or "",
+        "calculator": settings.calculator, "period": settings.period_ps, "input_slew": settings.input_slew_ps,
+        "hold": settings.hold_ps, "setup": settings.setup_ps, "checks": checks, "ties": ties,
+        "tie_method": settings.tie_method, "pins": observed_pins(race), "json": json_path.name,
+    }
+    lines = [f"set {key} [list {tcl_list(value)}]" if isinstance(value, list) else f"set {key} {tcl_word(value)}"
+             for key, value in values.items()]
+    wrapper.write_text("\n".join(lines + [f"source {tcl_word(script_path())}"]) + "\n")
     json_path.unlink(missing_ok=True)
     if sdf_out is not None:
         sdf_out.unlink(missing_ok=True)

@@ -270,8 +270,12 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     figures = [figures_of(race_by(race_list, row["race"]), row, chosen, section) for row in rows]
     failures["definition"] += [f for row in figures for f in row.pop("definition")]
     timed = [(race, pvt) for race in race_list for pvt in section["corners"] if ("race", race.name, pvt) not in broken]
-    gate_failures, records = judge(timed, figures, plan, layer_spec, section)
-    failures.update(gate_failures)
+    if figures:
+        gate_failures, records = judge(timed, figures, plan, layer_spec, section)
+        failures.update(gate_failures)
+    else:
+        # nothing was timed, and the runs and sta rows say why
+        records = {"changes": [], "slack_changes": [], "judged": 0}
     counts["settings"] = {str(k): settings_used.count(k) for k in sorted(set(settings_used) - {None})}
     summary = {"note": note, "races": [r.name for r in race_list], "chosen": chosen, "rows": figures,
                "period_ps": section["period_ps"], "hold_ps": section["hold_ps"], "setup_ps": section["setup_ps"],
