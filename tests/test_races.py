@@ -260,11 +260,14 @@ def test_ci_race_spec_reads(tmp_path):
     ("boxes_um = [50.0, 100.0, 200.0]", "boxes_um = [-20.0]", r"\[race.clock\] boxes_um must be a number above 0"),
     ("budget_runs = 60", "budget_runs = 0", "budget_runs must be a whole number of at least 1"),
     ('tie_method = "case"', 'tie_method = "glue"', "tie_method must be one of"),
+    ('first_race_corners = ["ss"]', 'first_race_corners = ["tt"]', "first_race_corners names a corner that every"),
+    ('first_race_corners = ["ss"]', 'first_race_corners = "ss"', "first_race_corners must be a list of PVT corners"),
     ('tt = "', 'nokit = "', "nokit"),
 ], ids=["unknown key", "missing key", "clock pair", "no Liberty", "no half_ps", "no settle_ps", "count 0",
         "count negative", "count text", "seed text", "one stage bound", "zero stages", "tmax 0", "tmax negative",
         "input slew 0", "period negative", "hold negative", "half 0", "settle inside the ramp", "box negative",
-        "budget 0", "tie method", "unknown PVT corner"])
+        "budget 0", "tie method", "first race at a common corner", "first race corners not a list",
+        "unknown PVT corner"])
 def test_faulty_race_spec_fails(tmp_path, old, new, message):
     with pytest.raises(SpecError, match=message):
         racestage.read_spec(ci_spec(tmp_path, [(old, new)]), asap7)
@@ -334,6 +337,8 @@ def test_ci_races_fit_the_budget(section, layer_spec, ci_races, planned):
     found, budget = planned
     runs = sum(len(racestage.layer_corners(race.used_layers(), layer_spec)) for race in ci_races)
     runs = runs * len(section["corners"]) + 2 * len(section["halving"])
+    runs += len(racestage.layer_corners(ci_races[0].used_layers(), layer_spec)) * len(section["first_race_corners"])
+    assert section["first_race_corners"] == ["ss"]  # one full race at ss in CI
     assert len(found["groups"]) == runs
     assert runs <= budget, f"the CI races make {runs} ngspice runs, over the budget of {budget}"
 

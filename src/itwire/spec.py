@@ -82,7 +82,8 @@ def _per_corner(where, key, value, names, kit):
 
 
 # RACE
-RACE_KEYS = ("seed", "count", "layers", "bounds_liberty", "libraries", "corners", "draws", "race_draws",
+RACE_KEYS = ("seed", "count", "layers", "bounds_liberty", "libraries", "corners", "first_race_corners", "draws",
+             "race_draws",
              "input_slew_ps", "period_ps", "hold_ps", "setup_ps", "half_ps", "settle_ps", "tmax_ps", "calculator",
              "tie_method", "clock_root", "clock_cells", "clock_stages", "launch", "data_gates", "data_stages",
              "load", "clock", "data", "halving", "budget_runs")
@@ -107,9 +108,12 @@ def race_table(spec_path, kit, calculators, tie_methods):
         if not isinstance(section[key], str) or not section[key]:
             raise SpecError(f"{where} {key} must be a path")
     _names(where, "corners", section["corners"])
-    if not isinstance(section["halving"], list) or not all(isinstance(v, str) for v in section["halving"]):
-        raise SpecError(f"{where} halving must be a list of PVT corners")
-    pvts = list(dict.fromkeys(section["corners"] + section["halving"]))
+    for key in ("halving", "first_race_corners"):
+        if not isinstance(section[key], list) or not all(isinstance(v, str) for v in section[key]):
+            raise SpecError(f"{where} {key} must be a list of PVT corners")
+    if set(section["first_race_corners"]) & set(section["corners"]):
+        raise SpecError(f"{where} first_race_corners names a corner that every race is timed at already")
+    pvts = list(dict.fromkeys(section["corners"] + section["first_race_corners"] + section["halving"]))
     for name in pvts:
         _pvt(kit, where, name)
     for key in ("half_ps", "settle_ps"):

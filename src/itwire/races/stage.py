@@ -31,6 +31,11 @@ def read_spec(spec_path, kit):
     return section, section["budget_runs"]
 
 
+def race_corners(race, race_list, section):
+    """The PVT corners a race is timed at: every race at corners, the first also at first_race_corners."""
+    return section["corners"] + (section["first_race_corners"] if race is race_list[0] else [])
+
+
 def layer_corners(used, layer_spec):
     """Nominal, every used layer at L, every used layer at H, and each used layer alone at H over the rest at L."""
     def name(letter, alone=None):
@@ -112,8 +117,8 @@ def run(spec_path, out_dir, workers=None, cache=None, log=print, scheduler=None)
     kit = kits.load(spec["characterise"]["kit"])
     section, budget = read_spec(spec_path, kit)
     layer_spec = corners.read_spec(section["layers"], kit)
-    library_paths = {name: section["libraries"][name] for name in sorted(set(section["corners"])
-                                                                          | set(section["halving"]))}
+    library_paths = {name: section["libraries"][name] for name in sorted(
+        set(section["corners"]) | set(section["first_race_corners"]) | set(section["halving"]))}
     sets = sorted({outputs.require(path, "characterise", "itwire characterise")
                    for path in list(library_paths.values()) + [section["bounds_liberty"]]})
     inputs = stage_inputs(section, kit, library_paths)
@@ -159,7 +164,7 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     builders, keys = [], []
     for race in race_list:
         entry = plan[race.name]
-        for pvt in section["corners"]:
+        for pvt in race_corners(race, race_list, section):
             for corner in entry["corners"]:
                 builders.append(functools.partial(
                     deck.job, race, kit, kit.corner(pvt), corner, (entry["folder"] / f"{corner}.sp").resolve(),
@@ -225,7 +230,7 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     sta_jobs = []
     for race in race_list:
         entry = plan[race.name]
-        for pvt in section["corners"]:
+        for pvt in race_corners(race, race_list, section):
             if ("race", race.name, pvt) in broken:
                 continue
             kit_files = sorted({str(kit.kit_liberty(cell, pvt)) for cell in race.cells()})
@@ -256,7 +261,7 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     rows = []
     for race in race_list:
         entry = plan[race.name]
-        for pvt in section["corners"]:
+        for pvt in race_corners(race, race_list, section):
             if ("race", race.name, pvt) in broken:
                 continue
             for corner in entry["corners"]:
@@ -269,7 +274,8 @@ def _race(spec_path, section, budget, kit, layer_spec, library_paths, output, wo
     chosen = f"ours {section['calculator']} {section['tie_method']}"
     figures = [figures_of(race_by(race_list, row["race"]), row, chosen, section) for row in rows]
     failures["definition"] += [f for row in figures for f in row.pop("definition")]
-    timed = [(race, pvt) for race in race_list for pvt in section["corners"] if ("race", race.name, pvt) not in broken]
+    timed = [(race, pvt) for race in race_list for pvt in race_corners(race, race_list, section)
+             if ("race", race.name, pvt) not in broken]
     if figures:
         gate_failures, records = judge(timed, figures, plan, layer_spec, section)
         failures.update(gate_failures)

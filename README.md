@@ -102,6 +102,7 @@ A race is a root ramp into a clock branch (a root buffer and one or two inverter
 | settle time | `settle_ps` of each PVT corner in `[race]`, from power-up to the rising root edge; every path node must be within 1 % of VDD of its rail at half that time and again just before the edge |
 | gates | arrival 10 %; slack 10 % of the longer branch; branch change per layer same sign and 25 % or 0.5 ps where ngspice moves 2 ps or more; slack change 25 % of the ngspice sum or 0.5 ps; at least three judged branch-layer pairs with both signs |
 | comparisons | four delay calculators, three ways of tying side inputs, and the kit's own Liberty, all reported beside the gated timing |
+| PVT corners | every race at `corners`, the first race also at `first_race_corners` (CI: every race at tt, the first also at ss) |
 | budget | `budget_runs` in `[race]` counts every ngspice run, reruns included |
 
 ## Search
