@@ -123,7 +123,7 @@ For each race we write a Verilog netlist and an OpenSTA Tcl script (`tcl/race.tc
 
 OpenSTA 3.1.0 compares a data check's setup in the same cycle and its hold one cycle apart. The script moves both with `set_multicycle_path -setup 1` and `-hold -1` between the root and itself, so that hold compares the same root edge and setup the next one, as defined above. Every timed race also checks that OpenSTA's slack equals our definition computed from OpenSTA's own endpoint arrivals to 0.01 ps (data min and clock max for hold, data max and clock min for setup), and a hand-timed case on constant tables pins both checks.
 
-The same race is an ngspice deck built from the kit's cell netlists and the RC netlist of the same layer corner. Both root edges are in one transient: the supplies ramp up from 0 V, the root rises after the PVT corner's settle time and falls half a deck later. The deck starts from that power-up (`uic`) instead of an operating point, because ngspice's Newton, gmin and source stepping failed to find the operating point of about a third of the race decks with the OSDI BSIM-CMG devices. Every path pin must sit within 1 % of VDD of its rail at half the settle time and again before the rising edge, cross 50 % exactly once in its own sense after each root edge, and be back at its rail before the falling edge and at the end. On the two CI races whose operating point converged (with a 1 GOhm shunt at every node), the arrivals of the power-up start differ from those of an operating-point start by 0.03 ps at most. Each half of the deck lasts 500 ps at tt and ff and 1500 ps at ss.
+The same race is an ngspice deck built from the kit's cell netlists and the RC netlist of the same layer corner. Both root edges are in one transient: the supplies ramp up from 0 V, the root rises after the PVT corner's settle time and falls half a deck later. The deck starts from that power-up (`uic`) instead of an operating point, because ngspice's Newton, gmin and source stepping failed to find the operating point of about a third of the race decks with the OSDI BSIM-CMG devices. Every path pin must sit within 1 % of VDD of its rail at half the settle time and again before the rising edge, cross 50 % exactly once in its own sense after each root edge, and be back at its rail before the falling edge and at the end. On the two CI races whose operating point converged (with a 1 GOhm shunt at every node), the arrivals of the power-up start differ from those of an operating-point start by 0.03 ps at most. Each half of the deck lasts 1000 ps at tt, 500 ps at ff and 1500 ps at ss. A half must hold the slowest branch and the tail in which its last node settles to within 1 % of its rail: at 500 ps, 8 of the population's 100 races at tt still had a path node 1.0 to 1.4 % off its rail before the falling edge or at the end, and the search listed those races as failed (commit d7d6ab2).
 
 The settle time is measured. Nodes behind off transistors settle slowly after power-up: at tt with the root rising at 300 ps, 76 of 100 races of the population still had a path node more than 1 % of VDD off its rail at 150 ps, and some at 300 ps. A probe of the population's 100 races read every path node every 50 ps after power-up and found the last node within 1 % of its rail by 450 ps at tt (all-`H`), 300 ps at ff (all-`L`) and 700 ps at ss (all-`H`). The settle time is twice that plus 100 ps: 1000, 700 and 1500 ps. Every run checks every node at half the settle time, so a race that settles more slowly than the probe's fails by name instead of passing on a node that is still moving.
 
