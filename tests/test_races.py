@@ -278,6 +278,15 @@ class Planned(Exception):
     pass
 
 
+def held_runs(found):
+    """A stand-in for run_settings that keeps the groups of the runs in found and stops the stage there."""
+    def held(pool, builders, groups, log, keep_going=False):
+        found["groups"] = groups
+        raise Planned
+
+    return held
+
+
 def held_pool(found):
     """A stand-in for the pool that keeps the limit it is given in found and runs nothing."""
     class HeldPool:
@@ -300,17 +309,12 @@ def planned(tmp_path_factory):
     spec_path = ci_spec(folder)
     section, budget = racestage.read_spec(spec_path, asap7)
     found = {}
-
-    def held(pool, builders, groups, log, keep_going=False):
-        found["groups"] = groups
-        raise Planned
-
     output = types.SimpleNamespace(path=folder / "out", work=folder / "work")
     output.path.mkdir()
     libraries = {name: section["libraries"][name] for name in set(section["corners"]) | set(section["halving"])}
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(racestage, "Pool", held_pool(found))
-        patch.setattr(racestage, "run_settings", held)
+        patch.setattr(racestage, "run_settings", held_runs(found))
         with pytest.raises(Planned):
             racestage._race(spec_path, section, budget, asap7, corners.read_spec(section["layers"], asap7),
                             libraries, output, 1, folder / "cache", lambda text: None, None)

@@ -265,25 +265,20 @@ def planned(tmp_path_factory):
     from itwire.races import sta
     from itwire.races import stage as racestage
     from itwire.spec import race_table, search_table
-    from test_races import Planned, ci_spec, held_pool
+    from test_races import Planned, ci_spec, held_pool, held_runs
 
     folder = tmp_path_factory.mktemp("search")
     spec_path = ci_spec(folder)
     section = race_table(spec_path, asap7, sta.CALCULATORS, sta.TIE_METHODS)
     search = search_table(spec_path, section)
     found = {}
-
-    def held(pool, builders, groups, log, keep_going=False):
-        found["groups"] = groups
-        raise Planned
-
     output = types.SimpleNamespace(path=folder / "out", work=folder / "work")
     output.path.mkdir()
     libraries = {name: section["libraries"][name] for name in search["corners"]}
     layer_spec = corners.read_spec(section["layers"], asap7)
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(searchstage, "Pool", held_pool(found))
-        patch.setattr(racestage, "run_settings", held)
+        patch.setattr(racestage, "run_settings", held_runs(found))
         with pytest.raises(Planned):
             searchstage._search(spec_path, section, search, asap7, layer_spec, libraries, output, 1, None,
                                 lambda text: None, None)
