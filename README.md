@@ -121,6 +121,22 @@ A race is a root ramp into a clock branch (a root buffer and one or two inverter
 | failures | a race and PVT corner whose runs fail under every solver setting, or whose nodes do not settle, is listed and the rest go on; the stage then fails after writing its summary |
 | budget | `budget_runs` (ngspice runs, reruns included) and `budget_sta_runs` (OpenSTA runs at layer corners) in `[search]` |
 
+## Study budget
+
+Measured on the search population of `spec/population.toml` (100 races from seed 7, tt, ff and ss, `reports/search.md`) with a cold run cache. The first run (`itwire search --spec spec/population.toml --jobs 7` at commit d7d6ab2, 7 workers on 8 cores) timed all three PVT corners. Its tt decks then got a longer half, and the rerun (commit 52424b9, 6 workers) timed tt afresh and took ff and ss from the cache.
+
+| item | tt | ff | ss | all |
+|---|---|---|---|---|
+| race deck (settle, then two halves) | 1000 + 2 x 1000 ps | 700 + 2 x 500 ps | 1500 + 2 x 1500 ps | |
+| decks in the exhaustive sweep | 4,912 | 4,912 | 4,912 | 14,736 |
+| ngspice time per deck | 2.20 s | 1.48 s | 3.34 s | |
+| ngspice time | 10,789 s | 7,288 s | 16,416 s | 34,493 s (9.58 core-hours) |
+| corners read by N+1, both checks and tools | | | | 4,343 |
+| OpenSTA runs (every corner and the SDF read-backs) | | | | 15,936 |
+| wall time | 2,263 s (rerun, 6 workers) | | | 4,991 s (first run, 7 workers) |
+
+No deck needed a second solver setting. The CI sample's search (3 races at tt, 144 decks) is held to 300 ngspice and 160 OpenSTA runs by `[search]` in `spec/ci.toml`.
+
 The set holds the race descriptions, `slacks.csv` (both tools' arrivals and slacks at every corner), `figure7.csv`, the SDF files and `summary.json`; the SPEF and RC netlists of every corner stay in `work/`. The report gives the misses, the runs of N+1 against the exhaustive sweep, the ngspice time at each PVT corner and the three slack histograms of the paper's Figure 7.
 
 ## Nets and layer corners

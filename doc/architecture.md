@@ -171,6 +171,16 @@ For each race, check (hold, setup), root edge and PVT corner, because the two ro
 - OpenSTA writes each race's SDF at its OpenSTA bounding corner of hold and of setup (`write_sdf -digits 6`), reads it back with `read_sdf` and times the race again from it. Any warning, an arc left unannotated, or a slack that moves by more than 0.01 ps fails the race. OpenSTA 3.1.0 cannot read back the SDF that it writes from the kit's own Liberty, because its SDF reader drops the last name of a `COND` expression that ends in a plain pin name (`(A2 & ~B1 & B2)`), so SDF is written only from our Liberty, whose `when` strings it reads back.
 - A race and PVT corner whose runs fail under every solver setting, or whose nodes do not settle, is listed and the search of the others goes on. The stage writes its summary and report and then fails.
 
+On the population of `spec/population.toml` (100 races from seed 7 at tt, ff and ss, `reports/search.md`, commit 52424b9), 70 races use all six routing layers, 26 use four and 4 use two, so the sweep is 14,736 distinct decks and the N+1 searches read 4,343 corners over the 600 race, check and PVT records. Every run ran clean under the first solver setting.
+
+| search | misses against the exhaustive ngspice worst | largest gap |
+|---|---|---|
+| N+1 on ngspice slacks | 6 of 600 (5 setup, 1 hold) | 0.212 ps |
+| N+1 on OpenSTA slacks | 36 of 600 (23 setup, 13 hold) | 8.471 ps (race14, tt, hold) |
+| N+1 on OpenSTA slacks, against OpenSTA's own sweep | 2 of 600 | |
+
+The method itself misses by a fraction of a picosecond, where two layers interact. The OpenSTA misses come from the models: in 19 of the 36, OpenSTA picks the exhaustive worst corner but on the other root edge, because the two edges' slacks at that corner come in the other order in OpenSTA than in ngspice. The largest gap (race14 at tt, hold) is such a case. The traditional slack (the least at all-L and all-H) is optimistic against the exhaustive worst in 97 or 98 of 100 races at every PVT corner, by a median of 6.3, 4.0 and 10.6 ps of hold slack at tt, ff and ss and at most 36.1 ps of setup slack at ss. In 6, 3 and 3 races at tt, ff and ss it shows a hold slack of zero or more where the exhaustive worst is negative, which is the paper's case of hardware that fails hold after a clean traditional sign-off. The guard band lies a median of 1.4 to 4.0 ps under the exhaustive worst, and at most 22.5 ps (ss). In OpenSTA it lies over ngspice's exhaustive worst in 8 to 41 of the 100 races at a PVT corner, because OpenSTA's slack error, which the path gate holds to 10 % of the longer branch, is as large as the band.
+
 ## Job pool and cache
 
 - Each ngspice run is a job. Its key is the sha256 of the deck text with no machine path in it, the contents of every included file, `.spiceinit`, the ngspice version, the OSDI file's contents and the version of the code that parses ngspice's output, so the same deck hits from any output folder and a corrected parser or model misses.
@@ -265,13 +275,13 @@ The single-run times below are planning figures, timed once on an 8-core machine
 |---|---|
 | INVx1 arc, one point, 600 ps transient, 1 ps maximum step | 0.06 s wall |
 | the same with a 0.1 ps print step and no maximum step | 0.32 s wall |
-| race deck, 7 cells, 6 RC lines, 1013 equations, 2 ns, 2 ps maximum step | 1.45 s wall |
+| race deck of the search population, 2 ps maximum step, tt / ff / ss (measured, below) | 2.20 / 1.48 / 3.34 s of ngspice time |
 | `signoff run` on one inverter at one corner | 2.4 s wall |
 
 From these:
 
 - The central library (180 cell-corners), measured in the first central run (commit 84e7373, 7 ngspice workers on 8 cores, summaries behind `reports/central-library.md`): 18,055 ngspice runs holding 119,299 analyses (an analysis is one grid or midpoint load of one arc at one input slew, or one operating point), 8.35 core-hours of ngspice time and 4,540 s of wall time for the three flavours. The plan had counted 100,000 to 130,000 analyses and 5 to 7 core-hours. XOR2x2 is the slowest cell: its 5 ps rows at ss run for 4 to 5 minutes each. It is never run whole in CI.
-- A race deck holds both root edges. Its two halves last 500 ps each at tt and ff and 1500 ps each at ss, after a 300 ps power-up. Measured on the CI sample (`reports/races.md`), a tt deck of 7 to 12 cells runs for 1 to 4 s of ngspice time at a 1 ps maximum step; the runs of `race2` failed under the first two solver settings (5 of its 9 runs, then 1) and passed under the third, while the other two races passed under the first. An exhaustive sweep is at most 64 distinct runs, so a few core-minutes for each race and PVT corner; the N+1 search is 8 runs. The study budget is to be measured on the race population of the search stage.
+- A race deck holds both root edges, after the PVT corner's settle time: 1000 + 2 x 1000 ps at tt, 700 + 2 x 500 ps at ff and 1500 + 2 x 1500 ps at ss, at a 2 ps maximum step. Measured on the search population (100 races, 7 to 12 cells, cold cache, summaries of commits d7d6ab2 for ff and ss and 52424b9 for tt), a deck runs for 2.20 s of ngspice time at tt, 1.48 s at ff and 3.34 s at ss. The whole sweep of 14,736 decks is 34,493 s (9.58 core-hours) of ngspice time, and 15,936 OpenSTA runs add little. The first run (commit d7d6ab2, 7 workers on 8 cores) took 4,991 s of wall time for all three PVT corners, and the rerun of tt with its longer decks (commit 52424b9, 6 workers) 2,263 s with ff and ss from the cache. The N+1 search alone reads 4,343 of the sweep's corners.
 - The CI sample is set by count from these figures, measured again on two cores.
 
 ## Later
