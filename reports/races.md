@@ -1,6 +1,6 @@
 # Race timing
 
-Made by `itwire race --spec spec/ci.toml --out build/races --jobs 2 --cache build/race-cold --report reports/races.md` at commit 658fd56. The summary was written by itwire race from spec/ci.toml. We timed 3 races of a clock branch against a data branch at the PVT corner tt, in 25 combinations of race, PVT corner and layer corner, each in ngspice and in OpenSTA. ngspice is the reference, and every error is STA minus ngspice. The gates judge the STA variant `ours dmp_ceff_elmore case` (Liberty, delay calculator, tie method). Every gate passed.
+Made by `itwire race --spec spec/ci.toml --out build/races --jobs 2 --cache build/race-cold --report reports/races.md` at commit cbaf6ac. The summary was written by itwire race from spec/ci.toml. We timed 3 races of a clock branch against a data branch at the PVT corners ss, tt, in 32 combinations of race, PVT corner and layer corner, each in ngspice and in OpenSTA. ngspice is the reference, and every error is STA minus ngspice. The gates judge the STA variant `ours dmp_ceff_elmore case` (Liberty, delay calculator, tie method). Every gate passed.
 
 ## Races
 
@@ -19,14 +19,15 @@ The path gates judge every endpoint of the chosen variant at every layer corner.
 | gate | holds | judged | result |
 |---|---|---|---|
 | readback | SPEF and RC netlist agree at every layer corner, and each corner moves R and C from nominal by the layer spec's factors | 25 layer corners | passed |
-| sta | every OpenSTA run finishes without a warning or error | 175 runs | passed |
-| definition | OpenSTA's hold and setup slack within 0.01 ps of the slack from its own arrivals | 100 slacks | passed |
+| runs | every ngspice run of a race and PVT corner runs clean under one solver setting, and every path node settles, crosses once after each root edge and is back at its rail | 36 runs | passed |
+| sta | every OpenSTA run finishes without a warning or error | 224 runs | passed |
+| definition | OpenSTA's hold and setup slack within 0.01 ps of the slack from its own arrivals | 128 slacks | passed |
 | halving | no pin arrival moves more than 0.1 ps and 0.5 % when the maximum time step is halved | 2 corners | passed |
-| arrival | endpoint arrival within 10 % of ngspice | 200 arrivals | passed |
-| slack | slack within 10 % of the longer branch's ngspice arrival | 100 slacks | passed |
-| change | branch change of the same sign as ngspice and within 25 % or 0.5 ps, where ngspice moves 2 ps or more | 46 of 128 changes | passed |
-| slack_change | slack change within 25 % of both branches' ngspice changes, or 0.5 ps | 64 slack changes | passed |
-| sample | at least 3 judged race-branch-layer pairs, with slack effects of both signs | 12 pairs | passed |
+| arrival | endpoint arrival within 10 % of ngspice | 256 arrivals | passed |
+| slack | slack within 10 % of the longer branch's ngspice arrival | 128 slacks | passed |
+| change | branch change of the same sign as ngspice and within 25 % or 0.5 ps, where ngspice moves 2 ps or more | 66 of 160 changes | passed |
+| slack_change | slack change within 25 % of both branches' ngspice changes, or 0.5 ps | 80 slack changes | passed |
+| sample | at least 3 judged race-branch-layer pairs, with slack effects of both signs | 17 pairs | passed |
 
 No gate failed.
 
@@ -36,56 +37,70 @@ Endpoint arrivals and slacks of `ours dmp_ceff_elmore case` after each root edge
 
 | race | PVT | layers | edge | data ngspice | data STA | error % | clock ngspice | clock STA | error % | hold ngspice | hold STA | error ps | setup ngspice | setup STA | error ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| race0 | tt | nominal | rise | 77.577 | 78.604 | +1.32 | 107.193 | 109.084 | +1.76 | -34.616 | -35.480 | -0.864 | 1019.616 | 1020.480 | +0.864 |
-| race0 | tt | nominal | fall | 79.594 | 80.530 | +1.18 | 102.166 | 105.655 | +3.42 | -27.572 | -30.126 | -2.554 | 1012.572 | 1015.125 | +2.553 |
-| race0 | tt | --LLLL | rise | 74.412 | 75.426 | +1.36 | 101.952 | 103.382 | +1.40 | -32.540 | -32.956 | -0.416 | 1017.540 | 1017.956 | +0.415 |
-| race0 | tt | --LLLL | fall | 76.853 | 77.787 | +1.21 | 97.718 | 100.957 | +3.32 | -25.864 | -28.170 | -2.306 | 1010.864 | 1013.169 | +2.305 |
-| race0 | tt | --HHHH | rise | 80.680 | 81.730 | +1.30 | 112.009 | 114.146 | +1.91 | -36.328 | -37.416 | -1.088 | 1021.328 | 1022.416 | +1.088 |
-| race0 | tt | --HHHH | fall | 82.267 | 83.201 | +1.14 | 106.211 | 109.840 | +3.42 | -28.945 | -31.639 | -2.694 | 1013.945 | 1016.638 | +2.693 |
-| race0 | tt | --HLLL | rise | 78.135 | 79.160 | +1.31 | 105.628 | 106.954 | +1.25 | -32.493 | -32.794 | -0.301 | 1017.493 | 1017.794 | +0.301 |
-| race0 | tt | --HLLL | fall | 80.059 | 80.973 | +1.14 | 100.980 | 104.295 | +3.28 | -25.921 | -28.322 | -2.401 | 1010.921 | 1013.321 | +2.400 |
-| race0 | tt | --LHLL | rise | 77.003 | 78.060 | +1.37 | 106.468 | 108.503 | +1.91 | -34.464 | -35.443 | -0.978 | 1019.464 | 1020.443 | +0.978 |
-| race0 | tt | --LHLL | fall | 79.115 | 80.061 | +1.20 | 101.045 | 104.622 | +3.54 | -26.931 | -29.561 | -2.630 | 1011.931 | 1014.560 | +2.630 |
-| race0 | tt | --LLHL | rise | 74.412 | 75.426 | +1.36 | 102.422 | 103.920 | +1.46 | -33.010 | -33.493 | -0.484 | 1018.010 | 1018.493 | +0.483 |
-| race0 | tt | --LLHL | fall | 76.853 | 77.787 | +1.21 | 98.206 | 101.468 | +3.32 | -26.353 | -28.681 | -2.328 | 1011.353 | 1013.680 | +2.327 |
-| race0 | tt | --LLLH | rise | 74.412 | 75.426 | +1.36 | 103.631 | 105.268 | +1.58 | -34.220 | -34.841 | -0.622 | 1019.220 | 1019.841 | +0.622 |
-| race0 | tt | --LLLH | fall | 76.853 | 77.787 | +1.21 | 99.465 | 102.774 | +3.33 | -27.611 | -29.988 | -2.376 | 1012.611 | 1014.987 | +2.375 |
-| race1 | tt | nominal | rise | 205.713 | 207.890 | +1.06 | 53.613 | 53.473 | -0.26 | 147.100 | 149.417 | +2.318 | 837.900 | 835.252 | -2.649 |
-| race1 | tt | nominal | fall | 187.112 | 188.368 | +0.67 | 56.433 | 56.776 | +0.61 | 125.679 | 126.592 | +0.914 | 859.321 | 857.620 | -1.701 |
-| race1 | tt | LLLLLL | rise | 196.400 | 198.189 | +0.91 | 51.008 | 50.982 | -0.05 | 140.391 | 142.207 | +1.816 | 844.609 | 842.453 | -2.155 |
-| race1 | tt | LLLLLL | fall | 180.253 | 181.315 | +0.59 | 53.785 | 54.210 | +0.79 | 121.468 | 122.104 | +0.636 | 863.532 | 862.070 | -1.462 |
-| race1 | tt | HHHHHH | rise | 214.693 | 217.326 | +1.23 | 56.190 | 55.944 | -0.44 | 153.503 | 156.382 | +2.879 | 831.497 | 828.337 | -3.160 |
-| race1 | tt | HHHHHH | fall | 193.654 | 195.186 | +0.79 | 59.053 | 59.326 | +0.46 | 129.601 | 130.860 | +1.258 | 855.399 | 853.372 | -2.027 |
-| race1 | tt | HLLLLL | rise | 199.890 | 201.748 | +0.93 | 51.008 | 50.982 | -0.05 | 143.882 | 145.766 | +1.884 | 841.118 | 838.882 | -2.236 |
-| race1 | tt | HLLLLL | fall | 183.029 | 184.127 | +0.60 | 53.783 | 54.210 | +0.79 | 124.246 | 124.917 | +0.671 | 860.754 | 859.240 | -1.515 |
-| race1 | tt | LHLLLL | rise | 200.135 | 202.448 | +1.16 | 51.008 | 50.982 | -0.05 | 144.126 | 146.466 | +2.339 | 840.873 | 838.253 | -2.620 |
-| race1 | tt | LHLLLL | fall | 183.322 | 184.577 | +0.68 | 53.783 | 54.210 | +0.79 | 124.539 | 125.367 | +0.827 | 860.461 | 858.813 | -1.647 |
-| race1 | tt | LLHLLL | rise | 200.846 | 202.706 | +0.93 | 51.008 | 50.982 | -0.05 | 144.838 | 146.724 | +1.886 | 840.162 | 837.948 | -2.214 |
-| race1 | tt | LLHLLL | fall | 183.478 | 184.597 | +0.61 | 53.785 | 54.210 | +0.79 | 124.693 | 125.386 | +0.693 | 860.307 | 858.829 | -1.478 |
-| race1 | tt | LLLHLL | rise | 203.279 | 205.138 | +0.91 | 51.008 | 50.982 | -0.05 | 147.271 | 149.156 | +1.885 | 837.729 | 835.508 | -2.221 |
-| race1 | tt | LLLHLL | fall | 184.825 | 185.961 | +0.61 | 53.785 | 54.210 | +0.79 | 126.040 | 126.751 | +0.711 | 858.960 | 857.468 | -1.493 |
-| race1 | tt | LLLLHL | rise | 196.398 | 198.189 | +0.91 | 55.955 | 55.718 | -0.42 | 135.443 | 137.471 | +2.028 | 849.557 | 847.190 | -2.368 |
-| race1 | tt | LLLLHL | fall | 180.260 | 181.315 | +0.58 | 58.829 | 59.108 | +0.47 | 116.432 | 117.207 | +0.776 | 868.568 | 866.967 | -1.601 |
-| race1 | tt | LLLLLH | rise | 196.400 | 198.189 | +0.91 | 51.251 | 51.211 | -0.08 | 140.149 | 141.978 | +1.829 | 844.851 | 842.682 | -2.169 |
-| race1 | tt | LLLLLH | fall | 180.257 | 181.315 | +0.59 | 54.014 | 54.431 | +0.77 | 121.243 | 121.883 | +0.640 | 863.757 | 862.291 | -1.466 |
-| race2 | tt | nominal | rise | 59.670 | 60.002 | +0.56 | 79.820 | 80.376 | +0.70 | -25.150 | -25.374 | -0.224 | 1010.150 | 1010.373 | +0.224 |
-| race2 | tt | nominal | fall | 62.922 | 63.269 | +0.55 | 78.306 | 78.670 | +0.46 | -20.384 | -20.401 | -0.017 | 1005.384 | 1005.400 | +0.017 |
-| race2 | tt | LLLLLL | rise | 58.016 | 58.374 | +0.62 | 76.363 | 76.779 | +0.54 | -23.347 | -23.405 | -0.058 | 1008.346 | 1008.404 | +0.058 |
-| race2 | tt | LLLLLL | fall | 61.480 | 61.840 | +0.58 | 75.325 | 75.635 | +0.41 | -18.845 | -18.795 | +0.049 | 1003.845 | 1003.794 | -0.050 |
-| race2 | tt | HHHHHH | rise | 61.275 | 61.613 | +0.55 | 83.162 | 83.763 | +0.72 | -26.887 | -27.150 | -0.264 | 1011.887 | 1012.150 | +0.264 |
-| race2 | tt | HHHHHH | fall | 64.323 | 64.685 | +0.56 | 81.174 | 81.605 | +0.53 | -21.851 | -21.919 | -0.069 | 1006.851 | 1006.919 | +0.068 |
-| race2 | tt | HLLLLL | rise | 60.162 | 60.488 | +0.54 | 76.364 | 76.779 | +0.54 | -21.201 | -21.291 | -0.090 | 1006.201 | 1006.291 | +0.090 |
-| race2 | tt | HLLLLL | fall | 63.343 | 63.681 | +0.53 | 75.311 | 75.635 | +0.43 | -16.968 | -16.954 | +0.013 | 1001.968 | 1001.954 | -0.014 |
-| race2 | tt | LHLLLL | rise | 59.144 | 59.502 | +0.60 | 76.362 | 76.779 | +0.55 | -22.217 | -22.277 | -0.060 | 1007.217 | 1007.277 | +0.060 |
-| race2 | tt | LHLLLL | fall | 62.474 | 62.849 | +0.60 | 75.318 | 75.635 | +0.42 | -17.844 | -17.786 | +0.058 | 1002.844 | 1002.785 | -0.059 |
-| race2 | tt | LLHLLL | rise | 58.016 | 58.374 | +0.62 | 77.856 | 78.379 | +0.67 | -24.840 | -25.004 | -0.164 | 1009.840 | 1010.004 | +0.164 |
-| race2 | tt | LLHLLL | fall | 61.480 | 61.840 | +0.58 | 76.593 | 76.949 | +0.46 | -20.112 | -20.109 | +0.004 | 1005.112 | 1005.108 | -0.004 |
-| race2 | tt | LLLHLL | rise | 58.016 | 58.374 | +0.62 | 78.796 | 79.422 | +0.79 | -25.780 | -26.048 | -0.268 | 1010.780 | 1011.047 | +0.268 |
-| race2 | tt | LLLHLL | fall | 61.480 | 61.840 | +0.58 | 77.477 | 77.908 | +0.56 | -20.997 | -21.068 | -0.071 | 1005.997 | 1006.067 | +0.071 |
-| race2 | tt | LLLLHL | rise | 58.016 | 58.374 | +0.62 | 76.722 | 77.126 | +0.53 | -23.705 | -23.751 | -0.046 | 1008.705 | 1008.751 | +0.046 |
-| race2 | tt | LLLLHL | fall | 61.480 | 61.840 | +0.58 | 75.639 | 75.930 | +0.38 | -19.159 | -19.090 | +0.069 | 1004.159 | 1004.089 | -0.070 |
-| race2 | tt | LLLLLH | rise | 58.016 | 58.374 | +0.62 | 78.951 | 79.347 | +0.50 | -25.934 | -25.973 | -0.039 | 1010.934 | 1010.973 | +0.038 |
-| race2 | tt | LLLLLH | fall | 61.480 | 61.840 | +0.58 | 77.515 | 77.789 | +0.35 | -21.034 | -20.949 | +0.085 | 1006.034 | 1005.948 | -0.086 |
+| race0 | tt | nominal | rise | 77.682 | 78.604 | +1.19 | 107.202 | 109.084 | +1.76 | -34.520 | -35.480 | -0.960 | 1019.520 | 1020.480 | +0.960 |
+| race0 | tt | nominal | fall | 79.670 | 80.530 | +1.08 | 102.182 | 105.655 | +3.40 | -27.512 | -30.126 | -2.614 | 1012.512 | 1015.125 | +2.613 |
+| race0 | tt | --LLLL | rise | 74.526 | 75.426 | +1.21 | 101.961 | 103.382 | +1.39 | -32.435 | -32.956 | -0.521 | 1017.435 | 1017.956 | +0.521 |
+| race0 | tt | --LLLL | fall | 76.936 | 77.787 | +1.11 | 97.732 | 100.957 | +3.30 | -25.796 | -28.170 | -2.374 | 1010.796 | 1013.169 | +2.373 |
+| race0 | tt | --HHHH | rise | 80.789 | 81.730 | +1.16 | 112.017 | 114.146 | +1.90 | -36.228 | -37.416 | -1.188 | 1021.228 | 1022.416 | +1.188 |
+| race0 | tt | --HHHH | fall | 82.347 | 83.201 | +1.04 | 106.231 | 109.840 | +3.40 | -28.884 | -31.639 | -2.755 | 1013.884 | 1016.638 | +2.754 |
+| race0 | tt | --HLLL | rise | 78.249 | 79.160 | +1.16 | 105.642 | 106.954 | +1.24 | -32.393 | -32.794 | -0.401 | 1017.393 | 1017.794 | +0.401 |
+| race0 | tt | --HLLL | fall | 80.142 | 80.973 | +1.04 | 100.998 | 104.295 | +3.26 | -25.856 | -28.322 | -2.466 | 1010.856 | 1013.321 | +2.465 |
+| race0 | tt | --LHLL | rise | 77.115 | 78.060 | +1.23 | 106.474 | 108.503 | +1.91 | -34.359 | -35.443 | -1.084 | 1019.359 | 1020.443 | +1.084 |
+| race0 | tt | --LHLL | fall | 79.193 | 80.061 | +1.10 | 101.058 | 104.622 | +3.53 | -26.865 | -29.561 | -2.696 | 1011.865 | 1014.560 | +2.695 |
+| race0 | tt | --LLHL | rise | 74.526 | 75.426 | +1.21 | 102.429 | 103.920 | +1.46 | -32.903 | -33.493 | -0.590 | 1017.903 | 1018.493 | +0.590 |
+| race0 | tt | --LLHL | fall | 76.936 | 77.787 | +1.11 | 98.221 | 101.468 | +3.31 | -26.285 | -28.681 | -2.396 | 1011.285 | 1013.680 | +2.395 |
+| race0 | tt | --LLLH | rise | 74.526 | 75.426 | +1.21 | 103.644 | 105.268 | +1.57 | -34.118 | -34.841 | -0.723 | 1019.118 | 1019.841 | +0.723 |
+| race0 | tt | --LLLH | fall | 76.936 | 77.787 | +1.11 | 99.476 | 102.774 | +3.32 | -27.540 | -29.988 | -2.448 | 1012.540 | 1014.987 | +2.447 |
+| race0 | ss | nominal | rise | 117.384 | 118.270 | +0.76 | 159.823 | 164.688 | +3.04 | -47.439 | -51.418 | -3.979 | 1032.439 | 1036.418 | +3.979 |
+| race0 | ss | nominal | fall | 119.326 | 119.942 | +0.52 | 143.260 | 148.562 | +3.70 | -28.934 | -33.620 | -4.686 | 1013.934 | 1018.620 | +4.686 |
+| race0 | ss | --LLLL | rise | 112.088 | 112.997 | +0.81 | 150.277 | 154.440 | +2.77 | -43.189 | -46.443 | -3.254 | 1028.189 | 1031.443 | +3.254 |
+| race0 | ss | --LLLL | fall | 115.080 | 115.688 | +0.53 | 135.701 | 140.397 | +3.46 | -25.621 | -29.709 | -4.088 | 1010.621 | 1014.708 | +4.087 |
+| race0 | ss | --HHHH | rise | 122.617 | 123.522 | +0.74 | 168.938 | 174.320 | +3.19 | -51.321 | -55.798 | -4.477 | 1036.321 | 1040.798 | +4.477 |
+| race0 | ss | --HHHH | fall | 123.488 | 124.122 | +0.51 | 150.445 | 155.997 | +3.69 | -31.957 | -36.875 | -4.918 | 1016.957 | 1021.875 | +4.918 |
+| race0 | ss | --HLLL | rise | 118.395 | 119.251 | +0.72 | 155.931 | 160.233 | +2.76 | -42.536 | -45.982 | -3.446 | 1027.536 | 1030.982 | +3.446 |
+| race0 | ss | --HLLL | fall | 120.125 | 120.716 | +0.49 | 140.097 | 144.903 | +3.43 | -24.972 | -29.186 | -4.214 | 1009.972 | 1014.186 | +4.214 |
+| race0 | ss | --LHLL | rise | 116.373 | 117.281 | +0.78 | 160.121 | 165.324 | +3.25 | -48.748 | -53.043 | -4.295 | 1033.748 | 1038.043 | +4.295 |
+| race0 | ss | --LHLL | fall | 118.521 | 119.158 | +0.54 | 142.825 | 148.253 | +3.80 | -29.304 | -34.094 | -4.790 | 1014.304 | 1019.094 | +4.790 |
+| race0 | ss | --LLHL | rise | 112.088 | 112.997 | +0.81 | 151.011 | 155.180 | +2.76 | -43.923 | -47.183 | -3.260 | 1028.923 | 1032.183 | +3.260 |
+| race0 | ss | --LLHL | fall | 115.080 | 115.688 | +0.53 | 136.447 | 141.172 | +3.46 | -26.367 | -30.483 | -4.116 | 1011.367 | 1015.483 | +4.116 |
+| race0 | ss | --LLLH | rise | 112.088 | 112.997 | +0.81 | 152.898 | 157.119 | +2.76 | -45.810 | -49.121 | -3.311 | 1030.810 | 1034.121 | +3.311 |
+| race0 | ss | --LLLH | fall | 115.080 | 115.688 | +0.53 | 138.375 | 143.184 | +3.48 | -28.295 | -32.496 | -4.201 | 1013.295 | 1017.495 | +4.200 |
+| race1 | tt | nominal | rise | 205.891 | 207.890 | +0.97 | 53.632 | 53.473 | -0.30 | 147.259 | 149.417 | +2.158 | 837.741 | 835.252 | -2.489 |
+| race1 | tt | nominal | fall | 187.252 | 188.368 | +0.60 | 56.464 | 56.776 | +0.55 | 125.788 | 126.592 | +0.804 | 859.212 | 857.620 | -1.592 |
+| race1 | tt | LLLLLL | rise | 196.584 | 198.189 | +0.82 | 51.035 | 50.982 | -0.10 | 140.549 | 142.207 | +1.658 | 844.451 | 842.453 | -1.998 |
+| race1 | tt | LLLLLL | fall | 180.404 | 181.315 | +0.50 | 53.811 | 54.210 | +0.74 | 121.593 | 122.104 | +0.511 | 863.407 | 862.070 | -1.337 |
+| race1 | tt | HHHHHH | rise | 214.870 | 217.326 | +1.14 | 56.217 | 55.944 | -0.49 | 153.653 | 156.382 | +2.729 | 831.347 | 828.337 | -3.010 |
+| race1 | tt | HHHHHH | fall | 193.787 | 195.186 | +0.72 | 59.077 | 59.326 | +0.42 | 129.710 | 130.860 | +1.150 | 855.290 | 853.372 | -1.918 |
+| race1 | tt | HLLLLL | rise | 200.075 | 201.748 | +0.84 | 51.035 | 50.982 | -0.10 | 144.040 | 145.766 | +1.726 | 840.960 | 838.882 | -2.078 |
+| race1 | tt | HLLLLL | fall | 183.173 | 184.127 | +0.52 | 53.811 | 54.210 | +0.74 | 124.362 | 124.917 | +0.555 | 860.638 | 859.240 | -1.398 |
+| race1 | tt | LHLLLL | rise | 200.318 | 202.448 | +1.06 | 51.035 | 50.982 | -0.10 | 144.283 | 146.466 | +2.183 | 840.717 | 838.253 | -2.464 |
+| race1 | tt | LHLLLL | fall | 183.455 | 184.577 | +0.61 | 53.811 | 54.210 | +0.74 | 124.644 | 125.367 | +0.723 | 860.356 | 858.813 | -1.543 |
+| race1 | tt | LLHLLL | rise | 201.024 | 202.706 | +0.84 | 51.035 | 50.982 | -0.10 | 144.989 | 146.724 | +1.735 | 840.011 | 837.948 | -2.063 |
+| race1 | tt | LLHLLL | fall | 183.619 | 184.597 | +0.53 | 53.811 | 54.210 | +0.74 | 124.808 | 125.386 | +0.578 | 860.192 | 858.829 | -1.363 |
+| race1 | tt | LLLHLL | rise | 203.451 | 205.138 | +0.83 | 51.035 | 50.982 | -0.10 | 147.416 | 149.156 | +1.740 | 837.584 | 835.508 | -2.076 |
+| race1 | tt | LLLHLL | fall | 184.969 | 185.961 | +0.54 | 53.811 | 54.210 | +0.74 | 126.158 | 126.751 | +0.593 | 858.842 | 857.468 | -1.374 |
+| race1 | tt | LLLLHL | rise | 196.582 | 198.189 | +0.82 | 55.980 | 55.718 | -0.47 | 135.602 | 137.471 | +1.869 | 849.398 | 847.190 | -2.208 |
+| race1 | tt | LLLLHL | fall | 180.404 | 181.315 | +0.50 | 58.855 | 59.108 | +0.43 | 116.549 | 117.207 | +0.658 | 868.451 | 866.967 | -1.484 |
+| race1 | tt | LLLLLH | rise | 196.584 | 198.189 | +0.82 | 51.272 | 51.211 | -0.12 | 140.312 | 141.978 | +1.666 | 844.688 | 842.682 | -2.006 |
+| race1 | tt | LLLLLH | fall | 180.404 | 181.315 | +0.50 | 54.046 | 54.431 | +0.71 | 121.358 | 121.883 | +0.525 | 863.642 | 862.291 | -1.351 |
+| race2 | tt | nominal | rise | 59.753 | 60.002 | +0.42 | 79.857 | 80.376 | +0.65 | -25.104 | -25.374 | -0.270 | 1010.104 | 1010.373 | +0.269 |
+| race2 | tt | nominal | fall | 62.964 | 63.269 | +0.48 | 78.343 | 78.670 | +0.42 | -20.379 | -20.401 | -0.022 | 1005.379 | 1005.400 | +0.021 |
+| race2 | tt | LLLLLL | rise | 58.116 | 58.374 | +0.44 | 76.409 | 76.779 | +0.48 | -23.293 | -23.405 | -0.112 | 1008.293 | 1008.404 | +0.111 |
+| race2 | tt | LLLLLL | fall | 61.515 | 61.840 | +0.53 | 75.355 | 75.635 | +0.37 | -18.840 | -18.795 | +0.045 | 1003.840 | 1003.794 | -0.046 |
+| race2 | tt | HHHHHH | rise | 61.352 | 61.613 | +0.43 | 83.194 | 83.763 | +0.68 | -26.842 | -27.150 | -0.308 | 1011.842 | 1012.150 | +0.308 |
+| race2 | tt | HHHHHH | fall | 64.367 | 64.685 | +0.49 | 81.203 | 81.605 | +0.49 | -21.836 | -21.919 | -0.083 | 1006.836 | 1006.919 | +0.083 |
+| race2 | tt | HLLLLL | rise | 60.259 | 60.488 | +0.38 | 76.409 | 76.779 | +0.48 | -21.150 | -21.291 | -0.141 | 1006.150 | 1006.291 | +0.141 |
+| race2 | tt | HLLLLL | fall | 63.380 | 63.681 | +0.47 | 75.355 | 75.635 | +0.37 | -16.975 | -16.954 | +0.021 | 1001.975 | 1001.954 | -0.021 |
+| race2 | tt | LHLLLL | rise | 59.229 | 59.502 | +0.46 | 76.409 | 76.779 | +0.48 | -22.180 | -22.277 | -0.097 | 1007.180 | 1007.277 | +0.097 |
+| race2 | tt | LHLLLL | fall | 62.519 | 62.849 | +0.53 | 75.355 | 75.635 | +0.37 | -17.836 | -17.786 | +0.050 | 1002.836 | 1002.785 | -0.051 |
+| race2 | tt | LLHLLL | rise | 58.116 | 58.374 | +0.44 | 77.896 | 78.379 | +0.62 | -24.780 | -25.004 | -0.224 | 1009.780 | 1010.004 | +0.224 |
+| race2 | tt | LLHLLL | fall | 61.515 | 61.840 | +0.53 | 76.631 | 76.949 | +0.41 | -20.116 | -20.109 | +0.007 | 1005.116 | 1005.108 | -0.008 |
+| race2 | tt | LLLHLL | rise | 58.116 | 58.374 | +0.44 | 78.839 | 79.422 | +0.74 | -25.723 | -26.048 | -0.325 | 1010.723 | 1011.047 | +0.324 |
+| race2 | tt | LLLHLL | fall | 61.515 | 61.840 | +0.53 | 77.503 | 77.908 | +0.52 | -20.988 | -21.068 | -0.080 | 1005.988 | 1006.067 | +0.079 |
+| race2 | tt | LLLLHL | rise | 58.116 | 58.374 | +0.44 | 76.767 | 77.126 | +0.47 | -23.651 | -23.751 | -0.100 | 1008.651 | 1008.751 | +0.100 |
+| race2 | tt | LLLLHL | fall | 61.515 | 61.840 | +0.53 | 75.670 | 75.930 | +0.34 | -19.155 | -19.090 | +0.065 | 1004.155 | 1004.089 | -0.066 |
+| race2 | tt | LLLLLH | rise | 58.116 | 58.374 | +0.44 | 78.992 | 79.347 | +0.45 | -25.876 | -25.973 | -0.097 | 1010.876 | 1010.973 | +0.097 |
+| race2 | tt | LLLLLH | fall | 61.515 | 61.840 | +0.53 | 77.541 | 77.789 | +0.32 | -21.026 | -20.949 | +0.077 | 1006.026 | 1005.948 | -0.078 |
 
 ## Layer sensitivities
 
@@ -93,38 +108,46 @@ Changes in ps when one used layer goes from L to H with the other used layers at
 
 | race | PVT | layer | edge | data ngspice | data STA | clock ngspice | clock STA | hold slack ngspice | hold slack STA | error ps | judged |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| race0 | tt | M4 | rise | +3.723 | +3.733 | +3.676 | +3.571 | +0.047 | +0.162 | +0.114 | data, clock |
-| race0 | tt | M4 | fall | +3.206 | +3.186 | +3.263 | +3.338 | -0.057 | -0.152 | -0.095 | data, clock |
-| race0 | tt | M5 | rise | +2.592 | +2.634 | +4.516 | +5.120 | -1.924 | -2.487 | -0.563 | data, clock |
-| race0 | tt | M5 | fall | +2.262 | +2.275 | +3.328 | +3.665 | -1.066 | -1.391 | -0.324 | data, clock |
-| race0 | tt | M6 | rise | +0.000 | +0.000 | +0.469 | +0.538 | -0.469 | -0.538 | -0.068 |  |
+| race0 | tt | M4 | rise | +3.723 | +3.733 | +3.681 | +3.571 | +0.042 | +0.162 | +0.120 | data, clock |
+| race0 | tt | M4 | fall | +3.206 | +3.186 | +3.266 | +3.338 | -0.060 | -0.152 | -0.092 | data, clock |
+| race0 | tt | M5 | rise | +2.589 | +2.634 | +4.513 | +5.120 | -1.924 | -2.487 | -0.563 | data, clock |
+| race0 | tt | M5 | fall | +2.257 | +2.275 | +3.326 | +3.665 | -1.069 | -1.391 | -0.322 | data, clock |
+| race0 | tt | M6 | rise | +0.000 | +0.000 | +0.468 | +0.538 | -0.468 | -0.538 | -0.070 |  |
 | race0 | tt | M6 | fall | +0.000 | +0.000 | +0.489 | +0.511 | -0.489 | -0.511 | -0.022 |  |
-| race0 | tt | M7 | rise | +0.000 | +0.000 | +1.679 | +1.885 | -1.679 | -1.885 | -0.206 |  |
-| race0 | tt | M7 | fall | +0.000 | +0.000 | +1.747 | +1.817 | -1.747 | -1.817 | -0.070 |  |
+| race0 | tt | M7 | rise | +0.000 | +0.000 | +1.683 | +1.885 | -1.683 | -1.885 | -0.202 |  |
+| race0 | tt | M7 | fall | +0.000 | +0.000 | +1.744 | +1.817 | -1.744 | -1.817 | -0.073 |  |
+| race0 | ss | M4 | rise | +6.307 | +6.253 | +5.654 | +5.792 | +0.653 | +0.461 | -0.192 | data, clock |
+| race0 | ss | M4 | fall | +5.045 | +5.028 | +4.396 | +4.505 | +0.649 | +0.523 | -0.126 | data, clock |
+| race0 | ss | M5 | rise | +4.285 | +4.284 | +9.844 | +10.884 | -5.559 | -6.600 | -1.041 | data, clock |
+| race0 | ss | M5 | fall | +3.441 | +3.470 | +7.124 | +7.856 | -3.683 | -4.385 | -0.702 | data, clock |
+| race0 | ss | M6 | rise | +0.000 | +0.000 | +0.734 | +0.740 | -0.734 | -0.740 | -0.006 |  |
+| race0 | ss | M6 | fall | +0.000 | +0.000 | +0.746 | +0.775 | -0.746 | -0.775 | -0.029 |  |
+| race0 | ss | M7 | rise | +0.000 | +0.000 | +2.621 | +2.678 | -2.621 | -2.678 | -0.057 | clock |
+| race0 | ss | M7 | fall | +0.000 | +0.000 | +2.674 | +2.787 | -2.674 | -2.787 | -0.113 | clock |
 | race1 | tt | M2 | rise | +3.491 | +3.559 | +0.000 | +0.000 | +3.491 | +3.559 | +0.068 | data |
-| race1 | tt | M2 | fall | +2.776 | +2.812 | -0.002 | +0.000 | +2.777 | +2.812 | +0.035 | data |
-| race1 | tt | M3 | rise | +3.735 | +4.259 | +0.000 | +0.000 | +3.735 | +4.259 | +0.524 | data |
-| race1 | tt | M3 | fall | +3.069 | +3.262 | -0.002 | +0.000 | +3.071 | +3.262 | +0.191 | data |
-| race1 | tt | M4 | rise | +4.446 | +4.517 | +0.000 | +0.000 | +4.446 | +4.517 | +0.071 | data |
-| race1 | tt | M4 | fall | +3.225 | +3.282 | +0.000 | +0.000 | +3.225 | +3.282 | +0.057 | data |
-| race1 | tt | M5 | rise | +6.880 | +6.949 | +0.000 | +0.000 | +6.880 | +6.949 | +0.069 | data |
-| race1 | tt | M5 | fall | +4.571 | +4.646 | +0.000 | +0.000 | +4.571 | +4.646 | +0.075 | data |
-| race1 | tt | M6 | rise | -0.001 | +0.000 | +4.947 | +4.736 | -4.949 | -4.736 | +0.212 | clock |
-| race1 | tt | M6 | fall | +0.007 | +0.000 | +5.044 | +4.897 | -5.037 | -4.897 | +0.139 | clock |
-| race1 | tt | M7 | rise | +0.000 | +0.000 | +0.242 | +0.229 | -0.242 | -0.229 | +0.013 |  |
-| race1 | tt | M7 | fall | +0.004 | +0.000 | +0.229 | +0.221 | -0.225 | -0.221 | +0.004 |  |
-| race2 | tt | M2 | rise | +2.146 | +2.113 | +0.001 | +0.000 | +2.145 | +2.113 | -0.032 | data |
-| race2 | tt | M2 | fall | +1.863 | +1.841 | -0.014 | +0.000 | +1.877 | +1.841 | -0.036 |  |
-| race2 | tt | M3 | rise | +1.128 | +1.127 | -0.001 | +0.000 | +1.129 | +1.127 | -0.002 |  |
-| race2 | tt | M3 | fall | +0.993 | +1.009 | -0.007 | +0.000 | +1.000 | +1.009 | +0.009 |  |
-| race2 | tt | M4 | rise | +0.000 | +0.000 | +1.494 | +1.600 | -1.494 | -1.600 | -0.106 |  |
-| race2 | tt | M4 | fall | +0.000 | +0.000 | +1.268 | +1.314 | -1.268 | -1.314 | -0.046 |  |
-| race2 | tt | M5 | rise | +0.000 | +0.000 | +2.433 | +2.643 | -2.433 | -2.643 | -0.210 | clock |
-| race2 | tt | M5 | fall | +0.000 | +0.000 | +2.152 | +2.273 | -2.152 | -2.273 | -0.121 | clock |
-| race2 | tt | M6 | rise | +0.000 | +0.000 | +0.359 | +0.347 | -0.359 | -0.347 | +0.012 |  |
-| race2 | tt | M6 | fall | +0.000 | +0.000 | +0.314 | +0.294 | -0.314 | -0.294 | +0.020 |  |
-| race2 | tt | M7 | rise | +0.000 | +0.000 | +2.588 | +2.569 | -2.588 | -2.569 | +0.019 | clock |
-| race2 | tt | M7 | fall | +0.000 | +0.000 | +2.190 | +2.154 | -2.190 | -2.154 | +0.036 | clock |
+| race1 | tt | M2 | fall | +2.769 | +2.812 | +0.000 | +0.000 | +2.769 | +2.812 | +0.043 | data |
+| race1 | tt | M3 | rise | +3.734 | +4.259 | +0.000 | +0.000 | +3.734 | +4.259 | +0.525 | data |
+| race1 | tt | M3 | fall | +3.051 | +3.262 | +0.000 | +0.000 | +3.051 | +3.262 | +0.211 | data |
+| race1 | tt | M4 | rise | +4.440 | +4.517 | +0.000 | +0.000 | +4.440 | +4.517 | +0.077 | data |
+| race1 | tt | M4 | fall | +3.215 | +3.282 | +0.000 | +0.000 | +3.215 | +3.282 | +0.067 | data |
+| race1 | tt | M5 | rise | +6.867 | +6.949 | +0.000 | +0.000 | +6.867 | +6.949 | +0.082 | data |
+| race1 | tt | M5 | fall | +4.565 | +4.646 | +0.000 | +0.000 | +4.565 | +4.646 | +0.081 | data |
+| race1 | tt | M6 | rise | -0.002 | +0.000 | +4.945 | +4.736 | -4.947 | -4.736 | +0.211 | clock |
+| race1 | tt | M6 | fall | +0.000 | +0.000 | +5.044 | +4.897 | -5.044 | -4.897 | +0.147 | clock |
+| race1 | tt | M7 | rise | +0.000 | +0.000 | +0.237 | +0.229 | -0.237 | -0.229 | +0.008 |  |
+| race1 | tt | M7 | fall | +0.000 | +0.000 | +0.235 | +0.221 | -0.235 | -0.221 | +0.014 |  |
+| race2 | tt | M2 | rise | +2.143 | +2.113 | +0.000 | +0.000 | +2.143 | +2.113 | -0.030 | data |
+| race2 | tt | M2 | fall | +1.865 | +1.841 | +0.000 | +0.000 | +1.865 | +1.841 | -0.024 |  |
+| race2 | tt | M3 | rise | +1.113 | +1.127 | +0.000 | +0.000 | +1.113 | +1.127 | +0.014 |  |
+| race2 | tt | M3 | fall | +1.004 | +1.009 | +0.000 | +0.000 | +1.004 | +1.009 | +0.005 |  |
+| race2 | tt | M4 | rise | +0.000 | +0.000 | +1.487 | +1.600 | -1.487 | -1.600 | -0.113 |  |
+| race2 | tt | M4 | fall | +0.000 | +0.000 | +1.276 | +1.314 | -1.276 | -1.314 | -0.038 |  |
+| race2 | tt | M5 | rise | +0.000 | +0.000 | +2.430 | +2.643 | -2.430 | -2.643 | -0.213 | clock |
+| race2 | tt | M5 | fall | +0.000 | +0.000 | +2.148 | +2.273 | -2.148 | -2.273 | -0.125 | clock |
+| race2 | tt | M6 | rise | +0.000 | +0.000 | +0.358 | +0.347 | -0.358 | -0.347 | +0.011 |  |
+| race2 | tt | M6 | fall | +0.000 | +0.000 | +0.315 | +0.294 | -0.315 | -0.294 | +0.021 |  |
+| race2 | tt | M7 | rise | +0.000 | +0.000 | +2.583 | +2.569 | -2.583 | -2.569 | +0.014 | clock |
+| race2 | tt | M7 | fall | +0.000 | +0.000 | +2.186 | +2.154 | -2.186 | -2.154 | +0.032 | clock |
 
 ## Delay calculators and tie methods
 
@@ -132,19 +155,19 @@ Each STA variant of our Liberty over every row above. Arrival errors are absolut
 
 | variant | mean arrival error % | largest arrival error % | largest slack-change error ps |
 |---|---|---|---|
-| `ours dmp_ceff_elmore case` (chosen) | 0.98 | 3.54 | 0.563 |
-| `ours dmp_ceff_two_pole case` | 0.64 | 2.34 | 1.317 |
-| `ours arnoldi case` | 1.86 | 14.58 | 1.378 |
-| `ours prima case` | 0.98 | 3.54 | 0.563 |
-| `ours dmp_ceff_elmore logic` | 0.98 | 3.54 | 0.563 |
-| `ours dmp_ceff_elmore netlist` | 0.99 | 3.54 | 0.563 |
+| `ours dmp_ceff_elmore case` (chosen) | 1.14 | 3.80 | 1.041 |
+| `ours dmp_ceff_two_pole case` | 0.83 | 3.44 | 1.314 |
+| `ours arnoldi case` | 2.14 | 14.56 | 1.530 |
+| `ours prima case` | 1.14 | 3.80 | 1.041 |
+| `ours dmp_ceff_elmore logic` | 1.14 | 3.80 | 1.041 |
+| `ours dmp_ceff_elmore netlist` | 1.15 | 3.80 | 1.041 |
 
 The kit's shipped Liberty beside ours, with the same figures:
 
 | variant | mean arrival error % | largest arrival error % | largest slack-change error ps |
 |---|---|---|---|
-| `ours dmp_ceff_elmore case` (chosen) | 0.98 | 3.54 | 0.563 |
-| `kit dmp_ceff_elmore case` | 1.62 | 5.28 | 0.328 |
+| `ours dmp_ceff_elmore case` (chosen) | 1.14 | 3.80 | 1.041 |
+| `kit dmp_ceff_elmore case` | 2.07 | 5.30 | 0.327 |
 
 ## Slew at tied gates
 
@@ -152,16 +175,18 @@ OpenSTA 3.1.0 merges the output slew of a pin over every when group of the arc, 
 
 | race | PVT | pin | cell | edge | ngspice | STA max | STA min | max error % | min error % |
 |---|---|---|---|---|---|---|---|---|---|
-| race0 | tt | d1/Y | AO22x1_ASAP7_75t_R | rise | 50.458 | 51.426 | 50.833 | +1.92 | +0.74 |
-| race0 | tt | d1/Y | AO22x1_ASAP7_75t_R | fall | 41.074 | 42.691 | 41.234 | +3.94 | +0.39 |
-| race1 | tt | d1/Y | AO22x1_ASAP7_75t_R | rise | 56.968 | 57.612 | 56.870 | +1.13 | -0.17 |
-| race1 | tt | d1/Y | AO22x1_ASAP7_75t_R | fall | 45.412 | 47.234 | 45.868 | +4.01 | +1.00 |
-| race1 | tt | d2/Y | AO22x1_ASAP7_75t_R | rise | 38.211 | 36.764 | 35.918 | -3.79 | -6.00 |
-| race1 | tt | d2/Y | AO22x1_ASAP7_75t_R | fall | 30.204 | 30.366 | 28.710 | +0.54 | -4.95 |
-| race1 | tt | d3/Y | XOR2xp5_ASAP7_75t_R | rise | 83.113 | 85.048 | 84.065 | +2.33 | +1.15 |
-| race1 | tt | d3/Y | XOR2xp5_ASAP7_75t_R | fall | 35.975 | 63.733 | 36.467 | +77.16 | +1.37 |
-| race2 | tt | d1/Y | AO22x1_ASAP7_75t_R | rise | 30.338 | 29.935 | 29.339 | -1.33 | -3.29 |
-| race2 | tt | d1/Y | AO22x1_ASAP7_75t_R | fall | 25.612 | 25.551 | 24.158 | -0.24 | -5.68 |
+| race0 | tt | d1/Y | AO22x1_ASAP7_75t_R | rise | 50.475 | 51.426 | 50.833 | +1.88 | +0.71 |
+| race0 | tt | d1/Y | AO22x1_ASAP7_75t_R | fall | 41.107 | 42.691 | 41.234 | +3.85 | +0.31 |
+| race0 | ss | d1/Y | AO22x1_ASAP7_75t_R | rise | 81.030 | 82.724 | 81.913 | +2.09 | +1.09 |
+| race0 | ss | d1/Y | AO22x1_ASAP7_75t_R | fall | 62.271 | 64.772 | 62.232 | +4.02 | -0.06 |
+| race1 | tt | d1/Y | AO22x1_ASAP7_75t_R | rise | 57.000 | 57.612 | 56.870 | +1.07 | -0.23 |
+| race1 | tt | d1/Y | AO22x1_ASAP7_75t_R | fall | 45.460 | 47.234 | 45.868 | +3.90 | +0.90 |
+| race1 | tt | d2/Y | AO22x1_ASAP7_75t_R | rise | 38.271 | 36.764 | 35.918 | -3.94 | -6.15 |
+| race1 | tt | d2/Y | AO22x1_ASAP7_75t_R | fall | 30.308 | 30.366 | 28.710 | +0.19 | -5.27 |
+| race1 | tt | d3/Y | XOR2xp5_ASAP7_75t_R | rise | 83.114 | 85.048 | 84.065 | +2.33 | +1.14 |
+| race1 | tt | d3/Y | XOR2xp5_ASAP7_75t_R | fall | 35.998 | 63.733 | 36.467 | +77.04 | +1.30 |
+| race2 | tt | d1/Y | AO22x1_ASAP7_75t_R | rise | 30.370 | 29.935 | 29.339 | -1.43 | -3.39 |
+| race2 | tt | d1/Y | AO22x1_ASAP7_75t_R | fall | 25.660 | 25.551 | 24.158 | -0.43 | -5.85 |
 
 ## Halving and runs
 
@@ -169,22 +194,14 @@ Each halving run repeats a race at its nominal layer corner with the maximum tim
 
 | race | PVT | maximum step ps | largest move ps | result |
 |---|---|---|---|---|
-| race0 | ff | 1.000 | 0.015 | passed |
-| race0 | ss | 1.000 | 0.007 | passed |
+| race0 | ff | 2.000 | 0.057 | passed |
+| race0 | ss | 2.000 | 0.014 | passed |
 
-The stage made 47 ngspice jobs, of which 0 were cache hits and 47 ran ngspice for 140.7 s in all. The results above come from 29 of them. The other 18 were set aside, because a run of their group (one race at one PVT corner) failed and the whole group was run again under the next solver setting. A group keeps one setting, so its layer corners compare like with like.
+The stage made 36 ngspice jobs, of which 1 were cache hits and 35 ran ngspice for 64.7 s in all. The results above come from 36 of them.
 
 | solver setting | options | runs kept |
 |---|---|---|
-| 0 | ngspice defaults | 20 |
-| 2 | `reltol=2e-3` | 9 |
+| 0 | `abstol=1e-10` | 36 |
 
-The 6 failed runs that sent their group on:
-
-- race2 tt nominal tmax 1 ps: ngspice exit 1 in run folder d84a7cca557eb98f-91dd49c9 (ngspice output line 28: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
-- race2 tt LLLLLL tmax 1 ps: ngspice exit 1 in run folder 8292aab3d32993af-66121e12 (ngspice output line 30: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
-- race2 tt HLLLLL tmax 1 ps: ngspice exit 1 in run folder 0646a64b30821440-0e13a563 (ngspice output line 38: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
-- race2 tt LHLLLL tmax 1 ps: ngspice exit 1 in run folder 4214e46681c11a68-14af6bdb (ngspice output line 37: meas tran t_root_rise when v(root)=0.35 rise=1 td=3.000000e-10 failed!)
-- race2 tt LLLLHL tmax 1 ps: ngspice exit 1 in run folder 0a8efebb6bda0c81-16bf82a9 (ngspice output line 49: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
-- race2 tt LLLLLL tmax 1 ps solver setting 1: ngspice exit 1 in run folder a36d0a2626e57f56-d0fdacd1 (ngspice output line 34: meas tran n0_ve find v(root) at=1.298000e-09 failed!)
+No run failed.
 
