@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from itwire import corners
-from itwire.races import description as races, stage as racestage
+from itwire.races import deck as racedeck, description as races, stage as racestage
 from itwire import pool as jobpool
 from itwire.characterise import libread
 from itwire.spec import SpecError
@@ -360,6 +360,18 @@ def test_rc_netlists_do_not_name_the_spec(tmp_path, ci_races, layer_spec):
                                           f"written by itwire race from spec/{spec_name}") == []
         written[spec_name] = {name: (folder / f"{name}.sp").read_text() for name in names}
     assert written["ci.toml"] == written["renamed.toml"]
+
+    # and the runs of both hit one cache entry
+    pool = jobpool.Pool(workers=1, cache=tmp_path / "cache", workdir=tmp_path / "runs")
+    keys = set()
+    for spec_name in ("ci.toml", "renamed.toml"):
+        folder = tmp_path / spec_name
+        cells = racedeck.write_inputs(race, asap7, folder)
+        job = racedeck.job(race, asap7, asap7.corner("tt"), names[1], (folder / f"{names[1]}.sp").resolve(), cells,
+                           20.0, 1000.0, 2.0, 1000.0)
+        keys.add(pool.key(job))
+    pool.close()
+    assert len(keys) == 1
 
 
 def test_failed_summary_names_logs_where_they_go(tmp_path):

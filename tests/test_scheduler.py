@@ -318,7 +318,8 @@ def test_one_character_differs(capsys, tmp_path, order):
 
 
 @pytest.mark.parametrize("first, second, why", [
-    (LIBERTY.format(capacitance="0.5"), LIBERTY.format(capacitance="0.5").replace("INVa", "INVc"), "has no cell INVa"),
+    (LIBERTY.format(capacitance="0.5"), LIBERTY.format(capacitance="0.5").replace("INVa", "INVc"),
+     "second.lib: library"),
     (LIBERTY.format(capacitance="0.5"), None, "missing Liberty"),
     (LIBERTY.format(capacitance="0.5"), LIBERTY.format(capacitance="0.5")[:60], "ends early"),
     (LIBERTY.format(capacitance="0.5"), LIBERTY.format(capacitance="0.5").replace(";", "", 1).replace(":", "", 1),

@@ -51,7 +51,7 @@ Set up and run the tests:
 
     python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/python -m pytest -q
 
-On two cores the main job takes about 33 minutes, 30 of them (1803 s) in characterisation, and the whole of `.ci/run` took 2060 s (CI run at commit 49b7253, pinned with `taskset -c 0,1`). The race stage adds 112 s on two cores with a cold cache (commit 658fd56, `reports/races.md`). `.ci/run` runs both on a fresh clone, maps `spec/map_design.v` onto each Liberty with Yosys and ABC (`itwire map`, every cell of the netlist must be a library cell), and prints `signoff/pending`. NAND2xp5 is characterised beside the central cells because ABC maps a design only when the library holds at least three kinds of cell and among them a two-input AND-like gate. The package must be installed editable, because the deck templates are read from `decks/` in the checkout.
+On two cores the whole of `.ci/run` took 2475 s, 1738 s of it in characterisation (CI run at commit 52424b9, pinned with `taskset -c 6,7` while the search population held the other six cores; the run at commit 49b7253 on an idle machine took 2060 s). The race stage takes 80 s on two cores with a cold cache (commit cbaf6ac, `reports/races.md`), and the search of the CI races at tt 144 decks more. `.ci/run` runs `itwire flow` on a fresh clone, which maps `spec/map_design.v` onto each Liberty with Yosys and ABC (`itwire map`, every cell of the netlist must be a library cell), and it prints `signoff/pending`. NAND2xp5 is characterised beside the central cells because ABC maps a design only when the library holds at least three kinds of cell and among them a two-input AND-like gate. The package must be installed editable, because the deck templates are read from `decks/` in the checkout.
 
 ## Output sets
 
