@@ -123,7 +123,7 @@ A race is a root ramp into a clock branch (a root buffer and one or two inverter
 
 ## Study budget
 
-Measured on the search population of `spec/population.toml` (100 races from seed 7, tt, ff and ss, `reports/search.md`) with a cold run cache. The first run (`itwire search --spec spec/population.toml --jobs 7` at commit d7d6ab2, 7 workers on 8 cores) timed all three PVT corners. Its tt decks then got a longer half, and the rerun (commit 52424b9, 6 workers) timed tt afresh and took ff and ss from the cache.
+Measured on the search population of `spec/population.toml` (100 races from seed 7, tt, ff and ss, `reports/search.md`) with a cold run cache. The first run (`itwire search --spec spec/population.toml --jobs 7` at commit d7d6ab2, 7 workers on 8 cores) timed all three PVT corners. Its tt decks then got a longer half, and the rerun (commit 52424b9, 6 workers) timed tt afresh and took ff and ss from the cache. `reports/search.md` comes from a third run (commit 4a50db9, 424 s on 6 workers), which took every ngspice result from that cache and ran OpenSTA afresh.
 
 | item | tt | ff | ss | all |
 |---|---|---|---|---|
