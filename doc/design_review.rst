@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 The design review of the architecture raised ten findings, DR1 to DR10. A second review of the plan added the
-cases R2-1 to R2-3, and a review of the changes after the first build added R3-1 to R3-5. Each row names the test
-or run that covers it, or says that the part is not built yet. Parts not built yet stand in ``signoff/pending``
-under the key given.
+cases R2-1 to R2-3, a review of the changes after the first build R3-1 to R3-5, a review of the changes after the
+race stage R4-1 to R4-5, a review of the step and stop rules R4-6 to R4-10, and a prototype of the per-layer
+derates R4-11 to R4-13. Each row names the test or run that covers it, or says that the part is not built yet.
+Parts not built yet stand in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +20,9 @@ under the key given.
      - With no maximum step in ``.tran``, ngspice takes the print step as the maximum step, so a fine print step
        made a 2 ns race deck take minutes.
      - high
-     - Every ``.tran`` gives its maximum step, a tenth of the input slew from 0.2 to 2 ps. A deck whose ``tran``
-       line lacks it is refused when rendered. At ff every arc's 5 ps row is rerun at half the step.
+     - Every ``.tran`` gives its maximum step: in an arc deck the step rule of R4-6 to R4-8. A deck whose ``tran``
+       line lacks it is refused when rendered. At ff the first load of every slew row and the whole 5 ps row are
+       rerun at half of every step of the rule.
      - The halving test runs in ``itwire characterise`` at ff and fails the cell-corner when a delay or slew moves
        by more than 0.1 ps and 0.5 % (largest moves in ``reports/first-cells.md``); ``tests/test_decks.py`` holds
        the refused deck. ``itwire race`` runs the first CI race at ff and ss with a 2 ps and a 1 ps maximum step and
@@ -183,6 +185,65 @@ under the key given.
      - ``tests/test_nets.py`` holds a net 1 % past and 1 % inside each bound and the slew bounded at both extremes,
        and ``tests/test_races.py`` the same rule on race nets with the input slew taken from the net before.
        OpenSTA's slew check found no violation on the CI races at any layer corner.
+   * - R4-1
+     - ``signoff`` simulated the kit's raw ``.sp`` with its 1e-5 ohm resistors, so its runs of BUFx2 to BUFx5,
+       XOR2x1, XOR2x2 and MAJx2 would pass or fail by rounding luck while ours had the floor.
+     - high
+     - The characterise stage writes each cell's netlist as characterised into its set (``netlists/CELL.sp``), and
+       every sign-off configuration hands it to ``signoff`` with its ``netlist`` key.
+     - ``tests/test_floor.py`` holds BUFx2 R at tt at one grid point on the floored netlist within 0.01 % of the
+       kit's own; ``tests/test_kit.py`` a 1e-5 ohm line raised and a 0.0309 ohm line kept. The CI sign-off runs
+       on the floored netlists (``signoff/itwire.toml``). The central run on them is issue 19's.
+   * - R4-2 to R4-4, R4-11 to R4-13
+     - Derates: ratios on negative delays, the derate stage's inputs, the cell derate's edge and ratio, and a
+       slack check that hides a branch miss.
+     - high to low
+     - Taken into the plan.
+     - Not built yet: ``later:layer-derates``.
+   * - R4-3
+     - The leaf and stub net classes did not fit the old box lists.
+     - medium
+     - Taken into the plan: a box list for each class and a keep report.
+     - Not built yet: ``later:net-classes``.
+   * - R4-5
+     - Counts left from before NAND2xp5 joined the central cells.
+     - low
+     - The counts live in the specs.
+     - Issue 19's central run: ``map:central``.
+   * - R4-6
+     - The first load of a row has no previous load, and at ff its slew was 0.40 to 0.91 ps off under the 2 ps cap.
+     - high
+     - The first load of every run, refinement and retries included, takes at most 0.5 ps.
+     - The deck prints each load's step and ``check_steps`` refuses a run off the rule; ``tests/test_arc_deck.py``
+       holds a first load at 0.5 ps and a step 0.01 ps past the rule either way to a failure. The halving test
+       below.
+   * - R4-7
+     - Halving only the 5 ps row could pass a wrong rule.
+     - high
+     - At ff the halving test halves every step of the rule on the first load of every slew row, and the whole
+       5 ps row.
+     - ``itwire characterise`` in CI at ff (largest moves in ``reports/first-cells.md``);
+       ``tests/test_arc_deck.py::test_halving_halves_every_step``.
+   * - R4-8
+     - A step from the output slew alone stopped runs inside the input ramp.
+     - medium
+     - Each later load takes the smaller of the input-slew step and a twentieth of the previous load's output slew.
+     - ``tests/test_arc_deck.py::test_output_slower_than_input_keeps_the_input_step`` and its converse, on a deck
+       run in ngspice.
+   * - R4-9
+     - With the stop printed as the last time point, a step failure at 210 ps of a planned 700 ps was forgiven.
+     - medium
+     - The deck prints the planned stop and the last time point apart; a step failure is forgiven only at the
+       planned stop, and a run that stopped early must end within 0.1 % of its rail.
+     - ``tests/test_ngspice.py::test_step_failure_where_a_run_stopped_short_of_its_plan_fails`` and its forgiven
+       twin at 700 ps; the pause lines in and out of their form; ``tests/test_measure.py`` an early stop 0.69 mV
+       and 0.71 mV off a 0.7 V rail; ``tests/test_arc_deck.py`` a run that stops at 99.9 ps and one that never
+       settles.
+   * - R4-10
+     - The parser's version hashed a named list of functions, so new parsing code would keep old cache entries.
+     - low
+     - The version is the hash of the parsing module's whole source.
+     - ``tests/test_ngspice.py::test_parser_version_follows_every_line_of_the_module``.
 
 Findings of the L and SL review run
 -----------------------------------

@@ -51,3 +51,25 @@ def test_inverter_ports():
 # LEF
 def test_inverter_area_from_lef():
     assert asap7.cell_area(INVERTER) == pytest.approx(0.162 * 0.27, abs=1e-9)
+
+
+# RESISTOR FLOOR
+def test_resistors_below_the_floor_are_raised(cases):
+    lines = asap7.cell_netlist("FLOOR_INV", cases / "floor_resistors.sp").splitlines()
+    values = {line.split()[0]: line.split()[3] for line in lines if line.startswith("R")}
+    # 1e-5 ohm, 0.00999 ohm and 5 milliohm are raised; 0.0308642 ohm, the floor itself, 15 milliohm and 2 kohm stay
+    assert values == {"R0": "0.01", "R1": "0.0308642", "R2": "0.01", "R3": "0.01", "R4": "0.01", "R5": "15m",
+                      "R6": "2k"}
+
+
+def test_kit_netlist_has_no_resistor_below_the_floor():
+    text = asap7.cell_netlist("BUFx2_ASAP7_75t_R")
+    values = [asap7.value(line.split()[3]) for line in text.splitlines() if line[:1] in ("R", "r")]
+    assert min(values) == asap7.RESISTOR_FLOOR_OHM
+    assert "0.0308642" in text
+
+
+@pytest.mark.parametrize("text", ["1e-5x", "ohm", ""])
+def test_garbled_value_fails(text):
+    with pytest.raises(KitError, match="not a SPICE number"):
+        asap7.value(text)

@@ -9,9 +9,10 @@ LOAD_FF = 2.0
 def run_values(output_rises, delay=12e-12):
     t_out = 0.2e-9 + delay
     t_low, t_high = (t_out - 7e-12, t_out + 8e-12) if output_rises else (t_out + 8e-12, t_out - 7e-12)
-    return {"t_stop": 1.0005e-9, "t_reached": 1.0005e-9, "t_end": 1e-9, "delay": delay, "t_low": t_low,
-            "t_high": t_high, "t_in_mid": 0.2e-9, "t_out_first": t_out, "t_out_last": t_out, "q_vdd": -10e-15,
-            "v_initial": 0.0 if output_rises else VDD, "v_final": VDD if output_rises else 0.0}
+    return {"t_stop": 1.0005e-9, "t_reached": 1.0005e-9, "t_end": 1e-9, "max_step": 0.5e-12, "delay": delay,
+            "t_low": t_low, "t_high": t_high, "t_in_mid": 0.2e-9, "t_out_first": t_out, "t_out_last": t_out,
+            "q_vdd": -10e-15, "v_initial": 0.0 if output_rises else VDD, "v_final": VDD if output_rises else 0.0,
+            "v_last": VDD if output_rises else 0.0}
 
 
 LEAK_START_PW = 1e6  # 1 uA at 0.7 V, so the leakage share is large enough to see
@@ -129,3 +130,47 @@ def test_output_off_its_start_rail_fails(output_rises):
     values["v_initial"] = 0.02 * VDD if output_rises else 0.98 * VDD
     with pytest.raises(MeasureError, match="does not start at its rail"):
         point(values, output_rises)
+
+
+# SETTLED STOP
+def stopped_early(output_rises, off_rail):
+    """A run that a stop condition ended at 0.5 ns of a planned 1.0005 ns, its output off_rail volts from its rail."""
+    values = run_values(output_rises)
+    values["t_reached"], values["t_end"] = 0.5e-9, 0.4995e-9
+    values["v_last"] = VDD - off_rail if output_rises else off_rail
+    values["v_final"] = values["v_last"]
+    return values
+
+
+@pytest.mark.parametrize("output_rises", [True, False])
+def test_early_stop_within_its_share_stands(output_rises):
+    # 0.1 % of 0.7 V is 0.7 mV; 0.69 mV off the rail is inside it.
+    assert point(stopped_early(output_rises, 0.69e-3), output_rises).delay_ps == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("output_rises", [True, False])
+def test_early_stop_past_its_share_fails(output_rises):
+    # 0.71 mV is past 0.1 % (and its 1 uV print allowance), though well inside the 1 % end check.
+    with pytest.raises(MeasureError, match="not within 0.1 % of its rail"):
+        point(stopped_early(output_rises, 0.71e-3), output_rises)
+
+
+def test_output_far_off_its_rail_at_the_planned_stop_still_stands():
+    # A run that reached its planned stop is held only to the 1 % end check.
+    values = run_values(True)
+    values["v_last"] = values["v_final"] = VDD - 5e-3
+    assert point(values, True).delay_ps == pytest.approx(12.0)
+
+
+def test_last_point_past_the_planned_stop_fails():
+    values = run_values(True)
+    values["t_reached"] = 1.0006e-9
+    with pytest.raises(MeasureError, match="outside its planned span"):
+        point(values, True)
+
+
+def test_missing_last_voltage_fails():
+    values = run_values(True)
+    del values["v_last"]
+    with pytest.raises(MeasureError, match="no value for v_last"):
+        point(values, True)

@@ -99,3 +99,80 @@ def test_singular_matrix_resolved_by_gmin_stepping_is_forgiven(text):
 def test_singular_matrix_not_resolved_fails(text):
     with pytest.raises(RunError, match="singular|gmin|failed"):
         parse_output(text + GOOD, POINTS, VALUES)
+
+
+# SETTLED STOPS
+# As ngspice 45 printed them for INVx2_ASAP7_75t_R at tt, A fall, 7.5 ps: the tenth condition of the run
+STOP = """10: condition met: stop  when v(y) > 0.6993
+doAnalyses: pause requested
+
+tran simulation interrupted
+"""
+# As ngspice 45 printed it for XOR2xp5_ASAP7_75t_R at ff, A rise with B low, after a gmin-stepped operating point
+STOP_AFTER_GMIN = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+1 : condition met: stop  when v(y) > 0.76923
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+"""
+
+
+def _stopped(stop, reached):
+    return _point("1.44e-15", stop, reached) + _point("92.16e-15", "1.72375e-09", "1.72375e-09")
+
+
+@pytest.mark.parametrize("lines", [STOP, STOP_AFTER_GMIN])
+def test_settled_stop_is_forgiven(lines):
+    found, ended = parse_output(lines + _stopped("7e-10", "2.1e-10"), POINTS, VALUES)
+    assert ended == 0
+    assert found["1.44e-15"]["t_reached"] == 2.1e-10
+
+
+@pytest.mark.parametrize("lines, wrong", [
+    (STOP.replace("pause requested", "Too many iterations without convergence"), "Too many iterations"),
+    (STOP.replace("10: condition met", "10: condition unmet"), "pause requested"),
+    (STOP.replace("tran simulation interrupted\n", ""), "pause requested"),
+    (STOP.replace("doAnalyses: pause requested\n", ""), "interrupted"),
+    (STOP.replace("\ntran simulation interrupted", "\nError: tran simulation interrupted"), "pause requested"),
+    (STOP_AFTER_GMIN.replace("Note: Dynamic gmin stepping completed\n", ""), "Too many iterations"),
+    (STOP_AFTER_GMIN.replace("completed\n", "completed\nWarning: singular matrix:  check node y\n"),
+     "singular matrix"),
+    ("doAnalyses: pause requested\ntran simulation interrupted\n", "pause requested"),
+])
+def test_stop_lines_out_of_their_form_fail(lines, wrong):
+    with pytest.raises(RunError, match=wrong):
+        parse_output(lines + _stopped("7e-10", "2.1e-10"), POINTS, VALUES)
+
+
+# Design review R4-9: a step failure is forgiven only at the planned stop, printed apart from the last time point
+STEP_AT = END_OF_RUN.replace("time = 1.72375e-09", "time = {time}")
+
+
+def test_step_failure_where_a_run_stopped_short_of_its_plan_fails():
+    text = _point("1.44e-15", "7e-10", "2.1e-10") + _point("92.16e-15", "1.72375e-09", "1.6e-09")
+    with pytest.raises(RunError, match="reached its stop time"):
+        parse_output(text + STEP_AT.format(time="2.1e-10"), POINTS, VALUES)
+
+
+def test_step_failure_at_the_planned_stop_is_forgiven():
+    text = _point("1.44e-15", "7e-10", "7e-10") + _point("92.16e-15", "1.72375e-09", "1.6e-09")
+    assert parse_output(text + STEP_AT.format(time="7e-10"), POINTS, VALUES)[1] == 1
+
+
+# Design review R4-10: the parser's version is the hash of its whole module
+def test_parser_version_follows_every_line_of_the_module(tmp_path):
+    import importlib.util
+    import itwire.ngspice as module
+    source = open(module.__file__).read()
+    versions = []
+    for text in (source, source.replace("STOP_MATCH = 1e-6", "STOP_MATCH = 2e-6"),
+                 source + "\n# a comment at the end\n"):
+        path = tmp_path / f"copy{len(versions)}.py"
+        path.write_text(text)
+        spec = importlib.util.spec_from_file_location(f"parser_copy{len(versions)}", path)
+        copy = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(copy)
+        versions.append(copy.PARSER_VERSION)
+    assert versions[0] == module.PARSER_VERSION
+    assert len(set(versions)) == 3

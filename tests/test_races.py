@@ -220,8 +220,8 @@ USED = ["M4", "M5", "M6", "M7"]
 def test_layer_corners_of_the_upper_layers(layer_spec):
     assert racestage.layer_corners(USED, layer_spec) == ["nominal", "--LLLL", "--HHHH", "--HLLL", "--LHLL",
                                                          "--LLHL", "--LLLH"]
-    assert racestage.all_low(USED, layer_spec) == "--LLLL"
-    assert [racestage.alone(layer, USED, layer_spec) for layer in USED] == ["--HLLL", "--LHLL", "--LLHL", "--LLLH"]
+    assert corners.all_low(USED, layer_spec.layers) == "--LLLL"
+    assert [corners.alone(layer, USED, layer_spec.layers) for layer in USED] == ["--HLLL", "--LHLL", "--LLHL", "--LLLH"]
     for name in racestage.layer_corners(USED, layer_spec):
         corners.factors(name, layer_spec)
 
@@ -351,7 +351,7 @@ def test_rc_netlists_do_not_name_the_spec(tmp_path, ci_races, layer_spec):
     # the RC netlists are hashed into every run's cache key, so a renamed spec must write the same files
     race = ci_races[0]
     layer_rc, vias = asap7.layer_rc()
-    names = [corners.NOMINAL, racestage.all_low(race.used_layers(), layer_spec)]
+    names = [corners.NOMINAL, corners.all_low(race.used_layers(), layer_spec.layers)]
     written = {}
     for spec_name in ("ci.toml", "renamed.toml"):
         folder = tmp_path / spec_name

@@ -135,3 +135,21 @@ def test_central_report_takes_seconds_from_the_run_that_made_them(tmp_path):
     # the first run's 50 s for the row; 7200 + 0 s of ngspice and 600 + 600 s of wall over both runs
     assert "| 60 | 400 | 50.0 | 30.0 |" in text
     assert "2.00 core-hours" in text and "took 1200 s of wall time" in text
+
+
+# PIN CAPACITANCE CHECK
+def test_pin_rows_give_every_figure_and_the_gated_state():
+    from itwire.characterise.report import pin_rows
+    summary = {"cells": {"XOR2xp5_R/tt": {"pin_check": [
+        ["B", "rise", "A0", True, 0.953419, 0.953419, 11.504, 12.3993, 7.782],
+        ["B", "rise", "A1", False, 0.953419, 0.70624, 11.0119, 12.3993, 12.599]]},
+        "INVx1_R/ff": {"grid": {}}}}
+    assert pin_rows(summary) == [
+        "| XOR2xp5_R/tt | B | rise | A0 | yes | 0.9534 | 0.9534 | 11.504 | 12.399 | +7.78 % |",
+        "| XOR2xp5_R/tt | B | rise | A1 | no | 0.9534 | 0.7062 | 11.012 | 12.399 | +12.60 % |"]
+
+
+def test_garbled_pin_row_fails():
+    from itwire.characterise.report import pin_rows
+    with pytest.raises(ValueError):
+        pin_rows({"cells": {"XOR2xp5_R/tt": {"pin_check": [["B", "rise", "A0", True, 0.95]]}}})

@@ -81,8 +81,14 @@ def sample(tmp_path, monkeypatch):
                                 characterise_inputs=lambda cells, flavour, corners: [])
     monkeypatch.setattr(stage.kits, "load", lambda name: kit)
     monkeypatch.setattr(stage, "Pool", QuietPool)
-    monkeypatch.setattr(stage, "_cell", lambda kit, name, functions, corner, work:
-                        types.SimpleNamespace(name=name, corner=corner))
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+
+    def fake_cell(kit, name, functions, corner, work, pin_check):
+        netlist = netlists / f"{name}.sp"
+        netlist.write_text(f".subckt {name} A Y VDD VSS\n.ends\n")
+        return types.SimpleNamespace(name=name, corner=corner, netlist=netlist, pin_check=pin_check)
+    monkeypatch.setattr(stage, "_cell", fake_cell)
     cells = tmp_path / "cells.toml"
     cells.write_text('[cell.INVa]\nY = "!A"\n[cell.INVb]\nY = "!A"\n')
 
@@ -165,6 +171,9 @@ BAD_SPECS = {
     "unknown cell": SPEC.format(omit="").replace('"INVb"]', '"INVc"]'),
     "omit of another corner": SPEC.format(omit='[[characterise.omit]]\ncell = "INVb"\ncorner = "ss"\n'
                                                'reason = "slew 6 % off"\n'),
+    "pin check at another corner": SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt"]\npin_check = ["ss"]'),
+    "pin check twice": SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt"]\npin_check = ["tt", "tt"]'),
+    "pin check not a list": SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt"]\npin_check = "tt"'),
 }
 
 
@@ -194,3 +203,28 @@ def test_missing_or_garbled_spec_fails(tmp_path, text):
     spec.write_text(text)
     with pytest.raises(stage.SpecError):
         stage.run(spec, tmp_path / "cells.toml", tmp_path / "out")
+
+
+# NETLISTS AND THE PIN CHECK
+def test_netlists_as_characterised_are_in_the_set(sample, monkeypatch):
+    monkeypatch.setattr(stage, "_one", fake_one(set()))
+    spec, cells, out = sample()
+    stage.run(spec, cells, out, log=lambda text: None)
+    manifest = (out / "manifest.json").read_text()
+    for name in ("INVa_R", "INVb_R"):
+        assert (out / "netlists" / f"{name}.sp").read_text() == f".subckt {name} A Y VDD VSS\n.ends\n"
+        assert f'"netlists/{name}.sp"' in manifest
+
+
+def test_pin_check_runs_at_its_corners_only(sample, monkeypatch):
+    checked = {}
+
+    def one(cell, pool):
+        checked[(cell.name, cell.corner)] = cell.pin_check
+        return fake_one(set())(cell, pool)
+    monkeypatch.setattr(stage, "_one", one)
+    text = SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt", "ss"]\npin_check = ["ss"]')
+    spec, cells, out = sample(text=text.replace("runs = 6", "runs = 12").replace("analyses = 14", "analyses = 28"))
+    stage.run(spec, cells, out, log=lambda text: None)
+    assert checked == {("INVa_R", "tt"): False, ("INVb_R", "tt"): False, ("INVa_R", "ss"): True,
+                       ("INVb_R", "ss"): True}

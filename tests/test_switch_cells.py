@@ -3,7 +3,7 @@ import re
 import pytest
 
 from itwire import pool as jobpool
-from itwire.characterise import liberty
+from itwire.characterise import cell as cellmodule, liberty
 from itwire.characterise.cell import LOAD_FLOOR_FF, PIN_CAP_SLEW_PS, RAMP_PER_SLEW, Cell, CellError, characterise
 
 VDD = 0.7  # tt
@@ -29,10 +29,10 @@ def parallel(first, second):
     return first * second / (first + second)
 
 
-def characterised(kit, netlist, name, folder):
+def characterised(kit, netlist, name, folder, load_range=LOAD_RANGE):
     runner = jobpool.Pool(workers=2, cache=folder / "cache", workdir=folder / "runs")
     try:
-        cell = Cell(kit, name, {"Y": "!A"}, "tt", folder, netlist=netlist, load_range=LOAD_RANGE, area=1.0)
+        cell = Cell(kit, name, {"Y": "!A"}, "tt", folder, netlist=netlist, load_range=load_range, area=1.0)
         return cell, characterise(cell, runner.map)
     finally:
         runner.close()
@@ -44,10 +44,18 @@ def inverter(switch_kit, cases, tmp_path_factory):
     return characterised(switch_kit, cases / "switch_inverter.sp", "SWITCH_INV", folder)
 
 
+# The hand figures hold where Y follows its switches within the ramp: 2 kohm into 1 fF of coupling and HAND_LOAD_FF
+# is a 3 ps time constant against the 50 ps ramp, where the project's own 5.5 fF would make it 13 ps. These cells
+# are therefore measured under HAND_LOAD_FF in place of PIN_CAP_LOAD_FF.
+HAND_LOAD_FF = 0.36
+
+
 @pytest.fixture(scope="module")
 def coupled(switch_kit, cases, tmp_path_factory):
     folder = tmp_path_factory.mktemp("coupled")
-    return characterised(switch_kit, cases / "switch_coupled.sp", "SWITCH_COUPLED", folder)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(cellmodule, "PIN_CAP_LOAD_FF", HAND_LOAD_FF)
+        return characterised(switch_kit, cases / "switch_coupled.sp", "SWITCH_COUPLED", folder)
 
 
 def first_power(result, name):
@@ -106,14 +114,27 @@ def hand_capacitance(load_ff, pull_down):
 
 def test_rise_capacitance_sees_twice_the_coupling(coupled):
     cell, result = coupled
-    rise, _ = hand_capacitance(cell.loads[0], R_DOWN)
+    rise, _ = hand_capacitance(HAND_LOAD_FF, R_DOWN)
     assert result.inputs["A"]["rise_capacitance"] == pytest.approx(rise * 1e15, rel=0.03)
 
 
 def test_fall_capacitance_sees_floating_output(coupled):
     cell, result = coupled
-    _, fall = hand_capacitance(cell.loads[0], R_DOWN)
+    _, fall = hand_capacitance(HAND_LOAD_FF, R_DOWN)
     assert result.inputs["A"]["fall_capacitance"] == pytest.approx(fall * 1e15, rel=0.03)
+
+
+def test_pin_capacitance_does_not_follow_the_grid(switch_kit, cases, tmp_path):
+    # The same cell on a load index that starts four times higher: the pin runs' output load is PIN_CAP_LOAD_FF both
+    # times, so the capacitances are the same to the last digit.
+    found = []
+    for number, load_range in enumerate([LOAD_RANGE, (4 * LOAD_RANGE[0], LOAD_RANGE[1])]):
+        cell, result = characterised(switch_kit, cases / "switch_coupled.sp", "SWITCH_COUPLED",
+                                     tmp_path / str(number), load_range)
+        assert cell.loads[1] == load_range[0]
+        found.append(result.inputs["A"])
+    for key in ("rise_capacitance", "fall_capacitance"):
+        assert found[0][key] == found[1][key]
 
 
 def test_rise_and_fall_capacitance_differ(coupled):
@@ -127,7 +148,9 @@ def test_rise_and_fall_capacitance_differ(coupled):
                    reason="the 10 ohm pull-down switches Y as A crosses 50 %, so the falling delay is a few fs "
                           "below zero and shrinks with load, and the rising-with-load check rejects the cell")
 def test_pin_capacitance_with_fast_pull_down(switch_kit, cases, tmp_path):
-    cell, result = characterised(switch_kit, cases / "switch_coupled_fast.sp", "SWITCH_COUPLED_FAST", tmp_path)
-    rise, fall = hand_capacitance(cell.loads[0], R_DOWN_FAST)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(cellmodule, "PIN_CAP_LOAD_FF", HAND_LOAD_FF)
+        cell, result = characterised(switch_kit, cases / "switch_coupled_fast.sp", "SWITCH_COUPLED_FAST", tmp_path)
+    rise, fall = hand_capacitance(HAND_LOAD_FF, R_DOWN_FAST)
     assert result.inputs["A"]["rise_capacitance"] == pytest.approx(rise * 1e15, rel=0.03)
     assert result.inputs["A"]["fall_capacitance"] == pytest.approx(fall * 1e15, rel=0.03)

@@ -120,5 +120,34 @@ def names(used, spec):
     unknown = set(used) - set(spec.layers)
     if unknown:
         raise CornerError(f"layers {', '.join(sorted(unknown))} are not routing layers")
-    choices = [("L", "H") if layer in used else ("-",) for layer in spec.layers]
-    return ["".join(letters) for letters in itertools.product(*choices)]
+    return every_corner(used, spec.layers)
+
+
+# CORNER NAMES OVER A LIST OF LAYERS
+def name(states, layers):
+    """A corner name over every layer of the list from a {layer: 'L' or 'H'} map, '-' for a layer not in it."""
+    return "".join(states.get(layer, "-") for layer in layers)
+
+
+def every_corner(used, layers):
+    """Every corner of the used layers, in the order of the layer states with L before H."""
+    used = [layer for layer in layers if layer in used]
+    return [name(dict(zip(used, letters)), layers) for letters in itertools.product("LH", repeat=len(used))]
+
+
+def all_low(used, layers):
+    return name({layer: "L" for layer in used}, layers)
+
+
+def all_high(used, layers):
+    return name({layer: "H" for layer in used}, layers)
+
+
+def alone(layer, used, layers):
+    """One used layer at H over the others at L."""
+    return name({other: "H" if other == layer else "L" for other in used}, layers)
+
+
+def project(corner, branch_used, layers):
+    """The part of a corner over a branch's own used layers."""
+    return "".join(letter if layer in branch_used else "-" for letter, layer in zip(corner, layers))

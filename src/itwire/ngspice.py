@@ -1,7 +1,7 @@
 """Reading ngspice's batch output: the values that a deck prints, and which lines fail a run."""
 import hashlib
-import inspect
 import re
+from pathlib import Path
 
 
 class RunError(Exception):
@@ -10,7 +10,7 @@ class RunError(Exception):
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
-FAILURE = re.compile(r"error|failed|fatal|abort|singular|timestep too small|no such vector|out of interval|doAnalyses|not a valid|ignored!", re.I)
+FAILURE = re.compile(r"error|failed|fatal|abort|interrupted|singular|timestep too small|no such vector|out of interval|doAnalyses|not a valid|ignored!", re.I)
 
 # An operating point whose Newton solve met a singular matrix at an internal node (seen as 'check node
 # n.xdut.nm5#t' and 'xdrv.n_4_12') and which ngspice's own dynamic gmin stepping then solved. The warnings may come
@@ -31,6 +31,15 @@ END_OF_RUN_TRAILER = (re.compile(r"^tran simulation\(s\) aborted$"),
                       re.compile(r'^or no "\.plot", "\.print", or "\.fourier" lines in batch mode;$'),
                       re.compile(r"^no simulations run!$"))
 STOP_MATCH = 1e-6  # relative: the failing time and the last time point against the stop time, as ngspice prints them
+
+# A transient that a deck's 'stop when' paused once its output had settled. ngspice names the condition, then
+# reports the pause in two lines, blank lines aside, and these three are forgiven only in that order. Where the
+# transient's operating point came from a completed dynamic gmin stepping (its note the line before the condition),
+# ngspice repeats that stepping's stale message in place of the pause request, and only there is it forgiven.
+STOP_MET = re.compile(r"^\d+\s*: condition met: stop\s+when \S.*$")
+STOP_PAUSE = re.compile(r"^doAnalyses: pause requested$")
+STOP_STALE = re.compile(r"^doAnalyses: Too many iterations without convergence$")
+STOP_END = re.compile(r"^tran simulation interrupted$")
 
 
 def _forgiven_gmin(lines):
@@ -66,6 +75,20 @@ def _end_of_run(lines):
     return times, indexes
 
 
+def _settled_stops(lines):
+    """Indexes of the lines of every pause at a met stop condition."""
+    text = [(k, line.strip()) for k, line in enumerate(lines) if line.strip()]
+    forgiven = set()
+    for n, (k, line) in enumerate(text):
+        if not STOP_MET.match(line) or n + 2 >= len(text):
+            continue
+        (pause, pause_line), (end, end_line) = text[n + 1], text[n + 2]
+        after_gmin = n > 0 and GMIN_DONE.match(text[n - 1][1])
+        if (STOP_PAUSE.match(pause_line) or after_gmin and STOP_STALE.match(pause_line)) and STOP_END.match(end_line):
+            forgiven.update((k, pause, end))
+    return forgiven
+
+
 def parse_output(text, points, values):
     """Values printed between 'point LABEL' and 'end point'; every point and value must be there.
 
@@ -73,7 +96,7 @@ def parse_output(text, points, values):
     status 1 only when that count is not zero.
     """
     lines = text.splitlines()
-    forgiven = _forgiven_gmin(lines)
+    forgiven = _forgiven_gmin(lines) | _settled_stops(lines)
     end_times, end_lines = _end_of_run(lines)
     forgiven |= end_lines
     found = {}
@@ -120,9 +143,6 @@ def _reached(point, time):
     return stop > 0 and abs(time - stop) <= STOP_MATCH * stop and abs(reached - stop) <= STOP_MATCH * stop
 
 
-# A cached entry holds parsed values, so the parser is part of its key.
-PARSER_VERSION = hashlib.sha256("\n".join(
-    [inspect.getsource(parse_output), inspect.getsource(_forgiven_gmin), inspect.getsource(_end_of_run),
-     inspect.getsource(_reached), NUMBER, VALUE_LINE.pattern, FAILURE.pattern, END_OF_RUN.pattern,
-     repr(STOP_MATCH)] + [p.pattern for p in (SINGULAR, GMIN_START, GMIN_DONE) + END_OF_RUN_TRAILER]
-).encode()).hexdigest()[:16]
+# A cached entry holds parsed values, so the parser is part of its key: the whole of this module, so that a changed
+# rule of what ngspice may print misses every old entry.
+PARSER_VERSION = hashlib.sha256(Path(__file__).read_bytes()).hexdigest()[:16]

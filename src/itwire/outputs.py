@@ -22,7 +22,7 @@ WRITE_ERRORS = {errno.EROFS, errno.EACCES, errno.EPERM, errno.ENOSPC, errno.EFBI
 
 # Inputs of each stage in the checkout, besides the spec and the files it names
 CODE = {
-    "characterise": ["decks/arc.sp", "decks/pincap.sp", "decks/leakage.sp", "src/itwire/pool.py",
+    "characterise": ["decks/arc.sp", "decks/pincap.sp", "decks/pincheck.sp", "decks/leakage.sp", "src/itwire/pool.py",
                      "src/itwire/ngspice.py", "src/itwire/characterise/cell.py", "src/itwire/characterise/decks.py",
                      "src/itwire/characterise/function.py", "src/itwire/characterise/grid.py",
                      "src/itwire/characterise/liberty.py", "src/itwire/characterise/measure.py",

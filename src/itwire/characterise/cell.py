@@ -1,4 +1,6 @@
 import itertools
+import os
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,6 +13,18 @@ SLEW_LAST_PS = 320.0
 START_POINTS = 7
 PIN_CAP_SLEW_PS = 40.0
 PIN_CAP_VALUES = ("t_stop", "t_reached", "q_in")
+# The output load under which pin capacitance is measured. It does not follow the table grid: the Miller charge
+# of an output that switches inside the input ramp falls as the output is loaded, so a pin capacitance taken at
+# the first load index moved with that index (INVx2 at ss, 1.015 fF at 1.44 fF and 1.084 fF at 0.36 fF). 5.5 fF
+# is the median wire capacitance of the search population's nets at nominal (559 nets, spec/population.toml).
+PIN_CAP_LOAD_FF = 5.5
+# The pin-capacitance check: the kit's INVx1 of the same flavour drives the real pin (its cell's output under
+# PIN_CAP_LOAD_FF) and, beside it in the same deck, a capacitor of the Liberty's value. The two drivers' delays
+# must agree within the path bound.
+PIN_CHECK_DRIVER = "INVx1"
+PIN_CHECK_SLEW_PS = 20.0
+PIN_CHECK_PCT = 10.0
+PIN_CHECK_VALUES = ("t_stop", "t_reached", "d_real", "d_cap", "s_real", "s_cap")
 # The first load index of every output: the kit's first index of its xp5 cells, below one INVx1 pin (about 0.6 fF),
 # the lightest load that the route and race stages hand a driver. A cell whose kit span starts higher gets it as
 # an extra point below its own span, so no stage reads a table below its first load index.
@@ -22,14 +36,24 @@ RAMP_PER_SLEW = 1.0 / 0.8  # a straight ramp whose 10 to 90 % time is the slew
 T0_PS = 5.0
 HALVING_PS = 0.1
 HALVING_PCT = 0.5
+# The first load of every job has no previous load and the fastest output of its row, so its step is at most
+# FIRST_LOAD_STEP_PS (measured within 0.06 ps of a fine step at 10 to 40 ps). Every later load takes the smaller of
+# the input-slew step and the previous load's output slew over OUTPUT_STEP_SHARE; never the output's alone, which
+# stopped runs with a time step too small inside the input ramp.
+FIRST_LOAD_STEP_PS = 0.5
+OUTPUT_STEP_SHARE = 20.0
 
 
 def max_step_ps(slew_ps):
-    """Maximum transient step: a tenth of the input slew, from 0.2 to 2 ps.
+    """The input-slew step: a tenth of the input slew, from 0.2 to 2 ps.
 
     A fifth was too coarse for XOR2xp5 at ff: halving it moved the slew at 5 ps and 0.36 fF by 0.101 ps.
     """
     return min(2.0, max(0.2, slew_ps / 10.0))
+
+
+def first_step_ps(slew_ps):
+    return min(FIRST_LOAD_STEP_PS, max_step_ps(slew_ps))
 
 
 class CellError(Exception):
@@ -139,7 +163,8 @@ class ArcGroup:
 
 # CELL
 class Cell:
-    def __init__(self, kit, name, functions, corner_name, workdir, netlist=None, load_range=None, area=None):
+    def __init__(self, kit, name, functions, corner_name, workdir, netlist=None, load_range=None, area=None,
+                 pin_check=False):
         self.kit = kit
         self.name = name
         self.corner = kit.corner(corner_name)
@@ -174,6 +199,7 @@ class Cell:
                     continue
                 for edge in ("rise", "fall"):
                     self.groups.append(ArcGroup(output, pin, edge, states, self.slews, self.loads))
+        self.pin_check = pin_check  # run the pin-capacitance check at this corner
         self.leakage = {}  # pW by input vector, filled before any arc runs
         self.halving = []
         self.halving_energy = []  # reported, not gated
@@ -209,7 +235,17 @@ class Cell:
         start, end = (0.0, self.corner.vdd) if edge == "rise" else (self.corner.vdd, 0.0)
         return {"t0": f"{T0_PS}p", "t1": f"{T0_PS + ramp:.6g}p", "v_start": start, "v_end": end}
 
-    def arc_job(self, group, arc, slew_ps, loads, max_step=None, settle=1.0):
+    def arc_job(self, group, arc, slew_ps, loads, halving=False, settle=1.0):
+        """One row of loads at one input slew; loads run lightest first, each sizing the next one's step.
+
+        halving divides every step of the rule by two: the input-slew step, the first load's step, and the share of
+        the previous load's output slew.
+        """
+        if list(loads) != sorted(set(loads)):
+            raise CellError(f"{self.name}: the loads of an arc run must rise: {loads}")
+        factor = 0.5 if halving else 1.0
+        rises = group.output_edge == "rise"
+        vdd = self.corner.vdd
         fields = self._common({"pin": group.pin, "edge": arc.input_edge, "state": arc.state.label,
                                "slew_ps": slew_ps})
         fields.update(self._ramp(slew_ps, arc.input_edge))
@@ -220,18 +256,25 @@ class Cell:
             "points": " ".join(_load_label(l) for l in loads),
             "settle_base": f"{settle * (SETTLE_BASE_PS + 2 * slew_ps * RAMP_PER_SLEW) * 1e-12:.6g}",
             "settle_per_ff": f"{settle * SETTLE_AT_LAST_LOAD_PS / self.loads[-1] * 1e-12:.6g}",
-            "tstep": f"{min(1.0, max_step or max_step_ps(slew_ps)):.6g}p",
-            "tmax": f"{max_step or max_step_ps(slew_ps):.6g}p",
-            "tmax_s": f"{(max_step or max_step_ps(slew_ps)) * 1e-12:.6g}",
-            "v_mid": self.corner.vdd * self.kit.DELAY_PCT / 100,
-            "v_low": self.corner.vdd * self.kit.SLEW_LOW_PCT / 100,
-            "v_high": self.corner.vdd * self.kit.SLEW_HIGH_PCT / 100,
+            "tmax_s": f"{max_step_ps(slew_ps) * factor * 1e-12:.6g}",
+            "first_step_s": f"{first_step_ps(slew_ps) * factor * 1e-12:.6g}",
+            "output_share": f"{OUTPUT_STEP_SHARE / factor:g}",
+            "settled_pct": f"{measure.STOPPED_SHARE * 100:g}",
+            "settled_test": (f"> {vdd * (1 - measure.STOPPED_SHARE):.6g} when v({group.output}) < "
+                             f"{vdd * (1 + measure.STOPPED_SHARE):.6g}" if rises
+                             else f"< {vdd * measure.STOPPED_SHARE:.6g} when v({group.output}) > "
+                             f"{-vdd * measure.STOPPED_SHARE:.6g}"),
+            "v_mid": vdd * self.kit.DELAY_PCT / 100,
+            "v_low": vdd * self.kit.SLEW_LOW_PCT / 100,
+            "v_high": vdd * self.kit.SLEW_HIGH_PCT / 100,
+            "low_cross": "LAST" if rises else "1",
+            "high_cross": "1" if rises else "LAST",
             "in_dir": arc.input_edge,
             "out_dir": group.output_edge,
         })
         deck = decks.render("arc.sp", fields)
         return jobpool.Job(f"{self.name}/{self.corner.name} {group.pin}->{group.output} {group.output_edge} "
-                           f"{arc.state.label} {slew_ps} ps", deck, self.spiceinit,
+                           f"{arc.state.label} {slew_ps} ps" + (" halved" if halving else ""), deck, self.spiceinit,
                            (self.models, self.netlist), tuple(_load_label(l) for l in loads), measure.ARC_VALUES)
 
     def pincap_job(self, pin, state, edge):
@@ -241,7 +284,7 @@ class Cell:
         fields.update({
             "side_sources": self._side_sources(state),
             "nodesets": self._nodesets(state, pin, edge),
-            "loads": "\n".join(f"CLOAD_{o} {o} 0 {self.loads[0]}f" for o in self.outputs),
+            "loads": "\n".join(f"CLOAD_{o} {o} 0 {PIN_CAP_LOAD_FF}f" for o in self.outputs),
             "tstep": "1p",
             "tstop": f"{T0_PS + ramp + SETTLE_BASE_PS:.6g}p",
             "tstop_s": f"{(T0_PS + ramp + SETTLE_BASE_PS) * 1e-12:.6g}",
@@ -250,6 +293,45 @@ class Cell:
         deck = decks.render("pincap.sp", fields)
         return jobpool.Job(f"{self.name}/{self.corner.name} {pin} capacitance {edge} {state.label}", deck,
                            self.spiceinit, (self.models, self.netlist), ("pin",), PIN_CAP_VALUES)
+
+    def pincheck_job(self, pin, state, edge, liberty_ff):
+        """The kit's INVx1 driving the real pin and, in the same deck, a capacitor of the Liberty's value."""
+        driver = self.kit.cell_name(PIN_CHECK_DRIVER, self.kit.flavour_of(self.name))
+        driver_ports = self.kit.cell_ports(driver)
+        if set(driver_ports) != {"A", "Y", *self.kit.SUPPLY_PINS}:
+            raise CellError(f"{driver}: the pin check's driver must have ports A, Y and the supplies")
+        driver_netlist = Path(self.netlist).parent / "drivers" / f"{driver}.sp"
+        if driver != self.name:
+            _write_once(driver_netlist, self.kit.cell_netlist(driver))
+        includes = [self.netlist] + ([driver_netlist] if driver != self.name else [])
+        fields = self._common({"pin": pin, "edge": edge, "state": state.label})
+        driver_edge = "fall" if edge == "rise" else "rise"
+        fields.update(self._ramp(PIN_CHECK_SLEW_PS, driver_edge))
+        ramp = PIN_CHECK_SLEW_PS * RAMP_PER_SLEW
+        tstop = T0_PS + ramp + SETTLE_BASE_PS
+        vdd = self.corner.vdd
+        low, high = vdd * self.kit.SLEW_LOW_PCT / 100, vdd * self.kit.SLEW_HIGH_PCT / 100
+        fields.pop("netlist")
+        fields.update({
+            "includes": "\n".join(f'.include "{path}"' for path in includes),
+            "side_sources": self._side_sources(state),
+            "nodesets": self._nodesets(state, pin, edge),
+            "driver": driver,
+            "real_ports": " ".join({"A": "DRV", "Y": pin}.get(p, p) for p in driver_ports),
+            "cap_ports": " ".join({"A": "DRV", "Y": "PIN_CAP"}.get(p, p) for p in driver_ports),
+            "loads": "\n".join(f"CLOAD_{o} {o} 0 {PIN_CAP_LOAD_FF}f" for o in self.outputs),
+            "liberty_ff": f"{liberty_ff:.6g}",
+            "tmax": f"{FIRST_LOAD_STEP_PS:g}p",
+            "tstop": f"{tstop:.6g}p",
+            "tstop_s": f"{tstop * 1e-12:.6g}",
+            "v_mid": vdd * self.kit.DELAY_PCT / 100,
+            "v_first": low if edge == "rise" else high,
+            "v_second": high if edge == "rise" else low,
+            "drv_dir": driver_edge,
+        })
+        deck = decks.render("pincheck.sp", fields)
+        return jobpool.Job(f"{self.name}/{self.corner.name} {pin} capacitance check {edge} {state.label}", deck,
+                           self.spiceinit, (self.models, *includes), ("check",), PIN_CHECK_VALUES)
 
     def arc_leakage(self, pin, arc):
         """Leakage of the input states before and after an arc's input edge."""
@@ -279,6 +361,16 @@ class Cell:
 
     def leakage_values(self):
         return ("i_vss",) + tuple(f"i_{pin}" for pin in self.inputs)
+
+
+def _write_once(path, text):
+    """Write a file that several cells' threads share, whole, so a deck that includes it never reads a part."""
+    if path.is_file() and path.read_text() == text:
+        return
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
 
 
 def _load_label(load_ff):
@@ -315,7 +407,7 @@ def characterise(cell, runner):
             states += [s for s in side_states(function, pin) if s not in states]
         for state in states:
             for edge in ("rise", "fall"):
-                pincap_keys.append((pin, edge))
+                pincap_keys.append((pin, state, edge))
                 pincap_jobs.append(cell.pincap_job(pin, state, edge))
     results = run([leak_job] + pincap_jobs)
     leak_points, pincap_points = results[0], results[1:]
@@ -329,10 +421,14 @@ def characterise(cell, runner):
         cell.leakage[_vector_key(vector)] = power
     inputs = {pin: {"rise_capacitance": 0.0, "fall_capacitance": 0.0} for pin in cell.inputs}
     ramp = {"rise": (0.0, vdd), "fall": (vdd, 0.0)}
-    for (pin, edge), points in zip(pincap_keys, pincap_points):
+    measured = []
+    for (pin, _, edge), points in zip(pincap_keys, pincap_points):
         value = measure.pin_capacitance(points["pin"]["q_in"], *ramp[edge])
+        measured.append(value)
         key = f"{edge}_capacitance"
         inputs[pin][key] = max(inputs[pin][key], value)
+    if cell.pin_check:
+        stats["pin_check"] = _pin_check(cell, pincap_keys, measured, inputs, run)
 
     # arcs, refined in rounds
     active = list(cell.groups)
@@ -346,7 +442,7 @@ def characterise(cell, runner):
         _run_arcs(cell, wanted, run)
         active = [group for group in active if not group.step()]
 
-    # halving test at ff on the first slew row
+    # halving test at ff: the first load of every slew row, and the whole first row
     if cell.corner.name == "ff":
         _halving(cell, run)
 
@@ -370,17 +466,21 @@ def characterise(cell, runner):
     return result
 
 
-def _run_arcs(cell, wanted, run, max_step=None):
-    """Simulate (group, arc, slew, loads) rows; an unsettled output reruns with longer settling."""
+def _run_arcs(cell, wanted, run, halving=False):
+    """Simulate (group, arc, slew, loads) rows; an unsettled output reruns with longer settling.
+
+    Halved rows are returned and kept out of the tables.
+    """
     pending = [(group, arc, slew, loads, 1.0) for group, arc, slew, loads in wanted]
     found = {}
     for _ in range(SETTLE_TRIES):
         if not pending:
             break
-        jobs = [cell.arc_job(g, a, s, loads, max_step, settle) for g, a, s, loads, settle in pending]
+        jobs = [cell.arc_job(g, a, s, loads, halving, settle) for g, a, s, loads, settle in pending]
         results = run(jobs)
         retry = []
         for (group, arc, slew, loads, settle), points in zip(pending, results):
+            check_steps(points, loads, slew, halving, f"{cell.name}/{cell.corner.name} {group.pin}->{group.output}")
             late = []
             for load in loads:
                 values = points[_load_label(load)]
@@ -390,7 +490,7 @@ def _run_arcs(cell, wanted, run, max_step=None):
                     continue
                 found[(id(arc), slew, load)] = measure.arc_point(values, cell.corner.vdd, load, rises,
                                                                  *cell.arc_leakage(group.pin, arc))
-                if max_step is None:
+                if not halving:
                     arc.points[(slew, load)] = found[(id(arc), slew, load)]
             if late:
                 retry.append((group, arc, slew, late, settle * 2))
@@ -402,23 +502,84 @@ def _run_arcs(cell, wanted, run, max_step=None):
     return found
 
 
+STEP_MATCH = 1e-5  # relative: the step that the deck printed against the rule, both rounded to 7 digits
+
+
+def _pin_check(cell, keys, measured, inputs, run):
+    """Each pin, side state and edge: INVx1's delay into the real pin against its delay into the Liberty's value.
+
+    Liberty holds one capacitance a pin and edge, the largest over the side states, so the check is gated on the
+    state that it was measured in (the binding state, the first where states tie) and the other states are reported
+    beside it. Rows are (pin, edge, state, gated, Liberty fF, this state's fF, delay into the pin ps, delay into the
+    capacitor ps, error %); a gated row over PIN_CHECK_PCT fails the cell-corner, after every row is in.
+    """
+    liberty = {(pin, edge): float(f"{inputs[pin][f'{edge}_capacitance']:.6g}") for pin, _, edge in keys}
+    binding = {}
+    for (pin, state, edge), value in zip(keys, measured):
+        if value == inputs[pin][f"{edge}_capacitance"]:
+            binding.setdefault((pin, edge), state)
+    jobs = [cell.pincheck_job(pin, state, edge, liberty[(pin, edge)]) for pin, state, edge in keys]
+    rows, misses = [], []
+    for (pin, state, edge), value, points in zip(keys, measured, run(jobs)):
+        values = points["check"]
+        real, cap = values["d_real"] * 1e12, values["d_cap"] * 1e12
+        if real <= 0 or cap <= 0:
+            raise CellError(f"{cell.name}/{cell.corner.name} {pin} {edge} {state.label}: the pin check's driver "
+                            f"delays {real:.4g} and {cap:.4g} ps must be positive")
+        error = 100 * (cap - real) / real
+        gated = binding[(pin, edge)] == state
+        rows.append((pin, edge, state.label, gated, liberty[(pin, edge)], round(value, 6), round(real, 4),
+                     round(cap, 4), round(error, 3)))
+        if gated and abs(error) > PIN_CHECK_PCT:
+            misses.append(f"{pin} {edge} {state.label}: {cap:.3f} ps into {liberty[(pin, edge)]:.4g} fF against "
+                          f"{real:.3f} ps into the pin ({error:+.2f} %)")
+    if misses:
+        raise CellError(f"{cell.name}/{cell.corner.name} pin capacitance check over {PIN_CHECK_PCT:g} %: "
+                        + "; ".join(misses))
+    return rows
+
+
+def check_steps(points, loads, slew_ps, halving, where):
+    """Each load's maximum step, as its deck printed it, must be the rule's.
+
+    The first load takes the first-load step; every later one the smaller of the input-slew step and the previous
+    load's output slew over OUTPUT_STEP_SHARE. Halving divides all three by two.
+    """
+    factor = 0.5 if halving else 1.0
+    previous = None
+    for load in loads:
+        values = points[_load_label(load)]
+        if previous is None:
+            rule = first_step_ps(slew_ps) * factor
+        else:
+            rule = min(max_step_ps(slew_ps), previous / OUTPUT_STEP_SHARE) * factor
+        used = values["max_step"] * 1e12
+        if abs(used - rule) > STEP_MATCH * rule:
+            raise CellError(f"{where}: the run at {slew_ps} ps, {load} fF took a maximum step of {used:.6g} ps "
+                            f"where the rule gives {rule:.6g} ps")
+        previous = abs(values["t_high"] - values["t_low"]) * 1e12
+
+
 def _halving(cell, run):
+    """Every slew row's first load, and the whole first row, again at half of every step of the rule."""
+    wanted = []
     for group in cell.groups:
-        slew = group.slews[0]
-        step = max_step_ps(slew) / 2
-        found = _run_arcs(cell, [(group, arc, slew, list(group.loads)) for arc in group.arcs], run, step)
-        for arc in group.arcs:
-            for load in group.loads:
-                base, half = arc.points[(slew, load)], found[(id(arc), slew, load)]
-                cell.halving_energy.append(abs(half.energy_fj - base.energy_fj))
-                for name in ("delay_ps", "slew_ps"):
-                    moved = abs(getattr(half, name) - getattr(base, name))
-                    limit = max(HALVING_PS, HALVING_PCT / 100 * abs(getattr(base, name)))
-                    cell.halving.append((f"{group.pin}->{group.output} {group.output_edge} {arc.state.label} "
-                                         f"{name} {slew} ps {load} fF", moved))
-                    if moved > limit:
-                        raise CellError(f"{cell.name}/ff halving test: {name} moved {moved:.3f} ps at "
-                                        f"{slew} ps, {load} fF when the maximum step was halved")
+        for slew in group.slews:
+            loads = list(group.loads) if slew == group.slews[0] else group.loads[:1]
+            wanted += [(group, arc, slew, loads) for arc in group.arcs]
+    found = _run_arcs(cell, wanted, run, halving=True)
+    for group, arc, slew, loads in wanted:
+        for load in loads:
+            base, half = arc.points[(slew, load)], found[(id(arc), slew, load)]
+            cell.halving_energy.append(abs(half.energy_fj - base.energy_fj))
+            for name in ("delay_ps", "slew_ps"):
+                moved = abs(getattr(half, name) - getattr(base, name))
+                limit = max(HALVING_PS, HALVING_PCT / 100 * abs(getattr(base, name)))
+                cell.halving.append((f"{group.pin}->{group.output} {group.output_edge} {arc.state.label} "
+                                     f"{name} {slew} ps {load} fF", moved))
+                if moved > limit:
+                    raise CellError(f"{cell.name}/ff halving test: {name} moved {moved:.3f} ps at "
+                                    f"{slew} ps, {load} fF when every step was halved")
 
 
 def _add_timing(timings, group):

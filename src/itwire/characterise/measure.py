@@ -5,9 +5,12 @@ class MeasureError(Exception):
     pass
 
 
-ARC_VALUES = ("t_stop", "t_reached", "t_end", "delay", "t_low", "t_high", "t_in_mid", "t_out_first", "t_out_last",
-              "q_vdd", "v_initial", "v_final")
+ARC_VALUES = ("t_stop", "t_reached", "t_end", "max_step", "delay", "t_low", "t_high", "t_in_mid", "t_out_first",
+              "t_out_last", "q_vdd", "v_initial", "v_final", "v_last")
 SETTLED_SHARE = 0.01  # of vdd, at the start and the end of the run
+STOPPED_SHARE = 0.001  # of vdd: a run stops once its output is this near its rail after the edge
+STOP_MATCH = 1e-6  # relative: the last time point against the planned stop, as ngspice prints them
+PRINT_V = 1e-6  # ngspice prints a voltage to 7 digits, so a value at the stop level may read a rounding past it
 SAME_TIME_S = 1e-14  # two crossing times printed by ngspice that stand for one crossing
 
 
@@ -20,6 +23,12 @@ class ArcPoint:
 
 def arc_point(values, vdd, load_ff, output_rises, leak_start_pw, leak_end_pw):
     """Delay at 50 %, 10 to 90 % slew and internal energy of one arc run.
+
+    The run stops once its output has settled within STOPPED_SHARE of its rail, or at its planned stop time. One
+    that ended before its planned stop must end there; the energy and the end checks take t_end, just inside the
+    last time point (or a maximum step before a planned stop). The slew is the output's own edge: the deck takes
+    the far threshold's last crossing, so a coupling dip ahead of the edge is not part of it, and a dip that crosses
+    50 % fails on the single crossing.
 
     Internal energy is the energy drawn from VDD less the leakage of the start state up to the input's 50 %
     crossing, less the leakage of the end state after it, and less what VDD put on the load where it charges
@@ -34,6 +43,13 @@ def arc_point(values, vdd, load_ff, output_rises, leak_start_pw, leak_end_pw):
         raise MeasureError(f"output at {values['v_initial']:.4g} V does not start at its rail")
     if not settled(values["v_final"], vdd, output_rises):
         raise MeasureError(f"output at {values['v_final']:.4g} V has not settled at the end of the run")
+    stop, reached = values["t_stop"], values["t_reached"]
+    if not 0 < reached <= stop * (1 + STOP_MATCH):
+        raise MeasureError(f"the run's last time point {reached:.6g} s lies outside its planned span to {stop:.6g} s")
+    if reached < stop * (1 - STOP_MATCH) and not settled(values["v_last"], vdd, output_rises,
+                                                         STOPPED_SHARE + PRINT_V / vdd):
+        raise MeasureError(f"the run ended at {reached:.6g} s of a planned {stop:.6g} s with its output at "
+                           f"{values['v_last']:.6g} V, not within {STOPPED_SHARE * 100:g} % of its rail")
     t_end, t_mid = values["t_end"], values["t_in_mid"]
     if not 0 < t_mid < t_end:
         raise MeasureError("input mid crossing lies outside the run")
@@ -61,9 +77,9 @@ def arc_point(values, vdd, load_ff, output_rises, leak_start_pw, leak_end_pw):
     return ArcPoint(delay * 1e12, slew * 1e12, energy * 1e15)
 
 
-def settled(v_final, vdd, rises):
+def settled(v_final, vdd, rises, share=SETTLED_SHARE):
     target = vdd if rises else 0.0
-    return abs(v_final - target) <= SETTLED_SHARE * vdd
+    return abs(v_final - target) <= share * vdd
 
 
 def pin_capacitance(q_in, v_start, v_end):

@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 from .. import outputs, record
+from .cell import PIN_CHECK_PCT
 
 
 class ReportError(Exception):
@@ -72,8 +73,30 @@ ROW_NOTE = (
     "and a slew against the nearest figure of the range. Runs are ngspice processes and analyses are the transient "
     "or operating-point analyses inside them. Seconds are the ngspice time of the cell-corner's own runs and the "
     "elapsed time from its first run to its last; cell-corners run side by side. The halving moves are the largest "
-    "changes of a delay or slew, and of an internal energy, when the 5 ps row is rerun at half the maximum step "
-    "(ff only); energy is not gated.")
+    "changes of a delay or slew, and of an internal energy, when the first load of every slew row and the whole 5 ps "
+    "row are rerun at half of every step of the step rule (ff only); energy is not gated.")
+
+
+PIN_HEAD = ["| cell | pin | edge | side state | gated | Liberty fF | this state fF | INVx1 into pin ps | "
+            "INVx1 into capacitor ps | error |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+PIN_NOTE = (
+    "Pin capacitance check, by a second simulation: in one deck the kit's INVx1 of the flavour, under a 20 ps input "
+    "ramp, drives the cell's real input (the cell's output under the 5.5 fF pin-capacitance load, its other inputs "
+    "at the side state) and beside it a capacitor of the Liberty's value for that pin and edge. The error is the "
+    "capacitor's driver delay against the real pin's. Liberty holds one capacitance a pin and edge, the largest "
+    "over the side states, so the row of the state it came from is gated at {bound:g} % and the other states are "
+    "reported.")
+
+
+def pin_rows(summary):
+    """One row a pin, edge and side state of every checked cell-corner."""
+    lines = []
+    for key, stats in summary["cells"].items():
+        for pin, edge, state, gated, liberty_ff, own_ff, real, cap, error in stats.get("pin_check", []):
+            lines.append(f"| {key} | {pin} | {edge} | {state} | {'yes' if gated else 'no'} | {liberty_ff:.4f} | "
+                         f"{own_ff:.4f} | {real:.3f} | {cap:.3f} | {error:+.2f} % |")
+    return lines
 
 
 def cell_rows(summary, worst):
@@ -128,6 +151,9 @@ def write(summary_path, signoff_path, out_path, command, limits):
         f"{summary['cache_hits']} from the cache) and {summary['analyses']} analyses in "
         f"{summary['wall_seconds']:.0f} s, against the sample's budget in `spec/ci.toml`.",
     ]
+    checked = pin_rows(summary)
+    if checked:
+        lines += ["", PIN_NOTE.format(bound=PIN_CHECK_PCT), ""] + PIN_HEAD + checked
     if summary["failures"]:
         lines += ["", "Cell-corners left out of the Liberty:", ""]
         lines += [f"- {key}: {why}" for key, why in summary["failures"].items()]

@@ -14,6 +14,7 @@ from .decks import DeckError
 from .function import FunctionError
 from .measure import MeasureError
 
+NETLISTS = "netlists"  # in the set: each cell's netlist as characterised
 FAILURES = (CellError, RunError, MeasureError, DeckError, FunctionError, kits.KitError)
 
 
@@ -60,6 +61,10 @@ def read_sample(spec_path, cells_path):
         if short not in functions:
             raise SpecError(f"{cells_path}: no function for {short}")
     names = {short: kit.cell_name(short, section["flavour"]) for short in section["cells"]}
+    checked = section.get("pin_check", [])
+    if (not isinstance(checked, list) or not all(isinstance(c, str) for c in checked)
+            or not set(checked) <= set(section["corners"]) or len(set(checked)) != len(checked)):
+        raise SpecError(f"{spec_path}: [characterise] pin_check must list corners of the sample, each once")
     omitted = {}
     for entry in section.get("omit", []):
         if (not isinstance(entry, dict) or set(entry) != {"cell", "corner", "reason"} or entry["cell"] not in names
@@ -82,11 +87,12 @@ def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, lo
     kit, section, functions, names, omitted, budget = read_sample(spec_path, cells_path)
     inputs = [cells_path] + kit.characterise_inputs(list(names.values()), section["flavour"], section["corners"])
     with OutputSet(out_dir, "characterise", spec_path, ("characterise", "budget"), inputs) as output:
-        cells = {(name, corner_name): _cell(kit, name, functions[short], corner_name, output.work)
+        cells = {(name, corner_name): _cell(kit, name, functions[short], corner_name, output.work,
+                                            corner_name in section.get("pin_check", []))
                  for corner_name in section["corners"] for short, name in names.items()}
         summary, results, by_owner = _characterise(cells, output, workers, cache, keep, budget, log, command,
                                                    spec_path, scheduler)
-        _write(kit, section, names, omitted, summary, results, by_owner, output, spec_path)
+        _write(kit, section, names, omitted, summary, results, by_owner, output, spec_path, cells)
         failed = [key for key in summary["failures"] if tuple(key.split("/")) not in omitted]
         if failed:
             raise CellError(f"{len(failed)} cell-corners failed: {', '.join(failed)} (summary in "
@@ -129,7 +135,7 @@ def _characterise(cells, output, workers, cache, keep, budget, log, command, spe
     return summary, results, pool.counts.by_owner
 
 
-def _write(kit, section, names, omitted, summary, results, by_owner, output, spec_path):
+def _write(kit, section, names, omitted, summary, results, by_owner, output, spec_path, cells):
     """Liberty of every corner and summary.json, into the new set; omitted cell-corners stay out."""
     written = {}
     for corner_name in section["corners"]:
@@ -154,11 +160,23 @@ def _write(kit, section, names, omitted, summary, results, by_owner, output, spe
                       f"itwire characterise of {Path(spec_path).name}: ngspice runs on the kit's netlists")
         written[corner_name] = name
     summary["liberty"] = written
+    _write_netlists(names, cells, output)
     (output.path / "summary.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
 
 
-def _cell(kit, name, functions, corner_name, work):
-    return Cell(kit, name, functions, corner_name, work)
+def _write_netlists(names, cells, output):
+    """Each cell's netlist as it was characterised, for signoff to simulate the same one (its netlist key)."""
+    folder = output.path / NETLISTS
+    folder.mkdir(exist_ok=True)
+    for name in names.values():
+        texts = {Path(cell.netlist).read_text() for (cell_name, _), cell in cells.items() if cell_name == name}
+        if len(texts) != 1:
+            raise CellError(f"{name}: its corners were characterised on {len(texts)} different netlists")
+        (folder / f"{name}.sp").write_text(texts.pop())
+
+
+def _cell(kit, name, functions, corner_name, work, pin_check=False):
+    return Cell(kit, name, functions, corner_name, work, pin_check=pin_check)
 
 
 def _one(cell, pool):

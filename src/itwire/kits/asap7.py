@@ -117,6 +117,11 @@ def corner(name):
 
 # NETLIST
 ELEMENT = re.compile(r"^[rRcCmMxX]\S*\s")
+# The cell netlists hold resistors of 1e-5 ohm (251 in each flavour's file). Their 1e5 S leaves rounding noise of
+# about 1.5e-11 A in solved branch currents, ten times ngspice's tolerance on a leakage-sized current, so an
+# operating point converged or not by rounding luck. Every resistor below the floor is raised to it.
+RESISTOR_FLOOR_OHM = 0.01
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
 
 
 def _logical_lines(path):
@@ -182,6 +187,8 @@ def _check_element(path, number, text):
     if kind in "RC":
         if len(fields) != 4 or not _is_value(fields[3]):
             raise KitError(f"{path}:{number}: cannot read netlist line: {text}")
+        if kind == "R" and value(fields[3]) < RESISTOR_FLOOR_OHM:
+            return " ".join(fields[:3] + [f"{RESISTOR_FLOOR_OHM:g}"])
         return text
     if kind == "M":
         params = [f for f in fields[6:]]
@@ -193,8 +200,19 @@ def _check_element(path, number, text):
     return text
 
 
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|f|p|n|u|m|k|g)?", re.I)
+
+
 def _is_value(text):
-    return re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(f|p|n|u|m|k|meg|g)?", text, re.I) is not None
+    return VALUE.fullmatch(text) is not None
+
+
+def value(text):
+    """A SPICE number with its scale letter, as a float."""
+    match = VALUE.fullmatch(text)
+    if not match:
+        raise KitError(f"asap7: {text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
 
 
 _NETLIST_CACHE = {}

@@ -38,19 +38,10 @@ def race_corners(race, race_list, section):
 
 def layer_corners(used, layer_spec):
     """Nominal, every used layer at L, every used layer at H, and each used layer alone at H over the rest at L."""
-    def name(letter, alone=None):
-        return "".join("-" if layer not in used else ("H" if layer == alone else letter) for layer in layer_spec.layers)
-    found = [corners.NOMINAL, name("L"), name("H")]
-    found += [name("L", layer) for layer in used if name("L", layer) not in found]
+    layers = layer_spec.layers
+    found = [corners.NOMINAL, corners.all_low(used, layers), corners.all_high(used, layers)]
+    found += [corners.alone(layer, used, layers) for layer in used if corners.alone(layer, used, layers) not in found]
     return found
-
-
-def alone(layer, used, layer_spec):
-    return "".join("-" if l not in used else ("H" if l == layer else "L") for l in layer_spec.layers)
-
-
-def all_low(used, layer_spec):
-    return "".join("L" if l in used else "-" for l in layer_spec.layers)
 
 
 # DESCRIPTIONS AND PARASITICS
@@ -442,9 +433,9 @@ def judge(timed, figures, plan, layer_spec, section):
                                           ours[edge][check], spice_edge[check], longer))
     for race, pvt in timed:
         used = plan[race.name]["used"]
-        base = by_key[(race.name, pvt, all_low(used, layer_spec))]
+        base = by_key[(race.name, pvt, corners.all_low(used, layer_spec.layers))]
         for layer in used:
-            high = by_key[(race.name, pvt, alone(layer, used, layer_spec))]
+            high = by_key[(race.name, pvt, corners.alone(layer, used, layer_spec.layers))]
             for edge in EDGES:
                 for check in CHECKS:
                     for branch in BRANCHES:

@@ -1,8 +1,9 @@
 import csv
-import itertools
 import math
 from dataclasses import dataclass
 from pathlib import Path
+
+from ..corners import all_high, all_low, alone, every_corner, name, project  # noqa: F401 (used by the stage)
 
 CHECKS = ("hold", "setup")
 EDGES = ("rise", "fall")
@@ -13,35 +14,6 @@ COLUMNS = ("race", "pvt", "tool", "corner", "edge", "hold_data_ps", "hold_clock_
 
 class SearchError(Exception):
     pass
-
-
-# CORNER NAMES
-def name(states, layers):
-    """A corner name over every layer of the spec from a {layer: 'L' or 'H'} map, '-' for a layer not in it."""
-    return "".join(states.get(layer, "-") for layer in layers)
-
-
-def every_corner(used, layers):
-    """Every corner of the used layers, in the order of the layer states with L before H."""
-    used = [layer for layer in layers if layer in used]
-    return [name(dict(zip(used, letters)), layers) for letters in itertools.product("LH", repeat=len(used))]
-
-
-def all_low(used, layers):
-    return name({layer: "L" for layer in used}, layers)
-
-
-def all_high(used, layers):
-    return name({layer: "H" for layer in used}, layers)
-
-
-def alone(layer, used, layers):
-    return name({other: "H" if other == layer else "L" for other in used}, layers)
-
-
-def project(corner, branch_used, layers):
-    """The part of a corner over a branch's own used layers."""
-    return "".join(letter if layer in branch_used else "-" for letter, layer in zip(corner, layers))
 
 
 # SLACK FILE

@@ -121,10 +121,8 @@ def _search(spec_path, section, search, kit, layer_spec, library_paths, output, 
                                                    if owner.endswith(f" {pvt}")) for pvt in pvts},
                   "runs_by_pvt": {pvt: sum(1 for key in keys if key[1] == pvt) for pvt in pvts}}
     counts["settings"] = {str(k): settings_used.count(k) for k in sorted(set(settings_used) - {None})}
-    broken = {}
-    for key, points in zip(keys, results):
-        if points is None:
-            broken.setdefault(key[:2], f"failed under every solver setting ({len(deck.SETTINGS)})")
+    broken = {group[1:]: why for group, why in
+              racestage.failed_groups([("search",) + key for key in keys], results, reruns).items()}
     rows = []
     for key, points in zip(keys, results):
         if key[:2] in broken:
@@ -134,8 +132,8 @@ def _search(spec_path, section, search, kit, layer_spec, library_paths, output, 
             rows += spice_rows(race, key[1], key[2], deck.arrivals(race, points["race"], kit.corner(key[1]).vdd),
                                section)
         except RaceError as error:
-            broken.setdefault(key[:2], f"{key[2]}: {error}")
-    failures["runs"] += [f"{race} {pvt}: {why}" for (race, pvt), why in sorted(broken.items())]
+            broken.setdefault(key[:2], f"{key[0]} {key[1]} {key[2]}: {error}")
+    failures["runs"] += [why for _, why in sorted(broken.items())]
 
     # OPENSTA, EVERY CORNER
     settings = sta.Settings(section["period_ps"], section["input_slew_ps"], section["hold_ps"], section["setup_ps"],

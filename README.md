@@ -2,7 +2,7 @@
 
 itwire times clock and data races on ASAP7 against metal variation that differs from layer to layer. Each routing layer moves between a low and a high RC state on its own, and a race is timed at every combination of layer states, in OpenSTA from our own models and in ngspice at transistor level. The method follows the paper Process and Environmental Variation Impacts on ASIC Timing (section Modeling Inter-die Variation at the Chip Level).
 
-The timing models are our own. Cells are characterised in ngspice from the kit's extracted netlists into NLDM Liberty at the PVT corners tt, ff and ss, and every number in a written table comes from those runs. A failed run is never given a default value.
+The timing models are our own. Cells are characterised in ngspice from the kit's extracted netlists, with every resistor below 0.01 ohm raised to 0.01 ohm, into NLDM Liberty at the PVT corners tt, ff and ss, and every number in a written table comes from those runs. A failed run is never given a default value.
 
 What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (20 cells in each of R, L and SL at tt, ff and ss) has been characterised and signed off outside CI: `signoff run` passed its arcs, logic and kit-median checks on 168 of its 180 cell-corners, and the other 12 were left out of the Liberty with their causes (`reports/central-library.md`, recorded in `reports/central-library.toml`). A later change of the output parser in `src/itwire/ngspice.py` made that record stale. R was then characterised and signed off again with the changed parser, with the same 55 of its 60 cell-corners signed off. L and SL stand stale in `signoff/pending`, each cell with its row, until they are run again. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every cell-corner, stage and format still to come.
 
@@ -59,7 +59,7 @@ Each stage writes its whole output into a new folder beside `--out` and moves it
 
 | under `--out` | contents |
 |---|---|
-| the set | characterise: one Liberty file a PVT corner and `summary.json`; route: one net description a net and `refused.txt`; extract: `spef/`, `rc/`, the design's Verilog and OpenSTA's log; reduce: `pi.csv` and `summary.json` |
+| the set | characterise: one Liberty file a PVT corner, `summary.json` and `netlists/` (each cell's netlist as characterised, which the sign-off configurations hand to `signoff`); route: one net description a net and `refused.txt`; extract: `spef/`, `rc/`, the design's Verilog and OpenSTA's log; reduce: `pi.csv` and `summary.json` |
 | `manifest.json` | written last: the commit, the hash of the spec tables that the stage reads, the hash of every input (deck templates, measurement code, kit and platform files) and of the previous stages' manifests, and the hash of every file of the set |
 | `work/` | run folders and netlists of the live run; a failed ngspice run keeps its folder there for its log |
 
@@ -74,15 +74,16 @@ SIGTERM is handled as a Ctrl-C, and the exit status is 130 after a Ctrl-C and 14
 | cells | `spec/cells.toml` gives each cell's function in Liberty syntax; the sample names the cells, flavour and corners |
 | side states | every state of the other inputs under which the output follows the pin gets a `when` group; one group with no `when` holds the slowest state at each grid point, except where the states differ in sense (XOR2) |
 | input edge | a straight ramp whose 10 to 90 % time is the table's slew |
-| delay, slew | 50 % to 50 %, and 10 % to 90 % of the output; every delay and slew row must rise with load, or its cell-corner fails with the row named |
+| delay, slew | 50 % to 50 %, and 10 % to 90 % of the output's own edge (the far threshold's last crossing, so a coupling dip ahead of the edge is left out); every delay and slew row must rise with load, or its cell-corner fails with the row named |
 | sound run | the output starts and ends within 1 % of VDD of its rails and crosses 50 % once, between its 10 and 90 % crossings; a delay may then be negative (fast SL cells under slow input edges) |
 | grid | 7 points per axis (slew 5 to 320 ps, load over the kit's own span for that cell, with 0.36 fF put in front where that span starts higher), then midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5 % and 1 ps, for at most 3 rounds and 13 points per axis |
-| maximum step | a tenth of the input slew, from 0.2 to 2 ps, given in every `.tran`; at ff the 5 ps row is rerun at half the step and must move no delay or slew by more than 0.1 ps or 0.5 % |
-| pin capacitance | charge into the pin over its own 40 ps ramp, rise and fall apart, the largest over side states, outputs loaded with the first load index |
+| maximum step | given in every `.tran`: the first load of a run at most 0.5 ps, every later load the smaller of the input-slew step (a tenth of the input slew, from 0.2 to 2 ps) and a twentieth of the previous load's output slew; at ff the first load of every slew row and the whole 5 ps row are rerun at half of every step and must move no delay or slew by more than 0.1 ps or 0.5 % |
+| settled stop | a transient stops once its input ramp has ended and its output lies within 0.1 % of its rail, or at its planned stop |
+| pin capacitance | charge into the pin over its own 40 ps ramp, rise and fall apart, the largest over side states, outputs loaded with 5.5 fF; at the spec's `pin_check` corners INVx1 driving the pin must match INVx1 driving the Liberty's value within 10 % in delay, in the side state of that value |
 | internal energy | VDD's energy over the run, less the leakage of the start and end states and less C V^2 of the load where VDD charges it |
 | leakage | each input state at its operating point; the cell's figure is the mean |
 
-Every ngspice run is cached under `~/.cache/itwire` (`--cache` moves it). The key is the hash of the deck with every included file's path replaced by the hash of its contents, of `.spiceinit` and the OSDI file it loads, of the ngspice version and of the code that parses ngspice's output, so the same deck hits from any output folder and a corrected parser or model misses. A cache entry that cannot be read is named and run again. Each run has its own folder and one thread. The size of the CI sample is held by count: `spec/ci.toml` bounds the runs (from ngspice or the cache) and analyses, and characterisation stops at the first run past either. The printed summary gives the runs, the ngspice runs and the cache hits apart.
+Every ngspice run is cached under `~/.cache/itwire` (`--cache` moves it). The key is the hash of the deck with every included file's path replaced by the hash of its contents, of `.spiceinit` and the OSDI file it loads, of the ngspice version and of the whole module that parses ngspice's output (`src/itwire/ngspice.py`), so the same deck hits from any output folder and a corrected parser or model misses. A cache entry that cannot be read is named and run again. Each run has its own folder and one thread. The size of the CI sample is held by count: `spec/ci.toml` bounds the runs (from ngspice or the cache) and analyses, and characterisation stops at the first run past either. The printed summary gives the runs, the ngspice runs and the cache hits apart.
 
 While `itwire characterise` and `itwire reduce` run, a progress bar on standard error shows the runs done against the runs submitted so far (the total grows as each cell submits its next wave), the cache hits, the ngspice seconds and, for characterisation, the cell-corners finished out of the sample. The bar is off when standard error is not a terminal, as in CI, and it never writes to standard output, which carries the stage's summary.
 

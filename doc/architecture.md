@@ -26,6 +26,7 @@ ASAP7 is the only kit for now. Everything that is special to it lives in one mod
 |---|---|
 | cell netlists | `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp`, extracted, with `PM_` subcircuits for the pin networks |
 | device fix-up | MOS lines become OSDI instances (`N` prefix) and lose `W=`, because `nfin` sets the width |
+| resistor floor | every resistor below 0.01 ohm in a cell netlist is raised to 0.01 ohm (below) |
 | models | `models/ngspice/7nm_{TT,FF,SS}.pm`, with `models/osdi/bsimcmg.osdi` loaded by `osdi` in `.spiceinit` |
 | PVT corners | tt 0.70 V 25 C, ff 0.77 V 0 C, ss 0.63 V 100 C (the conditions of the kit's own Liberty, so the reference comparison is like for like) |
 | Liberty units | 1 ps, 1 fF, 1 kohm, 1 V, 1 mA, 1 pW leakage; internal energy in fJ (V times fF) |
@@ -38,10 +39,20 @@ Two hazards of the platform files are handled where they are read:
 
 - The file sets M1's capacitance to 1e-10 as a placeholder. We never route on M1, and the reader refuses any routing layer whose capacitance is below 0.01 fF/um.
 - The units of `set_layer_rc` are the platform Liberty's. The reader takes them from the kit module, and a test holds one M2 segment against a hand calculation (10 um of M2 is 0.462 kohm and 1.845 fF).
+- The cell netlists hold resistors of 1e-5 ohm, 251 in each flavour's file in 112 of its 208 cells (among the central cells in BUFx2 to BUFx5, XOR2x1, XOR2x2 and MAJx2). Their 1e5 S conductance leaves rounding noise of about 1.5e-11 A in solved branch currents, ten times ngspice's tolerance on a leakage-sized current, so an operating point converged or not by rounding luck (it flipped with the linear solver, with 0.001 C and with the nodeset). A design review's probe, over 22 input states of the failing cell-corners of the first central run at 5 temperatures within 0.01 C (110 states), measured the starts below; the fix-up takes the best of them and raises every resistor below 0.01 ohm to 0.01 ohm. The kit's next values, 0.0309 and 0.0463 ohm, stay.
+
+  | start | failing states clean | healthy cells against the first deck | leakage spread over 0.02 C |
+  |---|---|---|---|
+  | the first central run's deck | 95 of 110 | - | 1.91 % |
+  | power-up from 0 V (`uic`) | 44 of 110 | 0.45 % | 9.37 % |
+  | `.nodeset` of every internal node | 96 of 110 | 0.44 % | 0.11 % |
+  | every resistor below 0.01 ohm raised to 0.01 ohm | 110 of 110 | 0.00 % | 0.11 % |
+
+  `tests/test_kit.py` holds a 1e-5 ohm line raised and a 0.0309 ohm line kept, and `tests/test_floor.py` holds BUFx2 R at tt (A rising, 20 ps, 1.44 fF) within 0.01 % of the kit's own netlist in delay and slew, by a second simulation of each. `signoff` must simulate the same netlist (design review R4-1), or its own runs of these cells pass or fail by the same rounding luck: the characterise stage writes each cell's netlist as characterised into its set (`netlists/CELL.sp`), and every sign-off configuration hands it over with the `netlist` key that `signoff help models` documents. `signoff` itself raises every resistor below 0.05 ohm in the netlist of its transient runs and below 1 ohm in that of its leakage runs (its run folders hold the raised copies, `netlist.0.05.spice` and `netlist.1.spice`; the 0.05 ohm copy of INVx1 is our `netlists/INVx1_ASAP7_75t_R.sp` with exactly that change, read at the CI sign-off of this build), so its netlists and ours differ in those resistors only.
 
 ## Characterisation
 
-We characterise the kit's cells from their extracted SPICE netlists, which is also the netlist that `signoff` simulates. The central cells are the same in each threshold flavour (R, L, SL):
+We characterise the kit's cells from their extracted SPICE netlists with the resistor floor above, and hand `signoff` the same netlists. The central cells are the same in each threshold flavour (R, L, SL):
 
 | kind | cells |
 |---|---|
@@ -63,14 +74,17 @@ Method:
 - Every output pin gets `max_capacitance` at its last load index, and every input pin `max_transition` at the last slew index, so no user of the library is led outside the tables.
 - A 50 % to 50 % delay can be negative: a fast cell (SL at ff) under a slow input edge and a light load switches its output before its input crosses 50 %, and the kit's own SL tables hold such delays. A negative delay is kept where the run is sound and refused otherwise. Every arc run is held to the same rules, whatever the sign of its delay: the output starts and ends within 1 % of VDD of its rails, it crosses 50 % exactly once (its first and last crossing agree to 0.01 ps, at the delay's own crossing), and its 10, 50 and 90 % crossings come in order.
 - The load index must cover the lightest load that a race hands the cell (one INVx1 pin behind a short wire, about 0.6 fF), because OpenSTA extrapolates below the first index in silence just as it does past the last. We do both: every output's index starts at 0.36 fF (the kit's first index of its xp5 cells), and the route and race stages refuse a net whose all-`L` load, pins included, lies below its driver's first index, as they refuse one whose all-`H` load passes the last. `tests/test_nets.py` holds a load 1 % below and 1 % above the first index.
-- Pin capacitance is charge over swing at the pin, rise and fall apart, the largest over side states. The charge is taken over the input's own 40 ps ramp with every output loaded by its first load index, so the Miller charge of an output that switches inside the ramp is included.
+- Pin capacitance is charge over swing at the pin, rise and fall apart, the largest over side states. The charge is taken over the input's own 40 ps ramp, so the Miller charge of an output that switches inside the ramp is included. Every output is then loaded by 5.5 fF, a load that does not follow the table grid: the median wire capacitance of the search population's nets at nominal (559 nets of `spec/population.toml`, run at 4a50db9). It was first the first load index, and moving that index from 1.44 to 0.36 fF moved INVx2's input capacitance at ss from 1.015 to 1.084 fF (+7 %) and a review's timed path by 0.4 ps. A second simulation holds the figure, at tt for every input of the CI sample (the `pin_check` corners of the spec): in one deck the kit's INVx1 of the flavour, under a 20 ps input ramp, drives the cell's real input with its output under the same 5.5 fF, and beside it a capacitor of the Liberty's value. The two driver delays must agree within the path bound (10 %). Liberty holds one capacitance a pin and edge, the largest over the side states, so the check is gated on the side state that the figure came from and the other states are reported beside it; `reports/first-cells.md` gives every figure.
+- A slew is measured on the output's own edge: from the last crossing of the far threshold to the first crossing of the near one. A coupling dip ahead of the edge (XOR2x1 R at ss dips below 90 % before its fall, and the first central run read its fall transition as 41.2 ps at 0.63 fF) is not part of the transition, and a dip that crosses 50 % fails the run on the single-crossing rule. `tests/test_arc_deck.py` runs the deck on hand-set output waveforms: a dip to 85 % ahead of a 16 ps fall reads 16 ps, and a dip to 43 % fails.
 - Internal energy is the supply energy of one transition less leakage and the load's C V^2 where the supply charges the load. Leakage is given for each input state, and the cell's leakage is their mean.
-- Leakage is the power of VDD and the input sources at the operating point, with VDD's current taken as the current that returns through VSS and the inputs. The kit's pin networks hold resistors of a few milliohms, and the solved VDD branch current carries a residual across them, while the VSS and input currents agree between solvers. `tests/test_leakage_residual.py` runs BUFx2 at tt with A low: the sum of the source currents is over 10 pA with the kit's netlist and under 1 pA with those resistors raised to 1 ohm, and the VSS current moves by less than 0.1 %.
+- Leakage is the power of VDD and the input sources at the operating point, with VDD's current taken as the current that returns through VSS and the inputs. The kit's pin networks hold resistors of a few milliohms, and the solved VDD branch current carries a residual across them, while the VSS and input currents agree between solvers. `tests/test_leakage_residual.py` runs BUFx2 at tt with A low: the sum of the source currents is over 10 pA with the kit's netlist and under 1 pA under the resistor floor and with those resistors raised to 1 ohm, and the VSS current moves by less than 0.1 %. With the floor the VDD branch current would serve as well; the measure still takes the returning current.
 - Every deck uses the KLU solver and sets each output's `.nodeset` to its logic level. With the default solver the operating point of BUFx2 with A low does not converge at tt and ss.
-- A run fails on any ngspice line that reports an error, a failed measurement, a singular matrix or a time step too small, with two exceptions, each matched line by line and tested in `tests/test_ngspice.py`:
+- A run fails on any ngspice line that reports an error, a failed measurement, an interrupted analysis, a singular matrix or a time step too small, with three exceptions, each matched line by line and tested in `tests/test_ngspice.py`:
   - a singular matrix in an operating point that ngspice's dynamic gmin stepping then completes, the warning coming just before the stepping starts or inside it with nothing else between start and completion. The warning names an internal node (AO22x1 SL at tt, `nm5#t` of one device's OSDI model; a playback run of clock3 at ff, `n_4_12` of its driver), and the stepping ends at the normal gmin, so the solution is the circuit's own;
-  - a time step too small at a point's stop time, where that point's last time point is its stop time. The point's last time point is then its stop time, and ngspice reports the failure at that time with a step at its smallest (BUFx2 SL at tt, 92.16 fF). On that deck 4 of 80 stop times between 1.6 and 1.8 ns failed this way, and the failing ones changed with the print step, so no deck setting avoids it. Every measurement ends a maximum step before the stop time, and exit status 1 is accepted only for such a run.
-- Every `.tran` gives its maximum step (the fourth argument) explicitly. Without it ngspice takes the print step as the maximum step whenever the print step is below a fiftieth of the span, so a fine print step silently becomes a fine internal step. The maximum step is a rule of the fastest edge in the deck, fixed by a halving test: halving it moves no delay or slew by more than 0.1 ps or 0.5 %. The test runs at ff on the 5 ps slew row and on one race deck at ff and at ss. (Planning figures, timed once on an 8-core machine before the project's own runs and not repeated since: a 2 ns race deck took 232 s with a 0.2 ps print step and no maximum step, 1.45 s with a 0.25 ps print step and a 2 ps maximum step, and 7.0 s with a 1 ps maximum step, all within 0.02 ps of each other.)
+  - a time step too small at a point's stop time, where that point's last time point is its stop time. The point's last time point is then its stop time, and ngspice reports the failure at that time with a step at its smallest (BUFx2 SL at tt, 92.16 fF). On that deck 4 of 80 stop times between 1.6 and 1.8 ns failed this way, and the failing ones changed with the print step, so no deck setting avoids it. Every measurement ends a maximum step before the stop time, and exit status 1 is accepted only for such a run. The deck prints the planned stop time and the last time point apart, so a failure at 210 ps of a planned 700 ps is not forgiven (design review R4-9);
+  - the pause of a settled stop (below): the line that names the met condition, `doAnalyses: pause requested` and `tran simulation interrupted`, in that order with only blank lines between. Where the transient's operating point came from a completed dynamic gmin stepping, its note the line before the condition, ngspice prints that stepping's stale `doAnalyses: Too many iterations without convergence` in place of the pause request (XOR2xp5 R at ff, A rising with B low), and only there is that line forgiven.
+- Every `.tran` gives its maximum step (the fourth argument) explicitly. Without it ngspice takes the print step as the maximum step whenever the print step is below a fiftieth of the span, so a fine print step silently becomes a fine internal step. The maximum step is a rule of the fastest edge in the run, input or output, fixed by a halving test: halving every step of the rule moves no delay or slew by more than 0.1 ps or 0.5 %. The output can be the faster edge: INVx2 at tt under a 20 ps input fall and 0.36 fF switches in about 5.7 ps, and a step of a tenth of the input slew capped at 2 ps read its slew 0.7 ps high (a design review's runs). The input-slew step is a tenth of the input slew, from 0.2 to 2 ps. The deck runs a row's loads lightest first and sizes each load's step in its `.control` loop: the first load of every run (refinement and retries included), which has no previous load and the fastest output of its row, takes at most 0.5 ps (measured within 0.06 ps of a fine step at 10 to 40 ps; design review R4-6), and every later load the smaller of the input-slew step and a twentieth of the previous load's output slew. Never the output's step alone: five trial decks that used it stopped with a time step too small inside the input ramp (R4-8). The deck prints each load's step, and the characteriser refuses a run whose step is not the rule's. The error follows the ratio of step to output slew, so the halving test at ff halves the first load of every slew row and reruns the whole 5 ps row (R4-7), and one race deck is halved at ff and at ss. `tests/test_arc_deck.py` holds a deck whose output is slower than its input to the input-slew step, one whose output is faster to the output's share, and a step off the rule either way to a failure.
+- A transient stops once its input ramp has ended and its output lies within 0.1 % of its rail (`stop when`, on both sides of the rail, so an undershoot does not stop it), instead of running to a stop time sized for the last load. A design review found 63 % of the time points of 192 analyses in that settled tail, and a settled stop ran 104 rows 1.93 times faster with every delay and slew identical; at 0.5 % three runs failed the end check. The energy integral and the end checks take the time at which the run stopped. A run that ended before its planned stop must end with its output within 0.1 % of its rail. The parser's version in the cache key is the hash of its whole module (R4-10), so a changed rule of what ngspice may print misses every old entry. (Planning figures, timed once on an 8-core machine before the project's own runs and not repeated since: a 2 ns race deck took 232 s with a 0.2 ps print step and no maximum step, 1.45 s with a 0.25 ps print step and a 2 ps maximum step, and 7.0 s with a 1 ps maximum step, all within 0.02 ps of each other.)
 
 `signoff run` judges the Liberty (kind `models`): OpenSTA and Yosys read it, its arcs and senses agree with the netlist, delays and slews agree with fresh ngspice runs at grid points and between them to 5 % or 2 ps, and the median error against the kit's own tables is held to 10 %. The kit's `.sp` netlists carry its extracted parasitics, so the locked limits tighten `reference_plain_pct` from 25 to the 10 % that extracted netlists get. A cell or corner whose model misses is left out of the written library and listed in `signoff/pending` by name with its measured error.
 
@@ -282,6 +296,7 @@ From these:
 
 - The central library (180 cell-corners), measured in the first central run (commit 84e7373, 7 ngspice workers on 8 cores, summaries behind `reports/central-library.md`): 18,055 ngspice runs holding 119,299 analyses (an analysis is one grid or midpoint load of one arc at one input slew, or one operating point), 8.35 core-hours of ngspice time and 4,540 s of wall time for the three flavours. The plan had counted 100,000 to 130,000 analyses and 5 to 7 core-hours. XOR2x2 is the slowest cell: its 5 ps rows at ss run for 4 to 5 minutes each. It is never run whole in CI.
 - A race deck holds both root edges, after the PVT corner's settle time: 1000 + 2 x 1000 ps at tt, 700 + 2 x 500 ps at ff and 1500 + 2 x 1500 ps at ss, at a 2 ps maximum step. Measured on the search population (100 races, 7 to 12 cells, cold cache, summaries of commits d7d6ab2 for ff and ss and 52424b9 for tt), a deck runs for 2.20 s of ngspice time at tt, 1.48 s at ff and 3.34 s at ss. The whole sweep of 14,736 decks is 34,493 s (9.58 core-hours) of ngspice time, and 15,936 OpenSTA runs add little. The first run (commit d7d6ab2, 7 workers on 8 cores) took 4,991 s of wall time for all three PVT corners, and the rerun of tt with its longer decks (commit 52424b9, 6 workers) 2,263 s with ff and ss from the cache. The N+1 search alone reads 4,343 of the sweep's corners.
+- The CI sample (21 cell-corners) under the step and stop rules of design review R4-6 to R4-10 and the pin-capacitance check, cold cache but for 213 runs, 7 workers on 8 cores, at 28a9806 with issue 18's changes: 3,438 runs holding 19,450 analyses and 2,294 s of ngspice time, against 3,034 runs, 17,698 analyses and about 3,180 s before (`reports/first-cells.md` of commit 121a6a1). The settled stop more than pays for the finer first-load step and the wider halving test.
 - The CI sample is set by count from these figures, measured again on two cores.
 
 ## Later
