@@ -4,7 +4,7 @@ itwire times clock and data races on ASAP7 against metal variation that differs 
 
 The timing models are our own. Cells are characterised in ngspice from the kit's extracted netlists, with every resistor below 0.01 ohm raised to 0.01 ohm, into NLDM Liberty at the PVT corners tt, ff and ss, and every number in a written table comes from those runs. A failed run is never given a default value.
 
-What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (20 cells in each of R, L and SL at tt, ff and ss) has been characterised and signed off outside CI: `signoff run` passed its arcs, logic and kit-median checks on 168 of its 180 cell-corners, and the other 12 were left out of the Liberty with their causes (`reports/central-library.md`, recorded in `reports/central-library.toml`). A later change of the output parser in `src/itwire/ngspice.py` made that record stale. R was then characterised and signed off again with the changed parser, with the same 55 of its 60 cell-corners signed off. L and SL stand stale in `signoff/pending`, each cell with its row, until they are run again. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every cell-corner, stage and format still to come.
+What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (20 cells in each of R, L and SL at tt, ff and ss) has been characterised and signed off outside CI: `signoff run` passed its arcs, logic and kit-median checks on 168 of its 180 cell-corners, and the other 12 were left out of the Liberty with their causes (`reports/central-library.md`, recorded in `reports/central-library.toml`). A later change of the output parser in `src/itwire/ngspice.py` made that record stale. R was then characterised and signed off again with the changed parser, with the same 55 of its 60 cell-corners signed off. The resistor floor, the step and stop rules, the own-edge slew and the fixed pin-capacitance load then changed the characterisation inputs, so all three flavours stand stale in `signoff/pending`, each cell with its row, until they are run again. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every cell-corner, stage and format still to come.
 
 ## Tools
 
