@@ -84,10 +84,11 @@ def sample(tmp_path, monkeypatch):
     netlists = tmp_path / "netlists"
     netlists.mkdir()
 
-    def fake_cell(kit, name, functions, corner, work, pin_check):
+    def fake_cell(kit, name, functions, corner, work, pin_check, load_floor):
         netlist = netlists / f"{name}.sp"
         netlist.write_text(f".subckt {name} A Y VDD VSS\n.ends\n")
-        return types.SimpleNamespace(name=name, corner=corner, netlist=netlist, pin_check=pin_check)
+        return types.SimpleNamespace(name=name, corner=corner, netlist=netlist, pin_check=pin_check,
+                                     load_floor=load_floor)
     monkeypatch.setattr(stage, "_cell", fake_cell)
     cells = tmp_path / "cells.toml"
     cells.write_text('[cell.INVa]\nY = "!A"\n[cell.INVb]\nY = "!A"\n')
@@ -174,6 +175,11 @@ BAD_SPECS = {
     "pin check at another corner": SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt"]\npin_check = ["ss"]'),
     "pin check twice": SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt"]\npin_check = ["tt", "tt"]'),
     "pin check not a list": SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt"]\npin_check = "tt"'),
+    "kit first load of another cell": SPEC.format(omit="").replace(
+        'corners = ["tt"]', 'corners = ["tt"]\nkit_first_load = {INVc = "slew falls with load"}'),
+    "kit first load without a reason": SPEC.format(omit="").replace(
+        'corners = ["tt"]', 'corners = ["tt"]\nkit_first_load = {INVa = " "}'),
+    "kit first load as a list": SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt"]\nkit_first_load = ["INVa"]'),
 }
 
 
@@ -228,3 +234,16 @@ def test_pin_check_runs_at_its_corners_only(sample, monkeypatch):
     stage.run(spec, cells, out, log=lambda text: None)
     assert checked == {("INVa_R", "tt"): False, ("INVb_R", "tt"): False, ("INVa_R", "ss"): True,
                        ("INVb_R", "ss"): True}
+
+
+def test_kit_first_load_names_the_cells_that_start_at_the_kit_index(sample, monkeypatch):
+    made = {}
+
+    def one(cell, pool):
+        made[cell.name] = cell.load_floor
+        return fake_one(set())(cell, pool)
+    monkeypatch.setattr(stage, "_one", one)
+    spec, cells, out = sample(text=SPEC.format(omit="").replace(
+        'corners = ["tt"]', 'corners = ["tt"]\nkit_first_load = {INVb = "fall transition drops with load"}'))
+    stage.run(spec, cells, out, log=lambda text: None)
+    assert made == {"INVa_R": True, "INVb_R": False}

@@ -137,6 +137,15 @@ def test_pin_capacitance_does_not_follow_the_grid(switch_kit, cases, tmp_path):
         assert found[0][key] == found[1][key]
 
 
+def test_cell_named_for_the_kit_first_load_starts_there(switch_kit, cases, tmp_path):
+    kept = Cell(switch_kit, "SWITCH_COUPLED", {"Y": "!A"}, "tt", tmp_path, netlist=cases / "switch_coupled.sp",
+                load_range=LOAD_RANGE, area=1.0)
+    from_kit = Cell(switch_kit, "SWITCH_COUPLED", {"Y": "!A"}, "tt", tmp_path, netlist=cases / "switch_coupled.sp",
+                    load_range=LOAD_RANGE, area=1.0, load_floor=False)
+    assert kept.loads[:2] == [LOAD_FLOOR_FF, LOAD_RANGE[0]]
+    assert from_kit.loads[0] == LOAD_RANGE[0] and len(from_kit.loads) == 7
+
+
 def test_rise_and_fall_capacitance_differ(coupled):
     _, result = coupled
     rise, fall = result.inputs["A"]["rise_capacitance"], result.inputs["A"]["fall_capacitance"]

@@ -27,7 +27,9 @@ PIN_CHECK_PCT = 10.0
 PIN_CHECK_VALUES = ("t_stop", "t_reached", "d_real", "d_cap", "s_real", "s_cap")
 # The first load index of every output: the kit's first index of its xp5 cells, below one INVx1 pin (about 0.6 fF),
 # the lightest load that the route and race stages hand a driver. A cell whose kit span starts higher gets it as
-# an extra point below its own span, so no stage reads a table below its first load index.
+# an extra point below its own span, so no stage reads a table below its first load index. A spec's
+# kit_first_load names the cells that start at the kit's own first index instead, where a slew row falls with load
+# below it; the route and race stages refuse a lighter load for them.
 LOAD_FLOOR_FF = 0.36
 SETTLE_BASE_PS = 200.0
 SETTLE_AT_LAST_LOAD_PS = 1500.0
@@ -164,7 +166,7 @@ class ArcGroup:
 # CELL
 class Cell:
     def __init__(self, kit, name, functions, corner_name, workdir, netlist=None, load_range=None, area=None,
-                 pin_check=False):
+                 pin_check=False, load_floor=True):
         self.kit = kit
         self.name = name
         self.corner = kit.corner(corner_name)
@@ -188,7 +190,7 @@ class Cell:
         first_load, last_load = load_range or kit.load_range(name, corner_name)
         self.slews = grid.geometric(SLEW_FIRST_PS, SLEW_LAST_PS, START_POINTS)
         self.loads = grid.geometric(first_load, last_load, START_POINTS)
-        if first_load > LOAD_FLOOR_FF:
+        if load_floor and first_load > LOAD_FLOOR_FF:
             self.loads.insert(0, LOAD_FLOOR_FF)
         self.area = area if area is not None else kit.cell_area(name)
         self.groups = []

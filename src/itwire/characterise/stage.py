@@ -61,6 +61,10 @@ def read_sample(spec_path, cells_path):
         if short not in functions:
             raise SpecError(f"{cells_path}: no function for {short}")
     names = {short: kit.cell_name(short, section["flavour"]) for short in section["cells"]}
+    from_kit = section.get("kit_first_load", {})
+    if (not isinstance(from_kit, dict) or not set(from_kit) <= set(names)
+            or not all(isinstance(why, str) and why.strip() for why in from_kit.values())):
+        raise SpecError(f"{spec_path}: [characterise] kit_first_load must map sample cells to their reasons")
     checked = section.get("pin_check", [])
     if (not isinstance(checked, list) or not all(isinstance(c, str) for c in checked)
             or not set(checked) <= set(section["corners"]) or len(set(checked)) != len(checked)):
@@ -88,7 +92,8 @@ def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, lo
     inputs = [cells_path] + kit.characterise_inputs(list(names.values()), section["flavour"], section["corners"])
     with OutputSet(out_dir, "characterise", spec_path, ("characterise", "budget"), inputs) as output:
         cells = {(name, corner_name): _cell(kit, name, functions[short], corner_name, output.work,
-                                            corner_name in section.get("pin_check", []))
+                                            corner_name in section.get("pin_check", []),
+                                            short not in section.get("kit_first_load", {}))
                  for corner_name in section["corners"] for short, name in names.items()}
         summary, results, by_owner = _characterise(cells, output, workers, cache, keep, budget, log, command,
                                                    spec_path, scheduler)
@@ -175,8 +180,8 @@ def _write_netlists(names, cells, output):
         (folder / f"{name}.sp").write_text(texts.pop())
 
 
-def _cell(kit, name, functions, corner_name, work, pin_check=False):
-    return Cell(kit, name, functions, corner_name, work, pin_check=pin_check)
+def _cell(kit, name, functions, corner_name, work, pin_check=False, load_floor=True):
+    return Cell(kit, name, functions, corner_name, work, pin_check=pin_check, load_floor=load_floor)
 
 
 def _one(cell, pool):
