@@ -153,3 +153,35 @@ def test_garbled_pin_row_fails():
     from itwire.characterise.report import pin_rows
     with pytest.raises(ValueError):
         pin_rows({"cells": {"XOR2xp5_R/tt": {"pin_check": [["B", "rise", "A0", True, 0.95]]}}})
+
+
+# CENTRAL REPORT: FIRST RUN, PIN CHECK AND MAPPING
+def test_central_report_sets_the_run_beside_the_first_and_counts_the_pin_check(tmp_path):
+    runs = {"R": central_run(tmp_path, "R")}
+    summary = json.loads(runs["R"]["summary"].read_text())
+    summary["cells"]["INV_R/tt"]["pin_check"] = [
+        ["A", "rise", "none", True, 0.5, 0.5, 10.0, 10.9, 9.0],
+        ["A", "fall", "B0", True, 0.5, 0.5, 10.0, 9.2, -8.0],
+        ["A", "fall", "B1", False, 0.5, 0.4, 10.0, 11.2, 12.0],
+        ["A", "rise", "B1", False, 0.5, 0.45, 10.0, 10.5, 5.0]]
+    runs["R"]["summary"].write_text(json.dumps(summary))
+    (tmp_path / "map-R.txt").write_text("lib: 1 INV_R\n")
+    runs["R"]["map"] = tmp_path / "map-R.txt"
+    out, csv = tmp_path / "central.md", tmp_path / "pins.csv"
+    report.write_central(runs, out, {"arc_error_pct": 5, "arc_error_ps": 2}, "7", 8, lambda manifest: "h", None, csv)
+    text = out.read_text()
+    assert "| first central run, commit 84e7373 | 20 | 6655 | 8 | 18055 | 119299 | 9.29 |" in text
+    assert "| this run, abc1234 (R) | 1 | 600 | 8 | 100 | 700 | 1.00 |" in text
+    # 4 rows, 2 gated, the larger gated error 9 % in size, one other state past 10 %
+    assert "4 rows, 2 gated, the largest gated error 9.00 % (bound 10 %), 1 rows of other side states" in text
+    assert "`itwire map`: lib: 1 INV_R" in text
+    lines = csv.read_text().splitlines()
+    assert len(lines) == 5 and lines[3] == "R,INV_R/tt,A,fall,B1,no,0.5,0.4,10.0,11.2,12.0"
+
+
+def test_central_report_with_a_missing_map_output_fails(tmp_path):
+    runs = {"R": central_run(tmp_path, "R")}
+    runs["R"]["map"] = tmp_path / "no-map.txt"
+    with pytest.raises(OSError):
+        report.write_central(runs, tmp_path / "central.md", {"arc_error_pct": 5, "arc_error_ps": 2}, "7", 8,
+                             lambda manifest: "h")

@@ -112,6 +112,9 @@ def main(argv=None):
     central.add_argument("--times", default="build/central-times.txt", help="lines 'signoff FLAVOUR rc=N SECONDS s'")
     central.add_argument("--limits", default="signoff/itwire.limits.toml")
     central.add_argument("--out", default="reports/central-library.md")
+    central.add_argument("--map", default=None, help="printed output of itwire map on each flavour's Liberty, "
+                                                     "as a pattern with {flavour}")
+    central.add_argument("--pin-csv", default=None, help="also write every pin-check figure to this CSV file")
 
     verdict_parser = commands.add_parser("verdict", help="pass or fail CI on a signoff run and the pending list")
     verdict_parser.add_argument("--signoff", default="build/signoff.txt", help="the printed output of signoff run")
@@ -204,12 +207,13 @@ def main(argv=None):
                 runs[flavour] = {"summary": folder / "summary.json", "manifest": folder / "manifest.json",
                                  "report": args.signoff.format(flavour=flavour),
                                  "output": args.output.format(flavour=flavour), "signoff_seconds": times[flavour],
-                                 "first": firsts.get(flavour)}
+                                 "first": firsts.get(flavour),
+                                 "map": args.map.format(flavour=flavour) if args.map else None}
             workers = [f"{json.loads(Path(run[key]).read_text())['workers']} ({flavour}, {name})"
                        for flavour, run in runs.items()
                        for key, name in (("first", "first run"), ("summary", "written set")) if run.get(key)]
             report.write_central(runs, args.out, limits, ", ".join(dict.fromkeys(workers)), os.cpu_count(),
-                                 record.signoff_hash, args.first_commit)
+                                 record.signoff_hash, args.first_commit, args.pin_csv)
         except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError, report.ReportError) as error:
             print(f"itwire central-report: {error}", file=sys.stderr)
             return 1

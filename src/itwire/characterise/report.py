@@ -173,7 +173,32 @@ def verdict_line(path):
         raise ReportError(str(error)) from None
 
 
-def write_central(runs, out_path, limits, workers, cores, input_hash, first_commit=None):
+# The first central run (commit 84e7373), as its report gave it: the figures that a later run is set beside.
+FIRST_CENTRAL = {"commit": "84e7373", "cells": 20, "cell_corners": 180, "runs": 18055, "analyses": 119299,
+                 "wall_seconds": 6655, "core_hours": 9.29, "cores": 8}
+
+
+def pin_summary(summary, bound):
+    """(gated rows, largest gated error %, rows of other states over the bound) of a flavour's pin check."""
+    rows = [row for stats in summary["cells"].values() for row in stats.get("pin_check", [])]
+    gated = [row for row in rows if row[3]]
+    over = [row for row in rows if not row[3] and abs(row[8]) > bound]
+    return len(rows), len(gated), max((abs(row[8]) for row in gated), default=None), len(over)
+
+
+def write_pin_csv(runs, path):
+    """Every pin-check figure of the central run, one line a pin, edge and side state."""
+    lines = ["flavour,cell_corner,pin,edge,state,gated,liberty_ff,state_ff,into_pin_ps,into_capacitor_ps,error_pct"]
+    for flavour, run in runs.items():
+        summary = _load(run["summary"], "characterisation summary")
+        for key, stats in summary["cells"].items():
+            for pin, edge, state, gated, liberty_ff, own_ff, real, cap, error in stats.get("pin_check", []):
+                lines.append(f"{flavour},{key},{pin},{edge},{state},{'yes' if gated else 'no'},{liberty_ff},"
+                             f"{own_ff},{real},{cap},{error}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_central(runs, out_path, limits, workers, cores, input_hash, first_commit=None, pin_csv=None):
     """The central library report: one section a flavour, from its summary, manifest and signoff run.
 
     runs holds, for each flavour, the paths of its characterise summary and manifest, its signoff report.json and
@@ -201,6 +226,11 @@ def write_central(runs, out_path, limits, workers, cores, input_hash, first_comm
         corners = sorted({key.split("/")[1] for key in summary["cells"]})
         medians = ", ".join(f"{corner} {kit_median(figures, corner):.2f} %" for corner in corners)
         command = re.sub(r"--cache \S+", "--cache CACHE", summary["command"])
+        checked, gated, worst_pin, over = pin_summary(summary, PIN_CHECK_PCT)
+        pin_line = (f" Pin-capacitance check at tt: {checked} rows, {gated} gated, the largest gated error "
+                    f"{worst_pin:.2f} % (bound {PIN_CHECK_PCT:g} %), {over} rows of other side states over the bound."
+                    if checked else " No pin-capacitance check ran.")
+        mapped = (f" `itwire map`: {Path(run['map']).read_text().strip()}" if run.get("map") else "")
         sections += [
             f"## {flavour}",
             "",
@@ -208,7 +238,7 @@ def write_central(runs, out_path, limits, workers, cores, input_hash, first_comm
             f"Kit median error: {medians}. Characterisation-input hash: `{input_hash(manifest)}`"
             + (f", stale today because {stale}." if stale else ", the same as today's.")
             + (f" The set was made from the cache of the run at commit {first_commit}, which made its ngspice runs."
-               if first else ""),
+               if first else "") + pin_line + mapped,
             "",
         ] + ROW_HEAD + cell_rows(summary, worst)
         left = {**{key: _without_paths(why) for key, why in summary["failures"].items()},
@@ -222,10 +252,24 @@ def write_central(runs, out_path, limits, workers, cores, input_hash, first_comm
             totals["wall"] += counted["wall_seconds"]
             totals["ngspice"] += counted["ngspice_seconds"]
         totals["signoff"] += run["signoff_seconds"]
+    cells = sorted({key.split("/")[0].rsplit("_ASAP7_", 1)[0] for run in runs.values()
+                    for part in ("cells", "failures", "omitted")
+                    for key in _load(run["summary"], "characterisation summary")[part]})
+    if pin_csv:
+        write_pin_csv(runs, pin_csv)
+    first_run = FIRST_CENTRAL
+    beside = [
+        "| run | cells a flavour | wall s | cores | runs | analyses | ngspice core-hours |",
+        "|---|---|---|---|---|---|---|",
+        f"| first central run, commit {first_run['commit']} | {first_run['cells']} | {first_run['wall_seconds']} | "
+        f"{first_run['cores']} | {first_run['runs']} | {first_run['analyses']} | {first_run['core_hours']:.2f} |",
+        f"| this run, {', '.join(commits)} | {len(cells)} | {totals['wall']:.0f} | {cores} | {totals['runs']} | "
+        f"{totals['analyses']} | {totals['ngspice'] / 3600:.2f} |",
+    ]
     lines = [
         "# Central library",
         "",
-        f"The 20 central cells in {', '.join(runs)}, characterised into the sets of commits "
+        f"The {len(cells)} central cells in {', '.join(runs)}, characterised into the sets of commits "
         f"{', '.join(commits)} with {workers} ngspice workers on a machine with {cores} cores, then signed off by "
         "`signoff run` one flavour at a time. The Liberty files of this run are bulk results and are not committed; "
         "this report is written by `itwire central-report` from the run's summaries, manifests and signoff "
@@ -240,5 +284,8 @@ def write_central(runs, out_path, limits, workers, cores, input_hash, first_comm
         "",
         ROW_NOTE + " CACHE in a command is the run cache that every run of the library shared.",
         "",
-    ] + sections
+    ] + beside + ["", "The first central run's figures are those of its report; it ran 20 cells a flavour under "
+                  "the step rule and stop time before the resistor floor."] + (
+        ["", f"Every pin-capacitance figure is in `{Path(pin_csv).name}` beside this report."] if pin_csv else []
+    ) + [""] + sections
     Path(out_path).write_text("\n".join(lines))

@@ -61,8 +61,9 @@ We characterise the kit's cells from their extracted SPICE netlists with the res
 | AND-OR | AO22x1, AO22x2 |
 | XOR | XOR2xp5, XOR2x1, XOR2x2 |
 | majority | MAJIxp5, MAJx2 |
+| NAND | NAND2xp5, because ABC maps a design only with a two-input AND-like gate among at least three kinds of cell |
 
-That is 20 cells a flavour, 60 cells, and 180 cell-corners. NAND2xp5 is characterised beside them in the CI sample, because ABC maps a design only when the library holds a two-input AND-like gate; Yosys's mapping of a small design fails on a library of the central cells alone.
+That is 21 cells a flavour, 63 cells, and 189 cell-corners, with 126 arc tables a flavour and corner (an arc table is one input pin, side state and output edge: 14 for the inverters, 12 for the buffers, 48 for AO22, 24 each for XOR2 and MAJ, 4 for NAND2). The counts live in the central specs (`spec/central_{R,L,SL}.toml`), and `tests/test_central_counts.py` computes them from there and holds this paragraph and the sign-off configurations to them (design review R4-5).
 
 Method:
 
@@ -73,7 +74,7 @@ Method:
 - Grid: the slew index spans 5 to 320 ps and the load index spans the range of the kit's template for that drive, with 0.36 fF put in front where that range starts higher. We start from 7 points per axis (8 loads where 0.36 fF was added) and add a midpoint wherever bilinear interpolation misses a simulated midpoint by more than half the arc bound (2.5 % or 1 ps), for at most three rounds and 13 points per axis. Each table carries its own `index_1` and `index_2`.
 - Every output pin gets `max_capacitance` at its last load index, and every input pin `max_transition` at the last slew index, so no user of the library is led outside the tables.
 - A 50 % to 50 % delay can be negative: a fast cell (SL at ff) under a slow input edge and a light load switches its output before its input crosses 50 %, and the kit's own SL tables hold such delays. A negative delay is kept where the run is sound and refused otherwise. Every arc run is held to the same rules, whatever the sign of its delay: the output starts and ends within 1 % of VDD of its rails, it crosses 50 % exactly once (its first and last crossing agree to 0.01 ps, at the delay's own crossing), and its 10, 50 and 90 % crossings come in order.
-- The load index must cover the lightest load that a race hands the cell (one INVx1 pin behind a short wire, about 0.6 fF), because OpenSTA extrapolates below the first index in silence just as it does past the last. We do both: every output's index starts at 0.36 fF (the kit's first index of its xp5 cells), and the route and race stages refuse a net whose all-`L` load, pins included, lies below its driver's first index, as they refuse one whose all-`H` load passes the last. `tests/test_nets.py` holds a load 1 % below and 1 % above the first index.
+- The load index must cover the lightest load that a race hands the cell (one INVx1 pin behind a short wire, about 0.6 fF), because OpenSTA extrapolates below the first index in silence just as it does past the last. We do both: every output's index starts at 0.36 fF (the kit's first index of its xp5 cells), and the route and race stages refuse a net whose all-`L` load, pins included, lies below its driver's first index, as they refuse one whose all-`H` load passes the last. A spec may start a cell's index at the kit's own first index instead (`kit_first_load`, with its reason), where a row falls with load below that index for the circuit's own reasons: in SL at ff under a 320 ps input edge the fall transition of INVx8 drops from 77.035 ps at 0.36 fF to 76.943 ps at 2.88 fF, and that of XOR2x1 (B high) from 93.658 to 93.619 ps at 0.72 fF, and both drops stay, a little larger, at a tenth of the maximum step. The output follows the slow input edge there, and a heavier load moves its edge later along the ramp, where the gate is driven harder, until the load itself takes over. The rule that every delay and slew row rises with load stands; such a cell starts at 5.76 fF (INVx8) or 0.72 fF (XOR2x1), and lighter loads are refused. `tests/test_nets.py` holds a load 1 % below and 1 % above the first index.
 - Pin capacitance is charge over swing at the pin, rise and fall apart, the largest over side states. The charge is taken over the input's own 40 ps ramp, so the Miller charge of an output that switches inside the ramp is included. Every output is then loaded by 5.5 fF, a load that does not follow the table grid: the median wire capacitance of the search population's nets at nominal (559 nets of `spec/population.toml`, run at 4a50db9). It was first the first load index, and moving that index from 1.44 to 0.36 fF moved INVx2's input capacitance at ss from 1.015 to 1.084 fF (+7 %) and a review's timed path by 0.4 ps. A second simulation holds the figure, at tt for every input of the CI sample (the `pin_check` corners of the spec): in one deck the kit's INVx1 of the flavour, under a 20 ps input ramp, drives the cell's real input with its output under the same 5.5 fF, and beside it a capacitor of the Liberty's value. The two driver delays must agree within the path bound (10 %). Liberty holds one capacitance a pin and edge, the largest over the side states, so the check is gated on the side state that the figure came from and the other states are reported beside it; `reports/first-cells.md` gives every figure.
 - A slew is measured on the output's own edge: from the last crossing of the far threshold to the first crossing of the near one. A coupling dip ahead of the edge (XOR2x1 R at ss dips below 90 % before its fall, and the first central run read its fall transition as 41.2 ps at 0.63 fF) is not part of the transition, and a dip that crosses 50 % fails the run on the single-crossing rule. `tests/test_arc_deck.py` runs the deck on hand-set output waveforms: a dip to 85 % ahead of a 16 ps fall reads 16 ps, and a dip to 43 % fails.
 - Internal energy is the supply energy of one transition less leakage and the load's C V^2 where the supply charges the load. Leakage is given for each input state, and the cell's leakage is their mean.
@@ -209,7 +210,7 @@ The method itself misses by a fraction of a picosecond, where two layers interac
 
 ## Releases
 
-The central library (180 cell-corners) and the race population are never run whole in CI. A central cell leaves `signoff/pending` only when a recorded `signoff run` has signed it off at every corner of its spec, and the record of that run carries the characterisation-input hash of its manifest. When the deck templates or the measurement code change, that hash no longer matches and the recorded sign-off is stale. CI then requires a pending row that says so until the library is run and signed off again. No release is cut while the pending list holds a row (second review, case 3).
+The central library (189 cell-corners) and the race population are never run whole in CI. A central cell leaves `signoff/pending` only when a recorded `signoff run` has signed it off at every corner of its spec, and the record of that run carries the characterisation-input hash of its manifest. When the deck templates or the measurement code change, that hash no longer matches and the recorded sign-off is stale. CI then requires a pending row that says so until the library is run and signed off again. No release is cut while the pending list holds a row (second review, case 3).
 
 We keep the record in `reports/central-library.toml`, one `[[run]]` table a flavour. `itwire record` writes a flavour's run, or replaces it, from the characterise manifest, the printed output of `signoff run` and its `report.json`. It refuses a report that read a Liberty file other than the one the manifest lists, and a report that disagrees with the printed output (its verdict, its open checks or checks not run). Only SIGNOFF PASS is recorded, and SIGNOFF OPEN when every open item is the liberty check's `CELL/CORNER/present` for a cell-corner that an `omit` entry of the spec leaves out. Every refusal is one line with exit status 2, and the record file is not touched.
 
@@ -294,7 +295,7 @@ The single-run times below are planning figures, timed once on an 8-core machine
 
 From these:
 
-- The central library (180 cell-corners), measured in the first central run (commit 84e7373, 7 ngspice workers on 8 cores, summaries behind `reports/central-library.md`): 18,055 ngspice runs holding 119,299 analyses (an analysis is one grid or midpoint load of one arc at one input slew, or one operating point), 8.35 core-hours of ngspice time and 4,540 s of wall time for the three flavours. The plan had counted 100,000 to 130,000 analyses and 5 to 7 core-hours. XOR2x2 is the slowest cell: its 5 ps rows at ss run for 4 to 5 minutes each. It is never run whole in CI.
+- The central library of 20 cells a flavour (180 cell-corners), measured in the first central run (commit 84e7373, 7 ngspice workers on 8 cores, summaries behind `reports/central-library.md`): 18,055 ngspice runs holding 119,299 analyses (an analysis is one grid or midpoint load of one arc at one input slew, or one operating point), 8.35 core-hours of ngspice time and 4,540 s of wall time for the three flavours. The plan had counted 100,000 to 130,000 analyses and 5 to 7 core-hours. XOR2x2 is the slowest cell: its 5 ps rows at ss run for 4 to 5 minutes each. It is never run whole in CI.
 - A race deck holds both root edges, after the PVT corner's settle time: 1000 + 2 x 1000 ps at tt, 700 + 2 x 500 ps at ff and 1500 + 2 x 1500 ps at ss, at a 2 ps maximum step. Measured on the search population (100 races, 7 to 12 cells, cold cache, summaries of commits d7d6ab2 for ff and ss and 52424b9 for tt), a deck runs for 2.20 s of ngspice time at tt, 1.48 s at ff and 3.34 s at ss. The whole sweep of 14,736 decks is 34,493 s (9.58 core-hours) of ngspice time, and 15,936 OpenSTA runs add little. The first run (commit d7d6ab2, 7 workers on 8 cores) took 4,991 s of wall time for all three PVT corners, and the rerun of tt with its longer decks (commit 52424b9, 6 workers) 2,263 s with ff and ss from the cache. The N+1 search alone reads 4,343 of the sweep's corners.
 - The CI sample (21 cell-corners) under the step and stop rules of design review R4-6 to R4-10 and the pin-capacitance check, cold cache but for 213 runs, 7 workers on 8 cores, at 28a9806 with issue 18's changes: 3,438 runs holding 19,450 analyses and 2,294 s of ngspice time, against 3,034 runs, 17,698 analyses and about 3,180 s before (`reports/first-cells.md` of commit 121a6a1). The settled stop more than pays for the finer first-load step and the wider halving test.
 - The CI sample is set by count from these figures, measured again on two cores.
