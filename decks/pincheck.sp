@@ -9,6 +9,8 @@ VSS VSS 0 0
 VDRV DRV 0 PWL(0 {v_start} {t0} {v_start} {t1} {v_end})
 {side_sources}
 {nodesets}
+* Both driven nodes start at the level that their edge leaves.
+.nodeset v({pin})={v_from} v(PIN_CAP)={v_from}
 XREAL {real_ports} {driver}
 XCAP {cap_ports} {driver}
 XDUT {ports} {cell}

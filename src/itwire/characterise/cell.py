@@ -330,6 +330,7 @@ class Cell:
             "v_first": low if edge == "rise" else high,
             "v_second": high if edge == "rise" else low,
             "drv_dir": driver_edge,
+            "v_from": 0.0 if edge == "rise" else vdd,
         })
         deck = decks.render("pincheck.sp", fields)
         return jobpool.Job(f"{self.name}/{self.corner.name} {pin} capacitance check {edge} {state.label}", deck,
