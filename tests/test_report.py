@@ -174,7 +174,7 @@ def test_central_report_sets_the_run_beside_the_first_and_counts_the_pin_check(t
     assert "| this run, abc1234 (R) | 1 | 600 | 8 | 100 | 700 | 1.00 |" in text
     # 4 rows, 2 gated, the larger gated error 9 % in size, one other state past 10 %
     assert "4 rows, 2 gated, the largest gated error 9.00 % (bound 10 %), 1 rows of other side states" in text
-    assert "`itwire map`: lib: 1 INV_R" in text
+    assert "`itwire map`: lib: 1 INV_R." in text
     lines = csv.read_text().splitlines()
     assert len(lines) == 5 and lines[3] == "R,INV_R/tt,A,fall,B1,no,0.5,0.4,10.0,11.2,12.0"
 

@@ -230,7 +230,8 @@ def write_central(runs, out_path, limits, workers, cores, input_hash, first_comm
         pin_line = (f" Pin-capacitance check at tt: {checked} rows, {gated} gated, the largest gated error "
                     f"{worst_pin:.2f} % (bound {PIN_CHECK_PCT:g} %), {over} rows of other side states over the bound."
                     if checked else " No pin-capacitance check ran.")
-        mapped = (f" `itwire map`: {Path(run['map']).read_text().strip()}" if run.get("map") else "")
+        mapped = (" `itwire map`: " + "; ".join(Path(run["map"]).read_text().split("\n")).strip("; ") + "."
+                  if run.get("map") else "")
         sections += [
             f"## {flavour}",
             "",
@@ -286,6 +287,8 @@ def write_central(runs, out_path, limits, workers, cores, input_hash, first_comm
         "",
     ] + beside + ["", "The first central run's figures are those of its report; it ran 20 cells a flavour under "
                   "the step rule and stop time before the resistor floor."] + (
-        ["", f"Every pin-capacitance figure is in `{Path(pin_csv).name}` beside this report."] if pin_csv else []
+        ["", f"Every pin-capacitance figure of the cell-corners written to the Liberty is in `{Path(pin_csv).name}` "
+             "beside this report; a cell-corner left out by the check has its gated misses in the list of its "
+             "flavour."] if pin_csv else []
     ) + [""] + sections
     Path(out_path).write_text("\n".join(lines))

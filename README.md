@@ -4,7 +4,7 @@ itwire times clock and data races on ASAP7 against metal variation that differs 
 
 The timing models are our own. Cells are characterised in ngspice from the kit's extracted netlists, with every resistor below 0.01 ohm raised to 0.01 ohm, into NLDM Liberty at the PVT corners tt, ff and ss, and every number in a written table comes from those runs. A failed run is never given a default value.
 
-What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (20 cells in each of R, L and SL at tt, ff and ss) has been characterised and signed off outside CI: `signoff run` passed its arcs, logic and kit-median checks on 168 of its 180 cell-corners, and the other 12 were left out of the Liberty with their causes (`reports/central-library.md`, recorded in `reports/central-library.toml`). A later change of the output parser in `src/itwire/ngspice.py` made that record stale. R was then characterised and signed off again with the changed parser, with the same 55 of its 60 cell-corners signed off. The resistor floor, the step and stop rules, the own-edge slew and the fixed pin-capacitance load then changed the characterisation inputs, so all three flavours stand stale in `signoff/pending`, each cell with its row, until they are run again. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every cell-corner, stage and format still to come.
+What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (21 cells in each of R, L and SL at tt, ff and ss, 189 cell-corners) has been characterised and signed off outside CI with the resistor floor, the step and stop rules and the pin-capacitance check: `signoff run` passed its arcs, logic and kit-median checks on all 158 cell-corners written to the Liberty, and `itwire map` maps a small design onto every central Liberty (`reports/central-library.md`, recorded in `reports/central-library.toml`). The other 31, all at tt, were left out by the pin-capacitance check, each with its measured error in `signoff/pending`: a full-swing NLDM capacitance overstates the load that sets a driver's delay for the larger inverters and buffers and for some L and SL inputs. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every cell-corner, stage and format still to come.
 
 ## Tools
 
@@ -51,7 +51,7 @@ Set up and run the tests:
 
     python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/python -m pytest -q
 
-On two cores the whole of `.ci/run` took 2475 s, 1738 s of it in characterisation (CI run at commit 52424b9, pinned with `taskset -c 6,7` while the search population held the other six cores; the run at commit 49b7253 on an idle machine took 2060 s). The race stage takes 80 s on two cores with a cold cache (commit cbaf6ac, `reports/races.md`), and the search of the CI races at tt 144 decks more. `.ci/run` runs `itwire flow` on a fresh clone, which maps `spec/map_design.v` onto each Liberty with Yosys and ABC (`itwire map`, every cell of the netlist must be a library cell), and it prints `signoff/pending`. NAND2xp5 is characterised beside the central cells because ABC maps a design only when the library holds at least three kinds of cell and among them a two-input AND-like gate. The package must be installed editable, because the deck templates are read from `decks/` in the checkout.
+On two cores the whole of `.ci/run` took 1746 s, 1076 s of it in characterisation (CI run on a clean clone of commit 8089b55, pinned with `taskset -c 0,1` while the central library ran on the other six cores). Before the step and stop rules it took 2497 s, 1724 s of it in characterisation (commit 28a9806). The race stage takes 80 s on two cores with a cold cache (commit cbaf6ac, `reports/races.md`), and the search of the CI races at tt 144 decks more. `.ci/run` runs `itwire flow` on a fresh clone, which maps `spec/map_design.v` onto each Liberty with Yosys and ABC (`itwire map`, every cell of the netlist must be a library cell), and it prints `signoff/pending`. NAND2xp5 is in the CI sample and among the central cells because ABC maps a design only when the library holds at least three kinds of cell and among them a two-input AND-like gate. The package must be installed editable, because the deck templates are read from `decks/` in the checkout.
 
 ## Output sets
 

@@ -75,7 +75,7 @@ Method:
 - Every output pin gets `max_capacitance` at its last load index, and every input pin `max_transition` at the last slew index, so no user of the library is led outside the tables.
 - A 50 % to 50 % delay can be negative: a fast cell (SL at ff) under a slow input edge and a light load switches its output before its input crosses 50 %, and the kit's own SL tables hold such delays. A negative delay is kept where the run is sound and refused otherwise. Every arc run is held to the same rules, whatever the sign of its delay: the output starts and ends within 1 % of VDD of its rails, it crosses 50 % exactly once (its first and last crossing agree to 0.01 ps, at the delay's own crossing), and its 10, 50 and 90 % crossings come in order.
 - The load index must cover the lightest load that a race hands the cell (one INVx1 pin behind a short wire, about 0.6 fF), because OpenSTA extrapolates below the first index in silence just as it does past the last. We do both: every output's index starts at 0.36 fF (the kit's first index of its xp5 cells), and the route and race stages refuse a net whose all-`L` load, pins included, lies below its driver's first index, as they refuse one whose all-`H` load passes the last. A spec may start a cell's index at the kit's own first index instead (`kit_first_load`, with its reason), where a row falls with load below that index for the circuit's own reasons: in SL at ff under a 320 ps input edge the fall transition of INVx8 drops from 77.035 ps at 0.36 fF to 76.943 ps at 2.88 fF, and that of XOR2x1 (B high) from 93.658 to 93.619 ps at 0.72 fF, and both drops stay, a little larger, at a tenth of the maximum step. The output follows the slow input edge there, and a heavier load moves its edge later along the ramp, where the gate is driven harder, until the load itself takes over. The rule that every delay and slew row rises with load stands; such a cell starts at 5.76 fF (INVx8) or 0.72 fF (XOR2x1), and lighter loads are refused. `tests/test_nets.py` holds a load 1 % below and 1 % above the first index.
-- Pin capacitance is charge over swing at the pin, rise and fall apart, the largest over side states. The charge is taken over the input's own 40 ps ramp, so the Miller charge of an output that switches inside the ramp is included. Every output is then loaded by 5.5 fF, a load that does not follow the table grid: the median wire capacitance of the search population's nets at nominal (559 nets of `spec/population.toml`, run at 4a50db9). It was first the first load index, and moving that index from 1.44 to 0.36 fF moved INVx2's input capacitance at ss from 1.015 to 1.084 fF (+7 %) and a review's timed path by 0.4 ps. A second simulation holds the figure, at tt for every input of the CI sample (the `pin_check` corners of the spec): in one deck the kit's INVx1 of the flavour, under a 20 ps input ramp, drives the cell's real input with its output under the same 5.5 fF, and beside it a capacitor of the Liberty's value. The two driver delays must agree within the path bound (10 %). Liberty holds one capacitance a pin and edge, the largest over the side states, so the check is gated on the side state that the figure came from and the other states are reported beside it; `reports/first-cells.md` gives every figure.
+- Pin capacitance is charge over swing at the pin, rise and fall apart, the largest over side states. The charge is taken over the input's own 40 ps ramp, so the Miller charge of an output that switches inside the ramp is included. Every output is then loaded by 5.5 fF, a load that does not follow the table grid: the median wire capacitance of the search population's nets at nominal (559 nets of `spec/population.toml`, run at 4a50db9). It was first the first load index, and moving that index from 1.44 to 0.36 fF moved INVx2's input capacitance at ss from 1.015 to 1.084 fF (+7 %) and a review's timed path by 0.4 ps. A second simulation holds the figure, at tt for every input of the CI sample (the `pin_check` corners of the spec): in one deck the kit's INVx1 of the flavour, under a 20 ps input ramp, drives the cell's real input with its output under the same 5.5 fF, and beside it a capacitor of the Liberty's value. The two driver delays must agree within the path bound (10 %). Liberty holds one capacitance a pin and edge, the largest over the side states, so the check is gated on the side state that the figure came from and the other states are reported beside it; `reports/first-cells.md` gives every figure. In the central run the check left out 31 of the 63 cell-corners at tt (R 6, L 12, SL 13: every inverter from INVx3 up, and INVx2 in SL; BUFx6f, and in L and SL BUFx2 and BUFx3; in L and SL one input each of AO22x1, AO22x2, XOR2xp5 and MAJx2), each by an `omit` entry with its measured error, up to +22 % (INVx8 R). The cause is the definition, not the runs: a driver's 50 % delay is set by the charge that the pin takes up to its own 50 % crossing, while the Miller charge of the input stage comes mostly after it. Probe runs at tt on R cells (not committed) set the two apart: the charge to the input's 50 % crossing over half the swing gave a capacitance within 2 % of the driver's delay for INVx1 to INVx8, BUFx6f and XOR2xp5, where the full-swing charge gave +2 to +22 %; but the same half-swing figure read the driver's slew up to 33 % fast, and for INVx1 and INVx2 it lies 1.34 times under `signoff`'s own charge over swing (0.459 against 0.615 fF, 0.874 against 1.172 fF), at the edge of that check's factor of 1.35. A heavier output load (44 fF) brought INVx8's error to +6 % and left BUFx6f's at +10 %, whose input stage drives only its own second stage. One NLDM capacitance cannot hold both the charge before and after the delay threshold; the receiver capacitances of CCS (`receiver_capacitance1` and `2`) can, and the check is kept as it stands until the library carries them (`later:receiver-capacitance`).
 - A slew is measured on the output's own edge: from the last crossing of the far threshold to the first crossing of the near one. A coupling dip ahead of the edge (XOR2x1 R at ss dips below 90 % before its fall, and the first central run read its fall transition as 41.2 ps at 0.63 fF) is not part of the transition, and a dip that crosses 50 % fails the run on the single-crossing rule. `tests/test_arc_deck.py` runs the deck on hand-set output waveforms: a dip to 85 % ahead of a 16 ps fall reads 16 ps, and a dip to 43 % fails.
 - Internal energy is the supply energy of one transition less leakage and the load's C V^2 where the supply charges the load. Leakage is given for each input state, and the cell's leakage is their mean.
 - Leakage is the power of VDD and the input sources at the operating point, with VDD's current taken as the current that returns through VSS and the inputs. The kit's pin networks hold resistors of a few milliohms, and the solved VDD branch current carries a residual across them, while the VSS and input currents agree between solvers. `tests/test_leakage_residual.py` runs BUFx2 at tt with A low: the sum of the source currents is over 10 pA with the kit's netlist and under 1 pA under the resistor floor and with those resistors raised to 1 ohm, and the VSS current moves by less than 0.1 %. With the floor the VDD branch current would serve as well; the measure still takes the returning current.
@@ -297,6 +297,7 @@ From these:
 
 - The central library of 20 cells a flavour (180 cell-corners), measured in the first central run (commit 84e7373, 7 ngspice workers on 8 cores, summaries behind `reports/central-library.md`): 18,055 ngspice runs holding 119,299 analyses (an analysis is one grid or midpoint load of one arc at one input slew, or one operating point), 8.35 core-hours of ngspice time and 4,540 s of wall time for the three flavours. The plan had counted 100,000 to 130,000 analyses and 5 to 7 core-hours. XOR2x2 is the slowest cell: its 5 ps rows at ss run for 4 to 5 minutes each. It is never run whole in CI.
 - A race deck holds both root edges, after the PVT corner's settle time: 1000 + 2 x 1000 ps at tt, 700 + 2 x 500 ps at ff and 1500 + 2 x 1500 ps at ss, at a 2 ps maximum step. Measured on the search population (100 races, 7 to 12 cells, cold cache, summaries of commits d7d6ab2 for ff and ss and 52424b9 for tt), a deck runs for 2.20 s of ngspice time at tt, 1.48 s at ff and 3.34 s at ss. The whole sweep of 14,736 decks is 34,493 s (9.58 core-hours) of ngspice time, and 15,936 OpenSTA runs add little. The first run (commit d7d6ab2, 7 workers on 8 cores) took 4,991 s of wall time for all three PVT corners, and the rerun of tt with its longer decks (commit 52424b9, 6 workers) 2,263 s with ff and ss from the cache. The N+1 search alone reads 4,343 of the sweep's corners.
+- The central library of 21 cells a flavour (189 cell-corners) under the resistor floor, the step and stop rules and the pin-capacitance check, measured in the central run of `reports/central-library.md` (commit e3ce84c, cold cache, 6 ngspice workers on 8 cores): 19,479 runs holding 111,108 analyses, 3.88 core-hours of ngspice time and 2,460 s of wall time for the three flavours, against 9.29 core-hours and 6,655 s in the first central run. The 31 cell-corners that the pin-capacitance check left out stopped before their arcs, so they cost little.
 - The CI sample (21 cell-corners) under the step and stop rules of design review R4-6 to R4-10 and the pin-capacitance check, cold cache but for 213 runs, 7 workers on 8 cores, at 28a9806 with issue 18's changes: 3,438 runs holding 19,450 analyses and 2,294 s of ngspice time, against 3,034 runs, 17,698 analyses and about 3,180 s before (`reports/first-cells.md` of commit 121a6a1). The settled stop more than pays for the finer first-load step and the wider halving test.
 - The CI sample is set by count from these figures, measured again on two cores.
 
