@@ -211,8 +211,9 @@ Parts not built yet stand in ``signoff/pending`` under the key given.
      - The counts live in the central specs: 21 cells a flavour, 189 cell-corners, 126 arc tables a flavour and
        corner.
      - ``tests/test_central_counts.py`` computes the counts from the specs and holds the architecture's statement
-       and the sign-off configurations to them. The central run of ``reports/central-library.md`` characterised and
-       signed off the 189 cell-corners, and ``itwire map`` ran on each flavour's Liberty.
+       and the sign-off configurations to them. The central run of ``reports/central-library.md`` characterised the
+       189 cell-corners and signed off the 158 written to the Liberty, and ``itwire map`` ran on each flavour's
+       Liberty.
    * - R4-6
      - The first load of a row has no previous load, and at ff its slew was 0.40 to 0.91 ps off under the 2 ps cap.
      - high
