@@ -1,4 +1,4 @@
-"""The arc deck itself, run in ngspice on output waveforms set by hand (tests/cases/fake_edges.sp).
+"""The arc deck itself, run in ngspice on fixed PWL output waveforms (tests/cases/fake_edges.sp).
 
 Each fake cell's output falls whatever its load, so the deck's measurements, its step rule and its settled stop can
 be held to figures worked from the waveform.

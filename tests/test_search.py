@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from itwire import corners
 from itwire.search import method
 from itwire.search import report as searchreport
 from itwire.search import stage as searchstage
@@ -15,7 +16,7 @@ MARGINS = {"hold_ps": 5.0, "setup_ps": 10.0, "period_ps": 1000.0}
 
 def corner(letters, used):
     """A corner name from the letters of the used layers in order, e.g. corner("LH", ["M4", "M5"]) is --LH--."""
-    return method.name(dict(zip(used, letters)), LAYERS)
+    return corners.name(dict(zip(used, letters)), LAYERS)
 
 
 def table(slacks, used, check="hold"):
@@ -31,14 +32,14 @@ def table(slacks, used, check="hold"):
 
 # CORNER NAMES
 def test_every_corner_of_the_used_layers_only():
-    names = method.every_corner(["M5", "M2", "M7"], LAYERS)
+    names = corners.every_corner(["M5", "M2", "M7"], LAYERS)
     assert len(names) == 8 and len(set(names)) == 8
     assert names[0] == "L--L-L" and names[-1] == "H--H-H"
     assert all(name[1] == name[2] == name[4] == "-" for name in names)
 
 
 def test_projection_onto_a_branch():
-    assert method.project("HLLH-H", ["M2", "M5"], LAYERS) == "H--H--"
+    assert corners.project("HLLH-H", ["M2", "M5"], LAYERS) == "H--H--"
 
 
 # N+1 SEARCH
@@ -119,7 +120,7 @@ def test_each_root_edge_searched_alone():
 
 # INTERACTION BETWEEN LAYERS
 def record_entry(used):
-    names = method.every_corner(used, LAYERS)
+    names = corners.every_corner(used, LAYERS)
     return {"race": types.SimpleNamespace(name="race9"), "used": used, "corners": names,
             "clock_used": used[1:], "data_used": used[:1]}
 

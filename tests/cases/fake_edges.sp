@@ -1,5 +1,5 @@
-* Output waveforms set by hand, for tests of the arc deck's measurements, step rule and stop. Each subcircuit's
-* output is a voltage source whatever its input does, so every load sees the same waveform (VDD 0.7 V, tt).
+* Fixed output waveforms, for tests of the arc deck's measurements, step rule and stop. Each subcircuit's
+* output is a PWL voltage source whatever its input does, so every load sees the same waveform (VDD 0.7 V, tt).
 
 * A fall from 0.7 V at 80 ps to 0 V at 100 ps: 16 ps from 90 to 10 %, 50 % at 90 ps.
 .subckt FAKE_FALL VSS VDD A Y

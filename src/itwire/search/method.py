@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..corners import all_high, all_low, alone, every_corner, name, project  # noqa: F401 (used by the stage)
+from ..corners import all_high, all_low, alone, every_corner, name
 
 CHECKS = ("hold", "setup")
 EDGES = ("rise", "fall")

@@ -86,7 +86,7 @@ def _search(spec_path, section, search, kit, layer_spec, library_paths, output, 
         folder.mkdir(parents=True, exist_ok=True)
         verilog = folder / f"{race.name}_{section['tie_method']}.v"
         verilog.write_text(sta.verilog(race, pins, section["tie_method"], f"{race.name} {note}"))
-        names = method.every_corner(used, layers)
+        names = corners.every_corner(used, layers)
         failures["readback"] += racestage.write_parasitics(race, folder, [corners.NOMINAL] + names, layer_spec,
                                                            layer_rc, vias, note)
         plan[race.name] = {"race": race, "used": used, "corners": names, "folder": folder, "verilog": verilog,
@@ -271,9 +271,9 @@ def judge(entry, pvt, check, tables, layers, margins):
             "bound": {"edge": bound.edge, "corner": bound.corner, "slack_ps": bound.slack},
             "runs": max(b.runs for b in bounds),
             "exhaustive_ps": worst[tool].slack, "worst": [list(pair) for pair in worst[tool].pairs],
-            "all_low_ps": min(method.slack_at(slack_table, method.all_low(used, layers), edge, check, where)
+            "all_low_ps": min(method.slack_at(slack_table, corners.all_low(used, layers), edge, check, where)
                               for edge in EDGES),
-            "all_high_ps": min(method.slack_at(slack_table, method.all_high(used, layers), edge, check, where)
+            "all_high_ps": min(method.slack_at(slack_table, corners.all_high(used, layers), edge, check, where)
                                for edge in EDGES),
             "traditional_ps": method.traditional(slack_table, check, used, layers, where),
             "guard_band_ps": method.guard_band(slack_table, check, used, layers, margins, f"{where} {tool}"),
