@@ -14,10 +14,11 @@ XDUT {ports} {cell}
 set num_threads=1
 tran {tstep} {tstop} 0 {tmax}
 meas tran q_in integ i(VIN) from={t0} to={t1}
+meas tran q_half integ i(VIN) from={t0} to={t_half}
 let t_stop = {tstop_s}
 let t_reached = time[length(time) - 1]
 echo "point pin"
-print t_stop t_reached q_in
+print t_stop t_reached q_in q_half
 echo "end point"
 .endc
 .end

@@ -293,3 +293,23 @@ Each cause is repaired in the method and held by a test.
      - Every load index starts at 0.36 fF, and route refuses a net whose all-L load lies below its driver's first
        load index.
      - ``tests/test_nets.py::test_first_load_index`` holds a load 1 % below and 1 % above the first index.
+
+Findings of the timed paths
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - P-1
+     - Paths into pins held in blocking states ran 18 % late in OpenSTA.
+     - Timed range: mean half-swing charge over every state, checked in each.
+     - ``tests/test_paths.py``; the MAJIxp5 chain at ss is a listed miss.
+   * - P-2
+     - MAJIxp5 C at ss: the group without ``when`` read a slew neither state had.
+     - Worst of the states, value by value, checked between points.
+     - ``tests/test_slowest_group.py``, ``tests/test_arcs.py``.

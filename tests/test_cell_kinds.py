@@ -58,10 +58,10 @@ def test_states_cover_every_sensitising_vector(cell, output, pin):
         assert sum(bool(w(vector)) for w in whens) == (1 if follows else 0)
 
 
-# SLOWEST STATE FOR EVERY CELL KIND
+# WORST OF THE STATES FOR EVERY CELL KIND
 @pytest.mark.parametrize("order", ["forward", "reverse"])
 @pytest.mark.parametrize("cell, output, pin", ARCS)
-def test_default_group_holds_the_slowest_state(cell, output, pin, order):
+def test_default_group_holds_the_worst_of_the_states(cell, output, pin, order):
     states = side_states(parse(CELLS[cell][output]), pin)
     if order == "reverse":
         states = states[::-1]
@@ -77,11 +77,11 @@ def test_default_group_holds_the_slowest_state(cell, output, pin, order):
     by_label = {arc.state.label: arc for arc in group.arcs}
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
-            points = {label: arc.points[(slew, load)] for label, arc in by_label.items()}
-            slowest = max(points.values(), key=lambda p: p.delay_ps)
-            assert default[0].tables["cell_rise"].values[i][j] == slowest.delay_ps
-            assert default[0].tables["rise_transition"].values[i][j] == slowest.slew_ps
-            assert default[0].power["rise_power"].values[i][j] == slowest.energy_fj
+            points = [arc.points[(slew, load)] for arc in by_label.values()]
+            # the greatest slew and energy belong to the last state, the greatest delay to a rotating one
+            assert default[0].tables["cell_rise"].values[i][j] == max(p.delay_ps for p in points)
+            assert default[0].tables["rise_transition"].values[i][j] == max(p.slew_ps for p in points)
+            assert default[0].power["rise_power"].values[i][j] == max(p.energy_fj for p in points)
 
 
 def test_every_state_leads_somewhere_on_the_grid():

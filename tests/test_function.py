@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from itwire.characterise.function import FunctionError, parse, side_states, slowest
+from itwire.characterise.function import FunctionError, parse, side_states
 
 
 def vectors(pins):
@@ -86,18 +86,3 @@ def test_when_strings_select_sensitising_vectors(text):
             assert len(chosen) == 1, (pin, vector)
             assert chosen[0].sense == ("positive_unate" if high else "negative_unate")
 
-
-# SLOWEST STATE
-def test_slowest_picks_greater_in_either_order():
-    assert slowest([1.0, 2.0]) == 1
-    assert slowest([2.0, 1.0]) == 0
-
-
-def test_slowest_tie_gives_first():
-    assert slowest([3.0, 3.0]) == 0
-
-
-@pytest.mark.parametrize("values", [[], [math.nan, 1.0], [1.0, math.nan]])
-def test_slowest_without_values_fails(values):
-    with pytest.raises(FunctionError):
-        slowest(values)

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -247,3 +248,28 @@ def test_first_load_index(probe, share, kept):
     found = generate.bounds(net, spec, layer_rc, vias, drv, caps, {"p1": GENEROUS}, 50.0)
     assert found.light == pytest.approx(light, rel=1e-3)
     assert found.kept is kept
+
+
+@pytest.mark.parametrize("share, kept", [(0.99, False), (1.01, True)])
+def test_first_load_index_takes_the_least_timed_pin(probe, share, kept):
+    # the sink at the low end of its capacitance range, the least OpenSTA times it with, 1 % either side
+    net, caps = probe
+    layer_rc, vias = asap7.layer_rc()
+    spec = corners.read_spec(SPEC)
+    least = {"p1": generate.pin_capacitance_least(libread.read(LIB_SS), INVERTER, "A")}
+    assert least["p1"] < caps["p1"]
+    light = least["p1"] + M2_C * 0.90 * WIRE_UM
+    table = libread.Table([1.0, 1000.0], [light / share, 1000.0], [[DRIVER_SLEW_PS] * 2] * 2)
+    drv = generate.Driver("FLAT", "A", "Y", GENEROUS, 320.0, (table, table))
+    found = generate.bounds(net, spec, layer_rc, vias, drv, caps, {"p1": GENEROUS}, 50.0, least)
+    assert found.light == pytest.approx(light, rel=1e-3)
+    assert found.kept is kept
+
+
+def test_pin_without_a_capacitance_range_is_refused(tmp_path):
+    text = LIB_SS.read_text()
+    start = text.index("cell (INVx1_ASAP7_75t_R)")
+    garbled = text[:start] + re.sub(r"\s*rise_capacitance_range \([^)]*\);", "", text[start:], count=1)
+    (tmp_path / "garbled.lib").write_text(garbled)
+    with pytest.raises(generate.NetError, match="rise_capacitance_range"):
+        generate.pin_capacitance_least(libread.read(tmp_path / "garbled.lib"), INVERTER, "A")

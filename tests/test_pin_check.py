@@ -8,7 +8,8 @@ import pytest
 from itwire import pool as jobpool
 from itwire.characterise import cell as cellmodule
 from itwire.characterise.cell import Cell, CellError, _pin_check
-from itwire.characterise.function import parse, side_states
+from itwire.characterise import measure
+from itwire.characterise.function import every_state, parse, side_states
 from itwire.kits import asap7
 
 CASES = Path(__file__).parent / "cases"
@@ -57,11 +58,26 @@ def test_liberty_value_twice_the_pin_doubles_the_driver_delay(checked):
         assert double["d_cap"] == pytest.approx(2 * double["d_real"], rel=0.01)
 
 
+def test_half_swing_capacitance_of_a_plain_capacitor(tmp_path):
+    # A 1 fF pin takes 0.35 fC up to its 50 % crossing at tt (0.70 V): 1 fF over half the swing, as over the whole.
+    cell = Cell(KIT, "CAP_PIN", {"Y": "!A"}, "tt", tmp_path, netlist=FILES["CAP_PIN"], load_range=(0.72, 46.08),
+                area=1.0)
+    state = side_states(cell.functions["Y"], "A")[0]
+    pool = jobpool.Pool(workers=2, cache=None, workdir=tmp_path / "runs")
+    try:
+        found = [points["pin"] for points in pool.map([cell.pincap_job("A", state, e) for e in ("rise", "fall")])]
+    finally:
+        pool.close()
+    for values, (start, end) in zip(found, ((0.0, 0.7), (0.7, 0.0))):
+        assert measure.pin_capacitance(values["q_half"], start, (start + end) / 2) == pytest.approx(1.0, rel=0.01)
+        assert measure.pin_capacitance(values["q_in"], start, end) == pytest.approx(1.0, rel=0.01)
+
+
 # GATING
 def fake_cell():
-    function = parse("A ^ B", ["A", "B"])
-    states = side_states(function, "B")
-    cell = types.SimpleNamespace(name="XOR", corner=types.SimpleNamespace(name="tt"),
+    function = parse("A & B", ["A", "B"])
+    states = every_state([function], "B")  # A low blocks B, A high passes it
+    cell = types.SimpleNamespace(name="AND", corner=types.SimpleNamespace(name="tt"),
                                  pincheck_job=lambda pin, state, edge, liberty_ff: (pin, state.label, edge))
     return cell, states
 
@@ -73,46 +89,76 @@ def run_with(delays):
     return run
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_only_the_state_of_the_liberty_value_is_gated(order):
+def inputs_with(value, edge="rise"):
+    return {"B": {f"{edge}_capacitance_range": (value, value)}}
+
+
+def test_states_that_block_the_pin_are_checked_too():
     cell, states = fake_cell()
-    first, second = (states[k] for k in order)
-    keys = [("B", first, "rise"), ("B", second, "rise")]
-    measured = [0.95, 0.70]  # the first listed state holds the Liberty value
-    inputs = {"B": {"rise_capacitance": 0.95}}
-    delays = {("B", first.label, "rise"): (11.5, 12.0), ("B", second.label, "rise"): (11.0, 12.4)}
-    rows = _pin_check(cell, keys, measured, inputs, run_with(delays))
-    assert [(row[2], row[3]) for row in rows] == [(first.label, True), (second.label, False)]
-    assert rows[1][-1] == pytest.approx(100 * (12.4 - 11.0) / 11.0, abs=1e-3)
+    assert [(state.label, passes) for state, passes in states] == [("A0", False), ("A1", True)]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_every_state_is_gated(order):
+    cell, states = fake_cell()
+    (first, first_passes), (second, second_passes) = (states[k] for k in order)
+    keys = [("B", first, "rise", first_passes), ("B", second, "rise", second_passes)]
+    good = {("B", first.label, "rise"): (11.5, 12.0), ("B", second.label, "rise"): (11.0, 12.0)}
+    rows = _pin_check(cell, keys, [0.95, 0.70], inputs_with(0.8), run_with(good))
+    assert [(row[2], row[3]) for row in rows] == [(first.label, first_passes), (second.label, second_passes)]
+    assert rows[1][-1] == pytest.approx(100 * (12.0 - 11.0) / 11.0, abs=1e-3)
+    bad = {**good, ("B", second.label, "rise"): (10.8, 12.0)}  # +11.1 % in the second state only
+    with pytest.raises(CellError, match=f"B rise {second.label}: .*\\+11.11 %"):
+        _pin_check(cell, keys, [0.95, 0.70], inputs_with(0.8), run_with(bad))
 
 
 @pytest.mark.parametrize("cap, fails", [(11.0 * 1.1 * 0.9999, False), (11.0 * 1.1 * 1.0001, True),
                                         (11.0 * 0.9 * 1.0001, False), (11.0 * 0.9 * 0.9999, True)])
-def test_gated_row_just_past_the_bound_fails(cap, fails):
+def test_row_just_past_the_bound_fails(cap, fails):
     cell, states = fake_cell()
-    keys = [("B", states[0], "fall")]
-    delays = {("B", states[0].label, "fall"): (11.0, cap)}
+    keys = [("B", states[0][0], "fall", False)]
+    delays = {("B", states[0][0].label, "fall"): (11.0, cap)}
     run = run_with(delays)
     if fails:
         with pytest.raises(CellError, match="pin capacitance check over 10 %"):
-            _pin_check(cell, keys, [0.8], {"B": {"fall_capacitance": 0.8}}, run)
+            _pin_check(cell, keys, [0.8], inputs_with(0.8, "fall"), run)
     else:
-        assert _pin_check(cell, keys, [0.8], {"B": {"fall_capacitance": 0.8}}, run)[0][3] is True
+        assert len(_pin_check(cell, keys, [0.8], inputs_with(0.8, "fall"), run)) == 1
+
+
+def test_a_range_with_two_ends_is_refused():
+    cell, states = fake_cell()
+    keys = [("B", states[0][0], "fall", False)]
+    with pytest.raises(CellError, match="times one value"):
+        _pin_check(cell, keys, [0.8], {"B": {"fall_capacitance_range": (0.7, 0.8)}},
+                   run_with({("B", states[0][0].label, "fall"): (11.0, 11.0)}))
 
 
 def test_non_positive_driver_delay_fails():
     cell, states = fake_cell()
-    keys = [("B", states[0], "fall")]
+    keys = [("B", states[0][0], "fall", False)]
     with pytest.raises(CellError, match="must be positive"):
-        _pin_check(cell, keys, [0.8], {"B": {"fall_capacitance": 0.8}},
-                   run_with({("B", states[0].label, "fall"): (0.0, 1.0)}))
+        _pin_check(cell, keys, [0.8], inputs_with(0.8, "fall"),
+                   run_with({("B", states[0][0].label, "fall"): (0.0, 1.0)}))
 
 
 def test_missing_delay_fails():
     cell, states = fake_cell()
-    keys = [("B", states[0], "fall")]
+    keys = [("B", states[0][0], "fall", False)]
     with pytest.raises(KeyError):
-        _pin_check(cell, keys, [0.8], {"B": {"fall_capacitance": 0.8}}, lambda jobs: [{"check": {}}])
+        _pin_check(cell, keys, [0.8], inputs_with(0.8, "fall"), lambda jobs: [{"check": {}}])
+
+
+# TIMED VALUE
+@pytest.mark.parametrize("values", [[0.30, 0.50], [0.50, 0.30]])
+def test_timed_capacitance_is_the_mean_over_states(values):
+    assert measure.delay_capacitance(values) == pytest.approx((0.40, 0.40))
+
+
+@pytest.mark.parametrize("values", [[], [0.3, float("nan")], [0.3, -0.1], [0.3, 0.0]])
+def test_timed_capacitance_refuses_a_missing_or_garbled_state(values):
+    with pytest.raises(measure.MeasureError):
+        measure.delay_capacitance(values)
 
 
 def test_bound_is_the_path_bound():

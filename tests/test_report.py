@@ -138,7 +138,7 @@ def test_central_report_takes_seconds_from_the_run_that_made_them(tmp_path):
 
 
 # PIN CAPACITANCE CHECK
-def test_pin_rows_give_every_figure_and_the_gated_state():
+def test_pin_rows_give_every_figure_and_whether_the_state_passes():
     from itwire.characterise.report import pin_rows
     summary = {"cells": {"XOR2xp5_R/tt": {"pin_check": [
         ["B", "rise", "A0", True, 0.953419, 0.953419, 11.504, 12.3993, 7.782],
@@ -172,11 +172,18 @@ def test_central_report_sets_the_run_beside_the_first_and_counts_the_pin_check(t
     text = out.read_text()
     assert "| first central run, commit 84e7373 | 20 | 6655 | 8 | 18055 | 119299 | 9.29 |" in text
     assert "| this run, abc1234 (R) | 1 | 600 | 8 | 100 | 700 | 1.00 |" in text
-    # 4 rows, 2 gated, the larger gated error 9 % in size, one other state past 10 %
-    assert "4 rows, 2 gated, the largest gated error 9.00 % (bound 10 %), 1 rows of other side states" in text
+    # 4 rows, the largest error 12 % in size, one past 10 %; a smaller error of either sign does not decide
+    assert "every side state: 4 rows, the largest error 12.00 % (bound 10 %), 1 rows over the bound." in text
     assert "`itwire map`: lib: 1 INV_R." in text
     lines = csv.read_text().splitlines()
     assert len(lines) == 5 and lines[3] == "R,INV_R/tt,A,fall,B1,no,0.5,0.4,10.0,11.2,12.0"
+
+
+@pytest.mark.parametrize("errors, largest", [((9.0, -12.0), 12.0), ((-12.0, 9.0), 12.0), ((10.0, -10.01), 10.01)])
+def test_pin_summary_takes_the_largest_error_in_size_in_either_order(errors, largest):
+    rows = [["A", "rise", "none", True, 0.5, 0.5, 10.0, 10.0 + e / 10, e] for e in errors]
+    checked, worst, over = report.pin_summary({"cells": {"INV_R/tt": {"pin_check": rows}}}, 10.0)
+    assert (checked, worst, over) == (2, largest, 1)
 
 
 def test_central_report_with_a_missing_map_output_fails(tmp_path):

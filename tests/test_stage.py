@@ -61,6 +61,7 @@ def fake_one(failing):
             raise CellError(f"{cell.name}/{cell.corner}: a measure did not trigger")
         result = CellResult(cell.name, cell.corner, 1.0,
                             {"A": {"rise_capacitance": 1.0, "fall_capacitance": 1.0, "capacitance": 1.0,
+                                   "rise_capacitance_range": (0.8, 0.8), "fall_capacitance_range": (0.8, 0.8),
                                    "max_transition": 320.0}},
                             {"Y": {"function": "!A", "max_capacitance": 46.08, "timing": []}},
                             [("!A", 1.0), ("A", 2.0)], {"jobs": 3, "analyses": 7})
@@ -172,9 +173,8 @@ BAD_SPECS = {
     "unknown cell": SPEC.format(omit="").replace('"INVb"]', '"INVc"]'),
     "omit of another corner": SPEC.format(omit='[[characterise.omit]]\ncell = "INVb"\ncorner = "ss"\n'
                                                'reason = "slew 6 % off"\n'),
-    "pin check at another corner": SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt"]\npin_check = ["ss"]'),
-    "pin check twice": SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt"]\npin_check = ["tt", "tt"]'),
-    "pin check not a list": SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt"]\npin_check = "tt"'),
+    "pin check limited to corners": SPEC.format(omit="").replace('corners = ["tt"]',
+                                                                 'corners = ["tt"]\npin_check = ["tt"]'),
     "kit first load of another cell": SPEC.format(omit="").replace(
         'corners = ["tt"]', 'corners = ["tt"]\nkit_first_load = {INVc = "slew falls with load"}'),
     "kit first load without a reason": SPEC.format(omit="").replace(
@@ -222,17 +222,17 @@ def test_netlists_as_characterised_are_in_the_set(sample, monkeypatch):
         assert f'"netlists/{name}.sp"' in manifest
 
 
-def test_pin_check_runs_at_its_corners_only(sample, monkeypatch):
+def test_pin_check_runs_at_every_corner(sample, monkeypatch):
     checked = {}
 
     def one(cell, pool):
         checked[(cell.name, cell.corner)] = cell.pin_check
         return fake_one(set())(cell, pool)
     monkeypatch.setattr(stage, "_one", one)
-    text = SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt", "ss"]\npin_check = ["ss"]')
+    text = SPEC.format(omit="").replace('corners = ["tt"]', 'corners = ["tt", "ss"]')
     spec, cells, out = sample(text=text.replace("runs = 6", "runs = 12").replace("analyses = 14", "analyses = 28"))
     stage.run(spec, cells, out, log=lambda text: None)
-    assert checked == {("INVa_R", "tt"): False, ("INVb_R", "tt"): False, ("INVa_R", "ss"): True,
+    assert checked == {("INVa_R", "tt"): True, ("INVb_R", "tt"): True, ("INVa_R", "ss"): True,
                        ("INVb_R", "ss"): True}
 
 

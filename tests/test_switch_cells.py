@@ -146,6 +146,16 @@ def test_cell_named_for_the_kit_first_load_starts_there(switch_kit, cases, tmp_p
     assert from_kit.loads[0] == LOAD_RANGE[0] and len(from_kit.loads) == 7
 
 
+def test_liberty_carries_the_timed_range(coupled, tmp_path):
+    cell, result = coupled
+    text = liberty.write(tmp_path / "coupled.lib", cell.kit, "R", cell.corner, [result], "switch cells")
+    for edge in ("rise", "fall"):
+        low, high = result.inputs["A"][f"{edge}_capacitance_range"]
+        found = re.search(rf"{edge}_capacitance_range \((\S+), (\S+)\);", text)
+        assert (float(found.group(1)), float(found.group(2))) == (pytest.approx(low, rel=1e-5),
+                                                                    pytest.approx(high, rel=1e-5))
+
+
 def test_rise_and_fall_capacitance_differ(coupled):
     _, result = coupled
     rise, fall = result.inputs["A"]["rise_capacitance"], result.inputs["A"]["fall_capacitance"]

@@ -6,21 +6,22 @@ from pathlib import Path
 
 from .. import pool as jobpool
 from . import decks, grid, measure, tables
-from .function import parse, side_states, slowest
+from .measure import ArcPoint
+from .function import every_state, parse, side_states
 
 SLEW_FIRST_PS = 5.0
 SLEW_LAST_PS = 320.0
 START_POINTS = 7
 PIN_CAP_SLEW_PS = 40.0
-PIN_CAP_VALUES = ("t_stop", "t_reached", "q_in")
+PIN_CAP_VALUES = ("t_stop", "t_reached", "q_in", "q_half")
 # The output load under which pin capacitance is measured. It does not follow the table grid: the Miller charge
 # of an output that switches inside the input ramp falls as the output is loaded, so a pin capacitance taken at
 # the first load index moved with that index (INVx2 at ss, 1.015 fF at 1.44 fF and 1.084 fF at 0.36 fF). 5.5 fF
 # is the median wire capacitance of the search population's nets at nominal (559 nets, spec/population.toml).
 PIN_CAP_LOAD_FF = 5.5
 # The pin-capacitance check: the kit's INVx1 of the same flavour drives the real pin (its cell's output under
-# PIN_CAP_LOAD_FF) and, beside it in the same deck, a capacitor of the Liberty's value. The two drivers' delays
-# must agree within the path bound.
+# PIN_CAP_LOAD_FF, its other inputs in one side state) and, beside it in the same deck, a capacitor of the value that
+# OpenSTA times with. The two drivers' delays must agree within the path bound in every side state.
 PIN_CHECK_DRIVER = "INVx1"
 PIN_CHECK_SLEW_PS = 20.0
 PIN_CHECK_PCT = 10.0
@@ -84,7 +85,7 @@ class CellResult:
     name: str
     corner: str
     area: float
-    inputs: dict  # pin: {rise_capacitance, fall_capacitance, capacitance, max_transition}
+    inputs: dict  # pin: {rise_capacitance, fall_capacitance, their _range, capacitance, max_transition}
     outputs: dict  # pin: {function, max_capacitance, timing: [Timing]}
     leakage: list  # (when, pW)
     stats: dict
@@ -114,6 +115,7 @@ class ArcGroup:
         self.loads = list(loads)
         self.rounds = 0
         self.misses = []
+        self.over = []
 
     def needed(self):
         wanted = set(itertools.product(self.slews, self.loads))
@@ -121,29 +123,46 @@ class ArcGroup:
         return [(arc, point) for arc in self.arcs for point in sorted(wanted) if point not in arc.points]
 
     def check(self):
-        """Midpoints that bilinear interpolation misses, as (error in ps, i, j, what)."""
+        """Midpoints that bilinear interpolation misses, as (error in ps, i, j, what, past the arc bound).
+
+        Each state's table is held against that state's run, and the worst table of a group without when against
+        the worst of the states' runs at the midpoint.
+        """
+        mid_slews, mid_loads = grid.midpoints(self.slews), grid.midpoints(self.loads)
+        tables = [(arc.state.label, arc.points) for arc in self.arcs]
+        if self.composed():
+            points = [*itertools.product(self.slews, self.loads), *itertools.product(mid_slews, mid_loads)]
+            tables.append(("worst", {point: self.worst(point) for point in points}))
         failing = []
-        for arc in self.arcs:
+        for label, points in tables:
             for name in ("delay_ps", "slew_ps"):
-                values = [[getattr(arc.points[(s, l)], name) for l in self.loads] for s in self.slews]
-                mid_slews, mid_loads = grid.midpoints(self.slews), grid.midpoints(self.loads)
+                values = [[getattr(points[(s, l)], name) for l in self.loads] for s in self.slews]
                 for i, s in enumerate(mid_slews):
                     for j, l in enumerate(mid_loads):
-                        simulated = getattr(arc.points[(s, l)], name)
+                        simulated = getattr(points[(s, l)], name)
                         interpolated = grid.bilinear(self.slews, self.loads, values, s, l)
                         if grid.miss(interpolated, simulated):
                             failing.append((abs(interpolated - simulated), i, j,
-                                            f"{arc.state.label} {name} at {s} ps {l} fF: "
-                                            f"{interpolated:.3f} against {simulated:.3f}"))
+                                            f"{label} {name} at {s} ps {l} fF: "
+                                            f"{interpolated:.3f} against {simulated:.3f}",
+                                            grid.miss(interpolated, simulated, grid.BOUND_PCT, grid.BOUND_PS)))
         return failing
 
+    def composed(self):
+        """True when the group has a worst table: several states, one sense."""
+        return len(self.arcs) > 1 and len({arc.state.sense for arc in self.arcs}) == 1
+
     def step(self):
-        """Refine once after the needed points are in; True when the grid is final."""
+        """Refine once after the needed points are in; True when the grid is final.
+
+        A final grid keeps its misses, and those past the arc bound in over.
+        """
         failing = self.check()
-        self.misses = [what for _, _, _, what in failing]
+        self.misses = [what for _, _, _, what, _ in failing]
+        self.over = [what for _, _, _, what, over in failing if over]
         if not failing or self.rounds >= grid.ROUNDS:
             return True
-        slews, loads = grid.refine(self.slews, self.loads, [(e, i, j) for e, i, j, _ in failing])
+        slews, loads = grid.refine(self.slews, self.loads, [(e, i, j) for e, i, j, _, _ in failing])
         if (slews, loads) == (self.slews, self.loads):
             return True
         self.slews, self.loads = slews, loads
@@ -154,13 +173,18 @@ class ArcGroup:
         return Table(list(self.slews), list(self.loads),
                      [[getattr(arc.points[(s, l)], name) for l in self.loads] for s in self.slews])
 
-    def slowest_points(self):
-        """At each grid point, the point of the state with the greatest delay."""
-        chosen = {}
-        for point in itertools.product(self.slews, self.loads):
-            candidates = [arc.points[point] for arc in self.arcs]
-            chosen[point] = candidates[slowest([c.delay_ps for c in candidates])]
-        return chosen
+    def worst(self, point):
+        """The greatest delay, slew and energy over the states at one point, each on its own.
+
+        The state that is slowest in delay does not hold the greatest slew everywhere: where two states tie in delay
+        within a fraction of a picosecond and lie picoseconds apart in slew, the slowest state flips between grid
+        points, and a table of its slews steps between the states and gives a slew between them that neither has.
+        """
+        candidates = [arc.points[point] for arc in self.arcs]
+        names = ("delay_ps", "slew_ps", "energy_fj")
+        if any(getattr(c, name) != getattr(c, name) for c in candidates for name in names):
+            raise CellError(f"{self.pin}->{self.output} {self.output_edge}: a state has no value at {point}")
+        return ArcPoint(*(max(getattr(c, name) for c in candidates) for name in names))
 
 
 # CELL
@@ -287,6 +311,7 @@ class Cell:
             "side_sources": self._side_sources(state),
             "nodesets": self._nodesets(state, pin, edge),
             "loads": "\n".join(f"CLOAD_{o} {o} 0 {PIN_CAP_LOAD_FF}f" for o in self.outputs),
+            "t_half": f"{T0_PS + ramp / 2:.6g}p",
             "tstep": "1p",
             "tstop": f"{T0_PS + ramp + SETTLE_BASE_PS:.6g}p",
             "tstop_s": f"{(T0_PS + ramp + SETTLE_BASE_PS) * 1e-12:.6g}",
@@ -400,17 +425,14 @@ def characterise(cell, runner):
         stats["analyses"] += sum(len(job.points) for job in jobs)
         return runner(jobs)
 
-    # leakage and pin capacitance
+    # leakage and pin capacitance, in every side state of each input
     leak_job = cell.leakage_job()
     pincap_keys = []
     pincap_jobs = []
     for pin in cell.inputs:
-        states = []
-        for function in cell.functions.values():
-            states += [s for s in side_states(function, pin) if s not in states]
-        for state in states:
+        for state, passes in every_state(cell.functions.values(), pin):
             for edge in ("rise", "fall"):
-                pincap_keys.append((pin, state, edge))
+                pincap_keys.append((pin, state, edge, passes))
                 pincap_jobs.append(cell.pincap_job(pin, state, edge))
     results = run([leak_job] + pincap_jobs)
     leak_points, pincap_points = results[0], results[1:]
@@ -422,16 +444,24 @@ def characterise(cell, runner):
         power = measure.leakage_power(values["i_vss"], inputs_now, vdd)
         leakage.append((_when(vector), power))
         cell.leakage[_vector_key(vector)] = power
-    inputs = {pin: {"rise_capacitance": 0.0, "fall_capacitance": 0.0} for pin in cell.inputs}
     ramp = {"rise": (0.0, vdd), "fall": (vdd, 0.0)}
     measured = []
-    for (pin, _, edge), points in zip(pincap_keys, pincap_points):
-        value = measure.pin_capacitance(points["pin"]["q_in"], *ramp[edge])
-        measured.append(value)
-        key = f"{edge}_capacitance"
-        inputs[pin][key] = max(inputs[pin][key], value)
+    for (pin, _, edge, _), points in zip(pincap_keys, pincap_points):
+        start, end = ramp[edge]
+        measured.append((measure.pin_capacitance(points["pin"]["q_in"], start, end),
+                         measure.pin_capacitance(points["pin"]["q_half"], start, (start + end) / 2)))
+    inputs = {pin: {} for pin in cell.inputs}
+    for pin in cell.inputs:
+        for edge in ("rise", "fall"):
+            found = [(value, passes) for (name, _, side, passes), value in zip(pincap_keys, measured)
+                     if (name, side) == (pin, edge)]
+            passing = [full for (full, _), passes in found if passes]
+            if not passing:
+                raise CellError(f"{cell.name}/{cell.corner.name}: no side state passes {pin}")
+            inputs[pin][f"{edge}_capacitance"] = max(passing)
+            inputs[pin][f"{edge}_capacitance_range"] = measure.delay_capacitance([half for (_, half), _ in found])
     if cell.pin_check:
-        stats["pin_check"] = _pin_check(cell, pincap_keys, measured, inputs, run)
+        stats["pin_check"] = _pin_check(cell, pincap_keys, [half for _, half in measured], inputs, run)
 
     # arcs, refined in rounds
     active = list(cell.groups)
@@ -444,6 +474,10 @@ def characterise(cell, runner):
             wanted += list(by_arc_slew.values())
         _run_arcs(cell, wanted, run)
         active = [group for group in active if not group.step()]
+    over = [f"{g.pin}->{g.output} {g.output_edge} {what}" for g in cell.groups for what in g.over]
+    if over:
+        raise CellError(f"{cell.name}/{cell.corner.name}: interpolation misses a simulated midpoint by more than "
+                        f"{grid.BOUND_PCT:g} % and {grid.BOUND_PS:g} ps after {grid.ROUNDS} rounds: " + "; ".join(over))
 
     # halving test at ff: the first load of every slew row, and the whole first row
     if cell.corner.name == "ff":
@@ -509,32 +543,33 @@ STEP_MATCH = 1e-5  # relative: the step that the deck printed against the rule, 
 
 
 def _pin_check(cell, keys, measured, inputs, run):
-    """Each pin, side state and edge: INVx1's delay into the real pin against its delay into the Liberty's value.
+    """Each pin, side state and edge: INVx1's delay into the real pin against its delay into the timed value.
 
-    Liberty holds one capacitance a pin and edge, the largest over the side states, so the check is gated on the
-    state that it was measured in (the binding state, the first where states tie) and the other states are reported
-    beside it. Rows are (pin, edge, state, gated, Liberty fF, this state's fF, delay into the pin ps, delay into the
-    capacitor ps, error %); a gated row over PIN_CHECK_PCT fails the cell-corner, after every row is in.
+    OpenSTA times early and late paths with the ends of the capacitance range, and one value serves every side
+    state of the pin, the states that block it included, so every row is gated. Rows are (pin, edge, state, whether
+    the state passes the pin, the timed fF, this state's half-swing fF, delay into the pin ps, delay into the
+    capacitor ps, error %); a row over PIN_CHECK_PCT fails the cell-corner, after every row is in.
     """
-    liberty = {(pin, edge): float(f"{inputs[pin][f'{edge}_capacitance']:.6g}") for pin, _, edge in keys}
-    binding = {}
-    for (pin, state, edge), value in zip(keys, measured):
-        if value == inputs[pin][f"{edge}_capacitance"]:
-            binding.setdefault((pin, edge), state)
-    jobs = [cell.pincheck_job(pin, state, edge, liberty[(pin, edge)]) for pin, state, edge in keys]
+    timed = {}
+    for pin, _, edge, _ in keys:
+        low, high = inputs[pin][f"{edge}_capacitance_range"]
+        if low != high:
+            raise CellError(f"{cell.name}/{cell.corner.name} {pin} {edge}: the pin check times one value, and the "
+                            f"range runs from {low:.4g} to {high:.4g} fF")
+        timed[(pin, edge)] = float(f"{high:.6g}")
+    jobs = [cell.pincheck_job(pin, state, edge, timed[(pin, edge)]) for pin, state, edge, _ in keys]
     rows, misses = [], []
-    for (pin, state, edge), value, points in zip(keys, measured, run(jobs)):
+    for (pin, state, edge, passes), value, points in zip(keys, measured, run(jobs)):
         values = points["check"]
         real, cap = values["d_real"] * 1e12, values["d_cap"] * 1e12
         if real <= 0 or cap <= 0:
             raise CellError(f"{cell.name}/{cell.corner.name} {pin} {edge} {state.label}: the pin check's driver "
                             f"delays {real:.4g} and {cap:.4g} ps must be positive")
         error = 100 * (cap - real) / real
-        gated = binding[(pin, edge)] == state
-        rows.append((pin, edge, state.label, gated, liberty[(pin, edge)], round(value, 6), round(real, 4),
+        rows.append((pin, edge, state.label, passes, timed[(pin, edge)], round(value, 6), round(real, 4),
                      round(cap, 4), round(error, 3)))
-        if gated and abs(error) > PIN_CHECK_PCT:
-            misses.append(f"{pin} {edge} {state.label}: {cap:.3f} ps into {liberty[(pin, edge)]:.4g} fF against "
+        if abs(error) > PIN_CHECK_PCT:
+            misses.append(f"{pin} {edge} {state.label}: {cap:.3f} ps into {timed[(pin, edge)]:.4g} fF against "
                           f"{real:.3f} ps into the pin ({error:+.2f} %)")
     if misses:
         raise CellError(f"{cell.name}/{cell.corner.name} pin capacitance check over {PIN_CHECK_PCT:g} %: "
@@ -607,9 +642,8 @@ def _add_timing(timings, group):
             timing.tables[slew] = group.table(arc, "slew_ps")
             timing.power[power] = group.table(arc, "energy_fj")
     if len(senses) == 1:
-        chosen = group.slowest_points()
         timing = entry(senses.pop(), None)
         for name, key in ((delay, "delay_ps"), (slew, "slew_ps"), (power, "energy_fj")):
             table = Table(list(group.slews), list(group.loads),
-                          [[getattr(chosen[(s, l)], key) for l in group.loads] for s in group.slews])
+                          [[getattr(group.worst((s, l)), key) for l in group.loads] for s in group.slews])
             (timing.power if name == power else timing.tables)[name] = table

@@ -178,14 +178,20 @@ def side_states(function, pin):
     return states
 
 
-def slowest(values_by_state):
-    """Index of the state with the greatest value; the first of exact ties."""
-    if not values_by_state:
-        raise FunctionError("no side state to choose from")
-    best = 0
-    for index, value in enumerate(values_by_state):
-        if value != value:
-            raise FunctionError("a side state has no value")
-        if value > values_by_state[best]:
-            best = index
-    return best
+def every_state(functions, pin):
+    """Every state of the other inputs, as (state, passes): passes when some output follows pin there.
+
+    A state that blocks the pin has no sense.
+    """
+    functions = list(functions)
+    others = [name for name in functions[0].inputs if name != pin]
+    found = []
+    for levels in itertools.product((False, True), repeat=len(others)):
+        values = tuple(zip(others, levels))
+        passing = [s for f in functions for s in side_states(f, pin) if s.values == values]
+        if passing:
+            found.append((passing[0], True))
+        else:
+            found.append((SideState(pin, values, None), False))
+    return found
+

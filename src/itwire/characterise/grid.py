@@ -45,16 +45,18 @@ def bilinear(index_1, index_2, values, x, y):
 
 
 # REFINEMENT
+BOUND_PCT = 5.0  # the arc bound, against ngspice at points the grid does not hold
+BOUND_PS = 2.0
 MISS_PCT = 2.5  # half the arc bound
 MISS_PS = 1.0
 ROUNDS = 3
 MAX_POINTS = 13
 
 
-def miss(interpolated, simulated):
+def miss(interpolated, simulated, share_pct=MISS_PCT, floor_ps=MISS_PS):
     """A midpoint misses when it is off by more than both the share and the floor."""
     error = abs(interpolated - simulated)
-    return error > MISS_PS and error > MISS_PCT / 100.0 * abs(simulated)
+    return error > floor_ps and error > share_pct / 100.0 * abs(simulated)
 
 
 def refine(index_1, index_2, failing):

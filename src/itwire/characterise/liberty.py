@@ -107,6 +107,10 @@ def _cell(out, cell):
             f"      capacitance : {_number(data['capacitance'])};",
             f"      rise_capacitance : {_number(data['rise_capacitance'])};",
             f"      fall_capacitance : {_number(data['fall_capacitance'])};",
+            f"      rise_capacitance_range ({_number(data['rise_capacitance_range'][0])}, "
+            f"{_number(data['rise_capacitance_range'][1])});",
+            f"      fall_capacitance_range ({_number(data['fall_capacitance_range'][0])}, "
+            f"{_number(data['fall_capacitance_range'][1])});",
             f"      max_transition : {_number(data['max_transition'])};",
             "    }",
         ]

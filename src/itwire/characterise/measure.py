@@ -93,6 +93,23 @@ def pin_capacitance(q_in, v_start, v_end):
     return capacitance
 
 
+def delay_capacitance(half_swing_ff):
+    """The capacitance that OpenSTA times a pin and edge with, in fF, as the (low, high) ends of its range.
+
+    A driver's 50 % delay is set by the charge that the pin takes up to its own 50 % crossing, while the Miller
+    charge of a receiver whose output switches comes mostly after it. Each side state's half-swing charge over half
+    the swing gives that state's delay, and one value must serve every state, those that block the pin included, so
+    both ends are the mean over the states.
+    """
+    values = list(half_swing_ff)
+    if not values:
+        raise MeasureError("a pin capacitance needs at least one side state")
+    if not all(value > 0 and value == value for value in values):
+        raise MeasureError(f"a half-swing capacitance is not a positive number: {values}")
+    mean = sum(values) / len(values)
+    return mean, mean
+
+
 def leakage_power(i_vss, inputs, vdd):
     """Leakage in pW: the power of VDD and the input sources at the operating point.
 

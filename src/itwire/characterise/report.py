@@ -24,8 +24,7 @@ def reference(kind, table, figures):
     """The ngspice figure that a table entry answers to.
 
     signoff gives the range over the side states that a group's when allows. A delay answers to the slowest
-    state, and a slew to the nearest figure of the range, because the group with no when holds the slew of
-    whichever state is slowest in delay there.
+    state, and a slew to the nearest figure of the range, the group with no when holding the greatest.
     """
     if kind == "delay":
         return max(figures)
@@ -77,24 +76,24 @@ ROW_NOTE = (
     "row are rerun at half of every step of the step rule (ff only); energy is not gated.")
 
 
-PIN_HEAD = ["| cell | pin | edge | side state | gated | Liberty fF | this state fF | INVx1 into pin ps | "
+PIN_HEAD = ["| cell | pin | edge | side state | passes the pin | timed fF | this state fF | INVx1 into pin ps | "
             "INVx1 into capacitor ps | error |",
             "|---|---|---|---|---|---|---|---|---|---|"]
 PIN_NOTE = (
     "Pin capacitance check, by a second simulation: in one deck the kit's INVx1 of the flavour, under a 20 ps input "
     "ramp, drives the cell's real input (the cell's output under the 5.5 fF pin-capacitance load, its other inputs "
-    "at the side state) and beside it a capacitor of the Liberty's value for that pin and edge. The error is the "
-    "capacitor's driver delay against the real pin's. Liberty holds one capacitance a pin and edge, the largest "
-    "over the side states, so the row of the state it came from is gated at {bound:g} % and the other states are "
-    "reported.")
+    "in one side state, whether or not it passes the pin) and beside it a capacitor of the value that OpenSTA times "
+    "the pin and edge with, the ends of its capacitance range. The error is the capacitor's driver delay against "
+    "the real pin's, and every row is gated at {bound:g} %. This state's figure is its charge up to the pin's 50 % "
+    "crossing over half the swing, and the timed value is the mean of those figures over the states.")
 
 
 def pin_rows(summary):
     """One row a pin, edge and side state of every checked cell-corner."""
     lines = []
     for key, stats in summary["cells"].items():
-        for pin, edge, state, gated, liberty_ff, own_ff, real, cap, error in stats.get("pin_check", []):
-            lines.append(f"| {key} | {pin} | {edge} | {state} | {'yes' if gated else 'no'} | {liberty_ff:.4f} | "
+        for pin, edge, state, passes, timed_ff, own_ff, real, cap, error in stats.get("pin_check", []):
+            lines.append(f"| {key} | {pin} | {edge} | {state} | {'yes' if passes else 'no'} | {timed_ff:.4f} | "
                          f"{own_ff:.4f} | {real:.3f} | {cap:.3f} | {error:+.2f} % |")
     return lines
 
@@ -179,21 +178,20 @@ FIRST_CENTRAL = {"commit": "84e7373", "cells": 20, "cell_corners": 180, "runs": 
 
 
 def pin_summary(summary, bound):
-    """(gated rows, largest gated error %, rows of other states over the bound) of a flavour's pin check."""
+    """(rows, largest error %, rows over the bound) of a flavour's pin check."""
     rows = [row for stats in summary["cells"].values() for row in stats.get("pin_check", [])]
-    gated = [row for row in rows if row[3]]
-    over = [row for row in rows if not row[3] and abs(row[8]) > bound]
-    return len(rows), len(gated), max((abs(row[8]) for row in gated), default=None), len(over)
+    over = [row for row in rows if abs(row[8]) > bound]
+    return len(rows), max((abs(row[8]) for row in rows), default=None), len(over)
 
 
 def write_pin_csv(runs, path):
     """Every pin-check figure of the central run, one line a pin, edge and side state."""
-    lines = ["flavour,cell_corner,pin,edge,state,gated,liberty_ff,state_ff,into_pin_ps,into_capacitor_ps,error_pct"]
+    lines = ["flavour,cell_corner,pin,edge,state,passes,timed_ff,state_ff,into_pin_ps,into_capacitor_ps,error_pct"]
     for flavour, run in runs.items():
         summary = _load(run["summary"], "characterisation summary")
         for key, stats in summary["cells"].items():
-            for pin, edge, state, gated, liberty_ff, own_ff, real, cap, error in stats.get("pin_check", []):
-                lines.append(f"{flavour},{key},{pin},{edge},{state},{'yes' if gated else 'no'},{liberty_ff},"
+            for pin, edge, state, passes, timed_ff, own_ff, real, cap, error in stats.get("pin_check", []):
+                lines.append(f"{flavour},{key},{pin},{edge},{state},{'yes' if passes else 'no'},{timed_ff},"
                              f"{own_ff},{real},{cap},{error}")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -226,9 +224,9 @@ def write_central(runs, out_path, limits, workers, cores, input_hash, first_comm
         corners = sorted({key.split("/")[1] for key in summary["cells"]})
         medians = ", ".join(f"{corner} {kit_median(figures, corner):.2f} %" for corner in corners)
         command = re.sub(r"--cache \S+", "--cache CACHE", summary["command"])
-        checked, gated, worst_pin, over = pin_summary(summary, PIN_CHECK_PCT)
-        pin_line = (f" Pin-capacitance check at tt: {checked} rows, {gated} gated, the largest gated error "
-                    f"{worst_pin:.2f} % (bound {PIN_CHECK_PCT:g} %), {over} rows of other side states over the bound."
+        checked, worst_pin, over = pin_summary(summary, PIN_CHECK_PCT)
+        pin_line = (f" Pin-capacitance check at every corner, in every side state: {checked} rows, the largest error "
+                    f"{worst_pin:.2f} % (bound {PIN_CHECK_PCT:g} %), {over} rows over the bound."
                     if checked else " No pin-capacitance check ran.")
         mapped = (" `itwire map`: " + "; ".join(Path(run["map"]).read_text().split("\n")).strip("; ") + "."
                   if run.get("map") else "")
@@ -288,7 +286,7 @@ def write_central(runs, out_path, limits, workers, cores, input_hash, first_comm
     ] + beside + ["", "The first central run's figures are those of its report; it ran 20 cells a flavour under "
                   "the step rule and stop time before the resistor floor."] + (
         ["", f"Every pin-capacitance figure of the cell-corners written to the Liberty is in `{Path(pin_csv).name}` "
-             "beside this report; a cell-corner left out by the check has its gated misses in the list of its "
+             "beside this report; a cell-corner left out by the check has its misses in the list of its "
              "flavour."] if pin_csv else []
     ) + [""] + sections
     Path(out_path).write_text("\n".join(lines))

@@ -65,10 +65,8 @@ def read_sample(spec_path, cells_path):
     if (not isinstance(from_kit, dict) or not set(from_kit) <= set(names)
             or not all(isinstance(why, str) and why.strip() for why in from_kit.values())):
         raise SpecError(f"{spec_path}: [characterise] kit_first_load must map sample cells to their reasons")
-    checked = section.get("pin_check", [])
-    if (not isinstance(checked, list) or not all(isinstance(c, str) for c in checked)
-            or not set(checked) <= set(section["corners"]) or len(set(checked)) != len(checked)):
-        raise SpecError(f"{spec_path}: [characterise] pin_check must list corners of the sample, each once")
+    if "pin_check" in section:
+        raise SpecError(f"{spec_path}: [characterise] pin_check is not read: the pin check runs at every corner")
     omitted = {}
     for entry in section.get("omit", []):
         if (not isinstance(entry, dict) or set(entry) != {"cell", "corner", "reason"} or entry["cell"] not in names
@@ -91,8 +89,7 @@ def run(spec_path, cells_path, out_dir, workers=None, cache=None, keep=False, lo
     kit, section, functions, names, omitted, budget = read_sample(spec_path, cells_path)
     inputs = [cells_path] + kit.characterise_inputs(list(names.values()), section["flavour"], section["corners"])
     with OutputSet(out_dir, "characterise", spec_path, ("characterise", "budget"), inputs) as output:
-        cells = {(name, corner_name): _cell(kit, name, functions[short], corner_name, output.work,
-                                            corner_name in section.get("pin_check", []),
+        cells = {(name, corner_name): _cell(kit, name, functions[short], corner_name, output.work, True,
                                             short not in section.get("kit_first_load", {}))
                  for corner_name in section["corners"] for short, name in names.items()}
         summary, results, by_owner = _characterise(cells, output, workers, cache, keep, budget, log, command,

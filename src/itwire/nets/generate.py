@@ -42,7 +42,19 @@ def driver(library, name):
 
 
 def pin_capacitance(library, cell_name, pin_name):
+    """The pin's charge over its full swing, more than OpenSTA times it with, so it bounds the heaviest load."""
     return float(libread.pin(libread.cell(library, cell_name), pin_name).attributes["capacitance"])
+
+
+def pin_capacitance_least(library, cell_name, pin_name):
+    """The least capacitance that OpenSTA times the pin with: the low end of its ranges, which it takes first."""
+    pin = libread.pin(libread.cell(library, cell_name), pin_name)
+    ends = []
+    for key in ("rise_capacitance_range", "fall_capacitance_range"):
+        if key not in pin.complex:
+            raise NetError(f"{cell_name}/{pin_name} has no {key}")
+        ends += libread.numbers(pin.complex[key][0])
+    return min(ends)
 
 
 def sink_limit(library, cell_name, pin_name):
@@ -175,20 +187,22 @@ class Bounds:
                 and self.slew <= self.slew_limit)
 
 
-def bounds(net, spec, layer_rc, vias, drv, sink_caps, sink_limits, input_slew):
+def bounds(net, spec, layer_rc, vias, drv, sink_caps, sink_limits, input_slew, light_caps=None):
     """The net's load on its driver and its farthest sink's slew, against the driver's and sinks' tables.
 
     The load is taken with every layer at H against the last load index, and with every layer at L against the
-    first, so that no layer corner reads the driver's tables outside them. The slew is bounded over every layer
-    corner at once: the driver's table slew at the all-H load plus the wire's slew with each layer's R at r_high
-    and C at c_high.
+    first, so that no layer corner reads the driver's tables outside them; the light load takes the sinks at
+    light_caps, the least that OpenSTA times them with. The slew is bounded over every layer corner at once: the
+    driver's table slew at the all-H load plus the wire's slew with each layer's R at r_high and C at c_high.
     """
     used = net.used_layers()
     high = corners.factors("".join("H" if l in used else "-" for l in spec.layers), spec)
     low = corners.factors("".join("L" if l in used else "-" for l in spec.layers), spec)
-    pins = sum(sink_caps[p.node] for p in net.sinks)
-    c_high = sum(c.ff for c in rc.build(net, high, layer_rc, vias).capacitors) + pins
-    c_low = sum(c.ff for c in rc.build(net, low, layer_rc, vias).capacitors) + pins
+    light_caps = sink_caps if light_caps is None else light_caps
+    c_high = sum(c.ff for c in rc.build(net, high, layer_rc, vias).capacitors) + sum(sink_caps[p.node]
+                                                                                   for p in net.sinks)
+    c_low = sum(c.ff for c in rc.build(net, low, layer_rc, vias).capacitors) + sum(light_caps[p.node]
+                                                                                 for p in net.sinks)
     slowest = rc.build(net, corners.envelope(used, spec), layer_rc, vias)
     delays = elmore(slowest.resistors, slowest.capacitors, net.driver.node, sink_caps)
     wire = WIRE_SLEW_PER_ELMORE * max(delays[p.node] for p in net.sinks)
@@ -228,9 +242,10 @@ def generate(kit, spec, library, name, net_class, seed, settings):
                 refused.append((draw, box, str(error)))
                 break
             caps = {p.node: pin_capacitance(library, p.cell, p.pin) for p in net.sinks}
+            least = {p.node: pin_capacitance_least(library, p.cell, p.pin) for p in net.sinks}
             limits = {p.node: sink_limit(library, p.cell, p.pin) for p in net.sinks}
             found = bounds(net, spec, layer_rc, vias, drv, caps, limits, settings.get("input_slew_ps",
-                                                                                    drv.max_transition))
+                                                                                    drv.max_transition), least)
             if found.kept:
                 return net, refused
             refused.append((draw, box, f"{drive}: {found.light:.2f} to {found.capacitance:.2f} fF against "

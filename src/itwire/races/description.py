@@ -238,6 +238,7 @@ def generate_race(kit, layer_spec, library, name, seed, settings):
                     sink, sink_pin = (ENDPOINTS[branch], load_cell), load_pin
                 drv = path_driver(library, stage.cell, stage.input)
                 cap = generate.pin_capacitance(library, sink[1], sink_pin)
+                least = generate.pin_capacitance_least(library, sink[1], sink_pin)
                 limit = generate.sink_limit(library, sink[1], sink_pin)
                 kept = None
                 for draw in range(settings["draws"]):
@@ -246,7 +247,8 @@ def generate_race(kit, layer_spec, library, name, seed, settings):
                     if net is None:
                         refused.append((attempt, stage.net, draw, box, problem))
                         continue
-                    found = generate.bounds(net, layer_spec, layer_rc, vias, drv, {"p1": cap}, {"p1": limit}, slew)
+                    found = generate.bounds(net, layer_spec, layer_rc, vias, drv, {"p1": cap}, {"p1": limit}, slew,
+                                            {"p1": least})
                     if found.kept:
                         kept = net
                         slew = found.slew

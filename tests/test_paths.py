@@ -1,0 +1,104 @@
+"""Whole timed paths through the committed Liberty: OpenSTA's early and late arrivals against ngspice."""
+import concurrent.futures
+from pathlib import Path
+
+import pytest
+
+import paths
+
+ROOT = Path(__file__).parents[1]
+BOUND_PCT = 10.0
+
+# path, PVT corner, input edge, input slew (10 to 90 %) in ps
+CASES = [
+    ("A", "tt", "rise", 250.0),
+    ("A", "ff", "rise", 250.0),
+    ("A", "ff", "rise", 80.0),
+    ("B", "tt", "fall", 250.0),
+    ("B", "ff", "fall", 250.0),
+    ("C", "tt", "fall", 80.0),
+    ("C", "ff", "fall", 80.0),
+    ("D", "ss", "fall", 10.0),
+    ("D", "ss", "fall", 5.0),
+]
+PATHS = {"A": paths.PATH_A, "B": paths.PATH_B, "C": paths.PATH_C, "D": paths.PATH_D}
+
+# Driven by a straight ramp, the first MAJIxp5 of path D matches ngspice to 0.2 %. Driven by the gate before it, each
+# stage is 1.2 to 2.7 ps slower in ngspice, and its edge's tail slower too (33.4 against 27.1 ps at the second
+# stage): the next stage's pin takes Miller charge after its 50 % crossing, and a real edge is no ramp. One NLDM
+# capacitance holds the charge up to 50 % only (later:receiver-capacitance).
+REASON = "MAJIxp5 chain at ss, early side: each stage slower in ngspice than its tables under a real edge"
+MISSES = {("D", "ss", "fall", 10.0, "early"): REASON, ("D", "ss", "fall", 5.0, "early"): REASON}
+
+
+def case_id(case):
+    return "{}-{}-{}-{:g}ps".format(*case)
+
+
+@pytest.fixture(scope="module")
+def timed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("paths")
+
+    def one(case):
+        name, corner, edge, slew = case
+        where = folder / case_id(case)
+        liberty = ROOT / "lib" / f"itwire_asap7_R_{corner}.lib"
+        early, late, _ = paths.sta_arrivals(PATHS[name], liberty, edge, slew, where / "sta")
+        real, _ = paths.ngspice_arrival(PATHS[name], corner, edge, slew, where / "spice")
+        return early, late, real
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(CASES, pool.map(one, CASES)))
+
+
+def _params():
+    for case in CASES:
+        for side in ("early", "late"):
+            marks = [pytest.mark.xfail(reason=MISSES[(*case, side)], strict=False)] if (*case, side) in MISSES else []
+            yield pytest.param(case, side, id=f"{case_id(case)}-{side}", marks=marks)
+
+
+@pytest.mark.parametrize("case, side", list(_params()))
+def test_path_arrival_within_the_bound(timed, case, side):
+    early, late, real = timed[case]
+    arrival = early if side == "early" else late
+    error = 100 * (arrival - real) / real
+    assert abs(error) <= BOUND_PCT, f"OpenSTA {arrival:.2f} ps against ngspice {real:.2f} ps ({error:+.2f} %)"
+
+
+def test_path_d_early_miss_is_no_worse_than_listed(timed):
+    # 11.0 % (10 ps) and 11.2 % (5 ps) early under the full-swing capacitance; a tenth more is the limit.
+    for slew, listed in ((10.0, 11.0), (5.0, 11.2)):
+        early, _, real = timed[("D", "ss", "fall", slew)]
+        assert 100 * (real - early) / real <= listed * 1.1
+
+
+# HARNESS
+def test_inverting_stages_set_the_output_edge():
+    assert paths.output_edge(paths.PATH_A, "rise") == "rise"  # six inverters
+    assert paths.output_edge(paths.PATH_C, "fall") == "fall"  # INVx1, then XOR2xp5 B with A high
+    assert paths.output_edge(paths.PATH_D, "fall") == "rise"  # seven inverting stages
+
+
+def test_a_blocked_path_pin_is_refused():
+    with pytest.raises(ValueError, match="does not pass"):
+        paths.inverts(paths.Stage("NAND2xp5", "B", (("A", 0),)))
+
+
+def test_netlists_tie_every_side_input(tmp_path):
+    text = paths.verilog(paths.PATH_A)
+    # 15 receivers with 30 ties, each in the port list, as an input and on its pin
+    assert text.count("tie_") == 3 * 30
+    deck = paths.deck(paths.PATH_A, "tt", "rise", 250.0)
+    assert deck.count("\nXs") == 6 + 15 + 1
+
+
+def test_garbled_sta_answer_fails(tmp_path, monkeypatch):
+    class Result:
+        returncode = 0
+        stdout = "itwire: s0/Y arrival min rise 1.0\n"
+        stderr = ""
+
+    monkeypatch.setattr(paths.subprocess, "run", lambda *args, **kwargs: Result())
+    with pytest.raises(AssertionError, match="no arrival"):
+        paths.sta_arrivals(paths.PATH_C, ROOT / "lib" / "itwire_asap7_R_tt.lib", "fall", 80.0, tmp_path)

@@ -70,12 +70,12 @@ Method:
 - Deck templates live in `decks/` as plain ngspice decks with a title line and `{name}` fields. One template measures one arc at one side state and one input slew over a list of loads, in a `.control` loop (`alterparam`, `reset`, `tran`, `meas`). Other templates measure pin capacitance and leakage.
 - The input edge is a straight ramp whose 10 to 90 % time is the table's slew, the same driver waveform that `signoff` uses by default.
 - The logic function of each cell is written once in a small table (Liberty syntax). From it we enumerate, for each input pin, the side states that make the output follow that pin, and the unateness at each state.
-- Each side state gets its own timing group with a `when` condition, and one more group with no `when` holds, at each grid point, the slowest of the states. XOR2's states differ in sense (positive and negative unate), so it has only `when` groups. Races tie side inputs to constants, and OpenSTA then takes the group whose `when` matches; the hand-timed race case proves that it does. Every choice of the slowest state has a test with unequal values in both orders.
-- Grid: the slew index spans 5 to 320 ps and the load index spans the range of the kit's template for that drive, with 0.36 fF put in front where that range starts higher. We start from 7 points per axis (8 loads where 0.36 fF was added) and add a midpoint wherever bilinear interpolation misses a simulated midpoint by more than half the arc bound (2.5 % or 1 ps), for at most three rounds and 13 points per axis. Each table carries its own `index_1` and `index_2`.
+- Each side state gets its own timing group with a `when` condition, and one more group with no `when` holds, at each grid point, the worst of the states value by value: the greatest delay, the greatest slew and the greatest energy, each on its own. The state that is slowest in delay does not always hold the greatest slew, and where two states tie in delay within a fraction of a picosecond and lie several picoseconds apart in slew, a table of the slowest state's slews steps between the states and interpolates to a slew that neither has (MAJIxp5 C at ss, 320 ps, 0.5868 fF, between the grid loads 0.36 and 0.72 fF: 62.85 against 66.70 ps in the Liberty of commit 5db81e7, by `tests/test_slowest_group.py`). XOR2's states differ in sense (positive and negative unate), so it has only `when` groups. Races tie side inputs to constants, and OpenSTA then times each path through the group whose `when` matches (the hand-timed race case proves it), although it takes the output pin's early and late slews over every group of the arc, the disabled ones included. Every pick of the worst value has a test with unequal values in both orders.
+- Grid: the slew index spans 5 to 320 ps and the load index spans the range of the kit's template for that drive, with 0.36 fF put in front where that range starts higher. We start from 7 points per axis (8 loads where 0.36 fF was added) and add a midpoint wherever bilinear interpolation misses a simulated midpoint by more than half the arc bound (2.5 % or 1 ps), for at most three rounds and 13 points per axis. The tables of the group without `when` are held at each midpoint against the worst of the states' runs there. A midpoint still past the arc bound (5 % and 2 ps) after the last round fails the cell-corner. Each table carries its own `index_1` and `index_2`.
 - Every output pin gets `max_capacitance` at its last load index, and every input pin `max_transition` at the last slew index, so no user of the library is led outside the tables.
 - A 50 % to 50 % delay can be negative: a fast cell (SL at ff) under a slow input edge and a light load switches its output before its input crosses 50 %, and the kit's own SL tables hold such delays. A negative delay is kept where the run is sound and refused otherwise. Every arc run is held to the same rules, whatever the sign of its delay: the output starts and ends within 1 % of VDD of its rails, it crosses 50 % exactly once (its first and last crossing agree to 0.01 ps, at the delay's own crossing), and its 10, 50 and 90 % crossings come in order.
 - The load index must cover the lightest load that a race hands the cell (one INVx1 pin behind a short wire, about 0.6 fF), because OpenSTA extrapolates below the first index in silence just as it does past the last. We do both: every output's index starts at 0.36 fF (the kit's first index of its xp5 cells), and the route and race stages refuse a net whose all-`L` load, pins included, lies below its driver's first index, as they refuse one whose all-`H` load passes the last. A spec may start a cell's index at the kit's own first index instead (`kit_first_load`, with its reason), where a row falls with load below that index for the circuit's own reasons: in SL at ff under a 320 ps input edge the fall transition of INVx8 drops from 77.035 ps at 0.36 fF to 76.943 ps at 2.88 fF, and that of XOR2x1 (B high) from 93.658 to 93.619 ps at 0.72 fF, and both drops stay, a little larger, at a tenth of the maximum step. The output follows the slow input edge there, and a heavier load moves its edge later along the ramp, where the gate is driven harder, until the load itself takes over. The rule that every delay and slew row rises with load stands; such a cell starts at 5.76 fF (INVx8) or 0.72 fF (XOR2x1), and lighter loads are refused. `tests/test_nets.py` holds a load 1 % below and 1 % above the first index.
-- Pin capacitance is charge over swing at the pin, rise and fall apart, the largest over side states. The charge is taken over the input's own 40 ps ramp, so the Miller charge of an output that switches inside the ramp is included. Every output is then loaded by 5.5 fF, a load that does not follow the table grid: the median wire capacitance of the search population's nets at nominal (559 nets of `spec/population.toml`, run at 4a50db9). It was first the first load index, and moving that index from 1.44 to 0.36 fF moved INVx2's input capacitance at ss from 1.015 to 1.084 fF (+7 %) and a review's timed path by 0.4 ps. A second simulation holds the figure, at tt for every input of the CI sample (the `pin_check` corners of the spec): in one deck the kit's INVx1 of the flavour, under a 20 ps input ramp, drives the cell's real input with its output under the same 5.5 fF, and beside it a capacitor of the Liberty's value. The two driver delays must agree within the path bound (10 %). Liberty holds one capacitance a pin and edge, the largest over the side states, so the check is gated on the side state that the figure came from and the other states are reported beside it; `reports/first-cells.md` gives every figure. In the central run the check left out 31 of the 63 cell-corners at tt (R 6, L 12, SL 13: every inverter from INVx3 up, and INVx2 in SL; BUFx6f, and in L and SL BUFx2 and BUFx3; in L and SL one input each of AO22x1, AO22x2, XOR2xp5 and MAJx2), each by an `omit` entry with its measured error, up to +22 % (INVx8 R). The cause is the definition, not the runs: a driver's 50 % delay is set by the charge that the pin takes up to its own 50 % crossing, while the Miller charge of the input stage comes mostly after it. Probe runs at tt on R cells (not committed) set the two apart: the charge to the input's 50 % crossing over half the swing gave a capacitance within 2 % of the driver's delay for INVx1 to INVx8, BUFx6f and XOR2xp5, where the full-swing charge gave +2 to +22 %; but the same half-swing figure read the driver's slew up to 33 % fast, and for INVx1 and INVx2 it lies 1.34 times under `signoff`'s own charge over swing (0.459 against 0.615 fF, 0.874 against 1.172 fF), at the edge of that check's factor of 1.35. A heavier output load (44 fF) brought INVx8's error to +6 % and left BUFx6f's at +10 %, whose input stage drives only its own second stage. One NLDM capacitance cannot hold both the charge before and after the delay threshold; the receiver capacitances of CCS (`receiver_capacitance1` and `2`) can, and the check is kept as it stands until the library carries them (`later:receiver-capacitance`).
+- Pin capacitance is measured in every state of the other inputs, those that block the pin included, rise and fall apart, under the input's own 40 ps ramp with every output loaded by 5.5 fF. That load does not follow the table grid: it is the median wire capacitance of the search population's nets at nominal (559 nets of `spec/population.toml`, run at 4a50db9), because a load that followed the first load index moved INVx2's input capacitance at ss by 7 %. `rise_capacitance` and `fall_capacitance` are the charge over the full swing, the largest over the states that pass the pin, as the kit's own Liberty gives them and as `signoff` checks them. OpenSTA times with `rise_capacitance_range` and `fall_capacitance_range` instead, which it reads in their place, early paths from the low end and late paths from the high end. Both ends are the mean over every state of the charge up to the pin's 50 % crossing over half the swing. A driver's 50 % delay is set by that charge, while the Miller charge of a receiver whose output switches comes mostly after it, and a state that blocks the pin switches no output at all. At ff, NAND2xp5 B falling takes 0.443 fF up to 50 % with A high and 0.272 fF with A low, against 0.449 fF over the full swing. Liberty gives a pin no capacitance for each state, so one value must serve them all. The pin check holds it by a second simulation at every PVT corner: in one deck the kit's INVx1 of the flavour, under a 20 ps input ramp, drives the cell's real input in one state and beside it a capacitor of the timed value, and the two driver delays must agree within the path bound (10 %) in every state. A row past the bound leaves its cell-corner out with its figures. In the CI sample the largest error is +9.56 % (MAJIxp5 A falling with B and C low, at ff), and `reports/first-cells.md` gives every row. Whole paths are held to the path bound in `tests/test_paths.py`, timed by OpenSTA from the committed Liberty with the side inputs under `set_case_analysis` and by ngspice on the same cells: six INVx1 that each drive three pins held in states that block them, five XOR2xp5 in a row, and one XOR2xp5 with two INVx1 loads, at tt and ff, each under 10 % on the early and the late side (at most +5.2 %, the INVx1 chain at ff). A chain of five MAJIxp5 at ss stays a listed miss on its early side, 12.0 % early with a 10 ps input edge and 12.2 % with 5 ps (11.0 and 11.2 % under the full-swing value). In a probe of this change (not committed), its first MAJIxp5 matched ngspice to 0.2 % when driven by a straight ramp. Driven by the gate before it, each stage is 1.2 to 2.7 ps slower in ngspice, with a slower tail to its edge (33.4 against 27.1 ps at the second stage), because the next pin takes Miller charge after its 50 % crossing and a real edge is no ramp. The receiver capacitances of CCS (`receiver_capacitance1` and `2`) hold the charge before and after the delay threshold apart (`later:receiver-capacitance`).
 - A slew is measured on the output's own edge: from the last crossing of the far threshold to the first crossing of the near one. A coupling dip ahead of the edge (XOR2x1 R at ss dips below 90 % before its fall, and the first central run read its fall transition as 41.2 ps at 0.63 fF) is not part of the transition, and a dip that crosses 50 % fails the run on the single-crossing rule. `tests/test_arc_deck.py` runs the deck on hand-set output waveforms: a dip to 85 % ahead of a 16 ps fall reads 16 ps, and a dip to 43 % fails.
 - Internal energy is the supply energy of one transition less leakage and the load's C V^2 where the supply charges the load. Leakage is given for each input state, and the cell's leakage is their mean.
 - Leakage is the power of VDD and the input sources at the operating point, with VDD's current taken as the current that returns through VSS and the inputs. The kit's pin networks hold resistors of a few milliohms, and the solved VDD branch current carries a residual across them, while the VSS and input currents agree between solvers. `tests/test_leakage_residual.py` runs BUFx2 at tt with A low: the sum of the source currents is over 10 pA with the kit's netlist and under 1 pA under the resistor floor and with those resistors raised to 1 ohm, and the VSS current moves by less than 0.1 %. With the floor the VDD branch current would serve as well; the measure still takes the returning current.
@@ -298,7 +298,7 @@ From these:
 - The central library of 20 cells a flavour (180 cell-corners), measured in the first central run (commit 84e7373, 7 ngspice workers on 8 cores; `reports/central-library.md` now gives the later run and sets this one's totals beside it): 18,055 ngspice runs holding 119,299 analyses (an analysis is one grid or midpoint load of one arc at one input slew, or one operating point), 8.35 core-hours of ngspice time and 4,540 s of wall time for the three flavours. The plan had counted 100,000 to 130,000 analyses and 5 to 7 core-hours. XOR2x2 is the slowest cell: its 5 ps rows at ss run for 4 to 5 minutes each. It is never run whole in CI.
 - A race deck holds both root edges, after the PVT corner's settle time: 1000 + 2 x 1000 ps at tt, 700 + 2 x 500 ps at ff and 1500 + 2 x 1500 ps at ss, at a 2 ps maximum step. Measured on the search population (100 races, 7 to 12 cells, cold cache, summaries of commits d7d6ab2 for ff and ss and 52424b9 for tt), a deck runs for 2.20 s of ngspice time at tt, 1.48 s at ff and 3.34 s at ss. The whole sweep of 14,736 decks is 34,493 s (9.58 core-hours) of ngspice time, and 15,936 OpenSTA runs add little. The first run (commit d7d6ab2, 7 workers on 8 cores) took 4,991 s of wall time for all three PVT corners, and the rerun of tt with its longer decks (commit 52424b9, 6 workers) 2,263 s with ff and ss from the cache. The N+1 search alone reads 4,343 of the sweep's corners.
 - The central library of 21 cells a flavour (189 cell-corners) under the resistor floor, the step and stop rules and the pin-capacitance check, measured in the central run of `reports/central-library.md` (commit e3ce84c, cold cache, 6 ngspice workers on 8 cores): 19,479 runs holding 111,108 analyses, 3.88 core-hours of ngspice time and 2,460 s of wall time for the three flavours, against 9.29 core-hours and 6,655 s in the first central run. The 31 cell-corners that the pin-capacitance check left out stopped before their arcs, so they cost little.
-- The CI sample (21 cell-corners) under the step and stop rules of design review R4-6 to R4-10 and the pin-capacitance check, cold cache but for 213 runs, 7 workers on 8 cores, at 28a9806 with issue 18's changes: 3,438 runs holding 19,450 analyses and 2,294 s of ngspice time, against 3,034 runs, 17,698 analyses and about 3,180 s before (`reports/first-cells.md` of commit 121a6a1). The settled stop more than pays for the finer first-load step and the wider halving test.
+- The CI sample (21 cell-corners) under the step and stop rules of design review R4-6 to R4-10 and the pin-capacitance check, cold cache but for 213 runs, 7 workers on 8 cores, at 28a9806 with issue 18's changes: 3,438 runs holding 19,450 analyses and 2,294 s of ngspice time, against 3,034 runs, 17,698 analyses and about 3,180 s before (`reports/first-cells.md` of commit 121a6a1). The settled stop more than pays for the finer first-load step and the wider halving test. With the pin check in every side state at every corner, the same sample on a cold cache took 3,882 runs holding 19,894 analyses and 2,430 s of ngspice time (7 workers on 8 cores, 375 s of wall time, a run of this change before its commit on 5db81e7); `spec/ci.toml` bounds it at 4,650 runs and 23,900 analyses.
 - The CI sample is set by count from these figures, measured again on two cores.
 
 ## Later
