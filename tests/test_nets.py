@@ -273,3 +273,10 @@ def test_pin_without_a_capacitance_range_is_refused(tmp_path):
     (tmp_path / "garbled.lib").write_text(garbled)
     with pytest.raises(generate.NetError, match="rise_capacitance_range"):
         generate.pin_capacitance_least(libread.read(tmp_path / "garbled.lib"), INVERTER, "A")
+
+
+@pytest.mark.parametrize("rise, fall", [(0.31, 0.29), (0.29, 0.31)])
+def test_least_timed_pin_takes_the_lower_edge_in_either_order(rise, fall):
+    text = ("library (l) {\n cell (C) {\n  pin (A) {\n   direction : input;\n   capacitance : 0.5;\n"
+            f"   rise_capacitance_range ({rise}, 0.4);\n   fall_capacitance_range ({fall}, 0.4);\n  }}\n }}\n}}\n")
+    assert generate.pin_capacitance_least(libread.parse(text), "C", "A") == 0.29
