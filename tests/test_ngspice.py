@@ -101,6 +101,35 @@ def test_singular_matrix_not_resolved_fails(text):
         parse_output(text + GOOD, POINTS, VALUES)
 
 
+# As ngspice 45 printed it for the pin check of AO22x2_ASAP7_75t_R at ss, B1 fall with A1 low, A2 and B2 high
+SOURCE_STEPPED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+"""
+
+
+def test_operating_point_completed_by_source_stepping_is_forgiven():
+    found, ended = parse_output(SOURCE_STEPPED + GOOD, POINTS, VALUES)
+    assert ended == 0 and set(found) == set(POINTS)
+
+
+@pytest.mark.parametrize("text", [
+    SOURCE_STEPPED.replace("Note: Source stepping completed\n", ""),
+    SOURCE_STEPPED.replace("Note: Source stepping completed", "Warning: Source stepping failed"),
+    SOURCE_STEPPED.replace("Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n", ""),
+    SOURCE_STEPPED.replace("Note: Starting source stepping\n", "Warning: singular matrix:  check node n.y\n"
+                                                               "Note: Starting source stepping\n"),
+    "Warning: Dynamic gmin stepping failed\n",
+], ids=["not completed", "source stepping failed", "no true gmin stepping", "another warning inside",
+        "failure alone"])
+def test_source_stepping_out_of_its_form_fails(text):
+    with pytest.raises(RunError, match="gmin|failed|singular|source"):
+        parse_output(text + GOOD, POINTS, VALUES)
+
+
 # SETTLED STOPS
 # As ngspice 45 printed them for INVx2_ASAP7_75t_R at tt, A fall, 7.5 ps: the tenth condition of the run
 STOP = """10: condition met: stop  when v(y) > 0.6993

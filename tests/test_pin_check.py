@@ -38,7 +38,8 @@ def checked(tmp_path_factory):
                 area=1.0, pin_check=True)
     state = side_states(cell.functions["Y"], "A")[0]
     pool = jobpool.Pool(workers=2, cache=None, workdir=folder / "runs")
-    jobs = [cell.pincheck_job("A", state, edge, liberty_ff) for edge in ("rise", "fall") for liberty_ff in (1.0, 2.0)]
+    jobs = [cell.pincheck_job("A", state, edge, timed_ff, 1.0, 2.0) for edge in ("rise", "fall")
+            for timed_ff in (1.0, 2.0)]
     try:
         yield [points["check"] for points in pool.map(jobs)]
     finally:
@@ -78,19 +79,31 @@ def fake_cell():
     function = parse("A & B", ["A", "B"])
     states = every_state([function], "B")  # A low blocks B, A high passes it
     cell = types.SimpleNamespace(name="AND", corner=types.SimpleNamespace(name="tt"),
-                                 pincheck_job=lambda pin, state, edge, liberty_ff: (pin, state.label, edge))
+                                 pincheck_job=lambda pin, state, edge, timed, low, high: (pin, state.label, edge,
+                                                                                          timed, low, high))
     return cell, states
 
 
-def run_with(delays):
-    """A runner that answers each job with the driver delays given for its (pin, state, edge), in ps."""
+def driver_ps(ff):
+    """The fake driver's delay into a capacitor: 5 ps and 10 ps a fF, bent a little as INVx1's is."""
+    return 5.0 + 10.0 * ff - 0.5 * ff**2
+
+
+def run_with(real):
+    """A runner that answers each job with the real pin's delay given for its (pin, state, edge), in ps."""
     def run(jobs):
-        return [{"check": {"d_real": delays[job][0] * 1e-12, "d_cap": delays[job][1] * 1e-12}} for job in jobs]
+        return [{"check": {"d_real": real[job[:3]] * 1e-12, "d_cap": driver_ps(job[3]) * 1e-12,
+                           "d_low": driver_ps(job[4]) * 1e-12, "d_high": driver_ps(job[5]) * 1e-12}}
+                for job in jobs]
     return run
 
 
 def inputs_with(value, edge="rise"):
     return {"B": {f"{edge}_capacitance_range": (value, value)}}
+
+
+def keyed(states, edge="rise"):
+    return [("B", state, edge, passes) for state, passes in states]
 
 
 def test_states_that_block_the_pin_are_checked_too():
@@ -101,52 +114,73 @@ def test_states_that_block_the_pin_are_checked_too():
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_every_state_is_gated(order):
     cell, states = fake_cell()
-    (first, first_passes), (second, second_passes) = (states[k] for k in order)
-    keys = [("B", first, "rise", first_passes), ("B", second, "rise", second_passes)]
-    good = {("B", first.label, "rise"): (11.5, 12.0), ("B", second.label, "rise"): (11.0, 12.0)}
-    rows = _pin_check(cell, keys, [0.95, 0.70], inputs_with(0.8), run_with(good))
-    assert [(row[2], row[3]) for row in rows] == [(first.label, first_passes), (second.label, second_passes)]
-    assert rows[1][-1] == pytest.approx(100 * (12.0 - 11.0) / 11.0, abs=1e-3)
-    bad = {**good, ("B", second.label, "rise"): (10.8, 12.0)}  # +11.1 % in the second state only
-    with pytest.raises(CellError, match=f"B rise {second.label}: .*\\+11.11 %"):
-        _pin_check(cell, keys, [0.95, 0.70], inputs_with(0.8), run_with(bad))
+    states = [states[k] for k in order]
+    keys = keyed(states)
+    # the mean of 0.4 and 0.6 fF: 9.875 ps into the capacitor, within 10 % of both states
+    good = {("B", states[0][0].label, "rise"): 9.2, ("B", states[1][0].label, "rise"): 10.4}
+    rows, moves = _pin_check(cell, keys, [0.4, 0.6], inputs_with(0.5), run_with(good))
+    assert [(row[2], row[3]) for row in rows] == [(state.label, passes) for state, passes in states]
+    assert rows[1][-1] == pytest.approx(100 * (driver_ps(0.5) - good[("B", states[1][0].label, "rise")])
+                                        / good[("B", states[1][0].label, "rise")], abs=1e-3)
+    assert moves == []
 
 
-@pytest.mark.parametrize("cap, fails", [(11.0 * 1.1 * 0.9999, False), (11.0 * 1.1 * 1.0001, True),
-                                        (11.0 * 0.9 * 1.0001, False), (11.0 * 0.9 * 0.9999, True)])
-def test_row_just_past_the_bound_fails(cap, fails):
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_mean_that_leaves_a_state_past_the_bound_moves(order):
     cell, states = fake_cell()
-    keys = [("B", states[0][0], "fall", False)]
-    delays = {("B", states[0][0].label, "fall"): (11.0, cap)}
-    run = run_with(delays)
+    states = [states[k] for k in order]
+    keys = keyed(states)
+    # 8.7 and 10.4 ps: into the mean (9.875 ps) the faster state is +13.5 %, so the value moves to where it is +9.5 %
+    real = {("B", states[0][0].label, "rise"): 8.7, ("B", states[1][0].label, "rise"): 10.4}
+    inputs = inputs_with(0.5)
+    rows, moves = _pin_check(cell, keys, [0.35, 0.65], inputs, run_with(real))
+    (pin, edge, mean, value), = moves
+    assert (pin, edge, mean) == ("B", "rise", 0.5)
+    assert driver_ps(value) == pytest.approx(8.7 * 1.095, rel=1e-4)
+    assert inputs["B"]["rise_capacitance_range"] == (value, value)
+    assert max(abs(row[-1]) for row in rows) == pytest.approx(9.5, abs=1e-2)
+
+
+def test_states_too_far_apart_for_one_value_fail():
+    cell, states = fake_cell()
+    real = {("B", states[0][0].label, "rise"): 7.0, ("B", states[1][0].label, "rise"): 9.5}
+    with pytest.raises(CellError, match="pin capacitance check over 10 %"):
+        _pin_check(cell, keyed(states), [0.2, 0.7], inputs_with(0.45), run_with(real))
+
+
+@pytest.mark.parametrize("share, fails", [(1.1 * 0.9999, False), (1.1 * 1.0001, True),
+                                          (0.9 * 1.0001, False), (0.9 * 0.9999, True)])
+def test_row_just_past_the_bound_fails(share, fails):
+    # one state, so the value cannot move: the delay into it against the pin's, just inside and just past 10 %
+    cell, states = fake_cell()
+    keys = keyed(states[:1], "fall")
+    real = {("B", states[0][0].label, "fall"): driver_ps(0.4) / share}
+    run = run_with(real)
     if fails:
         with pytest.raises(CellError, match="pin capacitance check over 10 %"):
-            _pin_check(cell, keys, [0.8], inputs_with(0.8, "fall"), run)
+            _pin_check(cell, keys, [0.4], inputs_with(0.4, "fall"), run)
     else:
-        assert len(_pin_check(cell, keys, [0.8], inputs_with(0.8, "fall"), run)) == 1
+        assert len(_pin_check(cell, keys, [0.4], inputs_with(0.4, "fall"), run)[0]) == 1
 
 
 def test_a_range_with_two_ends_is_refused():
     cell, states = fake_cell()
-    keys = [("B", states[0][0], "fall", False)]
     with pytest.raises(CellError, match="times one value"):
-        _pin_check(cell, keys, [0.8], {"B": {"fall_capacitance_range": (0.7, 0.8)}},
-                   run_with({("B", states[0][0].label, "fall"): (11.0, 11.0)}))
+        _pin_check(cell, keyed(states[:1], "fall"), [0.8], {"B": {"fall_capacitance_range": (0.7, 0.8)}},
+                   run_with({("B", states[0][0].label, "fall"): 11.0}))
 
 
 def test_non_positive_driver_delay_fails():
     cell, states = fake_cell()
-    keys = [("B", states[0][0], "fall", False)]
     with pytest.raises(CellError, match="must be positive"):
-        _pin_check(cell, keys, [0.8], inputs_with(0.8, "fall"),
-                   run_with({("B", states[0][0].label, "fall"): (0.0, 1.0)}))
+        _pin_check(cell, keyed(states[:1], "fall"), [0.8], inputs_with(0.8, "fall"),
+                   run_with({("B", states[0][0].label, "fall"): 0.0}))
 
 
 def test_missing_delay_fails():
     cell, states = fake_cell()
-    keys = [("B", states[0][0], "fall", False)]
     with pytest.raises(KeyError):
-        _pin_check(cell, keys, [0.8], inputs_with(0.8, "fall"), lambda jobs: [{"check": {}}])
+        _pin_check(cell, keyed(states[:1], "fall"), [0.8], inputs_with(0.8, "fall"), lambda jobs: [{"check": {}}])
 
 
 # TIMED VALUE

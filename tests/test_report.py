@@ -192,3 +192,9 @@ def test_central_report_with_a_missing_map_output_fails(tmp_path):
     with pytest.raises(OSError):
         report.write_central(runs, tmp_path / "central.md", {"arc_error_pct": 5, "arc_error_ps": 2}, "7", 8,
                              lambda manifest: "h")
+
+
+def test_moved_pins_name_the_mean_and_the_timed_value():
+    from itwire.characterise.report import moved_pins
+    summary = {"cells": {"AO22x2_R/ff": {"pin_moved": [["B1", "rise", 0.4555, 0.4391]]}, "INV_R/ff": {}}}
+    assert moved_pins(summary) == ["AO22x2_R/ff B1 rise from 0.4555 to 0.4391 fF"]

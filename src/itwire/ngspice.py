@@ -20,6 +20,14 @@ SINGULAR = re.compile(r"^Warning: singular matrix:\s+check node \S+$")
 GMIN_START = re.compile(r"^Note: Starting dynamic gmin stepping$")
 GMIN_DONE = re.compile(r"^Note: Dynamic gmin stepping completed$")
 
+# An operating point that neither gmin stepping could solve and ngspice's source stepping then completed (seen in
+# the pin check of AO22x2_ASAP7_75t_R at ss). Source stepping ends at the full supplies, so the solution is the
+# circuit's own. The six lines are forgiven only whole and in this order, blank lines aside.
+SOURCE_STEPPED = tuple(re.compile(pattern) for pattern in (
+    r"^Note: Starting dynamic gmin stepping$", r"^Warning: Dynamic gmin stepping failed$",
+    r"^Note: Starting true gmin stepping$", r"^Warning: True gmin stepping failed$",
+    r"^Note: Starting source stepping$", r"^Note: Source stepping completed$"))
+
 # A transient that had reached its stop time and then reported a step too small at that time. The deck prints
 # t_stop and t_reached (the last time point) for each point, and the line is forgiven only where its time is a
 # point's stop time and that point reached it, so every measured value lies inside the run. The lines after it are
@@ -60,6 +68,17 @@ def _forgiven_gmin(lines):
     return forgiven
 
 
+def _forgiven_source_stepping(lines):
+    """Indexes of the lines of every operating point that source stepping completed after gmin stepping failed."""
+    text = [(k, line.strip()) for k, line in enumerate(lines) if line.strip()]
+    forgiven = set()
+    for n in range(len(text) - len(SOURCE_STEPPED) + 1):
+        run = text[n:n + len(SOURCE_STEPPED)]
+        if all(pattern.match(line) for pattern, (_, line) in zip(SOURCE_STEPPED, run)):
+            forgiven.update(k for k, _ in run)
+    return forgiven
+
+
 def _end_of_run(lines):
     """Times of end-of-run step failures and the indexes of their lines and of the batch trailer."""
     times, indexes = [], set()
@@ -96,7 +115,7 @@ def parse_output(text, points, values):
     status 1 only when that count is not zero.
     """
     lines = text.splitlines()
-    forgiven = _forgiven_gmin(lines) | _settled_stops(lines)
+    forgiven = _forgiven_gmin(lines) | _forgiven_source_stepping(lines) | _settled_stops(lines)
     end_times, end_lines = _end_of_run(lines)
     forgiven |= end_lines
     found = {}

@@ -4,6 +4,8 @@ import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 from .. import pool as jobpool
 from . import decks, grid, measure, tables
 from .measure import ArcPoint
@@ -25,7 +27,12 @@ PIN_CAP_LOAD_FF = 5.5
 PIN_CHECK_DRIVER = "INVx1"
 PIN_CHECK_SLEW_PS = 20.0
 PIN_CHECK_PCT = 10.0
-PIN_CHECK_VALUES = ("t_stop", "t_reached", "d_real", "d_cap", "s_real", "s_cap")
+PIN_CHECK_VALUES = ("t_stop", "t_reached", "d_real", "d_cap", "d_low", "d_high", "s_real", "s_cap")
+# Where the mean of a pin's side states leaves one of them past PIN_CHECK_PCT, the timed value moves to the nearest
+# value that holds every state within PIN_FIT_PCT, on a quadratic through the driver's delays into the least, the
+# mean and the largest state value. That quadratic followed INVx1's delay into 0.3 to 0.6 fF to 0.16 % (ss, rise),
+# and half a percent under the bound keeps the second simulation of the moved value inside it.
+PIN_FIT_PCT = 9.5
 # The first load index of every output: the kit's first index of its xp5 cells, below one INVx1 pin (about 0.6 fF),
 # the lightest load that the route and race stages hand a driver. A cell whose kit span starts higher gets it as
 # an extra point below its own span, so no stage reads a table below its first load index. A spec's
@@ -321,8 +328,9 @@ class Cell:
         return jobpool.Job(f"{self.name}/{self.corner.name} {pin} capacitance {edge} {state.label}", deck,
                            self.spiceinit, (self.models, self.netlist), ("pin",), PIN_CAP_VALUES)
 
-    def pincheck_job(self, pin, state, edge, liberty_ff):
-        """The kit's INVx1 driving the real pin and, in the same deck, a capacitor of the Liberty's value."""
+    def pincheck_job(self, pin, state, edge, timed_ff, low_ff, high_ff):
+        """The kit's INVx1 driving the real pin and, in the same deck, capacitors of the timed value and of the
+        least and the largest value of the pin's side states."""
         driver = self.kit.cell_name(PIN_CHECK_DRIVER, self.kit.flavour_of(self.name))
         driver_ports = self.kit.cell_ports(driver)
         if set(driver_ports) != {"A", "Y", *self.kit.SUPPLY_PINS}:
@@ -346,8 +354,12 @@ class Cell:
             "driver": driver,
             "real_ports": " ".join({"A": "DRV", "Y": pin}.get(p, p) for p in driver_ports),
             "cap_ports": " ".join({"A": "DRV", "Y": "PIN_CAP"}.get(p, p) for p in driver_ports),
+            "low_ports": " ".join({"A": "DRV", "Y": "PIN_LOW"}.get(p, p) for p in driver_ports),
+            "high_ports": " ".join({"A": "DRV", "Y": "PIN_HIGH"}.get(p, p) for p in driver_ports),
             "loads": "\n".join(f"CLOAD_{o} {o} 0 {PIN_CAP_LOAD_FF}f" for o in self.outputs),
-            "liberty_ff": f"{liberty_ff:.6g}",
+            "timed_ff": f"{timed_ff:.6g}",
+            "low_ff": f"{low_ff:.6g}",
+            "high_ff": f"{high_ff:.6g}",
             "tmax": f"{FIRST_LOAD_STEP_PS:g}p",
             "tstop": f"{tstop:.6g}p",
             "tstop_s": f"{tstop * 1e-12:.6g}",
@@ -461,7 +473,8 @@ def characterise(cell, runner):
             inputs[pin][f"{edge}_capacitance"] = max(passing)
             inputs[pin][f"{edge}_capacitance_range"] = measure.delay_capacitance([half for (_, half), _ in found])
     if cell.pin_check:
-        stats["pin_check"] = _pin_check(cell, pincap_keys, [half for _, half in measured], inputs, run)
+        stats["pin_check"], stats["pin_moved"] = _pin_check(cell, pincap_keys, [half for _, half in measured],
+                                                            inputs, run)
 
     # arcs, refined in rounds
     active = list(cell.groups)
@@ -545,36 +558,95 @@ STEP_MATCH = 1e-5  # relative: the step that the deck printed against the rule, 
 def _pin_check(cell, keys, measured, inputs, run):
     """Each pin, side state and edge: INVx1's delay into the real pin against its delay into the timed value.
 
-    OpenSTA times early and late paths with the ends of the capacitance range, and one value serves every side
-    state of the pin, the states that block it included, so every row is gated. Rows are (pin, edge, state, whether
-    the state passes the pin, the timed fF, this state's half-swing fF, delay into the pin ps, delay into the
-    capacitor ps, error %); a row over PIN_CHECK_PCT fails the cell-corner, after every row is in.
+    OpenSTA times early and late paths with the ends of the capacitance range, and one value serves every side state
+    of the pin, the states that block it included, so every row is gated. The value is the mean of the states'
+    half-swing figures (measured), unless that leaves a state past PIN_CHECK_PCT; it then moves as PIN_FIT_PCT says,
+    both ends of the range with it, and is simulated again. Rows are (pin, edge, state, whether the state passes the
+    pin, the timed fF, this state's half-swing fF, delay into the pin ps, delay into the capacitor ps, error %); a row
+    over PIN_CHECK_PCT fails the cell-corner, after every row is in. Returns the rows and the moves as (pin, edge,
+    mean fF, timed fF).
     """
+    groups = {}
+    for key, value in zip(keys, measured):
+        groups.setdefault((key[0], key[2]), []).append((key, value))
     timed = {}
-    for pin, _, edge, _ in keys:
+    for pin, edge in groups:
         low, high = inputs[pin][f"{edge}_capacitance_range"]
         if low != high:
             raise CellError(f"{cell.name}/{cell.corner.name} {pin} {edge}: the pin check times one value, and the "
                             f"range runs from {low:.4g} to {high:.4g} fF")
         timed[(pin, edge)] = float(f"{high:.6g}")
-    jobs = [cell.pincheck_job(pin, state, edge, timed[(pin, edge)]) for pin, state, edge, _ in keys]
-    rows, misses = [], []
-    for (pin, state, edge, passes), value, points in zip(keys, measured, run(jobs)):
-        values = points["check"]
-        real, cap = values["d_real"] * 1e12, values["d_cap"] * 1e12
-        if real <= 0 or cap <= 0:
-            raise CellError(f"{cell.name}/{cell.corner.name} {pin} {edge} {state.label}: the pin check's driver "
-                            f"delays {real:.4g} and {cap:.4g} ps must be positive")
-        error = 100 * (cap - real) / real
-        rows.append((pin, edge, state.label, passes, timed[(pin, edge)], round(value, 6), round(real, 4),
-                     round(cap, 4), round(error, 3)))
-        if abs(error) > PIN_CHECK_PCT:
-            misses.append(f"{pin} {edge} {state.label}: {cap:.3f} ps into {timed[(pin, edge)]:.4g} fF against "
-                          f"{real:.3f} ps into the pin ({error:+.2f} %)")
+
+    def check(chosen):
+        jobs = [cell.pincheck_job(key[0], key[1], key[2], timed[(key[0], key[2])],
+                                  min(v for _, v in groups[(key[0], key[2])]),
+                                  max(v for _, v in groups[(key[0], key[2])]))
+                for pin_edge in chosen for key, _ in groups[pin_edge]]
+        found = iter(run(jobs))
+        return {pin_edge: [(key, value, next(found)["check"]) for key, value in groups[pin_edge]]
+                for pin_edge in chosen}
+
+    results = check(list(groups))
+    moves = []
+    for (pin, edge), rows in results.items():
+        if all(abs(_check_error(cell, key, values)) <= PIN_CHECK_PCT for key, _, values in rows):
+            continue
+        mean = timed[(pin, edge)]
+        value = _moved_value(cell, pin, edge, mean, rows)
+        if value is not None:
+            timed[(pin, edge)] = float(f"{value:.6g}")
+            moves.append((pin, edge, mean, timed[(pin, edge)]))
+    results.update(check([(pin, edge) for pin, edge, _, _ in moves]))
+    for pin, edge, _, value in moves:
+        inputs[pin][f"{edge}_capacitance_range"] = (value, value)
+
+    table, misses = [], []
+    for (pin, edge), rows in results.items():
+        for (_, state, _, passes), value, values in rows:
+            error = _check_error(cell, (pin, state, edge, passes), values)
+            real, cap = values["d_real"] * 1e12, values["d_cap"] * 1e12
+            table.append((pin, edge, state.label, passes, timed[(pin, edge)], round(value, 6), round(real, 4),
+                          round(cap, 4), round(error, 3)))
+            if abs(error) > PIN_CHECK_PCT:
+                misses.append(f"{pin} {edge} {state.label}: {cap:.3f} ps into {timed[(pin, edge)]:.4g} fF against "
+                              f"{real:.3f} ps into the pin ({error:+.2f} %)")
     if misses:
         raise CellError(f"{cell.name}/{cell.corner.name} pin capacitance check over {PIN_CHECK_PCT:g} %: "
                         + "; ".join(misses))
-    return rows
+    return table, moves
+
+
+def _check_error(cell, key, values):
+    """The driver's delay into the timed value against its delay into the pin, in %."""
+    pin, state, edge, _ = key
+    real, cap = values["d_real"] * 1e12, values["d_cap"] * 1e12
+    if real <= 0 or cap <= 0:
+        raise CellError(f"{cell.name}/{cell.corner.name} {pin} {edge} {state.label}: the pin check's driver "
+                        f"delays {real:.4g} and {cap:.4g} ps must be positive")
+    return 100 * (cap - real) / real
+
+
+def _moved_value(cell, pin, edge, mean, rows):
+    """The value nearest the mean that holds every state within PIN_FIT_PCT, or None where none does."""
+    values = rows[0][2]
+    halves = [value for _, value, _ in rows]
+    points = sorted({(min(halves), values["d_low"]), (mean, values["d_cap"]), (max(halves), values["d_high"])})
+    if len({c for c, _ in points}) < 2:
+        return None
+    fit = numpy.polyfit([c for c, _ in points], [d * 1e12 for _, d in points], len(points) - 1)
+    delays = [values["d_real"] * 1e12 for _, _, values in rows]
+    least, most = max(delays) * (1 - PIN_FIT_PCT / 100), min(delays) * (1 + PIN_FIT_PCT / 100)
+    if least > most:
+        return None
+    target = min(max(numpy.polyval(fit, mean), least), most)
+    low, high = points[0][0] / 2, points[-1][0] * 2
+    if not numpy.polyval(fit, low) <= target <= numpy.polyval(fit, high):
+        raise CellError(f"{cell.name}/{cell.corner.name} {pin} {edge}: the driver's delay {target:.3f} ps lies "
+                        f"outside its fit over {low:.4g} to {high:.4g} fF")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if numpy.polyval(fit, middle) < target else (low, middle)
+    return (low + high) / 2
 
 
 def check_steps(points, loads, slew_ps, halving, where):

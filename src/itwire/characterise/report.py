@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from .. import outputs, record
-from .cell import PIN_CHECK_PCT
+from .cell import PIN_CHECK_PCT, PIN_FIT_PCT
 
 
 class ReportError(Exception):
@@ -85,7 +85,8 @@ PIN_NOTE = (
     "in one side state, whether or not it passes the pin) and beside it a capacitor of the value that OpenSTA times "
     "the pin and edge with, the ends of its capacitance range. The error is the capacitor's driver delay against "
     "the real pin's, and every row is gated at {bound:g} %. This state's figure is its charge up to the pin's 50 % "
-    "crossing over half the swing, and the timed value is the mean of those figures over the states.")
+    "crossing over half the swing, and the timed value is the mean of those figures over the states, moved where "
+    "the mean left a state past the bound to the nearest value that holds every state within {fit:g} %.")
 
 
 def pin_rows(summary):
@@ -96,6 +97,12 @@ def pin_rows(summary):
             lines.append(f"| {key} | {pin} | {edge} | {state} | {'yes' if passes else 'no'} | {timed_ff:.4f} | "
                          f"{own_ff:.4f} | {real:.3f} | {cap:.3f} | {error:+.2f} % |")
     return lines
+
+
+def moved_pins(summary):
+    """Each pin and edge whose timed value moved off the mean of its states, as text."""
+    return [f"{key} {pin} {edge} from {mean:.4g} to {value:.4g} fF" for key, stats in summary["cells"].items()
+            for pin, edge, mean, value in stats.get("pin_moved", [])]
 
 
 def cell_rows(summary, worst):
@@ -152,7 +159,10 @@ def write(summary_path, signoff_path, out_path, command, limits):
     ]
     checked = pin_rows(summary)
     if checked:
-        lines += ["", PIN_NOTE.format(bound=PIN_CHECK_PCT), ""] + PIN_HEAD + checked
+        lines += ["", PIN_NOTE.format(bound=PIN_CHECK_PCT, fit=PIN_FIT_PCT), ""] + PIN_HEAD + checked
+        moved = moved_pins(summary)
+        lines += ["", "Timed values moved from the mean: " + "; ".join(moved) + "." if moved
+                  else "No timed value moved from the mean."]
     if summary["failures"]:
         lines += ["", "Cell-corners left out of the Liberty:", ""]
         lines += [f"- {key}: {why}" for key, why in summary["failures"].items()]
