@@ -1,8 +1,7 @@
 """Timed paths of kit cells with their side inputs tied, in OpenSTA from a Liberty file and in ngspice."""
-import json
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from itwire import ngspice
@@ -13,7 +12,7 @@ from itwire.spec import read_toml
 ROOT = Path(__file__).parents[1]
 CELLS = read_toml(ROOT / "spec" / "cells.toml")["cell"]
 FLAVOUR = "R"
-SETTLE_PS = 200.0
+START_PS = 200.0  # the input edge starts after the operating point
 TMAX_PS = 0.5
 
 
@@ -33,11 +32,10 @@ class Stage:
 
 
 @dataclass
-class Path_:
+class TimedPath:
     name: str
     stages: list
     ends: tuple = (Receiver("INVx1", "A"),)  # what the last stage drives
-    outputs: dict = field(default_factory=dict)
 
 
 def _output(cell):
@@ -113,7 +111,7 @@ def deck(path, corner_name, input_edge, slew_ps):
     cells = sorted({cell for _, cell, _, _ in _instances(path)})
     lines += [asap7.cell_netlist(asap7.cell_name(cell, FLAVOUR)) for cell in cells]
     lines += [f".temp {corner.temp}", ".options klu", f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
-              f"VIN in 0 PWL(0 {start} {SETTLE_PS}p {start} {SETTLE_PS + ramp:.6g}p {end})"]
+              f"VIN in 0 PWL(0 {start} {START_PS}p {start} {START_PS + ramp:.6g}p {end})"]
     for name, cell, ports, ties in _instances(path):
         full = asap7.cell_name(cell, FLAVOUR)
         nodes = []
@@ -126,7 +124,7 @@ def deck(path, corner_name, input_edge, slew_ps):
                 nodes.append(ports[port])
         lines.append(f"X{name} {' '.join(nodes)} {full}")
     last = f"n{len(path.stages) - 1}"
-    tstop = SETTLE_PS + ramp + 800
+    tstop = START_PS + ramp + 800
     lines += [".control", "set num_threads=1", f"tran {TMAX_PS}p {tstop:.6g}p 0 {TMAX_PS}p"]
     edge = input_edge
     for number, stage in enumerate(path.stages):
@@ -226,7 +224,7 @@ def _receivers(cell, pin, ties, count=3):
     return tuple(Receiver(cell, pin, tuple(ties.items())) for _ in range(count))
 
 
-PATH_A = Path_("path_a", [
+PATH_A = TimedPath("path_a", [
     Stage("INVx1", "A", loads=_receivers("AO22x1", "B2", {"A1": 1, "A2": 0, "B1": 0})),
     Stage("INVx1", "A", loads=_receivers("NAND2xp5", "B", {"A": 0})),
     Stage("INVx1", "A", loads=_receivers("XOR2xp5", "B", {"A": 0})),
@@ -234,11 +232,11 @@ PATH_A = Path_("path_a", [
     Stage("INVx1", "A", loads=_receivers("AO22x1", "A2", {"A1": 0, "B1": 1, "B2": 0})),
     Stage("INVx1", "A"),
 ])
-PATH_B = Path_("path_b", [Stage("INVx1", "A")] + [Stage("XOR2xp5", "B", (("A", 1),)) for _ in range(5)]
+PATH_B = TimedPath("path_b", [Stage("INVx1", "A")] + [Stage("XOR2xp5", "B", (("A", 1),)) for _ in range(5)]
                + [Stage("INVx1", "A")])
-PATH_C = Path_("path_c", [Stage("INVx1", "A"), Stage("XOR2xp5", "B", (("A", 1),))],
+PATH_C = TimedPath("path_c", [Stage("INVx1", "A"), Stage("XOR2xp5", "B", (("A", 1),))],
                ends=(Receiver("INVx1", "A"), Receiver("INVx1", "A")))
-PATH_D = Path_("path_d", [Stage("INVx1", "A")] + [Stage("MAJIxp5", "A", (("B", 1), ("C", 0))) for _ in range(5)]
+PATH_D = TimedPath("path_d", [Stage("INVx1", "A")] + [Stage("MAJIxp5", "A", (("B", 1), ("C", 0))) for _ in range(5)]
                + [Stage("INVx1", "A")])
 
 
