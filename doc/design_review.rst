@@ -3,8 +3,8 @@ Design review findings
 
 The design review of the architecture raised ten findings, DR1 to DR10. A second review of the plan added the
 cases R2-1 to R2-3, a review of the changes after the first build R3-1 to R3-5, a review of the changes after the
-race stage R4-1 to R4-5, a review of the step and stop rules R4-6 to R4-10, and a prototype of the per-layer
-derates R4-11 to R4-13. Each row names the test or run that covers it, or says that the part is not built yet.
+race stage R4-1 to R4-5, a review of the step and stop rules R4-6 to R4-10, a prototype of the per-layer
+derates R4-11 to R4-13, and a review of the tied edges, stale reports and pin capacitance range R5-1 to R5-3. Each row names the test or run that covers it, or says that the part is not built yet.
 Parts not built yet stand in ``signoff/pending`` under the key given.
 
 .. list-table::
@@ -248,6 +248,22 @@ Parts not built yet stand in ``signoff/pending`` under the key given.
      - low
      - The version is the hash of the parsing module's whole source.
      - ``tests/test_ngspice.py::test_parser_version_follows_every_line_of_the_module``.
+   * - R5-1
+     - With a tied side input, OpenSTA takes the slews of the groups that the tie disables at the gate's output.
+     - serious
+     - The race script disables every edge into a tied gate's output that the ties disable.
+     - Not built yet: ``later:tied-edges``.
+   * - R5-2
+     - A report's input hash over manifests that CI cannot rebuild would be stale on every landing.
+     - serious
+     - Each report carries the source files of its chain with their SHA-256, and CI hashes them again.
+     - Not built yet: ``later:report-hashes``.
+   * - R5-3
+     - Pin values below INVx1's first load index let a path extrapolate in silence.
+     - minor
+     - The route and race stages take a sink's light load at the low end of its capacitance range.
+     - ``tests/test_nets.py::test_first_load_index_takes_the_least_timed_pin`` holds a load 1 % either side of the
+       first index. The pin check itself is an ngspice run and reads no table.
 
 Findings of the L and SL review run
 -----------------------------------
