@@ -4,7 +4,7 @@ itwire times clock and data races on ASAP7 against metal variation that differs 
 
 The timing models are our own. Cells are characterised in ngspice from the kit's extracted netlists, with every resistor below 0.01 ohm raised to 0.01 ohm, into NLDM Liberty at the PVT corners tt, ff and ss, and every number in a written table comes from those runs. A failed run is never given a default value.
 
-What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (21 cells in each of R, L and SL at tt, ff and ss, 189 cell-corners) has been characterised and signed off outside CI with the resistor floor, the step and stop rules and the pin-capacitance check: `signoff run` passed its arcs, logic and kit-median checks on all 158 cell-corners written to the Liberty, and `itwire map` maps a small design onto every central Liberty (`reports/central-library.md`, recorded in `reports/central-library.toml`). The other 31, all at tt, were left out by the pin-capacitance check, each with its measured error in `signoff/pending`: a full-swing NLDM capacitance overstates the load that sets a driver's delay for the larger inverters and buffers and for some L and SL inputs. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every cell-corner, stage and format still to come.
+What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (21 cells in each of R, L and SL at tt, ff and ss, 189 cell-corners) has been characterised and signed off outside CI with the resistor floor, the step and stop rules and the pin-capacitance check in every side state at every corner: `signoff run` gave SIGNOFF PASS in each flavour with all 189 cell-corners written, and `itwire map` maps a small design onto every central Liberty (`reports/central-library.md`, recorded in `reports/central-library.toml`). OpenSTA times each input pin with the mean over its side states of the charge up to its 50 % crossing, and whole paths of the CI sample's cells hold the path bound against ngspice (`tests/test_paths.py`), but for a chain of MAJIxp5 at ss on its early side, which stays a listed miss. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every stage and format still to come.
 
 ## Tools
 
