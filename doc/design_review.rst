@@ -322,8 +322,8 @@ Findings of the timed paths
      - Fix
      - Test or run
    * - P-1
-     - Paths into pins held in blocking states ran 18 % late in OpenSTA.
-     - Timed range: mean half-swing charge over every state, checked in each.
+     - Paths into blocked pins ran 18 % late in OpenSTA.
+     - Timed range: mean half-swing charge over every state, moved where a state would pass 10 %.
      - ``tests/test_paths.py``; the MAJIxp5 chain at ss is a listed miss.
    * - P-2
      - MAJIxp5 C at ss: the group without ``when`` read a slew neither state had.

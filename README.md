@@ -51,7 +51,7 @@ Set up and run the tests:
 
     python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/python -m pytest -q
 
-On two cores the whole of `.ci/run` took 1746 s, 1076 s of it in characterisation (CI run on a clean clone of commit 8089b55, pinned with `taskset -c 0,1` while the central library ran on the other six cores). Before the step and stop rules it took 2497 s, 1724 s of it in characterisation (commit 28a9806). The race stage took 80 s on two cores with a cold cache at commit cbaf6ac; `reports/races.md` comes from the CI run of commit 8089b55, and the search of the CI races at tt 144 decks more. `.ci/run` runs `itwire flow` on a fresh clone, which maps `spec/map_design.v` onto each Liberty with Yosys and ABC (`itwire map`, every cell of the netlist must be a library cell), and it prints `signoff/pending`. NAND2xp5 is in the CI sample and among the central cells because ABC maps a design only when the library holds at least three kinds of cell and among them a two-input AND-like gate. The package must be installed editable, because the deck templates are read from `decks/` in the checkout.
+On two cores the whole of `.ci/run` took 2103 s, 1264 s of it in characterisation (CI run on a clean clone of commit 4fea685, pinned with `taskset -c 6,7` while the search population ran on six ngspice workers). With the pin check at tt only it took 1746 s, 1076 s of it in characterisation (commit 8089b55), and before the step and stop rules 2497 s, 1724 s of it in characterisation (commit 28a9806). The race stage took 80 s on two cores with a cold cache at commit cbaf6ac; `reports/races.md` comes from the CI run of commit 4fea685, and the search of the CI races at tt 144 decks more. `.ci/run` runs `itwire flow` on a fresh clone, which maps `spec/map_design.v` onto each Liberty with Yosys and ABC (`itwire map`, every cell of the netlist must be a library cell), and it prints `signoff/pending`. NAND2xp5 is in the CI sample and among the central cells because ABC maps a design only when the library holds at least three kinds of cell and among them a two-input AND-like gate. The package must be installed editable, because the deck templates are read from `decks/` in the checkout.
 
 ## Output sets
 

@@ -158,17 +158,17 @@ Two behaviours of OpenSTA 3.1.0 bear on these gates, both measured on paths buil
 - With side inputs tied, it takes each delay from the `when` group of the tied state but merges the output slew over every group of the pin, disabled ones included, into both its minimum and its maximum slew (XOR2xp5 output fall slew 41.2 ps in STA against 24.5 ps in ngspice in the review's case). Upstream fixed part of this after 3.1.0. A test pins it on a small Liberty of our own. The race stage times every race with the side inputs tied by `set_case_analysis`, by `set_logic_zero` and `set_logic_one`, and by constants in the netlist, and reports the slew at every tied gate's output.
 - The delay calculator is chosen by measurement. Every race is timed with `dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`, and the report gives each one's arrival and slack-change errors against ngspice. The spec names the one the gates judge.
 
-On the CI sample (3 races at tt and the first at ss too, 32 race and layer corners, `reports/races.md`, the CI run of commit 8089b55), the gates judge `dmp_ceff_elmore` with side inputs under `set_case_analysis`:
+On the CI sample (3 races at tt and the first at ss too, 32 race and layer corners, `reports/races.md`, the CI run of commit 4fea685), the gates judge `dmp_ceff_elmore` with side inputs under `set_case_analysis`:
 
 | variant | mean arrival error | largest arrival error | largest slack-change error |
 |---|---|---|---|
-| `dmp_ceff_elmore` | 0.79 % | 2.42 % | 0.997 ps |
-| `dmp_ceff_two_pole` | 0.63 % | 2.25 % | 1.330 ps |
-| `arnoldi` | 2.04 % | 13.04 % | 1.404 ps |
-| `prima` | 0.79 % | 2.42 % | 0.997 ps |
+| `dmp_ceff_elmore` | 0.93 % | 2.60 % | 0.996 ps |
+| `dmp_ceff_two_pole` | 0.99 % | 2.64 % | 1.336 ps |
+| `arnoldi` | 2.13 % | 12.12 % | 1.385 ps |
+| `prima` | 0.93 % | 2.60 % | 0.996 ps |
 | kit Liberty, `dmp_ceff_elmore` | 2.07 % | 5.30 % | 0.327 ps |
 
-`dmp_ceff_two_pole` is closer on arrivals, but its layer effects are further off, and the layer effect is what the gates and the search stand on (at tt alone, in the run of commit 658fd56, it was 1.317 against 0.563 ps). `prima` gave the same figures as `dmp_ceff_elmore` to the last digit in every run. The three ways of tying side inputs gave the same slacks to 0.01 ps, so the choice among them changes nothing on these races, and `set_case_analysis` is kept. The slew merge shows at the XOR2xp5 output of `race1`, whose maximum fall slew at tt is 72 % over ngspice's while its minimum is 1.5 % under. That pin drives only the endpoint, so no arrival moves. The largest slack-change error, 0.997 ps, is on `race0` at ss, where the clock net `clk0` (116 um of M4 and M5 behind a BUFx2) overstates M5's clock change by 10 % in OpenSTA (+10.86 ps against +9.84 ps) while the data change agrees to 0.02 ps. Before the fixed pin-capacitance load (commit cbaf6ac) the chosen calculator's figures were 1.14 %, 3.80 % and 1.041 ps.
+`dmp_ceff_two_pole` was closer on arrivals before the half-swing pin capacitance and is not now, and its layer effects are further off, which is what the gates and the search stand on (at tt alone, in the run of commit 658fd56, it was 1.317 against 0.563 ps). `prima` gave the same figures as `dmp_ceff_elmore` to the last digit in every run. The three ways of tying side inputs gave the same slacks to 0.01 ps, so the choice among them changes nothing on these races, and `set_case_analysis` is kept. The slew merge shows at the XOR2xp5 output of `race1`, whose maximum fall slew at tt is 71 % over ngspice's while its minimum is 2.0 % under. That pin drives only the endpoint, so no arrival moves. The largest slack-change error, 0.996 ps, is on `race0` at ss, where the clock net `clk0` (116 um of M4 and M5 behind a BUFx2) overstates M5's clock change by 10 % in OpenSTA (+10.86 ps against +9.84 ps) while the data change agrees to 0.02 ps. Before the fixed pin-capacitance load (commit cbaf6ac) the chosen calculator's figures were 1.14 %, 3.80 % and 1.041 ps, and before the half-swing pin capacitance (commit 8089b55) 0.79 %, 2.42 % and 0.997 ps.
 
 The same races are also timed with the kit's shipped NLDM Liberty, read where it lies and never copied, and its errors against ngspice are reported beside ours. OpenSTA warns on reading one of the kit's files (a timing group on an output port), and those warnings are listed in the run's summary instead of failing it. The gates apply to our own Liberty.
 
