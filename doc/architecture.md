@@ -75,7 +75,7 @@ Method:
 - Every output pin gets `max_capacitance` at its last load index, and every input pin `max_transition` at the last slew index, so no user of the library is led outside the tables.
 - A 50 % to 50 % delay can be negative: a fast cell (SL at ff) under a slow input edge and a light load switches its output before its input crosses 50 %, and the kit's own SL tables hold such delays. A negative delay is kept where the run is sound and refused otherwise. Every arc run is held to the same rules, whatever the sign of its delay: the output starts and ends within 1 % of VDD of its rails, it crosses 50 % exactly once (its first and last crossing agree to 0.01 ps, at the delay's own crossing), and its 10, 50 and 90 % crossings come in order.
 - The load index must cover the lightest load that a race hands the cell (one INVx1 pin behind a short wire, about 0.6 fF), because OpenSTA extrapolates below the first index in silence just as it does past the last. We do both: every output's index starts at 0.36 fF (the kit's first index of its xp5 cells), and the route and race stages refuse a net whose all-`L` load, pins included, lies below its driver's first index, as they refuse one whose all-`H` load passes the last. A spec may start a cell's index at the kit's own first index instead (`kit_first_load`, with its reason), where a row falls with load below that index for the circuit's own reasons: in SL at ff under a 320 ps input edge the fall transition of INVx8 drops from 77.035 ps at 0.36 fF to 76.943 ps at 2.88 fF, and that of XOR2x1 (B high) from 93.658 to 93.619 ps at 0.72 fF, and both drops stay, a little larger, at a tenth of the maximum step. The output follows the slow input edge there, and a heavier load moves its edge later along the ramp, where the gate is driven harder, until the load itself takes over. The rule that every delay and slew row rises with load stands; such a cell starts at 5.76 fF (INVx8) or 0.72 fF (XOR2x1), and lighter loads are refused. `tests/test_nets.py` holds a load 1 % below and 1 % above the first index.
-- Pin capacitance is measured in every state of the other inputs, those that block the pin included, rise and fall apart, under the input's own 40 ps ramp with every output loaded by 5.5 fF. That load does not follow the table grid: it is the median wire capacitance of the search population's nets at nominal (559 nets of `spec/population.toml`, run at 4a50db9), because a load that followed the first load index moved INVx2's input capacitance at ss by 7 %. `rise_capacitance` and `fall_capacitance` are the charge over the full swing, the largest over the states that pass the pin, as the kit's own Liberty gives them and as `signoff` checks them. OpenSTA times with `rise_capacitance_range` and `fall_capacitance_range` instead, which it reads in their place, early paths from the low end and late paths from the high end. Both ends are the mean over every state of the charge up to the pin's 50 % crossing over half the swing. A driver's 50 % delay is set by that charge, while the Miller charge of a receiver whose output switches comes mostly after it, and a state that blocks the pin switches no output at all. At ff, NAND2xp5 B falling takes 0.443 fF up to 50 % with A high and 0.272 fF with A low, against 0.449 fF over the full swing. Liberty gives a pin no capacitance for each state, so one value must serve them all. Where the mean leaves a state past the check's bound below, the value moves to the nearest one that holds every state within 9.5 %, found on a quadratic through INVx1's delays into the least, the mean and the largest state value, and is simulated again; that quadratic followed INVx1's delay into 0.3 to 0.6 fF to 0.16 % (a sweep at tt, ff and ss, not committed), and the half percent keeps the second simulation inside the bound. The pin check holds it by a second simulation at every PVT corner: in one deck the kit's INVx1 of the flavour, under a 20 ps input ramp, drives the cell's real input in one state and beside it a capacitor of the timed value, and the two driver delays must agree within the path bound (10 %) in every state. A row past the bound leaves its cell-corner out with its figures. In the CI sample the largest error is +9.56 % (MAJIxp5 A falling with B and C low, at ff), and no value moved; `reports/first-cells.md` gives every row. In the central run all 189 cell-corners held it, 20 pins and edges with a moved value (AO22x2 and MAJx2 in every flavour, MAJIxp5 and NAND2xp5 in L and SL, AO22x1 in SL, all at ff but one input of MAJx2 SL at tt), the largest error +9.99 % (XOR2x2_ASAP7_75t_SL A falling with B low, at ff); `reports/central-pincheck.csv` gives every row. Whole paths are held to the path bound in `tests/test_paths.py`, timed by OpenSTA from the committed Liberty with the side inputs under `set_case_analysis` and by ngspice on the same cells: six INVx1 that each drive three pins held in states that block them, five XOR2xp5 in a row, and one XOR2xp5 with two INVx1 loads, at tt and ff, each under 10 % on the early and the late side (at most +5.2 %, the INVx1 chain at ff). A chain of five MAJIxp5 at ss stays a listed miss on its early side, 12.0 % early with a 10 ps input edge and 12.2 % with 5 ps (11.0 and 11.2 % under the full-swing value). In a probe of this change (not committed), its first MAJIxp5 matched ngspice to 0.2 % when driven by a straight ramp. Driven by the gate before it, each stage is 1.2 to 2.7 ps slower in ngspice, with a slower tail to its edge (33.4 against 27.1 ps at the second stage), because the next pin takes Miller charge after its 50 % crossing and a real edge is no ramp. The receiver capacitances of CCS (`receiver_capacitance1` and `2`) hold the charge before and after the delay threshold apart (`later:receiver-capacitance`).
+- Pin capacitance is measured in every state of the other inputs, those that block the pin included, rise and fall apart, under the input's own 40 ps ramp with every output loaded by 5.5 fF. That load does not follow the table grid: it is the median wire capacitance of the search population's nets at nominal (559 nets of `spec/population.toml`, run at 4a50db9), because a load that followed the first load index moved INVx2's input capacitance at ss by 7 %. `rise_capacitance` and `fall_capacitance` are the charge over the full swing, the largest over the states that pass the pin, as the kit's own Liberty gives them and as `signoff` checks them. OpenSTA times with `rise_capacitance_range` and `fall_capacitance_range` instead, which it reads in their place, early paths from the low end and late paths from the high end. Both ends are the mean over every state of the charge up to the pin's 50 % crossing over half the swing. A driver's 50 % delay is set by that charge, while the Miller charge of a receiver whose output switches comes mostly after it, and a state that blocks the pin switches no output at all. At ff, NAND2xp5 B falling takes 0.443 fF up to 50 % with A high and 0.272 fF with A low, against 0.449 fF over the full swing. Liberty gives a pin no capacitance for each state, so one value must serve them all. Where the mean leaves a state past the check's bound below, the value moves to the nearest one that holds every state within 9.5 %, found on a quadratic through INVx1's delays into the least, the mean and the largest state value, and is simulated again; that quadratic followed INVx1's delay into 0.3 to 0.6 fF to 0.16 % (a sweep at tt, ff and ss, not committed), and the half percent keeps the second simulation inside the bound. The pin check holds it by a second simulation at every PVT corner: in one deck the kit's INVx1 of the flavour, under a 20 ps input ramp, drives the cell's real input in one state and beside it a capacitor of the timed value, and the two driver delays must agree within the path bound (10 %) in every state. A row past the bound leaves its cell-corner out with its figures. In the CI run of commit 4fea685 the largest error is +9.56 % (MAJIxp5 A falling with B and C low, at ff), and no value moved; `reports/first-cells.md` gives every row. In the central run of `reports/central-library.md` all 189 cell-corners held it, 20 pins and edges with a moved value (AO22x2 and MAJx2 in every flavour, MAJIxp5 and NAND2xp5 in L and SL, AO22x1 in SL, all at ff but one input of MAJx2 SL at tt), the largest error +9.99 % (XOR2x2_ASAP7_75t_SL A falling with B low, at ff); `reports/central-pincheck.csv` gives every row. Whole paths are held to the path bound in `tests/test_paths.py`, timed by OpenSTA from the committed Liberty with the side inputs under `set_case_analysis` and by ngspice on the same cells: six INVx1 that each drive three pins held in states that block them, five XOR2xp5 in a row, and one XOR2xp5 with two INVx1 loads, at tt and ff, each under 10 % on the early and the late side (at most +5.2 %, the INVx1 chain at ff). A chain of five MAJIxp5 at ss stays a listed miss on its early side, 12.0 % early with a 10 ps input edge and 12.2 % with 5 ps (11.0 and 11.2 % under the full-swing value). In a probe of this change (not committed), its first MAJIxp5 matched ngspice to 0.2 % when driven by a straight ramp. Driven by the gate before it, each stage is 1.2 to 2.7 ps slower in ngspice, with a slower tail to its edge (33.4 against 27.1 ps at the second stage), because the next pin takes Miller charge after its 50 % crossing and a real edge is no ramp. The receiver capacitances of CCS (`receiver_capacitance1` and `2`) hold the charge before and after the delay threshold apart (`later:receiver-capacitance`).
 - A slew is measured on the output's own edge: from the last crossing of the far threshold to the first crossing of the near one. A coupling dip ahead of the edge (XOR2x1 R at ss dips below 90 % before its fall, and the first central run read its fall transition as 41.2 ps at 0.63 fF) is not part of the transition, and a dip that crosses 50 % fails the run on the single-crossing rule. `tests/test_arc_deck.py` runs the deck on hand-set output waveforms: a dip to 85 % ahead of a 16 ps fall reads 16 ps, and a dip to 43 % fails.
 - Internal energy is the supply energy of one transition less leakage and the load's C V^2 where the supply charges the load. Leakage is given for each input state, and the cell's leakage is their mean.
 - Leakage is the power of VDD and the input sources at the operating point, with VDD's current taken as the current that returns through VSS and the inputs. The kit's pin networks hold resistors of a few milliohms, and the solved VDD branch current carries a residual across them, while the VSS and input currents agree between solvers. `tests/test_leakage_residual.py` runs BUFx2 at tt with A low: the sum of the source currents is over 10 pA with the kit's netlist and under 1 pA under the resistor floor and with those resistors raised to 1 ohm, and the VSS current moves by less than 0.1 %. With the floor the VDD branch current would serve as well; the measure still takes the returning current.
