@@ -105,8 +105,8 @@ Parts not built yet stand in ``signoff/pending`` under the key given.
      - Budgets count both edges, decks of 3 ns or more, midpoints and per-cell run times.
      - Characterisation counts and times are in ``reports/first-cells.md``. Race decks hold both root edges and
        their counts and ngspice time are in ``reports/races.md``. The study budget measured on the search
-       population (100 races at tt, ff and ss, 14,736 decks, 9.58 core-hours of ngspice time) is the README's
-       table Study budget, from the two runs that it names.
+       population (100 races at tt, ff and ss, 14,736 decks, 10.05 core-hours of ngspice time) is the README's
+       table Study budget, from the run that it names.
    * - DR10
      - The median against the kit's tables was held to the plain-netlist bound of 25 %.
      - low

@@ -124,17 +124,17 @@ A race is a root ramp into a clock branch (a root buffer and one or two inverter
 
 ## Study budget
 
-Measured on the search population of `spec/population.toml` (100 races from seed 7, tt, ff and ss, `reports/search.md`) with a cold run cache. The first run (`itwire search --spec spec/population.toml --jobs 7` at commit d7d6ab2, 7 workers on 8 cores) timed all three PVT corners. Its tt decks then got a longer half, and the rerun (commit 52424b9, 6 workers) timed tt afresh and took ff and ss from the cache. `reports/search.md` comes from a third run (commit 4a50db9, 424 s on 6 workers), which took every ngspice result from that cache and ran OpenSTA afresh.
+Measured on the search population of `spec/population.toml` (100 races from seed 7, tt, ff and ss, `reports/search.md`) with a cold run cache. The run (`itwire search --spec spec/population.toml --jobs 6`, started at commit 059ee36) timed all three PVT corners on 6 workers, sharing the 8 cores with the central library's runs and a CI run. `reports/search.md` comes from a second run, whose commit its header names, which took every ngspice result from that cache and ran OpenSTA afresh.
 
 | item | tt | ff | ss | all |
 |---|---|---|---|---|
 | race deck (settle, then two halves) | 1000 + 2 x 1000 ps | 700 + 2 x 500 ps | 1500 + 2 x 1500 ps | |
 | decks in the exhaustive sweep | 4,912 | 4,912 | 4,912 | 14,736 |
-| ngspice time per deck | 2.20 s | 1.48 s | 3.34 s | |
-| ngspice time | 10,789 s | 7,288 s | 16,416 s | 34,493 s (9.58 core-hours) |
+| ngspice time per deck | 2.41 s | 1.53 s | 3.43 s | |
+| ngspice time | 11,825 s | 7,535 s | 16,835 s | 36,196 s (10.05 core-hours) |
 | corners read by N+1, both checks and tools | | | | 4,343 |
 | OpenSTA runs (every corner and the SDF read-backs) | | | | 15,936 |
-| wall time | 2,263 s (rerun, 6 workers) | | | 4,991 s (first run, 7 workers) |
+| wall time | | | | 6,579 s (6 workers) |
 
 No deck needed a second solver setting. The CI sample's search (3 races at tt, 144 decks) is held to 300 ngspice and 160 OpenSTA runs by `[search]` in `spec/ci.toml`.
 
