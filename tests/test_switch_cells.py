@@ -146,6 +146,23 @@ def test_cell_named_for_the_kit_first_load_starts_there(switch_kit, cases, tmp_p
     assert from_kit.loads[0] == LOAD_RANGE[0] and len(from_kit.loads) == 7
 
 
+def hand_half_swing(resistance):
+    """Charge of A up to its 50 % crossing over half the swing, in F, while Y is held at its rail through
+    resistance: the coupling moves Y by resistance * C_M * dV/dt, which takes C_M^2 * resistance / ramp off."""
+    return C_IN + C_M - C_M**2 * resistance / RAMP_S
+
+
+@pytest.mark.xfail(strict=True, reason="the switches flip at the 50 % point where the half-swing charge ends: "
+                                       "1.712 fF rising and 1.398 fF falling against 1.42 and 1.46 fF by hand")
+@pytest.mark.parametrize("edge, resistance", [("rise", 2 * 2e3), ("fall", R_DOWN)])
+def test_timed_capacitance_is_the_half_swing_charge(coupled, edge, resistance):
+    # Y follows only after A crosses mid swing, so up to 50 % the coupling counts once; the pull-up is two 2 kohm
+    # switches in series
+    _, result = coupled
+    low, high = result.inputs["A"][f"{edge}_capacitance_range"]
+    assert low == high == pytest.approx(hand_half_swing(resistance) * 1e15, rel=0.03)
+
+
 def test_liberty_carries_the_timed_range(coupled, tmp_path):
     cell, result = coupled
     text = liberty.write(tmp_path / "coupled.lib", cell.kit, "R", cell.corner, [result], "switch cells")
