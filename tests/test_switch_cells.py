@@ -153,7 +153,7 @@ def hand_half_swing(resistance):
 
 
 @pytest.mark.xfail(strict=True, reason="the switches flip at the 50 % point where the half-swing charge ends: "
-                                       "1.712 fF rising and 1.398 fF falling against 1.42 and 1.46 fF by hand")
+                                       "1.712 fF rising and 1.398 fF falling against 1.42 and 1.46 fF from the formula")
 @pytest.mark.parametrize("edge, resistance", [("rise", 2 * 2e3), ("fall", R_DOWN)])
 def test_timed_capacitance_is_the_half_swing_charge(coupled, edge, resistance):
     # Y follows only after A crosses mid swing, so up to 50 % the coupling counts once; the pull-up is two 2 kohm
