@@ -36,6 +36,7 @@ class TimedPath:
     name: str
     stages: list
     ends: tuple = (Receiver("INVx1", "A"),)  # what the last stage drives
+    wire_ff: float = 0.0  # a lumped wire capacitance on every stage's output net
 
 
 def _output(cell):
@@ -123,6 +124,8 @@ def deck(path, corner_name, input_edge, slew_ps):
             else:
                 nodes.append(ports[port])
         lines.append(f"X{name} {' '.join(nodes)} {full}")
+    if path.wire_ff:
+        lines += [f"Cwire{number} n{number} 0 {path.wire_ff}f" for number in range(len(path.stages))]
     last = f"n{len(path.stages) - 1}"
     tstop = START_PS + ramp + 800
     lines += [".control", "set num_threads=1", f"tran {TMAX_PS}p {tstop:.6g}p 0 {TMAX_PS}p"]
@@ -167,6 +170,7 @@ create_clock -name virtual -period 10000
 set_input_delay 0 -clock virtual [get_ports in]
 set_input_transition {slew} [get_ports in]
 {ties}
+{loads}
 # Arrivals are read only after a report has timed the design; OpenSTA 3.1.0 crashes on the property before that.
 report_check_types -max_slew -max_capacitance -violators
 foreach name {{{pins}}} {{
@@ -193,8 +197,10 @@ def sta_arrivals(path, liberty, input_edge, slew_ps, folder):
     ties = [f"set_case_analysis {level} [get_ports {net}]" for _, _, ports, levels in _instances(path)
             for pin, net in ports.items() if net.startswith("tie_") for level in [int(levels[pin])]]
     pins = [f"s{n}/{_output(stage.cell)[0]}" for n, stage in enumerate(path.stages)]
+    # set_load on a net is its wire capacitance, in the Liberty's unit (fF)
+    loads = [f"set_load {path.wire_ff:g} [get_nets n{n}]" for n in range(len(path.stages)) if path.wire_ff]
     script = STA_SCRIPT.format(liberty=Path(liberty).resolve(), top=path.name, slew=slew_ps, ties="\n".join(ties),
-                               pins=" ".join(pins))
+                               loads="\n".join(loads), pins=" ".join(pins))
     (folder / "path.tcl").write_text(script)
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "path.tcl"], cwd=folder, capture_output=True,
                             text=True, timeout=120)
@@ -240,6 +246,24 @@ PATH_D = TimedPath("path_d", [Stage("INVx1", "A")] + [Stage("MAJIxp5", "A", (("B
                + [Stage("INVx1", "A")])
 
 
+# THE PATHS OF ISSUE 36: receivers that pass their input on light loads
+def path_e(wire_ff=0.0):
+    return TimedPath("path_e", [Stage("INVx1", "A")] + [Stage("NAND2xp5", "B", (("A", 1),)) for _ in range(5)]
+                     + [Stage("INVx1", "A")], wire_ff=wire_ff)
+
+
+_EXTRA = (Receiver("INVx1", "A"),)
+PATH_F = TimedPath("path_f", [
+    Stage("INVx1", "A", loads=_EXTRA),
+    Stage("BUFx2", "A", loads=_EXTRA),
+    Stage("AO22x1", "A1", (("A2", 1), ("B1", 0), ("B2", 0)), loads=_EXTRA),
+    Stage("XOR2xp5", "A", (("B", 0),), loads=_EXTRA),
+    Stage("MAJIxp5", "B", (("C", 1), ("A", 0)), loads=_EXTRA),
+    Stage("NAND2xp5", "A", (("B", 1),), loads=_EXTRA),
+    Stage("INVx2", "A"),
+], ends=(Receiver("INVx1", "A"), Receiver("INVx1", "A")), wire_ff=0.2)
+
+
 def main():
     import argparse
     import tempfile
@@ -248,7 +272,7 @@ def main():
     parser.add_argument("--detail", action="store_true")
     parser.add_argument("cases", nargs="+")  # PATH:corner:edge:slew
     args = parser.parse_args()
-    paths = {"A": PATH_A, "B": PATH_B, "C": PATH_C, "D": PATH_D}
+    paths = {"A": PATH_A, "B": PATH_B, "C": PATH_C, "D": PATH_D, "E": path_e(), "E_wire": path_e(0.1), "F": PATH_F}
     for case in args.cases:
         name, corner, edge, slew = case.split(":")
         folder = Path(tempfile.mkdtemp())

@@ -20,15 +20,67 @@ CASES = [
     ("C", "ff", "fall", 80.0),
     ("D", "ss", "fall", 10.0),
     ("D", "ss", "fall", 5.0),
+    ("D", "tt", "fall", 10.0),
+    ("D", "tt", "fall", 5.0),
+    ("D", "ff", "fall", 10.0),
+    ("D", "ff", "fall", 5.0),
+    *[(name, corner, edge, slew) for name in ("E", "E_wire") for corner in ("tt", "ff", "ss")
+      for edge in ("rise", "fall") for slew in (5.0, 10.0)],
+    ("F", "ss", "fall", 10.0),
 ]
-PATHS = {"A": paths.PATH_A, "B": paths.PATH_B, "C": paths.PATH_C, "D": paths.PATH_D}
+# E_wire is path E with 0.1 fF of wire on every net.
+PATHS = {"A": paths.PATH_A, "B": paths.PATH_B, "C": paths.PATH_C, "D": paths.PATH_D, "E": paths.path_e(),
+         "E_wire": paths.path_e(0.1), "F": paths.PATH_F}
 
 # Driven by a straight ramp, the first MAJIxp5 of path D matches ngspice to 0.2 %. Driven by the gate before it, each
 # stage is 1.2 to 2.7 ps slower in ngspice, and its edge's tail slower too (33.4 against 27.1 ps at the second
 # stage): the next stage's pin takes Miller charge after its 50 % crossing, and a real edge is no ramp. One NLDM
 # capacitance holds the charge up to 50 % only (later:receiver-capacitance).
 REASON = "MAJIxp5 chain at ss, early side: each stage slower in ngspice than its tables under a real edge"
-MISSES = {("D", "ss", "fall", 10.0, "early"): REASON, ("D", "ss", "fall", 5.0, "early"): REASON}
+ISSUE_36 = "issue 36: gate chains whose receivers pass on light loads run fast in OpenSTA"
+# (path, corner, edge, slew, side): (error in %, reason), from this Liberty's run of every case
+MISSES = {
+    ("D", "ss", "fall", 10.0, "early"): (-12.0, REASON),
+    ("D", "ss", "fall", 5.0, "early"): (-12.2, REASON),
+    ("D", "tt", "fall", 10.0, "early"): (-11.3, ISSUE_36),
+    ("D", "tt", "fall", 5.0, "early"): (-11.9, ISSUE_36),
+    ("D", "ff", "fall", 10.0, "early"): (-10.6, ISSUE_36),
+    ("D", "ff", "fall", 5.0, "early"): (-11.3, ISSUE_36),
+    ("E", "tt", "rise", 5.0, "early"): (-12.4, ISSUE_36),
+    ("E", "tt", "rise", 5.0, "late"): (-10.4, ISSUE_36),
+    ("E", "tt", "rise", 10.0, "early"): (-11.5, ISSUE_36),
+    ("E", "tt", "fall", 5.0, "early"): (-11.7, ISSUE_36),
+    ("E", "tt", "fall", 5.0, "late"): (-10.2, ISSUE_36),
+    ("E", "tt", "fall", 10.0, "early"): (-11.0, ISSUE_36),
+    ("E", "ff", "rise", 5.0, "early"): (-11.8, ISSUE_36),
+    ("E", "ff", "rise", 10.0, "early"): (-11.0, ISSUE_36),
+    ("E", "ff", "fall", 5.0, "early"): (-11.0, ISSUE_36),
+    ("E", "ff", "fall", 10.0, "early"): (-10.2, ISSUE_36),
+    ("E", "ss", "rise", 5.0, "early"): (-13.0, ISSUE_36),
+    ("E", "ss", "rise", 5.0, "late"): (-10.6, ISSUE_36),
+    ("E", "ss", "rise", 10.0, "early"): (-12.6, ISSUE_36),
+    ("E", "ss", "rise", 10.0, "late"): (-10.2, ISSUE_36),
+    ("E", "ss", "fall", 5.0, "early"): (-12.3, ISSUE_36),
+    ("E", "ss", "fall", 5.0, "late"): (-10.7, ISSUE_36),
+    ("E", "ss", "fall", 10.0, "early"): (-12.0, ISSUE_36),
+    ("E", "ss", "fall", 10.0, "late"): (-10.4, ISSUE_36),
+    ("E_wire", "tt", "rise", 5.0, "early"): (-12.0, ISSUE_36),
+    ("E_wire", "tt", "rise", 5.0, "late"): (-10.1, ISSUE_36),
+    ("E_wire", "tt", "rise", 10.0, "early"): (-11.2, ISSUE_36),
+    ("E_wire", "tt", "fall", 5.0, "early"): (-11.4, ISSUE_36),
+    ("E_wire", "tt", "fall", 10.0, "early"): (-10.7, ISSUE_36),
+    ("E_wire", "ff", "rise", 5.0, "early"): (-11.1, ISSUE_36),
+    ("E_wire", "ff", "rise", 10.0, "early"): (-10.4, ISSUE_36),
+    ("E_wire", "ff", "fall", 5.0, "early"): (-10.4, ISSUE_36),
+    ("E_wire", "ss", "rise", 5.0, "early"): (-12.3, ISSUE_36),
+    ("E_wire", "ss", "rise", 5.0, "late"): (-10.2, ISSUE_36),
+    ("E_wire", "ss", "rise", 10.0, "early"): (-12.0, ISSUE_36),
+    ("E_wire", "ss", "fall", 5.0, "early"): (-11.8, ISSUE_36),
+    ("E_wire", "ss", "fall", 5.0, "late"): (-10.4, ISSUE_36),
+    ("E_wire", "ss", "fall", 10.0, "early"): (-11.5, ISSUE_36),
+    ("E_wire", "ss", "fall", 10.0, "late"): (-10.1, ISSUE_36),
+    ("F", "ss", "fall", 10.0, "early"): (-11.2, ISSUE_36),
+}
 
 
 def case_id(case):
@@ -54,7 +106,8 @@ def timed(tmp_path_factory):
 def _params():
     for case in CASES:
         for side in ("early", "late"):
-            marks = [pytest.mark.xfail(reason=MISSES[(*case, side)], strict=False)] if (*case, side) in MISSES else []
+            miss = MISSES.get((*case, side))
+            marks = [pytest.mark.xfail(reason=f"{miss[1]} ({miss[0]:+.1f} %)", strict=False)] if miss else []
             yield pytest.param(case, side, id=f"{case_id(case)}-{side}", marks=marks)
 
 
@@ -102,3 +155,24 @@ def test_garbled_sta_answer_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(paths.subprocess, "run", lambda *args, **kwargs: Result())
     with pytest.raises(AssertionError, match="no arrival"):
         paths.sta_arrivals(paths.PATH_C, ROOT / "lib" / "itwire_asap7_R_tt.lib", "fall", 80.0, tmp_path)
+
+
+def test_wire_is_on_every_stage_net_in_both_tools(tmp_path, monkeypatch):
+    path = paths.path_e(0.1)
+    deck = paths.deck(path, "tt", "rise", 5.0)
+    assert [line for line in deck.splitlines() if line.startswith("Cwire")] == [
+        f"Cwire{n} n{n} 0 0.1f" for n in range(7)]
+
+    class Result:
+        returncode = 0
+        stdout = ""
+        stderr = ""
+
+    monkeypatch.setattr(paths.subprocess, "run", lambda *args, **kwargs: Result())
+    with pytest.raises(AssertionError, match="no arrival"):
+        paths.sta_arrivals(path, ROOT / "lib" / "itwire_asap7_R_tt.lib", "rise", 5.0, tmp_path)
+    script = (tmp_path / "path.tcl").read_text()
+    assert [line for line in script.splitlines() if line.startswith("set_load")] == [
+        f"set_load 0.1 [get_nets n{n}]" for n in range(7)]
+    assert "set_load" not in paths.STA_SCRIPT.format(
+        liberty="x", top="t", slew=5, ties="", loads="", pins="")
