@@ -6,7 +6,8 @@ itwire arc {cell} {pin} {edge} state {state} slew {slew_ps} ps at {corner}
 .param cload=1f
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-VIN {pin} 0 PWL(0 {v_start} {t0} {v_start} {t1} {v_end})
+* The input edge: the driver waveform, its 10 to 90 % time the slew.
+VIN {pin} 0 PWL(0 {v_start} {edge_pwl})
 {side_sources}
 {nodesets}
 XDUT {ports} {cell}
@@ -21,7 +22,7 @@ foreach point {points}
   alterparam cload=$point
   reset
   delete all
-* The run stops once the input ramp has ended and the output lies within {settled_pct} % of its rail.
+* The run stops once the input edge has ended and the output lies within {settled_pct} % of its rail.
   stop when time > {t1} when v({output}) {settled_test}
   let tstop = {t1} + {settle_base} + {settle_per_ff} * $point / 1e-15
   let tstep_now = tmax_now

@@ -27,7 +27,7 @@ CODE = {
                      "src/itwire/characterise/function.py", "src/itwire/characterise/grid.py",
                      "src/itwire/characterise/liberty.py", "src/itwire/characterise/measure.py",
                      "src/itwire/characterise/stage.py", "src/itwire/characterise/tables.py",
-                     "src/itwire/kits/__init__.py", "src/itwire/kits/asap7.py"],
+                     "src/itwire/characterise/waveform.py", "src/itwire/kits/__init__.py", "src/itwire/kits/asap7.py"],
     "route": ["src/itwire/nets/generate.py", "src/itwire/nets/description.py", "src/itwire/nets/rc.py",
               "src/itwire/nets/stage.py", "src/itwire/corners.py", "src/itwire/reduce.py",
               "src/itwire/characterise/grid.py", "src/itwire/characterise/libread.py",

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 from .. import pool as jobpool
-from . import decks, grid, measure, tables
+from . import decks, grid, measure, tables, waveform
 from .measure import ArcPoint
 from .function import every_state, parse, side_states
 
@@ -268,6 +268,12 @@ class Cell:
         start, end = (0.0, self.corner.vdd) if edge == "rise" else (self.corner.vdd, 0.0)
         return {"t0": f"{T0_PS}p", "t1": f"{T0_PS + ramp:.6g}p", "v_start": start, "v_end": end}
 
+    def _edge(self, slew_ps, edge):
+        """The driver waveform at slew_ps, from T0_PS."""
+        start, end = (0.0, self.corner.vdd) if edge == "rise" else (self.corner.vdd, 0.0)
+        return {"v_start": start, "edge_pwl": waveform.pwl(slew_ps, T0_PS, start, end),
+                "t1": f"{T0_PS + waveform.duration(slew_ps):.6g}p"}
+
     def arc_job(self, group, arc, slew_ps, loads, halving=False, settle=1.0):
         """One row of loads at one input slew; loads run lightest first, each sizing the next one's step.
 
@@ -281,13 +287,13 @@ class Cell:
         vdd = self.corner.vdd
         fields = self._common({"pin": group.pin, "edge": arc.input_edge, "state": arc.state.label,
                                "slew_ps": slew_ps})
-        fields.update(self._ramp(slew_ps, arc.input_edge))
+        fields.update(self._edge(slew_ps, arc.input_edge))
         fields.update({
             "side_sources": self._side_sources(arc.state),
             "nodesets": self._nodesets(arc.state, group.pin, arc.input_edge),
             "output": group.output,
             "points": " ".join(_load_label(l) for l in loads),
-            "settle_base": f"{settle * (SETTLE_BASE_PS + 2 * slew_ps * RAMP_PER_SLEW) * 1e-12:.6g}",
+            "settle_base": f"{settle * (SETTLE_BASE_PS + 2 * waveform.duration(slew_ps)) * 1e-12:.6g}",
             "settle_per_ff": f"{settle * SETTLE_AT_LAST_LOAD_PS / self.loads[-1] * 1e-12:.6g}",
             "tmax_s": f"{max_step_ps(slew_ps) * factor * 1e-12:.6g}",
             "first_step_s": f"{first_step_ps(slew_ps) * factor * 1e-12:.6g}",

@@ -1,3 +1,9 @@
+from . import waveform
+
+# The driver waveform's rows: its shape does not move with the slew, so the ends of the slew indexes carry it.
+WAVEFORM_SLEWS_PS = (5.0, 320.0)
+
+
 def _number(value):
     return f"{value:.6g}"
 
@@ -80,6 +86,24 @@ def write(path, kit, flavour, corner, cells, note):
                 f'    index_2 ("{_list(table.index_2)}");',
                 "  }",
             ]
+    # The input edge of every arc (waveform.py), scaled so that its slew thresholds span the slew; without a
+    # driver_waveform name it is the library's default.
+    slews, shares, times = waveform.liberty_points(WAVEFORM_SLEWS_PS)
+    out += [
+        "  lu_table_template (driver_waveform_template) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : normalized_voltage;",
+        f'    index_1 ("{_list(slews)}");',
+        f'    index_2 ("{_list(shares)}");',
+        "  }",
+        "  normalized_driver_waveform (driver_waveform_template) {",
+        f'    index_1 ("{_list(slews)}");',
+        f'    index_2 ("{_list(shares)}");',
+        "    values ( \\",
+        ", \\\n".join(f'      "{_list(row)}"' for row in times) + " \\",
+        "    );",
+        "  }",
+    ]
     for cell in cells:
         _cell(out, cell)
     out.append("}")
