@@ -324,8 +324,12 @@ Findings of the timed paths
    * - P-1
      - Paths into blocked pins ran 18 % late in OpenSTA.
      - Timed range: mean half-swing charge over every state, moved where a state would pass 10 %.
-     - ``tests/test_paths.py``; the MAJIxp5 chain at ss is a listed miss.
+     - ``tests/test_paths.py`` (paths A, B and C).
    * - P-2
      - MAJIxp5 C at ss: the group without ``when`` read a slew neither state had.
      - Worst of the states, value by value, checked between points.
      - ``tests/test_slowest_group.py``, ``tests/test_arcs.py``.
+   * - P-3
+     - Chains whose receivers pass on light loads (NAND2xp5, MAJIxp5) ran 10 to 13 % fast in OpenSTA.
+     - Every arc measured under the driver waveform, a kit gate's edge into a capacitor.
+     - ``tests/test_paths.py`` (paths D, E, F), ``tests/test_waveform.py``.

@@ -6,7 +6,7 @@ be held to figures worked from the waveform.
 import pytest
 
 from itwire import pool as jobpool
-from itwire.characterise import measure
+from itwire.characterise import measure, waveform
 from itwire.characterise.cell import (FIRST_LOAD_STEP_PS, Cell, CellError, _load_label, check_steps, max_step_ps)
 
 LOADS = [0.36, 0.72, 1.44]
@@ -32,7 +32,8 @@ def run_row(runner, switch_kit, cases, name, slew_ps, halving=False):
 
 
 def input_mid_ps(slew_ps):
-    return T0_PS + slew_ps * 1.25 / 2
+    """The driver waveform's 50 % point: 0.422 + 0.211 of the slew after its start."""
+    return T0_PS + slew_ps * (dict(waveform.SHAPE)[0.5] - waveform.SHAPE[0][1])
 
 
 # OWN-EDGE SLEW (design review, XOR2x1 R at ss)

@@ -31,4 +31,6 @@ def test_floor_moves_a_healthy_cell_by_under_a_ten_thousandth(tmp_path, monkeypa
     assert " 1e-05" in raw_text and " 1e-05" not in floored_text
     for name in ("delay_ps", "slew_ps"):
         assert getattr(floored, name) == pytest.approx(getattr(raw, name), rel=1e-4)
-    assert floored.delay_ps != raw.delay_ps
+    # The floor reaches the run: under the driver waveform the delay and slew agree to ngspice's printed digits,
+    # and the energy moves in its twelfth.
+    assert (floored.delay_ps, floored.slew_ps, floored.energy_fj) != (raw.delay_ps, raw.slew_ps, raw.energy_fj)

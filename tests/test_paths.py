@@ -32,56 +32,6 @@ CASES = [
 PATHS = {"A": paths.PATH_A, "B": paths.PATH_B, "C": paths.PATH_C, "D": paths.PATH_D, "E": paths.path_e(),
          "E_wire": paths.path_e(0.1), "F": paths.PATH_F}
 
-# Driven by a straight ramp, the first MAJIxp5 of path D matches ngspice to 0.2 %. Driven by the gate before it, each
-# stage is 1.2 to 2.7 ps slower in ngspice, and its edge's tail slower too (33.4 against 27.1 ps at the second
-# stage): the next stage's pin takes Miller charge after its 50 % crossing, and a real edge is no ramp. One NLDM
-# capacitance holds the charge up to 50 % only (later:receiver-capacitance).
-REASON = "MAJIxp5 chain at ss, early side: each stage slower in ngspice than its tables under a real edge"
-ISSUE_36 = "issue 36: gate chains whose receivers pass on light loads run fast in OpenSTA"
-# (path, corner, edge, slew, side): (error in %, reason), from this Liberty's run of every case
-MISSES = {
-    ("D", "ss", "fall", 10.0, "early"): (-12.0, REASON),
-    ("D", "ss", "fall", 5.0, "early"): (-12.2, REASON),
-    ("D", "tt", "fall", 10.0, "early"): (-11.3, ISSUE_36),
-    ("D", "tt", "fall", 5.0, "early"): (-11.9, ISSUE_36),
-    ("D", "ff", "fall", 10.0, "early"): (-10.6, ISSUE_36),
-    ("D", "ff", "fall", 5.0, "early"): (-11.3, ISSUE_36),
-    ("E", "tt", "rise", 5.0, "early"): (-12.4, ISSUE_36),
-    ("E", "tt", "rise", 5.0, "late"): (-10.4, ISSUE_36),
-    ("E", "tt", "rise", 10.0, "early"): (-11.5, ISSUE_36),
-    ("E", "tt", "fall", 5.0, "early"): (-11.7, ISSUE_36),
-    ("E", "tt", "fall", 5.0, "late"): (-10.2, ISSUE_36),
-    ("E", "tt", "fall", 10.0, "early"): (-11.0, ISSUE_36),
-    ("E", "ff", "rise", 5.0, "early"): (-11.8, ISSUE_36),
-    ("E", "ff", "rise", 10.0, "early"): (-11.0, ISSUE_36),
-    ("E", "ff", "fall", 5.0, "early"): (-11.0, ISSUE_36),
-    ("E", "ff", "fall", 10.0, "early"): (-10.2, ISSUE_36),
-    ("E", "ss", "rise", 5.0, "early"): (-13.0, ISSUE_36),
-    ("E", "ss", "rise", 5.0, "late"): (-10.6, ISSUE_36),
-    ("E", "ss", "rise", 10.0, "early"): (-12.6, ISSUE_36),
-    ("E", "ss", "rise", 10.0, "late"): (-10.2, ISSUE_36),
-    ("E", "ss", "fall", 5.0, "early"): (-12.3, ISSUE_36),
-    ("E", "ss", "fall", 5.0, "late"): (-10.7, ISSUE_36),
-    ("E", "ss", "fall", 10.0, "early"): (-12.0, ISSUE_36),
-    ("E", "ss", "fall", 10.0, "late"): (-10.4, ISSUE_36),
-    ("E_wire", "tt", "rise", 5.0, "early"): (-12.0, ISSUE_36),
-    ("E_wire", "tt", "rise", 5.0, "late"): (-10.1, ISSUE_36),
-    ("E_wire", "tt", "rise", 10.0, "early"): (-11.2, ISSUE_36),
-    ("E_wire", "tt", "fall", 5.0, "early"): (-11.4, ISSUE_36),
-    ("E_wire", "tt", "fall", 10.0, "early"): (-10.7, ISSUE_36),
-    ("E_wire", "ff", "rise", 5.0, "early"): (-11.1, ISSUE_36),
-    ("E_wire", "ff", "rise", 10.0, "early"): (-10.4, ISSUE_36),
-    ("E_wire", "ff", "fall", 5.0, "early"): (-10.4, ISSUE_36),
-    ("E_wire", "ss", "rise", 5.0, "early"): (-12.3, ISSUE_36),
-    ("E_wire", "ss", "rise", 5.0, "late"): (-10.2, ISSUE_36),
-    ("E_wire", "ss", "rise", 10.0, "early"): (-12.0, ISSUE_36),
-    ("E_wire", "ss", "fall", 5.0, "early"): (-11.8, ISSUE_36),
-    ("E_wire", "ss", "fall", 5.0, "late"): (-10.4, ISSUE_36),
-    ("E_wire", "ss", "fall", 10.0, "early"): (-11.5, ISSUE_36),
-    ("E_wire", "ss", "fall", 10.0, "late"): (-10.1, ISSUE_36),
-    ("F", "ss", "fall", 10.0, "early"): (-11.2, ISSUE_36),
-}
-
 
 def case_id(case):
     return "{}-{}-{}-{:g}ps".format(*case)
@@ -106,9 +56,7 @@ def timed(tmp_path_factory):
 def _params():
     for case in CASES:
         for side in ("early", "late"):
-            miss = MISSES.get((*case, side))
-            marks = [pytest.mark.xfail(reason=f"{miss[1]} ({miss[0]:+.1f} %)", strict=False)] if miss else []
-            yield pytest.param(case, side, id=f"{case_id(case)}-{side}", marks=marks)
+            yield pytest.param(case, side, id=f"{case_id(case)}-{side}")
 
 
 @pytest.mark.parametrize("case, side", list(_params()))
@@ -117,13 +65,6 @@ def test_path_arrival_within_the_bound(timed, case, side):
     arrival = early if side == "early" else late
     error = 100 * (arrival - real) / real
     assert abs(error) <= BOUND_PCT, f"OpenSTA {arrival:.2f} ps against ngspice {real:.2f} ps ({error:+.2f} %)"
-
-
-def test_path_d_early_miss_is_no_worse_than_listed(timed):
-    # 11.0 % (10 ps) and 11.2 % (5 ps) early under the full-swing capacitance; a tenth more is the limit.
-    for slew, listed in ((10.0, 11.0), (5.0, 11.2)):
-        early, _, real = timed[("D", "ss", "fall", slew)]
-        assert 100 * (real - early) / real <= listed * 1.1
 
 
 # HARNESS

@@ -45,12 +45,23 @@ def states(tmp_path_factory):
     return found
 
 
-def test_fall_slew_between_grid_points_is_the_slowest_states(states):
+def test_fall_slew_between_grid_points_is_the_greatest_of_the_states(states):
+    # The group without when holds the greatest slew of the states at each point, whichever state is slowest in
+    # delay (they tie here within a fraction of a picosecond).
     assert set(states) == {"B & !A", "!B & A"}
-    slowest = max(states, key=lambda when: states[when][0])
-    simulated = states[slowest][1]
+    greatest = max(states, key=lambda when: states[when][1])
+    simulated = states[greatest][1]
     library = libread.read(ROOT / "lib" / "itwire_asap7_R_ss.lib")
     table = group_table(library, CELL, "Y", "C", "fall_transition")
     interpolated = grid.bilinear(table.index_1, table.index_2, table.values, SLEW_PS, LOAD_FF)
     assert not grid.miss(interpolated, simulated, grid.BOUND_PCT, grid.BOUND_PS), (
-        f"{interpolated:.3f} ps against {simulated:.3f} ps of {slowest}")
+        f"{interpolated:.3f} ps against {simulated:.3f} ps of {greatest}")
+
+
+def test_fall_delay_between_grid_points_is_the_slowest_states(states):
+    slowest = max(states, key=lambda when: states[when][0])
+    library = libread.read(ROOT / "lib" / "itwire_asap7_R_ss.lib")
+    table = group_table(library, CELL, "Y", "C", "cell_fall")
+    interpolated = grid.bilinear(table.index_1, table.index_2, table.values, SLEW_PS, LOAD_FF)
+    assert not grid.miss(interpolated, states[slowest][0], grid.BOUND_PCT, grid.BOUND_PS), (
+        f"{interpolated:.3f} ps against {states[slowest][0]:.3f} ps of {slowest}")

@@ -4,7 +4,8 @@ import pytest
 
 from itwire import pool as jobpool
 from itwire.characterise import cell as cellmodule, liberty
-from itwire.characterise.cell import LOAD_FLOOR_FF, PIN_CAP_SLEW_PS, RAMP_PER_SLEW, Cell, CellError, characterise
+from itwire.characterise.cell import LOAD_FLOOR_FF, PIN_CAP_SLEW_PS, RAMP_PER_SLEW, Cell, characterise
+from itwire.ngspice import RunError
 
 VDD = 0.7  # tt
 LOAD_RANGE = (0.72, 46.08)
@@ -80,8 +81,6 @@ def test_falling_output_draws_no_energy(inverter):
     assert first_power(result, "fall_power") == pytest.approx(0.0, abs=0.01 * C_INT * VDD**2 * 1e15)
 
 
-@pytest.mark.xfail(strict=True, reason="with 0.3 fF inside, the charge missed at the switch step is about "
-                                       "17 % of C V^2 at the first grid point")
 def test_rising_output_energy_of_small_internal_cap(switch_kit, cases, tmp_path):
     _, result = characterised(switch_kit, cases / "switch_inverter_small.sp", "SWITCH_INV_SMALL", tmp_path)
     assert first_power(result, "rise_power") == pytest.approx(C_INT_SMALL * VDD**2 * 1e15, rel=0.03)
@@ -180,9 +179,10 @@ def test_rise_and_fall_capacitance_differ(coupled):
     assert result.inputs["A"]["capacitance"] == rise
 
 
-@pytest.mark.xfail(strict=True, raises=CellError,
-                   reason="the 10 ohm pull-down switches Y as A crosses 50 %, so the falling delay is a few fs "
-                          "below zero and shrinks with load, and the rising-with-load check rejects the cell")
+@pytest.mark.xfail(strict=True, raises=RunError,
+                   reason="the 10 ohm pull-down switches Y as A crosses 50 %; under the driver waveform the transient "
+                          "of the last of seven loads in the 120 ps row (34.56 fF) ends at its initial solution, so "
+                          "the run fails, though that load runs alone and after the others in another order")
 def test_pin_capacitance_with_fast_pull_down(switch_kit, cases, tmp_path):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(cellmodule, "PIN_CAP_LOAD_FF", HAND_LOAD_FF)

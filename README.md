@@ -4,7 +4,7 @@ itwire times clock and data races on ASAP7 against metal variation that differs 
 
 The timing models are our own. Cells are characterised in ngspice from the kit's extracted netlists, with every resistor below 0.01 ohm raised to 0.01 ohm, into NLDM Liberty at the PVT corners tt, ff and ss, and every number in a written table comes from those runs. A failed run is never given a default value.
 
-What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (21 cells in each of R, L and SL at tt, ff and ss, 189 cell-corners) has been characterised and signed off outside CI with the resistor floor, the step and stop rules and the pin-capacitance check in every side state at every corner: `signoff run` gave SIGNOFF PASS in each flavour with all 189 cell-corners written, and `itwire map` maps a small design onto every central Liberty (`reports/central-library.md`, recorded in `reports/central-library.toml`). OpenSTA times each input pin with the mean over its side states of the charge up to its 50 % crossing, and whole paths of the CI sample's cells hold the path bound against ngspice (`tests/test_paths.py`), but for a chain of MAJIxp5 at ss on its early side, which stays a listed miss. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every stage and format still to come.
+What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (21 cells in each of R, L and SL at tt, ff and ss, 189 cell-corners) has been characterised and signed off outside CI with the resistor floor, the step and stop rules and the pin-capacitance check in every side state at every corner: `signoff run` gave SIGNOFF PASS in each flavour with all 189 cell-corners written, and `itwire map` maps a small design onto every central Liberty (`reports/central-library.md`, recorded in `reports/central-library.toml`). Every arc is measured under the driver waveform, a kit gate's own edge, and OpenSTA times each input pin with the mean over its side states of the charge up to its 50 % crossing; the paths of `tests/test_paths.py` hold the path bound against ngspice. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every stage and format still to come.
 
 ## Tools
 
@@ -73,12 +73,12 @@ SIGTERM is handled as a Ctrl-C, and the exit status is 130 after a Ctrl-C and 14
 |---|---|
 | cells | `spec/cells.toml` gives each cell's function in Liberty syntax; the sample names the cells, flavour and corners |
 | side states | every state of the other inputs under which the output follows the pin gets a `when` group; one group with no `when` holds the worst of the states at each grid point, the greatest delay, slew and energy each on its own, except where the states differ in sense (XOR2) |
-| input edge | a straight ramp whose 10 to 90 % time is the table's slew |
+| input edge | the driver waveform: the kit's INVx1 (R, tt) edge into 2 fF from a 20 ps ramp, scaled so that its 10 to 90 % time is the table's slew; each Liberty file carries it as `normalized_driver_waveform` |
 | delay, slew | 50 % to 50 %, and 10 % to 90 % of the output's own edge (the far threshold's last crossing, so a coupling dip ahead of the edge is left out); every delay and slew row must rise with load, or its cell-corner fails with the row named |
 | sound run | the output starts and ends within 1 % of VDD of its rails and crosses 50 % once, between its 10 and 90 % crossings; a delay may then be negative (fast SL cells under slow input edges) |
 | grid | 7 points per axis (slew 5 to 320 ps, load over the kit's own span for that cell, with 0.36 fF put in front where that span starts higher), then midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5 % and 1 ps, for at most 3 rounds and 13 points per axis; the group with no `when` is held against the worst of the states at each midpoint, and a midpoint past 5 % and 2 ps after the last round fails the cell-corner |
 | maximum step | given in every `.tran`: the first load of a run at most 0.5 ps, every later load the smaller of the input-slew step (a tenth of the input slew, from 0.2 to 2 ps) and a twentieth of the previous load's output slew; at ff the first load of every slew row and the whole 5 ps row are rerun at half of every step and must move no delay or slew by more than 0.1 ps or 0.5 % |
-| settled stop | a transient stops once its input ramp has ended and its output lies within 0.1 % of its rail, or at its planned stop |
+| settled stop | a transient stops once its input edge has ended and its output lies within 0.1 % of its rail, or at its planned stop |
 | pin capacitance | measured in every state of the other inputs under the pin's own 40 ps ramp, rise and fall apart, outputs loaded with 5.5 fF; `rise_capacitance` and `fall_capacitance` are the charge over the full swing, the largest over the states that pass the pin; both ends of `rise_capacitance_range` and `fall_capacitance_range`, which OpenSTA times with, are the mean over every state of the charge up to 50 % over half the swing, moved to the nearest value that holds every state within 9.5 % where the mean does not; at every corner INVx1 driving the pin in each state must match INVx1 driving that value within 10 % in delay |
 | internal energy | VDD's energy over the run, less the leakage of the start and end states and less C V^2 of the load where VDD charges it |
 | leakage | each input state at its operating point; the cell's figure is the mean |

@@ -68,14 +68,14 @@ That is 21 cells a flavour, 63 cells, and 189 cell-corners, with 126 arc tables 
 Method:
 
 - Deck templates live in `decks/` as plain ngspice decks with a title line and `{name}` fields. One template measures one arc at one side state and one input slew over a list of loads, in a `.control` loop (`alterparam`, `reset`, `tran`, `meas`). Other templates measure pin capacitance and leakage.
-- The input edge is a straight ramp whose 10 to 90 % time is the table's slew, the same driver waveform that `signoff` uses by default.
+- The input edge is the driver waveform: the output edge of the kit's INVx1 (R, tt) into 2 fF under a 20 ps straight ramp, the mean of its rising and falling edge, scaled in time so that its 10 to 90 % time is the table's slew (`src/itwire/characterise/waveform.py`, written by `driver_edge.py` beside it, whose ngspice run `tests/test_waveform.py` repeats). It leaves its rail fast, crosses 50 % at 0.42 of its 10 to 90 % time after the 10 % point (a straight ramp: 0.5), and ends in a tail that lasts 0.64 of that time past 90 %. Each Liberty file carries it as its default `normalized_driver_waveform`, which `signoff` reads for its own runs of every arc. A gate switches on the tail of the edge that drives it. In a probe of issue 36 (not committed), NAND2xp5 B (A high) at ss drove NAND2xp5 B, rising: the second gate's delay was 12.35 ps under a straight ramp of the first gate's slew into a capacitor of the pin's timed value, 13.22 ps under a copy of the first gate's own edge into that capacitor, and 13.82 ps behind the real first gate. Under straight ramps OpenSTA timed chains of such gates 10 to 13 % fast. The driver waveform takes the first step. The second, 0.60 ps there, is the receiving pin's Miller charge after its 50 % crossing, which draws the driver's tail out further and which one NLDM capacitance cannot hold (`later:receiver-capacitance`).
 - The logic function of each cell is written once in a small table (Liberty syntax). From it we enumerate, for each input pin, the side states that make the output follow that pin, and the unateness at each state.
 - Each side state gets its own timing group with a `when` condition, and one more group with no `when` holds, at each grid point, the worst of the states value by value: the greatest delay, the greatest slew and the greatest energy, each on its own. The state that is slowest in delay does not always hold the greatest slew, and where two states tie in delay within a fraction of a picosecond and lie several picoseconds apart in slew, a table of the slowest state's slews steps between the states and interpolates to a slew that neither has (MAJIxp5 C at ss, 320 ps, 0.5868 fF, between the grid loads 0.36 and 0.72 fF: 62.85 against 66.70 ps in the Liberty of commit 5db81e7, by `tests/test_slowest_group.py`). XOR2's states differ in sense (positive and negative unate), so it has only `when` groups. Races tie side inputs to constants, and OpenSTA then times each path through the group whose `when` matches (the hand-timed race case proves it), although it takes the output pin's early and late slews over every group of the arc, the disabled ones included. Every pick of the worst value has a test with unequal values in both orders.
 - Grid: the slew index spans 5 to 320 ps and the load index spans the range of the kit's template for that drive, with 0.36 fF put in front where that range starts higher. We start from 7 points per axis (8 loads where 0.36 fF was added) and add a midpoint wherever bilinear interpolation misses a simulated midpoint by more than half the arc bound (2.5 % or 1 ps), for at most three rounds and 13 points per axis. The tables of the group without `when` are held at each midpoint against the worst of the states' runs there. A midpoint still past the arc bound (5 % and 2 ps) after the last round fails the cell-corner. Each table carries its own `index_1` and `index_2`.
 - Every output pin gets `max_capacitance` at its last load index, and every input pin `max_transition` at the last slew index, so no user of the library is led outside the tables.
 - A 50 % to 50 % delay can be negative: a fast cell (SL at ff) under a slow input edge and a light load switches its output before its input crosses 50 %, and the kit's own SL tables hold such delays. A negative delay is kept where the run is sound and refused otherwise. Every arc run is held to the same rules, whatever the sign of its delay: the output starts and ends within 1 % of VDD of its rails, it crosses 50 % exactly once (its first and last crossing agree to 0.01 ps, at the delay's own crossing), and its 10, 50 and 90 % crossings come in order.
 - The load index must cover the lightest load that a race hands the cell (one INVx1 pin behind a short wire, about 0.6 fF), because OpenSTA extrapolates below the first index in silence just as it does past the last. We do both: every output's index starts at 0.36 fF (the kit's first index of its xp5 cells), and the route and race stages refuse a net whose all-`L` load, pins included, lies below its driver's first index, as they refuse one whose all-`H` load passes the last. A spec may start a cell's index at the kit's own first index instead (`kit_first_load`, with its reason), where a row falls with load below that index for the circuit's own reasons: in SL at ff under a 320 ps input edge the fall transition of INVx8 drops from 77.035 ps at 0.36 fF to 76.943 ps at 2.88 fF, and that of XOR2x1 (B high) from 93.658 to 93.619 ps at 0.72 fF, and both drops stay, a little larger, at a tenth of the maximum step. The output follows the slow input edge there, and a heavier load moves its edge later along the ramp, where the gate is driven harder, until the load itself takes over. The rule that every delay and slew row rises with load stands; such a cell starts at 5.76 fF (INVx8) or 0.72 fF (XOR2x1), and lighter loads are refused. `tests/test_nets.py` holds a load 1 % below and 1 % above the first index.
-- Pin capacitance is measured in every state of the other inputs, those that block the pin included, rise and fall apart, under the input's own 40 ps ramp with every output loaded by 5.5 fF. That load does not follow the table grid: it is the median wire capacitance of the search population's nets at nominal (559 nets of `spec/population.toml`, run at 4a50db9), because a load that followed the first load index moved INVx2's input capacitance at ss by 7 %. `rise_capacitance` and `fall_capacitance` are the charge over the full swing, the largest over the states that pass the pin, as the kit's own Liberty gives them and as `signoff` checks them. OpenSTA times with `rise_capacitance_range` and `fall_capacitance_range` instead, which it reads in their place, early paths from the low end and late paths from the high end. Both ends are the mean over every state of the charge up to the pin's 50 % crossing over half the swing. A driver's 50 % delay is set by that charge, while the Miller charge of a receiver whose output switches comes mostly after it, and a state that blocks the pin switches no output at all. At ff, NAND2xp5 B falling takes 0.443 fF up to 50 % with A high and 0.272 fF with A low, against 0.449 fF over the full swing. Liberty gives a pin no capacitance for each state, so one value must serve them all. Where the mean leaves a state past the check's bound below, the value moves to the nearest one that holds every state within 9.5 %, found on a quadratic through INVx1's delays into the least, the mean and the largest state value, and is simulated again; that quadratic followed INVx1's delay into 0.3 to 0.6 fF to 0.16 % (a sweep at tt, ff and ss, not committed), and the half percent keeps the second simulation inside the bound. The pin check holds it by a second simulation at every PVT corner: in one deck the kit's INVx1 of the flavour, under a 20 ps input ramp, drives the cell's real input in one state and beside it a capacitor of the timed value, and the two driver delays must agree within the path bound (10 %) in every state. A row past the bound leaves its cell-corner out with its figures. In the CI run of commit 4fea685 the largest error is +9.56 % (MAJIxp5 A falling with B and C low, at ff), and no value moved; `reports/first-cells.md` gives every row. In the central run of `reports/central-library.md` all 189 cell-corners held it, 20 pins and edges with a moved value (AO22x2 and MAJx2 in every flavour, MAJIxp5 and NAND2xp5 in L and SL, AO22x1 in SL, all at ff but one input of MAJx2 SL at tt), the largest error +9.99 % (XOR2x2_ASAP7_75t_SL A falling with B low, at ff); `reports/central-pincheck.csv` gives every row. Whole paths are held to the path bound in `tests/test_paths.py`, timed by OpenSTA from the committed Liberty with the side inputs under `set_case_analysis` and by ngspice on the same cells: six INVx1 that each drive three pins held in states that block them, five XOR2xp5 in a row, and one XOR2xp5 with two INVx1 loads, at tt and ff, each under 10 % on the early and the late side (at most +5.2 %, the INVx1 chain at ff). A chain of five MAJIxp5 at ss stays a listed miss on its early side, 12.0 % early with a 10 ps input edge and 12.2 % with 5 ps (11.0 and 11.2 % under the full-swing value). In a probe of this change (not committed), its first MAJIxp5 matched ngspice to 0.2 % when driven by a straight ramp. Driven by the gate before it, each stage is 1.2 to 2.7 ps slower in ngspice, with a slower tail to its edge (33.4 against 27.1 ps at the second stage), because the next pin takes Miller charge after its 50 % crossing and a real edge is no ramp. The receiver capacitances of CCS (`receiver_capacitance1` and `2`) hold the charge before and after the delay threshold apart (`later:receiver-capacitance`).
+- Pin capacitance is measured in every state of the other inputs, those that block the pin included, rise and fall apart, under the input's own 40 ps ramp with every output loaded by 5.5 fF. That load does not follow the table grid: it is the median wire capacitance of the search population's nets at nominal (559 nets of `spec/population.toml`, run at 4a50db9), because a load that followed the first load index moved INVx2's input capacitance at ss by 7 %. `rise_capacitance` and `fall_capacitance` are the charge over the full swing, the largest over the states that pass the pin, as the kit's own Liberty gives them and as `signoff` checks them. OpenSTA times with `rise_capacitance_range` and `fall_capacitance_range` instead, which it reads in their place, early paths from the low end and late paths from the high end. Both ends are the mean over every state of the charge up to the pin's 50 % crossing over half the swing. A driver's 50 % delay is set by that charge, while the Miller charge of a receiver whose output switches comes mostly after it, and a state that blocks the pin switches no output at all. At ff, NAND2xp5 B falling takes 0.443 fF up to 50 % with A high and 0.272 fF with A low, against 0.449 fF over the full swing. Liberty gives a pin no capacitance for each state, so one value must serve them all. Where the mean leaves a state past the check's bound below, the value moves to the nearest one that holds every state within 9.5 %, found on a quadratic through INVx1's delays into the least, the mean and the largest state value, and is simulated again; that quadratic followed INVx1's delay into 0.3 to 0.6 fF to 0.16 % (a sweep at tt, ff and ss, not committed), and the half percent keeps the second simulation inside the bound. The pin check holds it by a second simulation at every PVT corner: in one deck the kit's INVx1 of the flavour, under a 20 ps input ramp, drives the cell's real input in one state and beside it a capacitor of the timed value, and the two driver delays must agree within the path bound (10 %) in every state. A row past the bound leaves its cell-corner out with its figures. In the CI run of commit 4fea685 the largest error is +9.56 % (MAJIxp5 A falling with B and C low, at ff), and no value moved; `reports/first-cells.md` gives every row. In the central run of `reports/central-library.md` all 189 cell-corners held it, 20 pins and edges with a moved value (AO22x2 and MAJx2 in every flavour, MAJIxp5 and NAND2xp5 in L and SL, AO22x1 in SL, all at ff but one input of MAJx2 SL at tt), the largest error +9.99 % (XOR2x2_ASAP7_75t_SL A falling with B low, at ff); `reports/central-pincheck.csv` gives every row. Whole paths are held to the path bound in `tests/test_paths.py`, timed by OpenSTA from the committed Liberty with the side inputs under `set_case_analysis` and by ngspice on the same cells from a straight ramp at the path input. Where load pins block, six INVx1 that each drive three pins held in states that block them, five XOR2xp5 in a row, and one XOR2xp5 with two INVx1 loads, at tt and ff. Where receivers pass their input on light loads, five MAJIxp5 through A and five NAND2xp5 through B (with no wire and with 0.1 fF on each net) at tt, ff and ss, with 5 and 10 ps inputs, and at ss a path through INVx1, BUFx2, AO22x1, XOR2xp5, MAJIxp5, NAND2xp5 and INVx2 with 0.2 fF and one more INVx1 pin on each net. On the CI-sample Liberty of commit 9e0c105 every case holds 10 % on the early and the late side. Chains whose receivers pass run fast, by 6.6 to 9.3 % early and 4.3 to 7.1 % late; the closest to the bound are the mixed path at ss (-9.3 % early) and the MAJIxp5 chain with a 5 ps input at tt and ss (-9.1 % early). Where pins block, the errors lie between -5.4 % (five XOR2xp5 at ff, early) and +2.5 % (the INVx1 chain at ff).
 - A slew is measured on the output's own edge: from the last crossing of the far threshold to the first crossing of the near one. A coupling dip ahead of the edge (XOR2x1 R at ss dips below 90 % before its fall, and the first central run read its fall transition as 41.2 ps at 0.63 fF) is not part of the transition, and a dip that crosses 50 % fails the run on the single-crossing rule. `tests/test_arc_deck.py` runs the deck on hand-set output waveforms: a dip to 85 % ahead of a 16 ps fall reads 16 ps, and a dip to 43 % fails.
 - Internal energy is the supply energy of one transition less leakage and the load's C V^2 where the supply charges the load. Leakage is given for each input state, and the cell's leakage is their mean.
 - Leakage is the power of VDD and the input sources at the operating point, with VDD's current taken as the current that returns through VSS and the inputs. The kit's pin networks hold resistors of a few milliohms, and the solved VDD branch current carries a residual across them, while the VSS and input currents agree between solvers. `tests/test_leakage_residual.py` runs BUFx2 at tt with A low: the sum of the source currents is over 10 pA with the kit's netlist and under 1 pA under the resistor floor and with those resistors raised to 1 ohm, and the VSS current moves by less than 0.1 %. With the floor the VDD branch current would serve as well; the measure still takes the returning current.
