@@ -4,7 +4,7 @@ itwire times clock and data races on ASAP7 against metal variation that differs 
 
 The timing models are our own. Cells are characterised in ngspice from the kit's extracted netlists, with every resistor below 0.01 ohm raised to 0.01 ohm, into NLDM Liberty at the PVT corners tt, ff and ss, and every number in a written table comes from those runs. A failed run is never given a default value.
 
-What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (21 cells in each of R, L and SL at tt, ff and ss, 189 cell-corners) has been characterised and signed off outside CI with the resistor floor, the step and stop rules and the pin-capacitance check in every side state at every corner: `signoff run` gave SIGNOFF PASS in each flavour with all 189 cell-corners written, and `itwire map` maps a small design onto every central Liberty (`reports/central-library.md`, recorded in `reports/central-library.toml`). Every arc is measured under the driver waveform, a kit gate's own edge, and OpenSTA times each input pin with the mean over its side states of the charge up to its 50 % crossing; the paths of `tests/test_paths.py` hold the path bound against ngspice. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every stage and format still to come.
+What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (21 cells in each of R, L and SL at tt, ff and ss, 189 cell-corners) has been characterised and signed off outside CI with the resistor floor, the step and stop rules and the pin-capacitance check in every side state at every corner: `signoff run` gave SIGNOFF PASS in each flavour with all 189 cell-corners written, and `itwire map` maps a small design onto every central Liberty (`reports/central-library.md`, recorded in `reports/central-library.toml`). Every arc is measured under the driver waveform, a kit gate's own edge, and OpenSTA times each input pin with the mean over its side states of the charge up to its 50 % crossing. The paths of `tests/test_paths.py` hold the path bound against ngspice on the Liberty of commit 3302e80: chains into pins that block, between -5.4 and +2.5 %, and chains whose receivers pass their input on light loads (five NAND2xp5 and five MAJIxp5 at tt, ff and ss, and a path of seven kinds of cell at ss). OpenSTA runs those chains fast on both sides, by up to 9.3 % early and 7.1 % late, so its late arrival through such a chain is optimistic for setup by as much. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every stage and format still to come.
 
 ## Tools
 
