@@ -30,6 +30,11 @@ foreach point {points}
     let tstep_now = 1e-12
   end
   tran $&tstep_now $&tstop 0 $&tmax_now
+* ngspice keeps the pause of a stop condition met at a run's last time point and ends the next run at its initial
+* solution (INVx6 R at ss, 5 ps, 184.32 fF after 92.16 fF); a run that ends there is run again.
+  if length(time) < 2
+    tran $&tstep_now $&tstop 0 $&tmax_now
+  end
   let t_stop = $&tstop
   let max_step = tmax_now
   let t_reached = time[length(time) - 1]

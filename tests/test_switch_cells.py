@@ -4,8 +4,7 @@ import pytest
 
 from itwire import pool as jobpool
 from itwire.characterise import cell as cellmodule, liberty
-from itwire.characterise.cell import LOAD_FLOOR_FF, PIN_CAP_SLEW_PS, RAMP_PER_SLEW, Cell, characterise
-from itwire.ngspice import RunError
+from itwire.characterise.cell import LOAD_FLOOR_FF, PIN_CAP_SLEW_PS, RAMP_PER_SLEW, Cell, CellError, characterise
 
 VDD = 0.7  # tt
 LOAD_RANGE = (0.72, 46.08)
@@ -179,10 +178,9 @@ def test_rise_and_fall_capacitance_differ(coupled):
     assert result.inputs["A"]["capacitance"] == rise
 
 
-@pytest.mark.xfail(strict=True, raises=RunError,
-                   reason="the 10 ohm pull-down switches Y as A crosses 50 %; under the driver waveform the transient "
-                          "of the last of seven loads in the 120 ps row (34.56 fF) ends at its initial solution, so "
-                          "the run fails, though that load runs alone and after the others in another order")
+@pytest.mark.xfail(strict=True, raises=CellError,
+                   reason="the 10 ohm pull-down switches Y as A crosses 50 %, so the falling delay is a few fs "
+                          "below zero and shrinks with load, and the rising-with-load check rejects the cell")
 def test_pin_capacitance_with_fast_pull_down(switch_kit, cases, tmp_path):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(cellmodule, "PIN_CAP_LOAD_FF", HAND_LOAD_FF)
@@ -190,3 +188,20 @@ def test_pin_capacitance_with_fast_pull_down(switch_kit, cases, tmp_path):
     rise, fall = hand_capacitance(HAND_LOAD_FF, R_DOWN_FAST)
     assert result.inputs["A"]["rise_capacitance"] == pytest.approx(rise * 1e15, rel=0.03)
     assert result.inputs["A"]["fall_capacitance"] == pytest.approx(fall * 1e15, rel=0.03)
+
+
+# A STOP AT A RUN'S LAST POINT
+def test_run_after_a_stop_met_at_the_last_point_is_run_again(switch_kit, cases, tmp_path):
+    # In this row the 17.28 fF run meets its stop condition at its planned stop, and ngspice then ends the
+    # 34.56 fF run at its initial solution; the deck runs it again, and every load gets its figures.
+    cell = Cell(switch_kit, "SWITCH_COUPLED_FAST", {"Y": "!A"}, "tt", tmp_path / "cell",
+                netlist=cases / "switch_coupled_fast.sp", load_range=LOAD_RANGE, area=1.0)
+    group = next(g for g in cell.groups if g.output_edge == "rise")
+    loads = [0.54, 1.08, 2.16, 4.32, 8.64, 17.28, 34.56]
+    pool = jobpool.Pool(workers=1, cache=None, workdir=tmp_path / "runs")
+    try:
+        points, = pool.map([cell.arc_job(group, group.arcs[0], 120.0, loads)])
+    finally:
+        pool.close()
+    assert len(points) == len(loads)
+    assert all(values["delay"] > 0 for values in points.values())

@@ -126,3 +126,41 @@ def test_edge_that_starts_above_the_first_share_fails():
     times = numpy.linspace(0.0, 1.0, 101)
     with pytest.raises(driver_edge.EdgeError, match="does not cross 0.02"):
         driver_edge.normalise(times, 0.05 + 0.95 * times)
+
+
+@pytest.mark.parametrize("end, fails", [(0.9895, True), (0.9905, False)])
+def test_edge_that_ends_off_its_rail_fails(tmp_path, monkeypatch, end, fails):
+    # The generator refuses an edge that ends more than 1 % of the swing off its rail; a fake ngspice writes one.
+    from itwire.kits import asap7
+    vdd = asap7.corner(driver_edge.CORNER).vdd
+
+    class Result:
+        returncode = 0
+        stdout = ""
+        stderr = ""
+
+    def fake_run(command, cwd, **kwargs):
+        rising = "output rise" in (Path(cwd) / "edge.sp").read_text()
+        times = numpy.linspace(0.0, 4e-10, 4001)
+        shares = end * numpy.clip(times / 3e-10, 0.0, 1.0)
+        volts = shares * vdd if rising else (1.0 - shares) * vdd
+        numpy.savetxt(Path(cwd) / "edge.txt", numpy.column_stack([times, volts]))
+        return Result()
+
+    monkeypatch.setattr(driver_edge.subprocess, "run", fake_run)
+    if fails:
+        with pytest.raises(driver_edge.EdgeError, match="ends at 0.990 of its swing"):
+            driver_edge.shape(tmp_path)
+    else:
+        assert len(driver_edge.shape(tmp_path)) == len(waveform.SHAPE)
+
+
+def test_failed_ngspice_run_fails_the_generator(tmp_path, monkeypatch):
+    class Result:
+        returncode = 1
+        stdout = "error"
+        stderr = ""
+
+    monkeypatch.setattr(driver_edge.subprocess, "run", lambda *args, **kwargs: Result())
+    with pytest.raises(driver_edge.EdgeError, match="ngspice failed"):
+        driver_edge.shape(tmp_path)
