@@ -22,19 +22,17 @@ foreach point {points}
   alterparam cload=$point
   reset
   delete all
-* The run stops once the input edge has ended and the output lies within {settled_pct} % of its rail.
-  stop when time > {t1} when v({output}) {settled_test}
   let tstop = {t1} + {settle_base} + {settle_per_ff} * $point / 1e-15
+* The run stops once the input edge has ended and the output lies within {settled_pct} % of its rail, but not in its
+* last maximum step: ngspice keeps the pause of a stop met at a run's last time point and ends the next run at its
+* initial solution (INVx6 R at ss, 5 ps, 184.32 fF after 92.16 fF).
+  let t_guard = tstop - tmax_now
+  stop when time > {t1} when time < $&t_guard when v({output}) {settled_test}
   let tstep_now = tmax_now
   if tstep_now > 1e-12
     let tstep_now = 1e-12
   end
   tran $&tstep_now $&tstop 0 $&tmax_now
-* ngspice keeps the pause of a stop condition met at a run's last time point and ends the next run at its initial
-* solution (INVx6 R at ss, 5 ps, 184.32 fF after 92.16 fF); a run that ends there is run again.
-  if length(time) < 2
-    tran $&tstep_now $&tstop 0 $&tmax_now
-  end
   let t_stop = $&tstop
   let max_step = tmax_now
   let t_reached = time[length(time) - 1]

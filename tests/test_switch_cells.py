@@ -190,10 +190,11 @@ def test_pin_capacitance_with_fast_pull_down(switch_kit, cases, tmp_path):
     assert result.inputs["A"]["fall_capacitance"] == pytest.approx(fall * 1e15, rel=0.03)
 
 
-# A STOP AT A RUN'S LAST POINT
-def test_run_after_a_stop_met_at_the_last_point_is_run_again(switch_kit, cases, tmp_path):
-    # In this row the 17.28 fF run meets its stop condition at its planned stop, and ngspice then ends the
-    # 34.56 fF run at its initial solution; the deck runs it again, and every load gets its figures.
+# NO STOP IN A RUN'S LAST STEP
+def test_no_stop_in_the_last_step_of_a_run(switch_kit, cases, tmp_path):
+    # In this row the 17.28 fF run settles at its planned stop. A stop taken there would leave ngspice's pause
+    # for the 34.56 fF run, which would end at its initial solution; the deck takes no stop in a run's last
+    # maximum step, and every load gets its figures.
     cell = Cell(switch_kit, "SWITCH_COUPLED_FAST", {"Y": "!A"}, "tt", tmp_path / "cell",
                 netlist=cases / "switch_coupled_fast.sp", load_range=LOAD_RANGE, area=1.0)
     group = next(g for g in cell.groups if g.output_edge == "rise")

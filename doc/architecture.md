@@ -299,7 +299,7 @@ From these:
 - The central library of 20 cells a flavour (180 cell-corners), measured in the first central run (commit 84e7373, 7 ngspice workers on 8 cores; `reports/central-library.md` now gives the later run and sets this one's totals beside it): 18,055 ngspice runs holding 119,299 analyses (an analysis is one grid or midpoint load of one arc at one input slew, or one operating point), 8.35 core-hours of ngspice time and 4,540 s of wall time for the three flavours. The plan had counted 100,000 to 130,000 analyses and 5 to 7 core-hours. XOR2x2 is the slowest cell: its 5 ps rows at ss run for 4 to 5 minutes each. It is never run whole in CI.
 - A race deck holds both root edges, after the PVT corner's settle time: 1000 + 2 x 1000 ps at tt, 700 + 2 x 500 ps at ff and 1500 + 2 x 1500 ps at ss, at a 2 ps maximum step. Measured on the search population (100 races, 7 to 12 cells, cold cache, the run started at commit 059ee36 on 6 workers, which shared the 8 cores with the central library's runs and a CI run), a deck runs for 2.41 s of ngspice time at tt, 1.53 s at ff and 3.43 s at ss. The whole sweep of 14,736 decks is 36,196 s (10.05 core-hours) of ngspice time, and 15,936 OpenSTA runs add little. The run took 6,579 s of wall time for all three PVT corners. Earlier runs on an idle machine measured 2.20, 1.48 and 3.34 s a deck (commits d7d6ab2 and 52424b9). The N+1 search alone reads 4,343 of the sweep's corners.
 - The central library of 21 cells a flavour (189 cell-corners) under the resistor floor, the step and stop rules and the pin check in every side state at every corner, measured in the central run of `reports/central-library.md` (the code of commit a09c0bd before its commit, on a cold cache but for the CI sample's runs in R, 7 ngspice workers on 8 cores): 25,171 runs holding 134,574 analyses, 21,289 of the runs from ngspice, 4.77 core-hours of ngspice time and 2,642 s of wall time for the three flavours. The central run of commit e3ce84c took 3.88 core-hours and 2,460 s, with 31 cell-corners left out before their arcs by the pin check at tt, and the first central run 9.29 core-hours and 6,655 s.
-- The CI sample (21 cell-corners) under the step and stop rules of design review R4-6 to R4-10 and the pin-capacitance check, cold cache but for 213 runs, 7 workers on 8 cores, at 28a9806 with issue 18's changes: 3,438 runs holding 19,450 analyses and 2,294 s of ngspice time, against 3,034 runs, 17,698 analyses and about 3,180 s before (`reports/first-cells.md` of commit 121a6a1). The settled stop more than pays for the finer first-load step and the wider halving test. With the pin check in every side state at every corner, the same sample on a cold cache took 3,882 runs holding 19,894 analyses and 2,465 s of ngspice time (7 workers on 8 cores, 382 s of wall time, the code of commit a09c0bd before its commit); `spec/ci.toml` bounds it at 4,650 runs and 23,900 analyses.
+- The CI sample (21 cell-corners) under the step and stop rules of design review R4-6 to R4-10 and the pin-capacitance check, cold cache but for 213 runs, 7 workers on 8 cores, at 28a9806 with issue 18's changes: 3,438 runs holding 19,450 analyses and 2,294 s of ngspice time, against 3,034 runs, 17,698 analyses and about 3,180 s before (`reports/first-cells.md` of commit 121a6a1). The settled stop more than pays for the finer first-load step and the wider halving test. With the pin check in every side state at every corner, the same sample on a cold cache took 3,882 runs holding 19,894 analyses and 2,465 s of ngspice time (7 workers on 8 cores, 382 s of wall time, the code of commit a09c0bd before its commit). Under the driver waveform it took 3,398 runs holding 17,392 analyses and 1,992 s of ngspice time (CI of commit 3302e80, cold cache, 2 workers on a machine whose other cores ran the central library and the search population, 1,049 s of wall time); its tables needed fewer points between the grid points (INVx1 at tt: 8 x 10 points a table against 9 x 12). `spec/ci.toml` bounds it at 4,650 runs and 23,900 analyses.
 - The CI sample is set by count from these figures, measured again on two cores.
 
 ## Later
