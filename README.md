@@ -78,7 +78,7 @@ SIGTERM is handled as a Ctrl-C, and the exit status is 130 after a Ctrl-C and 14
 | sound run | the output starts and ends within 1 % of VDD of its rails and crosses 50 % once, between its 10 and 90 % crossings; a delay may then be negative (fast SL cells under slow input edges) |
 | grid | 7 points per axis (slew 5 to 320 ps, load over the kit's own span for that cell, with 0.36 fF put in front where that span starts higher), then midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5 % and 1 ps, for at most 3 rounds and 13 points per axis; the group with no `when` is held against the worst of the states at each midpoint, and a midpoint past 5 % and 2 ps after the last round fails the cell-corner |
 | maximum step | given in every `.tran`: the first load of a run at most 0.5 ps, every later load the smaller of the input-slew step (a tenth of the input slew, from 0.2 to 2 ps) and a twentieth of the previous load's output slew; at ff the first load of every slew row and the whole 5 ps row are rerun at half of every step and must move no delay or slew by more than 0.1 ps or 0.5 % |
-| settled stop | a transient stops once its input edge has ended and its output lies within 0.1 % of its rail, or at its planned stop |
+| settled stop | a transient stops once its input edge has ended and its output lies within 0.1 % of its rail, but never in the last maximum step before its planned stop, or at its planned stop |
 | pin capacitance | measured in every state of the other inputs under the pin's own 40 ps ramp, rise and fall apart, outputs loaded with 5.5 fF; `rise_capacitance` and `fall_capacitance` are the charge over the full swing, the largest over the states that pass the pin; both ends of `rise_capacitance_range` and `fall_capacitance_range`, which OpenSTA times with, are the mean over every state of the charge up to 50 % over half the swing, moved to the nearest value that holds every state within 9.5 % where the mean does not; at every corner INVx1 driving the pin in each state must match INVx1 driving that value within 10 % in delay |
 | internal energy | VDD's energy over the run, less the leakage of the start and end states and less C V^2 of the load where VDD charges it |
 | leakage | each input state at its operating point; the cell's figure is the mean |

@@ -86,7 +86,7 @@ Method:
   - a time step too small at a point's stop time, where that point's last time point is its stop time. The point's last time point is then its stop time, and ngspice reports the failure at that time with a step at its smallest (BUFx2 SL at tt, 92.16 fF). On that deck 4 of 80 stop times between 1.6 and 1.8 ns failed this way, and the failing ones changed with the print step, so no deck setting avoids it. Every measurement ends a maximum step before the stop time, and exit status 1 is accepted only for such a run. The deck prints the planned stop time and the last time point apart, so a failure at 210 ps of a planned 700 ps is not forgiven (design review R4-9);
   - the pause of a settled stop (below): the line that names the met condition, `doAnalyses: pause requested` and `tran simulation interrupted`, in that order with only blank lines between. Where the transient's operating point came from a completed dynamic gmin stepping, its note the line before the condition, ngspice prints that stepping's stale `doAnalyses: Too many iterations without convergence` in place of the pause request (XOR2xp5 R at ff, A rising with B low), and only there is that line forgiven.
 - Every `.tran` gives its maximum step (the fourth argument) explicitly. Without it ngspice takes the print step as the maximum step whenever the print step is below a fiftieth of the span, so a fine print step silently becomes a fine internal step. The maximum step is a rule of the fastest edge in the run, input or output, fixed by a halving test: halving every step of the rule moves no delay or slew by more than 0.1 ps or 0.5 %. The output can be the faster edge: INVx2 at tt under a 20 ps input fall and 0.36 fF switches in about 5.7 ps, and a step of a tenth of the input slew capped at 2 ps read its slew 0.7 ps high (a design review's runs). The input-slew step is a tenth of the input slew, from 0.2 to 2 ps. The deck runs a row's loads lightest first and sizes each load's step in its `.control` loop: the first load of every run (refinement and retries included), which has no previous load and the fastest output of its row, takes at most 0.5 ps (measured within 0.06 ps of a fine step at 10 to 40 ps; design review R4-6), and every later load the smaller of the input-slew step and a twentieth of the previous load's output slew. Never the output's step alone: five trial decks that used it stopped with a time step too small inside the input ramp (R4-8). The deck prints each load's step, and the characteriser refuses a run whose step is not the rule's. The error follows the ratio of step to output slew, so the halving test at ff halves the first load of every slew row and reruns the whole 5 ps row (R4-7), and one race deck is halved at ff and at ss. `tests/test_arc_deck.py` holds a deck whose output is slower than its input to the input-slew step, one whose output is faster to the output's share, and a step off the rule either way to a failure.
-- A transient stops once its input edge has ended and its output lies within 0.1 % of its rail (`stop when`, on both sides of the rail, so an undershoot does not stop it), instead of running to a stop time sized for the last load. A design review found 63 % of the time points of 192 analyses in that settled tail, and a settled stop ran 104 rows 1.93 times faster with every delay and slew identical; at 0.5 % three runs failed the end check. The energy integral and the end checks take the time at which the run stopped. A run that ended before its planned stop must end with its output within 0.1 % of its rail. The parser's version in the cache key is the hash of its whole module (R4-10), so a changed rule of what ngspice may print misses every old entry. (Planning figures, timed once on an 8-core machine before the project's own runs and not repeated since: a 2 ns race deck took 232 s with a 0.2 ps print step and no maximum step, 1.45 s with a 0.25 ps print step and a 2 ps maximum step, and 7.0 s with a 1 ps maximum step, all within 0.02 ps of each other.)
+- A transient stops once its input edge has ended and its output lies within 0.1 % of its rail (`stop when`, on both sides of the rail, so an undershoot does not stop it), instead of running to a stop time sized for the last load. No stop is taken in the last maximum step before that planned stop time: ngspice keeps the pause of a stop met at a run's last time point and ends the deck's next run at its initial solution, which failed INVx6_ASAP7_75t_R at ss in a central run (the 5 ps row, 184.32 fF after 92.16 fF; `tests/test_switch_cells.py` holds a row of a switch cell where it happens). A design review found 63 % of the time points of 192 analyses in that settled tail, and a settled stop ran 104 rows 1.93 times faster with every delay and slew identical; at 0.5 % three runs failed the end check. The energy integral and the end checks take the time at which the run stopped. A run that ended before its planned stop must end with its output within 0.1 % of its rail. The parser's version in the cache key is the hash of its whole module (R4-10), so a changed rule of what ngspice may print misses every old entry. (Planning figures, timed once on an 8-core machine before the project's own runs and not repeated since: a 2 ns race deck took 232 s with a 0.2 ps print step and no maximum step, 1.45 s with a 0.25 ps print step and a 2 ps maximum step, and 7.0 s with a 1 ps maximum step, all within 0.02 ps of each other.)
 
 `signoff run` judges the Liberty (kind `models`): OpenSTA and Yosys read it, its arcs and senses agree with the netlist, delays and slews agree with fresh ngspice runs at grid points and between them to 5 % or 2 ps, and the median error against the kit's own tables is held to 10 %. The kit's `.sp` netlists carry its extracted parasitics, so the locked limits tighten `reference_plain_pct` from 25 to the 10 % that extracted netlists get. A cell or corner whose model misses is left out of the written library and listed in `signoff/pending` by name with its measured error.
 
