@@ -124,17 +124,17 @@ A race is a root ramp into a clock branch (a root buffer and one or two inverter
 
 ## Study budget
 
-Measured on the search population of `spec/population.toml` (100 races from seed 7, tt, ff and ss, `reports/search.md`) with a cold run cache. The run (`itwire search --spec spec/population.toml --jobs 6`, started at commit 059ee36) timed all three PVT corners on 6 workers, sharing the 8 cores with the central library's runs and a CI run. `reports/search.md` comes from a second run, whose commit its header names, which took every ngspice result from that cache and ran OpenSTA afresh.
+Measured on the search population of `spec/population.toml` (100 races from seed 7, tt, ff and ss, `reports/search.md`) with a cold run cache. The run (`itwire search --spec spec/population.toml --jobs 5`, started at commit 9e0c105 and reported at 580be13, whose race and search code are the same) timed all three PVT corners on 5 workers, sharing the 8 cores with the central library's runs (3 workers) and a CI run (2 workers).
 
 | item | tt | ff | ss | all |
 |---|---|---|---|---|
 | race deck (settle, then two halves) | 1000 + 2 x 1000 ps | 700 + 2 x 500 ps | 1500 + 2 x 1500 ps | |
 | decks in the exhaustive sweep | 4,912 | 4,912 | 4,912 | 14,736 |
-| ngspice time per deck | 2.41 s | 1.53 s | 3.43 s | |
-| ngspice time | 11,825 s | 7,535 s | 16,835 s | 36,196 s (10.05 core-hours) |
+| ngspice time per deck | 1.45 s | 0.93 s | 2.09 s | |
+| ngspice time | 7,119 s | 4,571 s | 10,257 s | 21,947 s (6.10 core-hours) |
 | corners read by N+1, both checks and tools | | | | 4,343 |
 | OpenSTA runs (every corner and the SDF read-backs) | | | | 15,936 |
-| wall time | | | | 6,579 s (6 workers) |
+| wall time | | | | 4,770 s (5 workers) |
 
 No deck needed a second solver setting. The CI sample's search (3 races at tt, 144 decks) is held to 300 ngspice and 160 OpenSTA runs by `[search]` in `spec/ci.toml`.
 

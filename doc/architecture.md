@@ -187,15 +187,15 @@ For each race, check (hold, setup), root edge and PVT corner, because the two ro
 - OpenSTA writes each race's SDF at its OpenSTA bounding corner of hold and of setup (`write_sdf -digits 6`), reads it back with `read_sdf` and times the race again from it. Any warning, an arc left unannotated, or a slack that moves by more than 0.01 ps fails the race. OpenSTA 3.1.0 cannot read back the SDF that it writes from the kit's own Liberty, because its SDF reader drops the last name of a `COND` expression that ends in a plain pin name (`(A2 & ~B1 & B2)`), so SDF is written only from our Liberty, whose `when` strings it reads back.
 - A race and PVT corner whose runs fail under every solver setting, or whose nodes do not settle, is listed and the search of the others goes on. The stage writes its summary and report and then fails.
 
-On the population of `spec/population.toml` (100 races from seed 7 at tt, ff and ss, `reports/search.md`, whose run took its ngspice results from the cache of the run that the README's Study budget names), 70 races use all six routing layers, 26 use four and 4 use two, so the sweep is 14,736 distinct decks and the N+1 searches read 4,343 corners over the 600 race, check and PVT records. Every run ran clean under the first solver setting.
+On the population of `spec/population.toml` (100 races from seed 7 at tt, ff and ss, `reports/search.md`, the run that the README's Study budget names), 70 races use all six routing layers, 26 use four and 4 use two, so the sweep is 14,736 distinct decks and the N+1 searches read 4,343 corners over the 600 race, check and PVT records. Every run ran clean under the first solver setting.
 
 | search | misses against the exhaustive ngspice worst | largest gap |
 |---|---|---|
 | N+1 on ngspice slacks | 6 of 600 (5 setup, 1 hold) | 0.212 ps |
-| N+1 on OpenSTA slacks | 37 of 600 (24 setup, 13 hold) | 4.764 ps (race81, tt, hold) |
-| N+1 on OpenSTA slacks, against OpenSTA's own sweep | 3 of 600 | |
+| N+1 on OpenSTA slacks | 33 of 600 (18 setup, 15 hold) | 8.471 ps (race14, tt, hold) |
+| N+1 on OpenSTA slacks, against OpenSTA's own sweep | 2 of 600 | |
 
-The method itself misses by a fraction of a picosecond, where two layers interact. The OpenSTA misses come from the models: in 18 of the 37, OpenSTA picks the exhaustive worst corner but on the other root edge, because the two edges' slacks at that corner come in the other order in OpenSTA than in ngspice. The largest gap (race81 at tt, hold) picks `--LHHH` where the worst is `--LLHH`. Before the half-swing pin capacitance (commit 4a50db9) OpenSTA missed 36 times, the largest gap 8.471 ps. The traditional slack (the least at all-L and all-H) is optimistic against the exhaustive worst in 97 or 98 of 100 races at every PVT corner, by a median of 6.3, 4.0 and 10.5 ps of hold slack at tt, ff and ss and at most 36.1 ps of setup slack at ss. In 5, 2 and 3 races at tt, ff and ss it shows a hold slack of zero or more where the exhaustive worst is negative, which is the paper's case of hardware that fails hold after a clean traditional sign-off. The guard band lies a median of 1.4 to 4.0 ps under the exhaustive worst, and at most 22.5 ps (ss). In OpenSTA it lies over ngspice's exhaustive worst in 11 to 33 of the 100 races at a PVT corner, because OpenSTA's slack error, which the path gate holds to 10 % of the longer branch, is as large as the band.
+The method itself misses by a fraction of a picosecond, where two layers interact. The OpenSTA misses come from the models: in 17 of the 33, OpenSTA picks the exhaustive worst corner but on the other root edge, because the two edges' slacks at that corner come in the other order in OpenSTA than in ngspice. The largest gap is such a case: race14 at tt (hold) picks `LLLLHH` on the falling root edge, where the worst is the rising one. The traditional slack (the least at all-L and all-H) is optimistic against the exhaustive worst in 97 or 98 of 100 races at every PVT corner, by a median of 6.5, 4.0 and 10.6 ps of hold slack at tt, ff and ss and at most 36.1 ps of setup slack at ss. In 6, 3 and 3 races at tt, ff and ss it shows a hold slack of zero or more where the exhaustive worst is negative, which is the paper's case of hardware that fails hold after a clean traditional sign-off. The guard band lies a median of 1.4 to 4.0 ps under the exhaustive worst, and at most 22.5 ps (ss). In OpenSTA it lies over ngspice's exhaustive worst in 7 to 27 of the 100 races at a PVT corner, because OpenSTA's slack error, which the path gate holds to 10 % of the longer branch, is as large as the band.
 
 ## Job pool and cache
 
@@ -291,13 +291,13 @@ The single-run times below are planning figures, timed once on an 8-core machine
 |---|---|
 | INVx1 arc, one point, 600 ps transient, 1 ps maximum step | 0.06 s wall |
 | the same with a 0.1 ps print step and no maximum step | 0.32 s wall |
-| race deck of the search population, 2 ps maximum step, tt / ff / ss (measured, below) | 2.41 / 1.53 / 3.43 s of ngspice time |
+| race deck of the search population, 2 ps maximum step, tt / ff / ss (measured, below) | 1.45 / 0.93 / 2.09 s of ngspice time |
 | `signoff run` on one inverter at one corner | 2.4 s wall |
 
 From these:
 
 - The central library of 20 cells a flavour (180 cell-corners), measured in the first central run (commit 84e7373, 7 ngspice workers on 8 cores; `reports/central-library.md` now gives the later run and sets this one's totals beside it): 18,055 ngspice runs holding 119,299 analyses (an analysis is one grid or midpoint load of one arc at one input slew, or one operating point), 8.35 core-hours of ngspice time and 4,540 s of wall time for the three flavours. The plan had counted 100,000 to 130,000 analyses and 5 to 7 core-hours. XOR2x2 is the slowest cell: its 5 ps rows at ss run for 4 to 5 minutes each. It is never run whole in CI.
-- A race deck holds both root edges, after the PVT corner's settle time: 1000 + 2 x 1000 ps at tt, 700 + 2 x 500 ps at ff and 1500 + 2 x 1500 ps at ss, at a 2 ps maximum step. Measured on the search population (100 races, 7 to 12 cells, cold cache, the run started at commit 059ee36 on 6 workers, which shared the 8 cores with the central library's runs and a CI run), a deck runs for 2.41 s of ngspice time at tt, 1.53 s at ff and 3.43 s at ss. The whole sweep of 14,736 decks is 36,196 s (10.05 core-hours) of ngspice time, and 15,936 OpenSTA runs add little. The run took 6,579 s of wall time for all three PVT corners. Earlier runs on an idle machine measured 2.20, 1.48 and 3.34 s a deck (commits d7d6ab2 and 52424b9). The N+1 search alone reads 4,343 of the sweep's corners.
+- A race deck holds both root edges, after the PVT corner's settle time: 1000 + 2 x 1000 ps at tt, 700 + 2 x 500 ps at ff and 1500 + 2 x 1500 ps at ss, at a 2 ps maximum step. Measured on the search population (100 races, 7 to 12 cells, cold cache, the run started at commit 9e0c105 on 5 workers, which shared the 8 cores with the central library's runs and a CI run), a deck runs for 1.45 s of ngspice time at tt, 0.93 s at ff and 2.09 s at ss. The whole sweep of 14,736 decks is 21,947 s (6.10 core-hours) of ngspice time, and 15,936 OpenSTA runs add little. The run took 4,770 s of wall time for all three PVT corners. Earlier runs on another machine of the same kind measured 2.20, 1.48 and 3.34 s a deck on an idle machine (commits d7d6ab2 and 52424b9). The N+1 search alone reads 4,343 of the sweep's corners.
 - The central library of 21 cells a flavour (189 cell-corners) under the resistor floor, the step and stop rules and the pin check in every side state at every corner, measured in the central run of `reports/central-library.md` (the code of commit a09c0bd before its commit, on a cold cache but for the CI sample's runs in R, 7 ngspice workers on 8 cores): 25,171 runs holding 134,574 analyses, 21,289 of the runs from ngspice, 4.77 core-hours of ngspice time and 2,642 s of wall time for the three flavours. The central run of commit e3ce84c took 3.88 core-hours and 2,460 s, with 31 cell-corners left out before their arcs by the pin check at tt, and the first central run 9.29 core-hours and 6,655 s.
 - The CI sample (21 cell-corners) under the step and stop rules of design review R4-6 to R4-10 and the pin-capacitance check, cold cache but for 213 runs, 7 workers on 8 cores, at 28a9806 with issue 18's changes: 3,438 runs holding 19,450 analyses and 2,294 s of ngspice time, against 3,034 runs, 17,698 analyses and about 3,180 s before (`reports/first-cells.md` of commit 121a6a1). The settled stop more than pays for the finer first-load step and the wider halving test. With the pin check in every side state at every corner, the same sample on a cold cache took 3,882 runs holding 19,894 analyses and 2,465 s of ngspice time (7 workers on 8 cores, 382 s of wall time, the code of commit a09c0bd before its commit). Under the driver waveform it took 3,398 runs holding 17,392 analyses and 1,992 s of ngspice time (CI of commit 3302e80, cold cache, 2 workers on a machine whose other cores ran the central library and the search population, 1,049 s of wall time); its tables needed fewer points between the grid points (INVx1 at tt: 8 x 10 points a table against 9 x 12). `spec/ci.toml` bounds it at 4,650 runs and 23,900 analyses.
 - The CI sample is set by count from these figures, measured again on two cores.
