@@ -4,7 +4,7 @@ itwire times clock and data races on ASAP7 against metal variation that differs 
 
 The timing models are our own. Cells are characterised in ngspice from the kit's extracted netlists, with every resistor below 0.01 ohm raised to 0.01 ohm, into NLDM Liberty at the PVT corners tt, ff and ss, and every number in a written table comes from those runs. A failed run is never given a default value.
 
-What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (21 cells in each of R, L and SL at tt, ff and ss, 189 cell-corners) has been characterised and signed off outside CI with the resistor floor, the step and stop rules and the pin-capacitance check in every side state at every corner: `signoff run` gave SIGNOFF PASS in each flavour with all 189 cell-corners written, and `itwire map` maps a small design onto every central Liberty (`reports/central-library.md`, recorded in `reports/central-library.toml`). Every arc is measured under the driver waveform, a kit gate's own edge, and OpenSTA times each input pin with the mean over its side states of the charge up to its 50 % crossing. The paths of `tests/test_paths.py` hold the path bound against ngspice on the Liberty of commit 3302e80: chains into pins that block, between -5.4 and +2.5 %, and chains whose receivers pass their input on light loads (five NAND2xp5 and five MAJIxp5 at tt, ff and ss, and a path of seven kinds of cell at ss). OpenSTA runs those chains fast on both sides, by up to 9.3 % early and 7.1 % late, so its late arrival through such a chain is optimistic for setup by as much. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every stage and format still to come.
+What is built today is the characterisation stage, the route stage (layer-tagged nets kept inside their drivers' tables) and the extract stage (SPEF and ngspice RC netlists at every layer corner with their read-back checks, and each net reduced to its Elmore delays and a moment-matched pi model, played back in ngspice). The central library (21 cells in each of R, L and SL at tt, ff and ss, 189 cell-corners) has been characterised and signed off outside CI with the resistor floor, the driver waveform, the step and stop rules and the pin-capacitance check in every side state at every corner: `signoff run` gave SIGNOFF PASS in each flavour with all 189 cell-corners written, and `itwire map` maps a small design onto every central Liberty (`reports/central-library.md`, recorded in `reports/central-library.toml`). Every arc is measured under the driver waveform, a kit gate's own edge, and OpenSTA times each input pin with the mean over its side states of the charge up to its 50 % crossing. The paths of `tests/test_paths.py` hold the path bound against ngspice on the Liberty of commit 3302e80: chains into pins that block, between -5.4 and +2.5 %, and chains whose receivers pass their input on light loads (five NAND2xp5 and five MAJIxp5 at tt, ff and ss, and a path of seven kinds of cell at ss). OpenSTA runs those chains fast on both sides, by up to 9.3 % early and 7.1 % late, so its late arrival through such a chain is optimistic for setup by as much. The race stage times the CI sample's races in OpenSTA from our Liberty and in ngspice from the kit's netlists, and gates their arrivals, slacks and layer sensitivities (`reports/races.md`). The search stage finds each race's bounding layer corner by N+1 runs in OpenSTA and in ngspice, times every corner of the race's used layers in ngspice, lists the misses, bounds the guard band and writes each race's SDF at its bounding corner (`reports/search.md`, on a population of 100 races at tt, ff and ss). `signoff/pending` lists every stage and format still to come.
 
 ## Tools
 
@@ -51,7 +51,7 @@ Set up and run the tests:
 
     python3 -m venv build/venv && build/venv/bin/pip install -q -e '.[test]' && build/venv/bin/python -m pytest -q
 
-On two cores the whole of `.ci/run` took 2103 s, 1264 s of it in characterisation (CI run on a clean clone of commit 4fea685, pinned with `taskset -c 6,7` while the search population ran on six ngspice workers). With the pin check at tt only it took 1746 s, 1076 s of it in characterisation (commit 8089b55), and before the step and stop rules 2497 s, 1724 s of it in characterisation (commit 28a9806). The race stage took 80 s on two cores with a cold cache at commit cbaf6ac; `reports/races.md` comes from the CI run of commit 4fea685, and the search of the CI races at tt 144 decks more. `.ci/run` runs `itwire flow` on a fresh clone, which maps `spec/map_design.v` onto each Liberty with Yosys and ABC (`itwire map`, every cell of the netlist must be a library cell), and it prints `signoff/pending`. NAND2xp5 is in the CI sample and among the central cells because ABC maps a design only when the library holds at least three kinds of cell and among them a two-input AND-like gate. The package must be installed editable, because the deck templates are read from `decks/` in the checkout.
+On two cores the whole of `.ci/run` took 1573 s, 930 s of it in characterisation (CI run on a clean clone of commit 0e96745, beside the central library's runs on six other workers; every step ran, and its verdict failed on the central record, stale until the central runs of that change). With the pin check at tt only it took 1746 s, 1076 s of it in characterisation (commit 8089b55), and before the step and stop rules 2497 s, 1724 s of it in characterisation (commit 28a9806). The race stage took 80 s on two cores with a cold cache at commit cbaf6ac; `reports/races.md` comes from the CI run of commit 0e96745, and the search of the CI races at tt 144 decks more. `.ci/run` runs `itwire flow` on a fresh clone, which maps `spec/map_design.v` onto each Liberty with Yosys and ABC (`itwire map`, every cell of the netlist must be a library cell), and it prints `signoff/pending`. NAND2xp5 is in the CI sample and among the central cells because ABC maps a design only when the library holds at least three kinds of cell and among them a two-input AND-like gate. The package must be installed editable, because the deck templates are read from `decks/` in the checkout.
 
 ## Output sets
 

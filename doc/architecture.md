@@ -75,7 +75,7 @@ Method:
 - Every output pin gets `max_capacitance` at its last load index, and every input pin `max_transition` at the last slew index, so no user of the library is led outside the tables.
 - A 50 % to 50 % delay can be negative: a fast cell (SL at ff) under a slow input edge and a light load switches its output before its input crosses 50 %, and the kit's own SL tables hold such delays. A negative delay is kept where the run is sound and refused otherwise. Every arc run is held to the same rules, whatever the sign of its delay: the output starts and ends within 1 % of VDD of its rails, it crosses 50 % exactly once (its first and last crossing agree to 0.01 ps, at the delay's own crossing), and its 10, 50 and 90 % crossings come in order.
 - The load index must cover the lightest load that a race hands the cell (one INVx1 pin behind a short wire, about 0.6 fF), because OpenSTA extrapolates below the first index in silence just as it does past the last. We do both: every output's index starts at 0.36 fF (the kit's first index of its xp5 cells), and the route and race stages refuse a net whose all-`L` load, pins included, lies below its driver's first index, as they refuse one whose all-`H` load passes the last. A spec may start a cell's index at the kit's own first index instead (`kit_first_load`, with its reason), where a row falls with load below that index for the circuit's own reasons: in SL at ff under a 320 ps input edge the fall transition of INVx8 drops from 77.035 ps at 0.36 fF to 76.943 ps at 2.88 fF, and that of XOR2x1 (B high) from 93.658 to 93.619 ps at 0.72 fF, and both drops stay, a little larger, at a tenth of the maximum step. The output follows the slow input edge there, and a heavier load moves its edge later along the ramp, where the gate is driven harder, until the load itself takes over. The rule that every delay and slew row rises with load stands; such a cell starts at 5.76 fF (INVx8) or 0.72 fF (XOR2x1), and lighter loads are refused. `tests/test_nets.py` holds a load 1 % below and 1 % above the first index.
-- Pin capacitance is measured in every state of the other inputs, those that block the pin included, rise and fall apart, under the input's own 40 ps ramp with every output loaded by 5.5 fF. That load does not follow the table grid: it is the median wire capacitance of the search population's nets at nominal (559 nets of `spec/population.toml`, run at 4a50db9), because a load that followed the first load index moved INVx2's input capacitance at ss by 7 %. `rise_capacitance` and `fall_capacitance` are the charge over the full swing, the largest over the states that pass the pin, as the kit's own Liberty gives them and as `signoff` checks them. OpenSTA times with `rise_capacitance_range` and `fall_capacitance_range` instead, which it reads in their place, early paths from the low end and late paths from the high end. Both ends are the mean over every state of the charge up to the pin's 50 % crossing over half the swing. A driver's 50 % delay is set by that charge, while the Miller charge of a receiver whose output switches comes mostly after it, and a state that blocks the pin switches no output at all. At ff, NAND2xp5 B falling takes 0.443 fF up to 50 % with A high and 0.272 fF with A low, against 0.449 fF over the full swing. Liberty gives a pin no capacitance for each state, so one value must serve them all. Where the mean leaves a state past the check's bound below, the value moves to the nearest one that holds every state within 9.5 %, found on a quadratic through INVx1's delays into the least, the mean and the largest state value, and is simulated again; that quadratic followed INVx1's delay into 0.3 to 0.6 fF to 0.16 % (a sweep at tt, ff and ss, not committed), and the half percent keeps the second simulation inside the bound. The pin check holds it by a second simulation at every PVT corner: in one deck the kit's INVx1 of the flavour, under a 20 ps input ramp, drives the cell's real input in one state and beside it a capacitor of the timed value, and the two driver delays must agree within the path bound (10 %) in every state. A row past the bound leaves its cell-corner out with its figures. In the CI run of commit 4fea685 the largest error is +9.56 % (MAJIxp5 A falling with B and C low, at ff), and no value moved; `reports/first-cells.md` gives every row. In the central run of `reports/central-library.md` all 189 cell-corners held it, 20 pins and edges with a moved value (AO22x2 and MAJx2 in every flavour, MAJIxp5 and NAND2xp5 in L and SL, AO22x1 in SL, all at ff but one input of MAJx2 SL at tt), the largest error +9.99 % (XOR2x2_ASAP7_75t_SL A falling with B low, at ff); `reports/central-pincheck.csv` gives every row. Whole paths are held to the path bound in `tests/test_paths.py`, timed by OpenSTA from the committed Liberty with the side inputs under `set_case_analysis` and by ngspice on the same cells from a straight ramp at the path input. Where load pins block, six INVx1 that each drive three pins held in states that block them, five XOR2xp5 in a row, and one XOR2xp5 with two INVx1 loads, at tt and ff. Where receivers pass their input on light loads, five MAJIxp5 through A and five NAND2xp5 through B (with no wire and with 0.1 fF on each net) at tt, ff and ss, with 5 and 10 ps inputs, and at ss a path through INVx1, BUFx2, AO22x1, XOR2xp5, MAJIxp5, NAND2xp5 and INVx2 with 0.2 fF and one more INVx1 pin on each net. On the CI-sample Liberty of commit 9e0c105 every case holds 10 % on the early and the late side. Chains whose receivers pass run fast, by 6.6 to 9.3 % early and 4.3 to 7.1 % late; the closest to the bound are the mixed path at ss (-9.3 % early) and the MAJIxp5 chain with a 5 ps input at tt and ss (-9.1 % early). Where pins block, the errors lie between -5.4 % (five XOR2xp5 at ff, early) and +2.5 % (the INVx1 chain at ff).
+- Pin capacitance is measured in every state of the other inputs, those that block the pin included, rise and fall apart, under the input's own 40 ps ramp with every output loaded by 5.5 fF. That load does not follow the table grid: it is the median wire capacitance of the search population's nets at nominal (559 nets of `spec/population.toml`, run at 4a50db9), because a load that followed the first load index moved INVx2's input capacitance at ss by 7 %. `rise_capacitance` and `fall_capacitance` are the charge over the full swing, the largest over the states that pass the pin, as the kit's own Liberty gives them and as `signoff` checks them. OpenSTA times with `rise_capacitance_range` and `fall_capacitance_range` instead, which it reads in their place, early paths from the low end and late paths from the high end. Both ends are the mean over every state of the charge up to the pin's 50 % crossing over half the swing. A driver's 50 % delay is set by that charge, while the Miller charge of a receiver whose output switches comes mostly after it, and a state that blocks the pin switches no output at all. At ff, NAND2xp5 B falling takes 0.443 fF up to 50 % with A high and 0.272 fF with A low, against 0.449 fF over the full swing. Liberty gives a pin no capacitance for each state, so one value must serve them all. Where the mean leaves a state past the check's bound below, the value moves to the nearest one that holds every state within 9.5 %, found on a quadratic through INVx1's delays into the least, the mean and the largest state value, and is simulated again; that quadratic followed INVx1's delay into 0.3 to 0.6 fF to 0.16 % (a sweep at tt, ff and ss, not committed), and the half percent keeps the second simulation inside the bound. The pin check holds it by a second simulation at every PVT corner: in one deck the kit's INVx1 of the flavour, under a 20 ps input ramp, drives the cell's real input in one state and beside it a capacitor of the timed value, and the two driver delays must agree within the path bound (10 %) in every state. A row past the bound leaves its cell-corner out with its figures. In the CI run of commit 0e96745 the largest error is +9.56 % (MAJIxp5 A falling with B and C low, at ff), and no value moved; `reports/first-cells.md` gives every row. In the central run of `reports/central-library.md` all 189 cell-corners held it, 20 pins and edges with a moved value (AO22x2 and MAJx2 in every flavour, MAJIxp5 and NAND2xp5 in L and SL, AO22x1 in SL, all at ff but one input of MAJx2 SL at tt), the largest error +9.99 % (XOR2x2_ASAP7_75t_SL A falling with B low, at ff); `reports/central-pincheck.csv` gives every row. Whole paths are held to the path bound in `tests/test_paths.py`, timed by OpenSTA from the committed Liberty with the side inputs under `set_case_analysis` and by ngspice on the same cells from a straight ramp at the path input. Where load pins block, six INVx1 that each drive three pins held in states that block them, five XOR2xp5 in a row, and one XOR2xp5 with two INVx1 loads, at tt and ff. Where receivers pass their input on light loads, five MAJIxp5 through A and five NAND2xp5 through B (with no wire and with 0.1 fF on each net) at tt, ff and ss, with 5 and 10 ps inputs, and at ss a path through INVx1, BUFx2, AO22x1, XOR2xp5, MAJIxp5, NAND2xp5 and INVx2 with 0.2 fF and one more INVx1 pin on each net. On the CI-sample Liberty of commit 9e0c105 every case holds 10 % on the early and the late side. Chains whose receivers pass run fast, by 6.6 to 9.3 % early and 4.3 to 7.1 % late; the closest to the bound are the mixed path at ss (-9.3 % early) and the MAJIxp5 chain with a 5 ps input at tt and ss (-9.1 % early). Where pins block, the errors lie between -5.4 % (five XOR2xp5 at ff, early) and +2.5 % (the INVx1 chain at ff).
 - A slew is measured on the output's own edge: from the last crossing of the far threshold to the first crossing of the near one. A coupling dip ahead of the edge (XOR2x1 R at ss dips below 90 % before its fall, and the first central run read its fall transition as 41.2 ps at 0.63 fF) is not part of the transition, and a dip that crosses 50 % fails the run on the single-crossing rule. `tests/test_arc_deck.py` runs the deck on hand-set output waveforms: a dip to 85 % ahead of a 16 ps fall reads 16 ps, and a dip to 43 % fails.
 - Internal energy is the supply energy of one transition less leakage and the load's C V^2 where the supply charges the load. Leakage is given for each input state, and the cell's leakage is their mean.
 - Leakage is the power of VDD and the input sources at the operating point, with VDD's current taken as the current that returns through VSS and the inputs. The kit's pin networks hold resistors of a few milliohms, and the solved VDD branch current carries a residual across them, while the VSS and input currents agree between solvers. `tests/test_leakage_residual.py` runs BUFx2 at tt with A low: the sum of the source currents is over 10 pA with the kit's netlist and under 1 pA under the resistor floor and with those resistors raised to 1 ohm, and the VSS current moves by less than 0.1 %. With the floor the VDD branch current would serve as well; the measure still takes the returning current.
@@ -158,17 +158,17 @@ Two behaviours of OpenSTA 3.1.0 bear on these gates, both measured on paths buil
 - With side inputs tied, it takes each delay from the `when` group of the tied state but merges the output slew over every group of the pin, disabled ones included, into both its minimum and its maximum slew (XOR2xp5 output fall slew 41.2 ps in STA against 24.5 ps in ngspice in the review's case). Upstream fixed part of this after 3.1.0. A test pins it on a small Liberty of our own. The race stage times every race with the side inputs tied by `set_case_analysis`, by `set_logic_zero` and `set_logic_one`, and by constants in the netlist, and reports the slew at every tied gate's output.
 - The delay calculator is chosen by measurement. Every race is timed with `dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima`, and the report gives each one's arrival and slack-change errors against ngspice. The spec names the one the gates judge.
 
-On the CI sample (3 races at tt and the first at ss too, 32 race and layer corners, `reports/races.md`, the CI run of commit 4fea685), the gates judge `dmp_ceff_elmore` with side inputs under `set_case_analysis`:
+On the CI sample (3 races at tt and the first at ss too, 32 race and layer corners, `reports/races.md`, the CI run of commit 0e96745, whose every stage passed and whose verdict failed on the central record, stale until the central runs of this change), the gates judge `dmp_ceff_elmore` with side inputs under `set_case_analysis`:
 
 | variant | mean arrival error | largest arrival error | largest slack-change error |
 |---|---|---|---|
-| `dmp_ceff_elmore` | 0.93 % | 2.60 % | 0.996 ps |
-| `dmp_ceff_two_pole` | 0.99 % | 2.64 % | 1.336 ps |
-| `arnoldi` | 2.13 % | 12.12 % | 1.385 ps |
-| `prima` | 0.93 % | 2.60 % | 0.996 ps |
+| `dmp_ceff_elmore` | 1.06 % | 2.24 % | 0.844 ps |
+| `dmp_ceff_two_pole` | 1.07 % | 2.39 % | 1.114 ps |
+| `arnoldi` | 2.07 % | 10.35 % | 1.501 ps |
+| `prima` | 1.06 % | 2.24 % | 0.844 ps |
 | kit Liberty, `dmp_ceff_elmore` | 2.07 % | 5.30 % | 0.327 ps |
 
-`dmp_ceff_two_pole` was closer on arrivals before the half-swing pin capacitance and is not now, and its layer effects are further off, which is what the gates and the search stand on (at tt alone, in the run of commit 658fd56, it was 1.317 against 0.563 ps). `prima` gave the same figures as `dmp_ceff_elmore` to the last digit in every run. The three ways of tying side inputs gave the same slacks to 0.01 ps, so the choice among them changes nothing on these races, and `set_case_analysis` is kept. The slew merge shows at the XOR2xp5 output of `race1`, whose maximum fall slew at tt is 71 % over ngspice's while its minimum is 2.0 % under. That pin drives only the endpoint, so no arrival moves. The largest slack-change error, 0.996 ps, is on `race0` at ss, where the clock net `clk0` (116 um of M4 and M5 behind a BUFx2) overstates M5's clock change by 10 % in OpenSTA (+10.86 ps against +9.84 ps) while the data change agrees to 0.02 ps. Before the fixed pin-capacitance load (commit cbaf6ac) the chosen calculator's figures were 1.14 %, 3.80 % and 1.041 ps, and before the half-swing pin capacitance (commit 8089b55) 0.79 %, 2.42 % and 0.997 ps.
+`dmp_ceff_two_pole` is no closer on arrivals, and its layer effects are further off, which is what the gates and the search stand on. `prima` gave the same figures as `dmp_ceff_elmore` to the last digit in every run. The three ways of tying side inputs gave the same slacks to 0.01 ps, so the choice among them changes nothing on these races, and `set_case_analysis` is kept. The slew merge shows at the XOR2xp5 output of `race1`, whose maximum fall slew at tt is 77 % over ngspice's while its minimum is 2.0 % under. That pin drives only the endpoint, so no arrival moves. The largest slack-change error, 0.996 ps, is on `race0` at ss, where the clock net `clk0` (116 um of M4 and M5 behind a BUFx2) overstates M5's clock change by 10 % in OpenSTA (+10.86 ps against +9.84 ps) while the data change agrees to 0.02 ps. Before the fixed pin-capacitance load (commit cbaf6ac) the chosen calculator's figures were 1.14 %, 3.80 % and 1.041 ps, and before the half-swing pin capacitance (commit 8089b55) 0.79 %, 2.42 % and 0.997 ps.
 
 The same races are also timed with the kit's shipped NLDM Liberty, read where it lies and never copied, and its errors against ngspice are reported beside ours. OpenSTA warns on reading one of the kit's files (a timing group on an output port), and those warnings are listed in the run's summary instead of failing it. The gates apply to our own Liberty.
 
@@ -298,7 +298,7 @@ From these:
 
 - The central library of 20 cells a flavour (180 cell-corners), measured in the first central run (commit 84e7373, 7 ngspice workers on 8 cores; `reports/central-library.md` now gives the later run and sets this one's totals beside it): 18,055 ngspice runs holding 119,299 analyses (an analysis is one grid or midpoint load of one arc at one input slew, or one operating point), 8.35 core-hours of ngspice time and 4,540 s of wall time for the three flavours. The plan had counted 100,000 to 130,000 analyses and 5 to 7 core-hours. XOR2x2 is the slowest cell: its 5 ps rows at ss run for 4 to 5 minutes each. It is never run whole in CI.
 - A race deck holds both root edges, after the PVT corner's settle time: 1000 + 2 x 1000 ps at tt, 700 + 2 x 500 ps at ff and 1500 + 2 x 1500 ps at ss, at a 2 ps maximum step. Measured on the search population (100 races, 7 to 12 cells, cold cache, the run started at commit 9e0c105 on 5 workers, which shared the 8 cores with the central library's runs and a CI run), a deck runs for 1.45 s of ngspice time at tt, 0.93 s at ff and 2.09 s at ss. The whole sweep of 14,736 decks is 21,947 s (6.10 core-hours) of ngspice time, and 15,936 OpenSTA runs add little. The run took 4,770 s of wall time for all three PVT corners. Earlier runs on another machine of the same kind measured 2.20, 1.48 and 3.34 s a deck on an idle machine (commits d7d6ab2 and 52424b9). The N+1 search alone reads 4,343 of the sweep's corners.
-- The central library of 21 cells a flavour (189 cell-corners) under the resistor floor, the step and stop rules and the pin check in every side state at every corner, measured in the central run of `reports/central-library.md` (the code of commit a09c0bd before its commit, on a cold cache but for the CI sample's runs in R, 7 ngspice workers on 8 cores): 25,171 runs holding 134,574 analyses, 21,289 of the runs from ngspice, 4.77 core-hours of ngspice time and 2,642 s of wall time for the three flavours. The central run of commit e3ce84c took 3.88 core-hours and 2,460 s, with 31 cell-corners left out before their arcs by the pin check at tt, and the first central run 9.29 core-hours and 6,655 s.
+- The central library of 21 cells a flavour (189 cell-corners) under the resistor floor, the driver waveform, the step and stop rules and the pin check in every side state at every corner, measured in the central run of `reports/central-library.md` (the code of commit 5001589, 8 cores): 23,578 runs holding 124,979 analyses for the three flavours. SL ran on a cold cache but for 296 runs, on 3 ngspice workers beside the other flavours' runs: 7,761 runs holding 40,445 analyses, 4,597 s of ngspice time (1.28 core-hours) and 1,595 s of wall time. R took 4,204 of its runs from the cache of the CI sample, whose seven cells it holds, and L 6,844 from its own first run, which was stopped and started again on 8 workers. The central run of commit e3ce84c took 3.88 core-hours and 2,460 s, with 31 cell-corners left out before their arcs by the pin check at tt, and the first central run 9.29 core-hours and 6,655 s.
 - The CI sample (21 cell-corners) under the step and stop rules of design review R4-6 to R4-10 and the pin-capacitance check, cold cache but for 213 runs, 7 workers on 8 cores, at 28a9806 with issue 18's changes: 3,438 runs holding 19,450 analyses and 2,294 s of ngspice time, against 3,034 runs, 17,698 analyses and about 3,180 s before (`reports/first-cells.md` of commit 121a6a1). The settled stop more than pays for the finer first-load step and the wider halving test. With the pin check in every side state at every corner, the same sample on a cold cache took 3,882 runs holding 19,894 analyses and 2,465 s of ngspice time (7 workers on 8 cores, 382 s of wall time, the code of commit a09c0bd before its commit). Under the driver waveform it took 3,398 runs holding 17,392 analyses and 1,992 s of ngspice time (CI of commit 3302e80, cold cache, 2 workers on a machine whose other cores ran the central library and the search population, 1,049 s of wall time); its tables needed fewer points between the grid points (INVx1 at tt: 8 x 10 points a table against 9 x 12). `spec/ci.toml` bounds it at 4,650 runs and 23,900 analyses.
 - The CI sample is set by count from these figures, measured again on two cores.
 

@@ -1,41 +1,41 @@
 # First cells
 
-Made by `itwire characterise --spec spec/ci.toml --out build/lib --jobs 2 --cache build/cache, then signoff run signoff/itwire.toml, then itwire report` at commit 4fea685, on 2 ngspice workers.
+Made by `itwire characterise --spec spec/ci.toml --out build/lib --jobs 2 --cache build/cache, then signoff run signoff/itwire.toml, then itwire report` at commit 0e96745, on 2 ngspice workers.
 Signoff verdict: PASS.
 
 The worst arc is the `signoff` arcs item nearest its bound (5 % or 2 ps) for that cell-corner. Where a group covers several side states, signoff gives the range over them, and a delay is held against the slowest state and a slew against the nearest figure of the range. Runs are ngspice processes and analyses are the transient or operating-point analyses inside them. Seconds are the ngspice time of the cell-corner's own runs and the elapsed time from its first run to its last; cell-corners run side by side. The halving moves are the largest changes of a delay or slew, and of an internal energy, when the first load of every slew row and the whole 5 ps row are rerun at half of every step of the step rule (ff only); energy is not gated.
 
 | cell | corner | worst arc | table ps | ngspice ps | error | grid (slew x load) | rounds | runs | analyses | ngspice s | elapsed s | halving move ps | halving move fJ |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | tt | slew/A-Y/rise | 59.09 | 59.57 | 0.48 ps (0.80 %) | rise 9x12, fall 9x11 | 1 | 65 | 423 | 13.6 | 1060.8 | - | - |
-| INVx2_ASAP7_75t_R | tt | slew/A-Y/rise/between | 23.87 | 24.29 | 0.42 ps (1.72 %) | rise 9x13, fall 9x12 | 1 | 65 | 461 | 20.5 | 1047.9 | - | - |
-| BUFx2_ASAP7_75t_R | tt | delay/A-Y/fall/between | 33.01 | 33.53 | 0.52 ps (1.55 %) | rise 7x8, fall 7x8 | 0 | 31 | 202 | 18.3 | 86.0 | - | - |
-| AO22x1_ASAP7_75t_R | tt | delay/B2-Y@!A1&!A2&B1/fall/between | 44.86 | 45.44 | 0.58 ps (1.27 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 441 | 2496 | 343.8 | 729.5 | - | - |
-| XOR2xp5_ASAP7_75t_R | tt | delay/A-Y@B/rise/between | 29.06 | 29.49 | 0.44 ps (1.48 %) | rise 7x7, fall 7x7, rise 7x7, fall 8x8 | 1 | 151 | 776 | 94.2 | 1199.8 | - | - |
-| MAJIxp5_ASAP7_75t_R | tt | slew/B-Y@C&!A/fall/between | 79.00 | 80.72 | 1.72 ps (2.13 %) | rise 7x7, fall 8x8, rise 7x7, fall 7x7, rise 8x9, fall 9x9 | 1 | 299 | 1418 | 188.5 | 1108.6 | - | - |
-| NAND2xp5_ASAP7_75t_R | tt | slew/A-Y@B/rise/between | 54.73 | 55.94 | 1.21 ps (2.17 %) | rise 8x9, fall 8x9, rise 9x9, fall 9x11 | 1 | 133 | 664 | 35.9 | 1194.8 | - | - |
-| INVx1_ASAP7_75t_R | ff | slew/A-Y/rise | 34.96 | 35.19 | 0.23 ps (0.65 %) | rise 9x11, fall 9x12 | 1 | 83 | 462 | 14.4 | 1230.8 | 0.033 | 0.0005 |
-| INVx2_ASAP7_75t_R | ff | slew/A-Y/rise/between | 95.14 | 96.62 | 1.48 ps (1.53 %) | rise 9x12, fall 9x12 | 1 | 83 | 482 | 21.6 | 1229.6 | 0.054 | 0.0011 |
-| BUFx2_ASAP7_75t_R | ff | delay/A-Y/fall/between | 36.45 | 36.95 | 0.50 ps (1.36 %) | rise 7x8, fall 7x8 | 0 | 45 | 230 | 25.0 | 1063.5 | 0.045 | 0.0005 |
-| AO22x1_ASAP7_75t_R | ff | delay/A2-Y@A1&B2&!B1/rise/between | 50.83 | 51.50 | 0.67 ps (1.29 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 609 | 2832 | 440.8 | 1186.6 | 0.032 | 0.0006 |
-| XOR2xp5_ASAP7_75t_R | ff | slew/A-Y@B/fall/between | 37.09 | 37.83 | 0.74 ps (1.95 %) | rise 7x7, fall 7x7, rise 7x7, fall 9x9 | 1 | 215 | 964 | 110.6 | 1263.2 | 0.029 | 0.0005 |
-| MAJIxp5_ASAP7_75t_R | ff | slew/B-Y@!C&A/rise/between | 68.89 | 70.57 | 1.68 ps (2.38 %) | rise 7x7, fall 8x10, rise 7x7, fall 7x7, rise 8x9, fall 9x10 | 1 | 391 | 1712 | 208.7 | 1251.8 | 0.015 | 0.0003 |
-| NAND2xp5_ASAP7_75t_R | ff | slew/A-Y@B/rise/between | 33.09 | 33.91 | 0.81 ps (2.40 %) | rise 8x9, fall 8x9, rise 9x9, fall 9x10 | 1 | 167 | 712 | 41.2 | 1233.8 | 0.020 | 0.0003 |
-| INVx1_ASAP7_75t_R | ss | slew/A-Y/rise/between | 100.09 | 101.52 | 1.43 ps (1.41 %) | rise 9x11, fall 9x11 | 1 | 65 | 404 | 15.6 | 1067.2 | - | - |
-| INVx2_ASAP7_75t_R | ss | delay/A-Y/fall/between | 88.96 | 88.57 | 0.39 ps (0.44 %) | rise 9x12, fall 9x13 | 1 | 65 | 461 | 22.2 | 1206.1 | - | - |
-| BUFx2_ASAP7_75t_R | ss | delay/A-Y/rise/between | 80.34 | 81.32 | 0.98 ps (1.21 %) | rise 7x8, fall 7x8 | 0 | 31 | 202 | 20.5 | 133.8 | - | - |
-| AO22x1_ASAP7_75t_R | ss | delay/B2-Y@!A1&A2&B1/fall/between | 75.04 | 76.03 | 0.99 ps (1.30 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 441 | 2496 | 403.0 | 960.9 | - | - |
-| XOR2xp5_ASAP7_75t_R | ss | delay/B-Y@A/rise/between | 46.71 | 47.50 | 0.79 ps (1.66 %) | rise 7x7, fall 7x7, rise 7x7, fall 7x7 | 0 | 121 | 700 | 124.9 | 197.4 | - | - |
-| MAJIxp5_ASAP7_75t_R | ss | delay/C-Y@B&!A/rise/between | 86.35 | 88.10 | 1.74 ps (1.98 %) | rise 7x7, fall 7x7, rise 7x7, fall 7x7, rise 8x8, fall 8x8 | 1 | 265 | 1228 | 195.7 | 1228.2 | - | - |
-| NAND2xp5_ASAP7_75t_R | ss | slew/A-Y@B/rise/between | 58.11 | 59.27 | 1.16 ps (1.96 %) | rise 8x9, fall 7x7, rise 9x10, fall 8x9 | 1 | 116 | 569 | 37.4 | 1074.4 | - | - |
+| INVx1_ASAP7_75t_R | tt | slew/A-Y/rise/between | 32.86 | 33.43 | 0.57 ps (1.70 %) | rise 8x10, fall 8x10 | 1 | 61 | 322 | 8.3 | 842.9 | - | - |
+| INVx2_ASAP7_75t_R | tt | slew/A-Y/fall/between | 25.30 | 26.14 | 0.84 ps (3.20 %) | rise 8x11, fall 8x10 | 1 | 61 | 341 | 14.6 | 848.0 | - | - |
+| BUFx2_ASAP7_75t_R | tt | delay/A-Y/fall/between | 32.37 | 32.85 | 0.48 ps (1.45 %) | rise 7x8, fall 7x8 | 0 | 31 | 202 | 15.2 | 36.3 | - | - |
+| AO22x1_ASAP7_75t_R | tt | delay/B2-Y@!A1&!A2&B1/fall/between | 42.81 | 43.33 | 0.52 ps (1.20 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 441 | 2496 | 269.3 | 839.4 | - | - |
+| XOR2xp5_ASAP7_75t_R | tt | delay/A-Y@!B/fall/between | 43.81 | 44.27 | 0.46 ps (1.04 %) | rise 7x7, fall 7x7, rise 7x7, fall 7x7 | 0 | 121 | 700 | 70.0 | 134.5 | - | - |
+| MAJIxp5_ASAP7_75t_R | tt | slew/A-Y@!B&C/rise/between | 52.97 | 53.99 | 1.03 ps (1.91 %) | rise 7x7, fall 7x7, rise 7x7, fall 7x7, rise 7x7, fall 7x7 | 0 | 205 | 1076 | 121.6 | 304.7 | - | - |
+| NAND2xp5_ASAP7_75t_R | tt | slew/A-Y@B/rise/between | 56.36 | 57.87 | 1.52 ps (2.62 %) | rise 7x7, fall 8x8, rise 7x7, fall 8x9 | 1 | 99 | 455 | 19.4 | 857.4 | - | - |
+| INVx1_ASAP7_75t_R | ff | slew/A-Y/fall/between | 21.91 | 22.44 | 0.53 ps (2.36 %) | rise 8x10, fall 8x10 | 1 | 77 | 356 | 10.8 | 925.5 | 0.028 | 0.0003 |
+| INVx2_ASAP7_75t_R | ff | slew/A-Y/fall/between | 34.67 | 35.21 | 0.54 ps (1.52 %) | rise 8x10, fall 8x10 | 1 | 77 | 356 | 15.6 | 926.9 | 0.039 | 0.0005 |
+| BUFx2_ASAP7_75t_R | ff | delay/A-Y/rise/between | 48.71 | 49.31 | 0.60 ps (1.21 %) | rise 7x8, fall 7x8 | 0 | 45 | 230 | 16.8 | 844.9 | 0.038 | 0.0006 |
+| AO22x1_ASAP7_75t_R | ff | delay/A2-Y@A1&B2&!B1/rise/between | 48.02 | 48.63 | 0.62 ps (1.27 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 609 | 2832 | 342.6 | 924.5 | 0.032 | 0.0007 |
+| XOR2xp5_ASAP7_75t_R | ff | slew/A-Y@B/fall/between | 32.73 | 33.26 | 0.52 ps (1.58 %) | rise 7x7, fall 7x7, rise 7x7, fall 7x7 | 0 | 177 | 804 | 100.3 | 867.4 | 0.025 | 0.0006 |
+| MAJIxp5_ASAP7_75t_R | ff | delay/B-Y/fall/between | 64.56 | 65.92 | 1.36 ps (2.06 %) | rise 7x7, fall 7x7, rise 7x7, fall 7x7, rise 7x7, fall 7x7 | 0 | 289 | 1232 | 138.4 | 886.7 | 0.013 | 0.0003 |
+| NAND2xp5_ASAP7_75t_R | ff | slew/B-Y@A/rise/between | 30.09 | 30.87 | 0.78 ps (2.53 %) | rise 7x7, fall 8x8, rise 7x7, fall 8x9 | 1 | 129 | 512 | 27.6 | 930.0 | 0.019 | 0.0002 |
+| INVx1_ASAP7_75t_R | ss | delay/A-Y/rise/between | 53.62 | 54.36 | 0.74 ps (1.36 %) | rise 8x10, fall 7x8 | 1 | 46 | 262 | 8.2 | 851.5 | - | - |
+| INVx2_ASAP7_75t_R | ss | delay/A-Y/fall/between | 62.47 | 63.74 | 1.26 ps (1.98 %) | rise 9x12, fall 8x10 | 1 | 63 | 382 | 15.0 | 855.3 | - | - |
+| BUFx2_ASAP7_75t_R | ss | delay/A-Y/rise/between | 75.75 | 76.69 | 0.94 ps (1.23 %) | rise 7x8, fall 7x8 | 0 | 31 | 202 | 15.6 | 88.4 | - | - |
+| AO22x1_ASAP7_75t_R | ss | slew/B2-Y@!A1&!A2&B1/rise/between | 23.07 | 23.50 | 0.43 ps (1.85 %) | rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8, rise 7x8, fall 7x8 | 0 | 441 | 2496 | 320.9 | 708.9 | - | - |
+| XOR2xp5_ASAP7_75t_R | ss | delay/B-Y@A/rise/between | 45.33 | 45.98 | 0.65 ps (1.41 %) | rise 7x7, fall 7x7, rise 7x7, fall 7x7 | 0 | 121 | 700 | 100.5 | 234.8 | - | - |
+| MAJIxp5_ASAP7_75t_R | ss | delay/A-Y@!B&C/rise/between | 63.84 | 65.14 | 1.30 ps (2.00 %) | rise 7x7, fall 7x7, rise 7x7, fall 7x7, rise 7x7, fall 7x7 | 0 | 205 | 1076 | 136.2 | 421.4 | - | - |
+| NAND2xp5_ASAP7_75t_R | ss | slew/A-Y@B/rise/between | 59.33 | 60.99 | 1.66 ps (2.73 %) | rise 7x7, fall 7x7, rise 7x7, fall 7x7 | 0 | 69 | 360 | 21.4 | 244.9 | - | - |
 
 | corner | kit median error |
 |---|---|
-| ff | 1.97 % |
-| ss | 3.99 % |
-| tt | 2.87 % |
+| ff | 2.20 % |
+| ss | 4.39 % |
+| tt | 3.11 % |
 
-The stage asked for 3882 ngspice runs (3882 run, 0 from the cache) and 19894 analyses in 1264 s, against the sample's budget in `spec/ci.toml`.
+The stage asked for 3398 ngspice runs (3398 run, 0 from the cache) and 17392 analyses in 930 s, against the sample's budget in `spec/ci.toml`.
 
 Pin capacitance check, by a second simulation: in one deck the kit's INVx1 of the flavour, under a 20 ps input ramp, drives the cell's real input (the cell's output under the 5.5 fF pin-capacitance load, its other inputs in one side state, whether or not it passes the pin) and beside it a capacitor of the value that OpenSTA times the pin and edge with, the ends of its capacitance range. The error is the capacitor's driver delay against the real pin's, and every row is gated at 10 %. This state's figure is its charge up to the pin's 50 % crossing over half the swing, and the timed value is the mean of those figures over the states, moved where the mean left a state past the bound to the nearest value that holds every state within 9.5 %.
 

@@ -1,6 +1,6 @@
 # Reduction
 
-Made by `itwire reduce --spec spec/ci.toml --nets build/nets --extract build/extract --out build/reduce --report build/reduction.md --jobs 2 --cache build/cache` at commit 4fea685. itwire reduce of spec/ci.toml; sink loads from the tt Liberty.
+Made by `itwire reduce --spec spec/ci.toml --nets build/nets --extract build/extract --out build/reduce --report build/reduction.md --jobs 2 --cache build/cache` at commit 0e96745. itwire reduce of spec/ci.toml; sink loads from the tt Liberty.
 
 Each CI net's driver cell drives its full RC tree and then its O'Brien and Savarino pi model in ngspice; the driver pin's delay and slew must agree to 5 % or 2 ps. Errors are the pi model's against the full tree.
 
