@@ -49,7 +49,7 @@ def test_rising_edge_spans_the_slew_between_its_thresholds(slew):
     times, volts = _points(waveform.pwl(slew, 5.0, 0.0, VDD))
     assert (times[0], volts[0]) == (5.0, 0.0) and volts[-1] == pytest.approx(VDD)
     assert _time_at(times, volts, 0.9 * VDD) - _time_at(times, volts, 0.1 * VDD) == pytest.approx(slew, rel=1e-5)
-    # the 50 % point, by hand from SHAPE: 5 ps + slew x (0.422 + 0.211)
+    # the 50 % point, worked out from SHAPE: 5 ps + slew x (0.422 + 0.211)
     assert _time_at(times, volts, 0.5 * VDD) == pytest.approx(5.0 + slew * 0.633, rel=1e-5)
     assert times[-1] - times[0] == pytest.approx(waveform.duration(slew), rel=1e-5)
 
@@ -107,7 +107,7 @@ def test_straight_ramp_normalises_to_itself():
         assert tau == pytest.approx((share - 0.1) / 0.8, abs=1e-9)
 
 
-def test_exponential_edge_normalises_as_worked_by_hand():
+def test_exponential_edge_normalises_to_its_closed_form():
     # 1 - exp(-t) reaches share s at -ln(1 - s); its 50 % point lies (ln 2 - ln(1/0.9)) / (ln 10 - ln(1/0.9))
     # = 0.26750 of its 10 to 90 % time after the 10 % point.
     times = numpy.linspace(0.0, 12.0, 120001)
