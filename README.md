@@ -124,7 +124,7 @@ A race is a root ramp into a clock branch (a root buffer and one or two inverter
 
 ## Study budget
 
-Measured on the search population of `spec/population.toml` (100 races from seed 7, tt, ff and ss, `reports/search.md`) with a cold run cache. The run (`itwire search --spec spec/population.toml --jobs 5`, started at commit 9e0c105 and reported at 580be13, whose race and search code are the same) timed all three PVT corners on 5 workers, sharing the 8 cores with the central library's runs (3 workers) and a CI run (2 workers).
+Measured on the search population of `spec/population.toml` (100 races from seed 7, tt, ff and ss, `reports/search.md`) with a cold run cache. The run (`itwire search --spec spec/population.toml --jobs 5`, started at commit 9e0c105, whose race and search code are those of today) timed all three PVT corners on 5 workers, sharing the 8 cores with the central library's runs (3 workers) and a CI run (2 workers). `reports/search.md` comes from a second run, whose commit its header names, which took every ngspice result from that cache and ran OpenSTA afresh; its figures are those of the first run to the last digit.
 
 | item | tt | ff | ss | all |
 |---|---|---|---|---|

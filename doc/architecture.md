@@ -187,7 +187,7 @@ For each race, check (hold, setup), root edge and PVT corner, because the two ro
 - OpenSTA writes each race's SDF at its OpenSTA bounding corner of hold and of setup (`write_sdf -digits 6`), reads it back with `read_sdf` and times the race again from it. Any warning, an arc left unannotated, or a slack that moves by more than 0.01 ps fails the race. OpenSTA 3.1.0 cannot read back the SDF that it writes from the kit's own Liberty, because its SDF reader drops the last name of a `COND` expression that ends in a plain pin name (`(A2 & ~B1 & B2)`), so SDF is written only from our Liberty, whose `when` strings it reads back.
 - A race and PVT corner whose runs fail under every solver setting, or whose nodes do not settle, is listed and the search of the others goes on. The stage writes its summary and report and then fails.
 
-On the population of `spec/population.toml` (100 races from seed 7 at tt, ff and ss, `reports/search.md`, the run that the README's Study budget names), 70 races use all six routing layers, 26 use four and 4 use two, so the sweep is 14,736 distinct decks and the N+1 searches read 4,343 corners over the 600 race, check and PVT records. Every run ran clean under the first solver setting.
+On the population of `spec/population.toml` (100 races from seed 7 at tt, ff and ss, `reports/search.md`, whose run took its ngspice results from the cache of the run that the README's Study budget names), 70 races use all six routing layers, 26 use four and 4 use two, so the sweep is 14,736 distinct decks and the N+1 searches read 4,343 corners over the 600 race, check and PVT records. Every run ran clean under the first solver setting.
 
 | search | misses against the exhaustive ngspice worst | largest gap |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Layer corner search
 
-Made by `itwire search --spec spec/population.toml --out build/population --jobs 5 --cache /work/cache --report reports/search.md` at commit 580be13. The summary was written by itwire search from spec/population.toml, seed 7. It ran on 8 cores with 5 workers in 4770 s of wall time. We searched 100 races at the PVT corners tt, ff, ss. For each race, check and PVT corner, the N+1 search ran on OpenSTA slacks and on ngspice slacks, and ngspice timed every corner of the race's used layers. OpenSTA timed every corner too, with `dmp_ceff_elmore` and side inputs tied by `case`.
+Made by `itwire search --spec spec/population.toml --out build/population --jobs 6 --cache build/cache --report reports/search.md` at commit b00c761. The summary was written by itwire search from spec/population.toml, seed 7. It ran on 8 cores with 6 workers in 324 s of wall time. We searched 100 races at the PVT corners tt, ff, ss. For each race, check and PVT corner, the N+1 search ran on OpenSTA slacks and on ngspice slacks, and ngspice timed every corner of the race's used layers. OpenSTA timed every corner too, with `dmp_ceff_elmore` and side inputs tied by `case`.
 
 A corner gives H or L for each routing layer from M2 up, with - for a layer that the race does not use. A search misses where its bounding corner, taken on the root edge with the least slack, is not among the exhaustive ngspice worst, whose exactly equal slacks are all worst. The gap is ngspice's slack at the search's corner less the exhaustive worst. Misses are results of the method and fail nothing.
 
@@ -13,18 +13,18 @@ A corner gives H or L for each routing layer from M2 up, with - for a layer that
 | corners timed in ngspice (2^U per race and PVT corner) | 14736 |
 | corners read by N+1 (U+2 per race, check and PVT corner, in each tool) | 4343 |
 | ngspice runs, reruns under later solver settings included | 14736 |
-| ngspice processes / cache hits | 14736 / 0 |
+| ngspice processes / cache hits | 0 / 14736 |
 | runs made again under a later solver setting | 0 |
-| ngspice time | 21947 s (6.10 core-hours) |
+| ngspice time | 0 s (0.00 core-hours) |
 | OpenSTA runs | 15936 |
 
 Per PVT corner, from the runs that missed the cache (reruns under later solver settings included):
 
 | PVT | corners timed | ngspice runs | ngspice s | s per run |
 |---|---|---|---|---|
-| tt | 4912 | 4912 | 7119 | 1.45 |
-| ff | 4912 | 4912 | 4571 | 0.93 |
-| ss | 4912 | 4912 | 10257 | 2.09 |
+| tt | 4912 | 0 | 0 | no run missed the cache |
+| ff | 4912 | 0 | 0 | no run missed the cache |
+| ss | 4912 | 0 | 0 | no run missed the cache |
 
 ## Misses
 
