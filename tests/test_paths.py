@@ -1,5 +1,6 @@
 """Whole timed paths through the committed Liberty: OpenSTA's early and late arrivals against ngspice."""
 import concurrent.futures
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -87,13 +88,13 @@ def test_netlists_tie_every_side_input(tmp_path):
     assert deck.count("\nXs") == 6 + 15 + 1
 
 
-def test_garbled_sta_answer_fails(tmp_path, monkeypatch):
-    class Result:
-        returncode = 0
-        stdout = "itwire: s0/Y arrival min rise 1.0\n"
-        stderr = ""
+def _answer(stdout, returncode=0):
+    """A stand-in for a finished tool run."""
+    return lambda *args, **kwargs: subprocess.CompletedProcess(args, returncode, stdout=stdout, stderr="")
 
-    monkeypatch.setattr(paths.subprocess, "run", lambda *args, **kwargs: Result())
+
+def test_garbled_sta_answer_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths.subprocess, "run", _answer("itwire: s0/Y arrival min rise 1.0\n"))
     with pytest.raises(AssertionError, match="no arrival"):
         paths.sta_arrivals(paths.PATH_C, ROOT / "lib" / "itwire_asap7_R_tt.lib", "fall", 80.0, tmp_path)
 
@@ -103,13 +104,7 @@ def test_wire_is_on_every_stage_net_in_both_tools(tmp_path, monkeypatch):
     deck = paths.deck(path, "tt", "rise", 5.0)
     assert [line for line in deck.splitlines() if line.startswith("Cwire")] == [
         f"Cwire{n} n{n} 0 0.1f" for n in range(7)]
-
-    class Result:
-        returncode = 0
-        stdout = ""
-        stderr = ""
-
-    monkeypatch.setattr(paths.subprocess, "run", lambda *args, **kwargs: Result())
+    monkeypatch.setattr(paths.subprocess, "run", _answer(""))
     with pytest.raises(AssertionError, match="no arrival"):
         paths.sta_arrivals(path, ROOT / "lib" / "itwire_asap7_R_tt.lib", "rise", 5.0, tmp_path)
     script = (tmp_path / "path.tcl").read_text()

@@ -1,5 +1,6 @@
 """The driver waveform: its shape against its generator's ngspice run, its scaling in the arc deck and in Liberty."""
 import math
+import subprocess
 from pathlib import Path
 
 import numpy
@@ -134,18 +135,13 @@ def test_edge_that_ends_off_its_rail_fails(tmp_path, monkeypatch, end, fails):
     from itwire.kits import asap7
     vdd = asap7.corner(driver_edge.CORNER).vdd
 
-    class Result:
-        returncode = 0
-        stdout = ""
-        stderr = ""
-
     def fake_run(command, cwd, **kwargs):
         rising = "output rise" in (Path(cwd) / "edge.sp").read_text()
         times = numpy.linspace(0.0, 4e-10, 4001)
         shares = end * numpy.clip(times / 3e-10, 0.0, 1.0)
         volts = shares * vdd if rising else (1.0 - shares) * vdd
         numpy.savetxt(Path(cwd) / "edge.txt", numpy.column_stack([times, volts]))
-        return Result()
+        return subprocess.CompletedProcess(command, 0, stdout="", stderr="")
 
     monkeypatch.setattr(driver_edge.subprocess, "run", fake_run)
     if fails:
@@ -156,11 +152,7 @@ def test_edge_that_ends_off_its_rail_fails(tmp_path, monkeypatch, end, fails):
 
 
 def test_failed_ngspice_run_fails_the_generator(tmp_path, monkeypatch):
-    class Result:
-        returncode = 1
-        stdout = "error"
-        stderr = ""
-
-    monkeypatch.setattr(driver_edge.subprocess, "run", lambda *args, **kwargs: Result())
+    monkeypatch.setattr(driver_edge.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 1, stdout="error", stderr=""))
     with pytest.raises(driver_edge.EdgeError, match="ngspice failed"):
         driver_edge.shape(tmp_path)
