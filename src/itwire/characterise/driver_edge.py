@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy
 
+from . import decks
+
 DRIVER = "INVx1"
 FLAVOUR = "R"
 CORNER = "tt"
@@ -59,17 +61,17 @@ def shape(folder=None):
     vdd = corner.vdd
     cell = asap7.cell_name(DRIVER, FLAVOUR)
     ports = " ".join({"A": "IN", "Y": "OUT"}.get(p, p) for p in asap7.cell_ports(cell))
-    ramp = INPUT_SLEW_PS / 0.8
+    ramp = INPUT_SLEW_PS / 0.8  # a straight ramp whose 10 to 90 % time is INPUT_SLEW_PS
     found = []
     for edge, (start, end) in (("rise", (vdd, 0.0)), ("fall", (0.0, vdd))):  # the input falls for a rising output
-        lines = [f"itwire driver edge: {cell} at {CORNER}, output {edge}", f".include \"{asap7.model_path(corner)}\"",
-                 asap7.cell_netlist(cell), f".temp {corner.temp}", ".options klu", f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
-                 f"VIN IN 0 PWL(0 {start} 50p {start} {50 + ramp:.6g}p {end})", f"X1 {ports} {cell}",
-                 f"CLOAD OUT 0 {LOAD_FF}f", ".control", "set num_threads=1", "tran 0.02p 600p 0 0.02p",
-                 "wrdata edge.txt v(OUT)", ".endc", ".end"]
+        deck = decks.render("driver_edge.sp", {
+            "cell": cell, "corner": CORNER, "edge": edge, "models": asap7.model_path(corner),
+            "netlist": asap7.cell_netlist(cell), "temp": corner.temp, "vdd": vdd, "input_slew_ps": f"{INPUT_SLEW_PS:g}",
+            "load_ff": f"{LOAD_FF:g}", "v_start": start, "v_end": end, "t0": "50p", "t1": f"{50 + ramp:.6g}p",
+            "ports": ports})
         where = Path(folder or tempfile.mkdtemp()) / edge
         where.mkdir(parents=True, exist_ok=True)
-        (where / "edge.sp").write_text("\n".join(lines) + "\n")
+        (where / "edge.sp").write_text(deck)
         (where / ".spiceinit").write_text(asap7.spiceinit())
         result = subprocess.run(["ngspice", "-b", "edge.sp"], cwd=where, capture_output=True, text=True, timeout=300)
         if result.returncode or not (where / "edge.txt").is_file():
